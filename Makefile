@@ -1,0 +1,67 @@
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON_EXE ?= python3
+
+APT_PACKAGES := make patch python3 python3-pip
+CELL_SETS := $(sort $(wildcard cells/*/*.yaml))
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+export DEBIAN_FRONTEND := noninteractive
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_ROOT_USER_ACTION := ignore
+
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.ONESHELL:
+
+# wall time of each stage, for the CI log
+define timed
+timed() {
+	local name=$$1 start=$$(date +%s) status=0
+	"$${@:2}" || status=$$?
+	echo "stage $$name: $$(( $$(date +%s) - start )) s"
+	return $$status
+}
+endef
+
+.PHONY: all install build test abut
+
+all:
+	@$(MAKE) install
+	$(MAKE) build
+
+install:
+	@$(timed)
+	missing=$$(for package in $(APT_PACKAGES); do
+		[ "$$(dpkg-query -W -f='$${db:Status-Status}' $$package 2>/dev/null)" = installed ] || echo $$package
+	done)
+	if [ -n "$$missing" ]; then
+		timed apt-update $(SUDO) apt-get update -qq
+		timed apt-install $(SUDO) apt-get install -y -qq --no-install-recommends $$missing
+	fi
+	if ! python3 -m pytest --version >/dev/null 2>&1; then
+		timed pytest-install python3 -m pip install -q pytest
+	fi
+	timed pip-install python3 -m pip install -q -e .
+
+build:
+	@$(timed)
+	if [ -z "$(CELL_SETS)" ]; then
+		echo "no parameter sets under cells/" >&2
+		exit 1
+	fi
+	timed build flint-divider build $(CELL_SETS)
+
+# pending is printed even when signoff fails, so that the log shows what is open
+test:
+	@$(timed)
+	timed pytest python3 -m pytest -q tests
+	status=0
+	timed signoff signoff run signoff/ecl.toml || status=$$?
+	cat signoff/pending
+	exit $$status
+
+abut:
+	@$(timed)
+	timed abut $(PYTHON_EXE) tools/abut_drc.py

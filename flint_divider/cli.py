@@ -1,0 +1,55 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import build
+from .params import ParamError
+
+
+def parameter_sets(names):
+    if not names:
+        return sorted(Path("cells").glob("*/*.yaml"))
+    found = []
+    for name in names:
+        path = Path(name)
+        if path.suffix in (".yaml", ".yml"):
+            found.append(path)
+        else:
+            found.append(Path("cells") / name / (name + ".yaml"))
+    return found
+
+
+def command_build(arguments):
+    failed = 0
+    for source in parameter_sets(arguments.cells):
+        try:
+            folder = build.build_cell(source, arguments.build)
+        except ParamError as error:
+            print("refused: %s" % error, file=sys.stderr)
+            failed += 1
+            continue
+        except Exception as error:
+            print("failed: %s: %s" % (source, error), file=sys.stderr)
+            failed += 1
+            continue
+        print("built %s" % folder)
+        if arguments.update:
+            for path in build.update_views(folder.name, arguments.build):
+                print("updated %s" % path)
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="flint-divider")
+    commands = parser.add_subparsers(dest="command", required=True)
+    builder = commands.add_parser("build", help="build every view of the named cells")
+    builder.add_argument("cells", nargs="*", help="cell names or parameter-set files (default: every cell)")
+    builder.add_argument("--build", default="build", help="build folder")
+    builder.add_argument("--update", action="store_true", help="copy the built views over the committed ones")
+    builder.set_defaults(handler=command_build)
+    arguments = parser.parse_args(argv)
+    return arguments.handler(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+RESISTORS = ("rppd", "rsil")
+NX_RANGE = (1, 10)
+
+# signed supplies: the only values a parameter set may state
+SIGNED_SUPPLY = {"ecl": 3.3, "tspc": 1.2}
+
+ECL_LATCH_ROLES = ("data", "hold", "clock", "tail", "follower", "sink")
+BIAS_ROLES = ("reference", "helper", "diode")
+
+SCHEMA = {
+    "fd_ecl_latch": {
+        "domain": "ecl",
+        "keys": {
+            "tail_current": "A",
+            "swing": "V",
+            "nx": ECL_LATCH_ROLES,
+            "resistor": None,
+            "follower_current": "A",
+            "supply": "V",
+        },
+    },
+    "fd_bias_mirror": {
+        "domain": "ecl",
+        "keys": {
+            "tail_current": "A",
+            "nx": BIAS_ROLES,
+            "resistor": None,
+            "supply": "V",
+        },
+    },
+}
+
+
+class ParamError(Exception):
+    def __init__(self, path, key, message):
+        self.path = str(path)
+        self.key = key
+        self.message = message
+        super().__init__("%s: %s: %s" % (self.path, key, message))
+
+
+@dataclass
+class Params:
+    cell: str
+    path: str
+    domain: str
+    supply: float
+    resistor: str = "rppd"
+    tail_current: float = 0.0
+    follower_current: float = 0.0
+    swing: float = 0.0
+    nx: dict = field(default_factory=dict)
+
+
+def parse_quantity(text, unit, path, key):
+    if isinstance(text, bool) or not isinstance(text, (str, int, float)):
+        raise ParamError(path, key, "expected a value in %s, got %r" % (unit, text))
+    if not isinstance(text, str):
+        raise ParamError(path, key, "a unit is required, such as '%s'" % ("0.25 m" + unit))
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)([A-Za-z]+)\s*", text)
+    if not match:
+        raise ParamError(path, key, "cannot read %r as a value in %s" % (text, unit))
+    number, prefix, found = match.groups()
+    if found != unit:
+        raise ParamError(path, key, "wrong unit %r, expected %s" % (found, unit))
+    value = float(number) * PREFIXES[prefix]
+    if value <= 0:
+        raise ParamError(path, key, "must be positive, got %r" % text)
+    return value
+
+
+def parse_nx(value, roles, path):
+    if not isinstance(value, dict):
+        raise ParamError(path, "nx", "expected a map of role to Nx")
+    for role in value:
+        if role not in roles:
+            raise ParamError(path, "nx.%s" % role, "unknown role, expected one of %s" % ", ".join(roles))
+    result = {}
+    for role in roles:
+        key = "nx.%s" % role
+        if role not in value:
+            raise ParamError(path, key, "missing")
+        count = value[role]
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise ParamError(path, key, "Nx must be a whole number, got %r" % (count,))
+        if not NX_RANGE[0] <= count <= NX_RANGE[1]:
+            raise ParamError(path, key, "Nx %d is outside %d to %d" % (count, NX_RANGE[0], NX_RANGE[1]))
+        result[role] = count
+    return result
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParamError(path, "file", "cannot read: %s" % error.strerror)
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise ParamError(path, "file", "not valid YAML: %s" % str(error).splitlines()[0])
+    if not isinstance(data, dict):
+        raise ParamError(path, "file", "expected a map of keys")
+    cell = data.get("cell")
+    if cell is None:
+        raise ParamError(path, "cell", "missing")
+    if cell not in SCHEMA:
+        raise ParamError(path, "cell", "unknown cell %r" % (cell,))
+    if path.stem != cell:
+        raise ParamError(path, "cell", "file is named %s but states cell %s" % (path.stem, cell))
+    schema = SCHEMA[cell]
+    keys = schema["keys"]
+    for key in data:
+        if key != "cell" and key not in keys:
+            raise ParamError(path, key, "unknown key")
+    for key in keys:
+        if key not in data:
+            raise ParamError(path, key, "missing")
+
+    domain = schema["domain"]
+    values = {}
+    for key, unit in keys.items():
+        raw = data[key]
+        if key == "nx":
+            values[key] = parse_nx(raw, unit, path)
+        elif key == "resistor":
+            if raw not in RESISTORS:
+                raise ParamError(path, key, "resistor %r is not one of %s" % (raw, ", ".join(RESISTORS)))
+            values[key] = raw
+        else:
+            values[key] = parse_quantity(raw, unit, path, key)
+
+    signed = SIGNED_SUPPLY[domain]
+    if abs(values["supply"] - signed) > 1e-9:
+        raise ParamError(path, "supply", "only %.1f V is signed, got %s" % (signed, data["supply"]))
+
+    return Params(cell=cell, path=str(path), domain=domain, **values)

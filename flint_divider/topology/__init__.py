@@ -1,0 +1,72 @@
+from dataclasses import dataclass, field
+
+# symbol pin order of the kit's sg13g2_pr symbols
+PINS = {
+    "npn13G2": ("C", "B", "E", "S"),
+    "rppd": ("P", "M"),
+    "rsil": ("P", "M"),
+    "ptap1": ("P", "M"),
+}
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: dict
+    role: str
+    nx: int = 1
+    w: float = 0.0
+    l: float = 0.0
+    group: str = ""
+    side: str = ""
+
+    def pin_nets(self):
+        return [self.nets[pin] for pin in PINS[self.model]]
+
+
+@dataclass
+class Port:
+    name: str
+    direction: str
+    track: str = ""
+    edge: str = ""
+    level: str = ""
+    feed: str = ""
+
+
+@dataclass
+class Topology:
+    cell: str
+    ports: list
+    devices: list
+    groups: list = field(default_factory=list)
+    derived: dict = field(default_factory=dict)
+
+    def port_names(self):
+        return [port.name for port in self.ports]
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+    def nets(self):
+        names = set()
+        for device in self.devices:
+            names.update(device.nets.values())
+        names.update(self.port_names())
+        return sorted(names)
+
+
+def build(params):
+    from . import bias_mirror, ecl_latch
+
+    kinds = {
+        "fd_ecl_latch": ecl_latch.build,
+        "fd_bias_mirror": bias_mirror.build,
+    }
+    if params.cell not in kinds:
+        raise KeyError("no topology for cell %s" % params.cell)
+    return kinds[params.cell](params)

@@ -1,0 +1,25 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from flint_divider.build import build_cell
+from flint_divider.params import ParamError
+
+CASES = Path(__file__).resolve().parent / "cases" / "params"
+
+
+@pytest.mark.parametrize("case", ["wrong_unit", "nx_eleven", "resistor_rhigh", "supply_low", "empty"])
+def test_refused_set_writes_nothing(case, tmp_path, monkeypatch):
+    source = tmp_path / "cells" / "fd_ecl_latch" / "fd_ecl_latch.yaml"
+    source.parent.mkdir(parents=True)
+    shutil.copy(CASES / case / "fd_ecl_latch.yaml", source)
+    before = sorted(tmp_path.rglob("*"))
+
+    # relative writes land in tmp_path too
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ParamError) as caught:
+        build_cell(source, tmp_path / "build")
+
+    assert str(source) in str(caught.value)
+    assert sorted(tmp_path.rglob("*")) == before

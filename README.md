@@ -1,0 +1,55 @@
+# flint-divider
+
+flint-divider is a library of SiGe HBT prescaler cells for IHP SG13G2. Each cell is generated from a YAML parameter set (cells/CELL/CELL.yaml) into an xschem schematic and netlist, a KLayout layout script and its GDS, a LEF abstract and a Verilog model. A parameter set that fails validation is refused with a message that names the file and the key, and nothing is written for it.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+```
+make
+make test
+```
+
+`make` installs what the project uses and builds every cell. `make test` runs pytest, then `signoff run signoff/ecl.toml`, then prints signoff/pending. It fails when pytest or signoff fails.
+
+| target | action |
+|---|---|
+| all | install, then build (the default target) |
+| install | missing Debian packages, pytest if missing, and this package with `pip install -e .` |
+| build | `flint-divider build` for every cells/*/*.yaml |
+| test | pytest, signoff, then the pending list |
+| abut | DRC of abutted slices with tools/abut_drc.py, run by `$PYTHON_EXE` |
+
+The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs the same packages, gives itself a fresh HOME when none is writable, and then runs `make build` and `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 or later | the generator and its tests (PyYAML, pytest) |
+| xschem | schematics, symbols and netlists in batch mode |
+| ngspice | simulation of the benches |
+| KLayout | layout with the kit's PCells, GDS |
+| Magic | used by signoff |
+| Netgen | LVS, used by signoff |
+| signoff | the sign-off command |
+
+The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, and although the run exits with status 0, it is not a sign-off. SIGNOFF FAIL and SIGNOFF ERROR exit with a non-zero status and fail `make test`.
+
+## Repository
+
+| path | content |
+|---|---|
+| cells/ | one folder per cell with its parameter set and committed views |
+| flint_divider/ | the generator |
+| benches/ | SPICE decks and bench scripts that signoff runs |
+| signoff/ | signoff configurations, the locked limits files and the pending list |
+| tests/ | pytest, with the project's own inputs in tests/cases, files from elsewhere in tests/fixtures and planted faults in tests/faults |
+| doc/ | specification, headroom plan and design review |
+| tools/ | generators of committed data and the abutment DRC |
+| build/ | GDS, extracted netlists and logs, never committed |
+
+## Open items
+
+Every open item is a row of signoff/pending that names the check and gives the reason. A row is removed as soon as nothing under it fails.
