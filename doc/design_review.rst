@@ -1,0 +1,157 @@
+=============
+Design review
+=============
+
+Findings
+========
+
+The design review was held on the plan before design work began. Each finding
+was shown with a failing case and changed the plan. The last column names the
+test or run that covers the finding now, or the part of the work that will
+cover it. The design choices for findings 4 and 6 are recorded in the
+Specification (sections "Circuits chosen before the template was frozen" and
+"fd_bias_mirror"), and no test covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - fd_ecl_div2 built from two abutted latch slices. A straight clock
+       pass-through clocks both latches in the same phase, and a crossed one
+       makes fd_ecl_chain4 divide by 2.
+     - serious
+     - fd_ecl_div2 is one slice with the feedback and clock crossover inside.
+       Each track has one function, direction and level at each edge.
+     - Not covered yet. The part with fd_ecl_div2 and fd_ecl_chain4 adds the
+       chain4 count at 1 and 10 GHz and a test that walks every array junction.
+   * - 2
+     - rsil rises about 47 % from tt to ss, which moves the swing, the tail
+       current and a 50 ohm termination out of their windows together.
+     - serious
+     - Resistors are derived at both signed corners, a set that leaves a window
+       is refused naming the resistor key, and the defaults use rppd.
+     - Not covered yet. The headroom study adds the rsil case of fd_ecl_latch,
+       and fd_term50 adds its own rsil case and the termination row at ss.
+   * - 3
+     - A 2 um Metal1 and Metal2 rail is past its current-density limit in the
+       arrays, and its drop starves the far tails by 10 to 13 %.
+     - serious
+     - VCC and VEE are strapped on TopMetal1 with via stacks in every slice.
+       The template computes array current against the limit at 125 C and the
+       rail drop against 5 mV.
+     - Partly. The straps and via stacks are drawn and tested by
+       tests/test_template.py. The current and drop computation is not covered
+       yet, and the part with fd_ecl_chain4 and the rails will cover it.
+   * - 4
+     - The off B-side level-2 device of a series-gated AND, and a reset device
+       driven from level B, see about 2.1 V.
+     - serious
+     - Such paths get a level-1 cascode with its base at a level-A DC
+       reference, and the headroom module lists every device.
+     - Not covered yet. The circuit is chosen in the Specification. The part
+       with fd_rz_latch and fd_ecl_and adds a headroom test over every device
+       and vce benches at both supply ends.
+   * - 5
+     - At ss and 3.465 V the sink under level B exceeds 1.6 V, and raising its
+       emitter drop starves the tail at 3.135 V. A diode shift closes the
+       window.
+     - serious
+     - Resistive shifts of the reference's material, a bias current
+       proportional to VCC - VB, and a printed window that is refused under
+       50 mV.
+     - Not covered yet. The headroom study adds tests 10 mV past each bound at
+       both supply ends.
+   * - 6
+     - An rppd-referenced mirror moves -14 % from tt to ss, twelve tails on VB
+       take ss to -29 %, and a helper collector on VCC sees 2.25 V.
+     - serious
+     - The reference is centred in the tt to ss spread, the helper collector
+       is fed through two diode-connected devices, and the reference is sized
+       against the array's VB load.
+     - Not covered yet. The helper is chosen in the Specification. The part
+       with fd_ecl_chain4 adds the bias bench with VB loaded by its tail count.
+   * - 7
+     - fd_cml2cmos puts at least 2.15 V across a follower and forward-biases a
+       pair loaded to VDD, and no VCE was measured in three cells.
+     - serious
+     - A vce bench runs on every cell with an npn13G2 and fails on a device
+       with no figure. In fd_cml2cmos it also bounds the MOS terminal pairs.
+     - Not covered yet. The headroom study adds the vce benches and the case
+       of an uncovered npn13G2, and fd_cml2cmos adds its MOS bound.
+   * - 8
+     - Deleting the RZ dummy raises the ripple by only 2 to 7 points, and with
+       data held at 0 it changes nothing.
+     - serious
+     - The rz bench holds data at 1, both cells are measured at both corners,
+       and a fault that is not caught stays a listed miss.
+     - Not covered yet. The part with fd_rz_latch adds the fault entry and the
+       two measurements.
+   * - 9
+     - xschem exits cleanly with a missing symbol, and ngspice exits 0 after a
+       failed measure.
+     - serious
+     - The xschem output is scanned and compared with the topology, and the
+       project's ngspice runs fail on an error, a failed measure or a short
+       run.
+     - Partly. tests/test_xschem.py stops the build on a misspelt symbol and
+       compares the netlist with the topology. The truncated run and the failed
+       measure are not covered yet, and the headroom study will cover them.
+   * - 10
+     - The off level-1 pair reaches 1.602 V with wcs models at 27 C, a point no
+       signed corner ran.
+     - serious
+     - VCE rows run 27 C and 125 C at both corners and supply ends, with a
+       50 mV static margin.
+     - Not covered yet. The headroom study adds the vce rows and a test just
+       past the margin.
+   * - 11
+     - The xschem netlist comments out .subckt and starts with an absolute
+       path, so it is no LVS reference and differs between build folders.
+     - minor
+     - top_is_subckt in the project's xschemrc, and a first line that names
+       the generating command.
+     - tests/test_xschem.py. The netlist opens with .subckt CELL in the
+       symbol's pin order, its first line names the generating command, and
+       two build folders give identical netlists.
+   * - 12
+     - Level-A logic levels move 76 mV from tt to ss, which fixed thresholds do
+       not follow.
+     - minor
+     - Corner parameters vbe and vdd_cmos, and levels written in vdd and vbe.
+     - The logic check of fd_ecl_latch in signoff/ecl.toml, with levels written
+       in the corner parameters vdd and vbe.
+   * - 13
+     - resistor_past_lvs at +5 nm stays inside the LVS tolerance, and changing
+       only the PCell length fails DRC as well.
+     - minor
+     - One grid step past 1 % of the extracted length, in the size source the
+       layout writer reads, and one recorded drc, lvs and spec run.
+     - Not covered yet. The part with the LVS fault adds the fault entry and
+       the recorded run.
+   * - 14
+     - The CI budget added to exactly 60 minutes with nothing for set-up or
+       extraction.
+     - minor
+     - A short vce bench apart from the long runs, 12 minutes of slack, and
+       each stage timed.
+     - Partly. CI prints the time of each stage. The budget figures are not
+       measured yet, and will be as each stage comes into CI.
+   * - 15
+     - A series-gated divide-by-2 ripples 66 % with a square clock and 15.6 %
+       with a sine, so a 10 % ripple target says nothing about symmetry.
+     - serious
+     - A VCO-like sine clock, a 20 % ripple row with a 10 % stretch, and a
+       0.5 % row on the half-period-average imbalance.
+     - Not covered yet. The part with fd_ecl_div2 adds the div2 bench, and the
+       part with fd_rz_latch adds the rz bench and the fault against both rows.
+
+Cases from the second review
+============================
+
+Entered with the issue that takes them.

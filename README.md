@@ -21,6 +21,8 @@ make test
 | test | pytest, signoff, then the pending list |
 | abut | DRC of abutted slices with tools/abut_drc.py, run by `$PYTHON_EXE` |
 
+The build writes every view under build/ (build/cells/CELL and build/gds/CELL.gds). `flint-divider build --update` also copies the views over the committed ones in cells/CELL, and signoff's rebuilt check fails when a committed view differs from the one just built.
+
 The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs the same packages, gives itself a fresh HOME when none is writable, and then runs `make build` and `make test`.
 
 ## Tools
@@ -31,8 +33,8 @@ The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/
 | xschem | schematics, symbols and netlists in batch mode |
 | ngspice | simulation of the benches |
 | KLayout | layout with the kit's PCells, GDS |
-| Magic | used by signoff |
-| Netgen | LVS, used by signoff |
+| Magic | extraction for LVS and parasitics, run by signoff |
+| Netgen | LVS, run by signoff |
 | signoff | the sign-off command |
 
 The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list, and although the run exits with status 0, it is not a sign-off. SIGNOFF FAIL and SIGNOFF ERROR exit with a non-zero status and fail `make test`.
@@ -46,7 +48,7 @@ The last line of a `signoff run` is its verdict. Only a last line of SIGNOFF PAS
 | benches/ | SPICE decks and bench scripts that signoff runs |
 | signoff/ | signoff configurations, the locked limits files and the pending list |
 | tests/ | pytest, with the project's own inputs in tests/cases, files from elsewhere in tests/fixtures and planted faults in tests/faults |
-| doc/ | specification, headroom plan and design review |
+| doc/ | specification and design review |
 | tools/ | generators of committed data and the abutment DRC |
 | build/ | GDS, extracted netlists and logs, never committed |
 
