@@ -236,8 +236,9 @@ def rails(drawing, width):
 
 
 def guard_ring(drawing, width):
-    left = template.SIDE_KEEPOUT
-    right = width - template.SIDE_KEEPOUT
+    # ptap1 draws its pSD beyond the Activ, so the ring steps in by that much
+    left = template.SIDE_KEEPOUT + geo.TAP_PSD_OVERHANG
+    right = width - template.SIDE_KEEPOUT - geo.TAP_PSD_OVERHANG
     bottom = template.VB_RAIL[1] + 0.48
     top = template.RING_TOP
     bars = [
@@ -280,7 +281,8 @@ def edge_pins(drawing, ports, edge, width, tracks):
         drawing.add("Metal2", box)
         drawing.pins.append((port.name, "Metal2", Box(box.x1 if edge == "left" else width - template.PIN_LENGTH, box.y1,
                                                       template.PIN_LENGTH if edge == "left" else width, box.y2)))
-        drawing.labels.append((port.name, "Metal2", template.snap(x if edge == "left" else x), template.snap(y)))
+        label_x = template.PIN_LENGTH / 2 if edge == "left" else width - template.PIN_LENGTH / 2
+        drawing.labels.append((port.name, "Metal2", template.snap(label_x), template.snap(y)))
         stack(drawing, x, y, "Metal2", "Metal4")
         drawing.add("Metal3", centred(x, y, geo.PAD_LONG, geo.PAD_SHORT))
         top = tracks[port.name]

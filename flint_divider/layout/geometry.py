@@ -66,8 +66,9 @@ RES_EDGE = 0.02
 RES_OUTLINE_X = 0.2
 RES_OUTLINE_Y = 0.61
 
-# ptap1: Metal1 inset from the Activ edge
+# ptap1: Metal1 inset from the Activ edge, pSD beyond it
 TAP_INSET = 0.16
+TAP_PSD_OVERHANG = 0.03
 
 
 def npn_span(nx):

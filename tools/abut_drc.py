@@ -1,0 +1,178 @@
+"""DRC of fd_ecl_latch abutted to itself and to its mirror image.
+
+Run from the project root with the kit's Python, after `flint-divider build`:
+    $PYTHON_EXE tools/abut_drc.py
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+CELL = "fd_ecl_latch"
+SOURCE = Path("build/gds") / (CELL + ".gds")
+FOLDER = Path("build/abut")
+TARGET = FOLDER / (CELL + "_abut.gds")
+RUN_DIR = FOLDER / "drc"
+DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+
+# rows sit this far apart so that only the side junctions meet
+ROW_GAP = 10.0
+
+
+class AbutError(Exception):
+    pass
+
+
+def category_names(element, parent=""):
+    names = []
+    for category in element.findall("category"):
+        name = category.findtext("name")
+        if name is None or not name.strip():
+            raise AbutError("a category has no name")
+        full = parent + "." + name.strip() if parent else name.strip()
+        names.append(full)
+        nested = category.find("categories")
+        if nested is not None:
+            names += category_names(nested, full)
+    return names
+
+
+def count_items(path):
+    """Items of a KLayout results database, counted by category."""
+    try:
+        root = ET.parse(path).getroot()
+    except (ET.ParseError, OSError) as error:
+        raise AbutError("%s: not a readable results database: %s" % (path, error))
+    if root.tag != "report-database":
+        raise AbutError("%s: root element is <%s>, not <report-database>" % (path, root.tag))
+    categories = root.find("categories")
+    items = root.find("items")
+    if categories is None or items is None:
+        raise AbutError("%s: no <categories> or no <items> section" % path)
+
+    counts = {name: 0 for name in category_names(categories)}
+    for item in items.findall("item"):
+        text = item.findtext("category")
+        if text is None:
+            raise AbutError("%s: an item names no category" % path)
+        # klayout quotes each part of a category path: 'M1.b' or 'group'.'rule'
+        name = text.strip().replace("'", "")
+        if name not in counts:
+            raise AbutError("%s: an item names the unknown category %s" % (path, text.strip()))
+        counts[name] += 1
+    return counts
+
+
+def compose(source, target):
+    """Three rows: A|A, A|mirror(A) and mirror(A)|A, each pair abutted at the slice width."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell(CELL)
+    if cell is None:
+        raise AbutError("%s holds no cell %s" % (source, CELL))
+    box = cell.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise AbutError("%s: outline starts at %s, not at the origin" % (CELL, box.p1))
+    width = box.width()
+    pitch = box.height() + round(ROW_GAP / layout.dbu)
+
+    top = layout.create_cell(CELL + "_abut")
+    plain = lambda x, y: db.Trans(db.Trans.R0, x, y)
+    mirrored = lambda x, y: db.Trans(db.Trans.M90, x + width, y)
+    rows = [
+        (plain, plain),
+        (plain, mirrored),
+        (mirrored, plain),
+    ]
+    for index, (left, right) in enumerate(rows):
+        y = index * pitch
+        top.insert(db.CellInstArray(cell.cell_index(), left(0, y)))
+        top.insert(db.CellInstArray(cell.cell_index(), right(width, y)))
+
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return width * layout.dbu
+
+
+def run_drc(gds, run_dir):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise AbutError("PDK_ROOT is not set")
+    deck = Path(root) / DECK
+    if not deck.is_file():
+        raise AbutError("no DRC runner at %s" % deck)
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    command = [python, str(deck), "--path=%s" % gds, "--run_dir=%s" % run_dir, "--no_density", "--mp=2"]
+    print(" ".join(command), flush=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=3600)
+    except FileNotFoundError as error:
+        raise AbutError("cannot start the DRC: %s" % error)
+    except subprocess.TimeoutExpired:
+        raise AbutError("the DRC did not finish in 3600 s")
+
+    log = result.stdout + result.stderr
+    decks = {}
+    for path in sorted(run_dir.glob("*.log")):
+        text = path.read_text(errors="replace")
+        log += text
+        if not path.name.startswith("drc_run_"):
+            decks[path.name] = text
+    (FOLDER / "drc.log").write_text(log)
+    where = FOLDER / "drc.log"
+
+    # the runner exits with 1 for violations as well as for its own failures
+    ran = "Total DRC Run time" in log and ("DRC Check Passed" in log or "DRC Check Failed" in log)
+    if not ran:
+        raise AbutError("the DRC log does not show a completed check (exit %d), see %s" % (result.returncode, where))
+    if "generated an exception" in log or "Traceback" in log:
+        raise AbutError("a DRC deck failed, see %s" % where)
+    if result.returncode not in (0, 1) or (result.returncode == 1 and "Violations were detected" not in log):
+        raise AbutError("the DRC failed with exit %d, see %s" % (result.returncode, where))
+    if not decks:
+        raise AbutError("the DRC wrote no deck logs in %s" % run_dir)
+    unfinished = [name for name, text in decks.items() if "completed in" not in text]
+    if unfinished:
+        raise AbutError("DRC decks did not complete: %s" % ", ".join(unfinished))
+
+    databases = sorted(run_dir.glob("*.lyrdb"))
+    if not databases:
+        raise AbutError("the DRC wrote no results database in %s" % run_dir)
+    totals = {}
+    for path in databases:
+        for name, count in count_items(path).items():
+            totals[name] = totals.get(name, 0) + count
+    return totals
+
+
+def main():
+    if not SOURCE.is_file():
+        print("abut_drc: %s is missing; run `flint-divider build %s` first" % (SOURCE, CELL), file=sys.stderr)
+        return 1
+    try:
+        width = compose(SOURCE, TARGET)
+        print("wrote %s (slice width %g um)" % (TARGET, width))
+        totals = run_drc(TARGET, RUN_DIR)
+    except AbutError as error:
+        print("abut_drc: %s" % error, file=sys.stderr)
+        return 1
+
+    for name in sorted(totals):
+        if totals[name]:
+            print("%s = %d" % (name, totals[name]))
+    violations = sum(totals.values())
+    print("rules_checked = %d" % len(totals))
+    print("abut_violations = %d" % violations)
+    return 1 if violations else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
