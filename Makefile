@@ -52,6 +52,7 @@ build:
 		exit 1
 	fi
 	timed build flint-divider build $(CELL_SETS)
+	timed headroom flint-divider headroom
 
 # pending is printed even when signoff fails, so that the log shows what is open
 test:

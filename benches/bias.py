@@ -7,11 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from flint_divider import params, spice, topology  # noqa: E402
 
-# VB of fd_ecl_chain4 feeds four latches (a tail and two sinks each) and the
-# two sinks of fd_ef_shift
-LOADS = 14
-
-
 def deck(header, netlist, tail, emitter, loads):
     lines = ["bias: fd_bias_mirror with VB loaded by %d tails" % loads,
              ".include %s" % header,
@@ -40,7 +35,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = spice.run(deck(header, netlist, tail, emitter, LOADS), folder, "bias")
+    figures = spice.run(deck(header, netlist, tail, emitter, bias.vb_loads), folder, "bias")
     current, vb = spice.require(figures, ["itail_a", "vb_v"], folder / "bias.cir")
     if current <= 0:
         raise spice.SimulationError("tail current %g A flows the wrong way" % current)

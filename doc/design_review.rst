@@ -10,7 +10,7 @@ was shown with a failing case and changed the plan. The last column names the
 test or run that covers the finding now, or the part of the work that will
 cover it. The design choices for findings 4 and 6 are recorded in the
 Specification (sections "Circuits chosen before the template was frozen" and
-"fd_bias_mirror"), and no test covers them yet.
+"fd_bias_mirror").
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,10 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - serious
      - Resistors are derived at both signed corners, a set that leaves a window
        is refused naming the resistor key, and the defaults use rppd.
-     - Not covered yet. The headroom study adds the rsil case of fd_ecl_latch,
-       and fd_term50 adds its own rsil case and the termination row at ss.
+     - tests/test_headroom.py refuses rsil loads of fd_ecl_latch and an rsil
+       reference of fd_bias_mirror, naming the resistor key, and the
+       latch_swing rows bound the swing. fd_term50 will add its own rsil case
+       and the termination row at ss.
    * - 3
      - A 2 um Metal1 and Metal2 rail is past its current-density limit in the
        arrays, and its drop starves the far tails by 10 to 13 %.
@@ -54,9 +56,10 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - serious
      - Such paths get a level-1 cascode with its base at a level-A DC
        reference, and the headroom module lists every device.
-     - Not covered yet. The circuit is chosen in the Specification. The part
-       with fd_rz_latch and fd_ecl_and adds a headroom test over every device
-       and vce benches at both supply ends.
+     - Partly. The headroom module lists every device of a topology, and
+       tests/test_headroom.py fails a device that gets no figure. fd_ecl_and
+       and fd_rz_latch are not built yet, and their part adds their headroom
+       cases and vce benches at both supply ends.
    * - 5
      - At ss and 3.465 V the sink under level B exceeds 1.6 V, and raising its
        emitter drop starves the tail at 3.135 V. A diode shift closes the
@@ -65,8 +68,10 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - Resistive shifts of the reference's material, a bias current
        proportional to VCC - VB, and a printed window that is refused under
        50 mV.
-     - Not covered yet. The headroom study adds tests 10 mV past each bound at
-       both supply ends.
+     - tests/test_headroom.py, with cases 10 mV past each bound on both sides
+       and on the window, and test_plan_against_operating_point, which holds
+       the plan within 20 mV of an ngspice operating point at tt, 27 C,
+       3.135 V and at ss, 125 C, 3.465 V.
    * - 6
      - An rppd-referenced mirror moves -14 % from tt to ss, twelve tails on VB
        take ss to -29 %, and a helper collector on VCC sees 2.25 V.
@@ -74,16 +79,22 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - The reference is centred in the tt to ss spread, the helper collector
        is fed through two diode-connected devices, and the reference is sized
        against the array's VB load.
-     - Not covered yet. The helper is chosen in the Specification. The part
-       with fd_ecl_chain4 adds the bias bench with VB loaded by its tail count.
+     - The bias bench with VB loaded by 14 tails at both corners, and through
+       bias_current_range at both supply ends and temperatures, and
+       test_bias_bench_against_mirror_equation (within 2 %). The circuit has
+       since changed. The beta helper and its diodes are gone, and the
+       reference is a diode-connected device (Specification, section
+       "fd_bias_mirror").
    * - 7
      - fd_cml2cmos puts at least 2.15 V across a follower and forward-biases a
        pair loaded to VDD, and no VCE was measured in three cells.
      - serious
      - A vce bench runs on every cell with an npn13G2 and fails on a device
        with no figure. In fd_cml2cmos it also bounds the MOS terminal pairs.
-     - Not covered yet. The headroom study adds the vce benches and the case
-       of an uncovered npn13G2, and fd_cml2cmos adds its MOS bound.
+     - Partly. The vce bench runs on fd_bias_mirror and fd_ecl_latch, and
+       tests/test_vce_bench.py holds the case of an uncovered npn13G2.
+       fd_cml2cmos, fd_ecl_and and fd_prescaler are not built yet, and
+       fd_cml2cmos will add its MOS bound.
    * - 8
      - Deleting the RZ dummy raises the ripple by only 2 to 7 points, and with
        data held at 0 it changes nothing.
@@ -99,17 +110,18 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - The xschem output is scanned and compared with the topology, and the
        project's ngspice runs fail on an error, a failed measure or a short
        run.
-     - Partly. tests/test_xschem.py stops the build on a misspelt symbol and
-       compares the netlist with the topology. The truncated run and the failed
-       measure are not covered yet, and the headroom study will cover them.
+     - tests/test_xschem.py stops the build on a misspelt symbol and compares
+       the netlist with the topology. tests/test_spice.py holds a truncated
+       run and a failed measure, both of which must fail.
    * - 10
      - The off level-1 pair reaches 1.602 V with wcs models at 27 C, a point no
        signed corner ran.
      - serious
      - VCE rows run 27 C and 125 C at both corners and supply ends, with a
        50 mV static margin.
-     - Not covered yet. The headroom study adds the vce rows and a test just
-       past the margin.
+     - The vce rows of fd_bias_mirror and fd_ecl_latch, at every combination
+       of 3.135 V and 3.465 V with 27 C and 125 C in both corners, and the
+       50 mV margin test of tests/test_headroom.py.
    * - 11
      - The xschem netlist comments out .subckt and starts with an absolute
        path, so it is no LVS reference and differs between build folders.
@@ -154,4 +166,29 @@ Specification (sections "Circuits chosen before the template was frozen" and
 Cases from the second review
 ============================
 
-Entered with the issue that takes them.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 60
+
+   * - case
+     - failing case
+     - handling
+   * - 1
+     - The imbalance windows split each clock-edge pulse in half, so unequal
+       pulses cancel.
+     - Not built yet. The rule is written in the Specification (section
+       "Benches to come"), and the pending rows of div2_imbalance and
+       rz_imbalance state it.
+   * - 2
+     - The bias row skipped the supply ends.
+     - Held, because the bias bench measured +24.2 % on the previous circuit
+       (tt, 125 C, 3.465 V). The reference change fixed it (Specification,
+       section "fd_bias_mirror"), and the project rows bias_current_range and
+       latch_swing_range cover it.
+   * - 3
+     - The modulus pair had no path to fd_div23 inside fd_prescaler.
+     - Handled in the template. fd_bias_mirror carries the signal, clock and
+       modulus pairs through, and fd_ef_shift and fd_term50 must carry the
+       modulus pair through (Specification, section "Track functions"). Their
+       pending rows say so. The junction walk over every array is not built
+       yet.

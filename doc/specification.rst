@@ -69,13 +69,36 @@ The resistors of the level plan are sized from fixed drops, defined in
    * - SINK_DROP
      - 0.4 V
      - the lower shift resistor, from level B to the sink collector
-   * - REFERENCE_COLLECTOR_DROP
-     - 0.3 V
-     - the reference collector resistor of fd_bias_mirror
 
 SINK_DROP keeps the follower sink under its VCE limit at VCC = 3.465 V.
-REFERENCE_COLLECTOR_DROP does the same for the reference device of the bias
-mirror.
+
+Logic levels
+------------
+
+The logic levels of fd_ecl_latch are defined in ``flint_divider/levels.py`` as
+expressions of the corner parameters vdd and vbe. The logic check states the
+same expressions in ``signoff/ecl.toml``, and ``tests/test_config.py`` holds the
+two equal. Level A is written as vdd - vbe plus a constant. Level B is written
+as 0.4 (vdd - vbe) plus a constant, because the level shift takes up part of
+any change in vdd - vbe. The logic runs of ``signoff/ecl.toml`` at tt and ss
+showed level B about 30 mV apart while vdd - vbe moved 75 mV.
+
+Headroom
+--------
+
+A DC level plan of each cell checks every npn13G2 against its VCE limit and
+saturation floors, and the tail current and swing against their bounds, at both
+corners, both supply ends, 27 C and 125 C. A parameter set that fails any of
+these checks is refused. The limits, the method and the tables of the
+committed cells are given in the Headroom document.
+
+The plan takes VBE and beta from ``flint_divider/data/vbe_npn13g2.csv``, which
+``tools/vbe_table.py`` measures from the kit's models. It takes resistances from
+``flint_divider/resistors.py``, whose width offset is that of the kit's
+subcircuit plus the r3_cmc model's own. ``tests/test_resistors.py`` compares
+those resistances with ngspice for rppd and rsil, with typ and wcs models, at
+-40 C, 27 C and 125 C, and bounds the difference at 0.1 %. In the run made when
+the offset was corrected, every point agreed within 0.01 %.
 
 Slice template
 ==============
@@ -169,9 +192,9 @@ receives.
 The divided output of a divider leaves on its right clock track at level B, so
 it lands on the next divider's clock pair. A slice that carries a pair without
 using it passes it straight through on Metal2. fd_bias_mirror carries the
-signal, clock and modulus pairs through. fd_ef_shift and fd_term50 will carry
-the modulus pair through, so that the modulus control can reach fd_div23 inside
-fd_prescaler.
+signal, clock and modulus pairs through. fd_ef_shift and fd_term50 must carry
+the modulus pair through as well, so that the modulus control can reach
+fd_div23 inside fd_prescaler.
 
 Cells
 =====
@@ -253,15 +276,26 @@ follower_current. The loads are 1.0 um wide and the other resistors 0.5 um.
 fd_bias_mirror
 --------------
 
-fd_bias_mirror drives VB. The reference resistor RREF runs from VCC into the
-node NR, and RC runs from NR into the collector of the reference device QR. QR
-has the same Nx as the tail, its base on VB and an emitter resistor RE equal to
-the tail's. The beta helper QH takes its base from NR and drives VB from its
-emitter. The helper's collector is fed from VCC through the diode-connected
-devices QDA and QDB, because a helper collector on VCC would exceed the VCE
-limit. The reference current follows VCC minus about two VBE, so the level
-shifts grow with the supply. RREF is chosen so that the typical corner sits in
-the middle of the tt to ss spread.
+fd_bias_mirror drives VB. The reference resistor RREF (rppd) runs from VCC
+into VB. The diode-connected device QR, with collector and base on VB, and its
+emitter resistor RE carry the reference current to VEE. QR has the Nx of the
+tail and RE equals the tail's emitter resistor RT, so the mirror copies 1:1.
+
+The reference current follows VCC less one VBE and the emitter drop. An earlier
+circuit added a beta helper with a diode stack on its collector, so its
+reference followed VCC less two VBE and the emitter drop. The bias bench on the
+extracted netlist (``signoff sim signoff/ecl.toml bias`` at each point) gave
+that circuit a tail current from -14.3 % (ss, 27 C, 3.135 V) to +24.2 % (tt,
+125 C, 3.465 V). The same runs on the present circuit give -12.4 % to +12.3 %
+over both corners, both supply ends, 27 C and 125 C.
+
+The base currents of the tails and sinks on VB load the reference. The key
+vb_loads states their count, which is 14 for the tails and sinks of
+fd_ecl_chain4. The generator centres RREF so that the middle of the tail
+current's spread over those eight points is the parameter set's tail_current
+(centred_reference in ``flint_divider/topology/bias_mirror.py``). An array with
+more tails on VB than vb_loads draws less tail current, so a parameter set must
+state the load of the array that it biases.
 
 .. list-table::
    :header-rows: 1
@@ -306,11 +340,13 @@ the middle of the tt to ss spread.
      - 0.25 mA
    * - resistor
      - rppd
-   * - nx
-     - reference 3, helper 1, diode 1
+   * - vb_loads
+     - 14
+   * - nx.reference
+     - 3
 
-RE is EMITTER_DROP / tail_current and RC is REFERENCE_COLLECTOR_DROP /
-tail_current. All three resistors are 0.5 um wide.
+RE has the width and length of RT. RREF is 0.5 um wide, and its length follows
+from the centring.
 
 Circuits chosen before the template was frozen
 ==============================================
@@ -375,5 +411,51 @@ fd_ecl_latch and fd_bias_mirror are listed below.
    * - lock
      - that the limits files equal the locked copies and are included
 
-fd_bias_mirror holds no logic, so the bias bench (``benches/bias.py``) stands
-in for the logic check on it.
+fd_bias_mirror holds no logic, so the bias bench stands in for the logic check
+on it.
+
+Benches
+-------
+
+The benches run on the extracted netlists and print the figures that the
+specification rows judge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - script
+     - testbench
+     - figures
+   * - bias
+     - ``benches/bias.py``
+     - fd_bias_mirror with VB loaded by 14 tails of the latch's size, operating
+       point
+     - itail_ua, itail_err_pct, vb_v
+   * - vce_bias, vce_latch
+     - ``benches/vce.py``
+     - fd_bias_mirror under a supply ramp, or fd_ecl_latch clocked at 10 GHz
+       with data at 5 GHz and VB fed from fd_bias_mirror, short transient
+     - vce_max_v, vce_device_count
+   * - latch
+     - ``benches/latch.py``
+     - fd_ecl_latch with VB fed from fd_bias_mirror, transient through a
+       transparent and a hold phase
+     - swing_v, swing_err_pct, delay_ps
+
+The vce bench measures every npn13G2 of the extracted netlist, including those
+inside subcircuits. It fails when any npn13G2 gets no figure.
+
+``signoff/ecl.toml`` adds two rows of the project to the locked ones.
+bias_current_range and latch_swing_range apply the limits of bias_current and
+latch_swing at VCC = 3.135 V and 3.465 V and at 27 C and 125 C, in both
+corners.
+
+Benches to come
+---------------
+
+The div2 and rz benches compute imbalance_pct twice, once with the averaging
+windows starting at the clock crossings and once a quarter input period later,
+and report the larger peak-to-peak. A window that starts at a crossing splits
+each clock-edge pulse in half, so unequal pulses would cancel. Each bench must
+be tested with unequal pulses centred on the crossings.

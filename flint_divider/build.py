@@ -1,7 +1,7 @@
 import shutil
 from pathlib import Path
 
-from . import lef, params, topology, verilog, xschem
+from . import headroom, lef, params, topology, verilog, xschem
 from .layout import plan, script
 
 VIEWS = (".sch", ".sym", ".spice", ".py", ".lef", ".v")
@@ -19,6 +19,7 @@ def build_cell(source, build_root="build"):
     """Every view of one cell from its parameter set, under build_root."""
     parameter_set = params.load(source)
     design = topology.build(parameter_set)
+    headroom.check(parameter_set, design)
     cell = design.cell
     origin = relative(source)
 

@@ -39,6 +39,20 @@ def command_build(arguments):
     return 1 if failed else 0
 
 
+def command_headroom(arguments):
+    from . import headroom
+
+    text = headroom.document()
+    target = Path(arguments.build) / "doc" / "headroom.rst"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print("wrote %s" % target)
+    if arguments.update:
+        Path("doc/headroom.rst").write_text(text)
+        print("updated doc/headroom.rst")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="flint-divider")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,6 +61,10 @@ def main(argv=None):
     builder.add_argument("--build", default="build", help="build folder")
     builder.add_argument("--update", action="store_true", help="copy the built views over the committed ones")
     builder.set_defaults(handler=command_build)
+    study = commands.add_parser("headroom", help="write the headroom tables of the committed parameter sets")
+    study.add_argument("--build", default="build", help="build folder")
+    study.add_argument("--update", action="store_true", help="also write doc/headroom.rst")
+    study.set_defaults(handler=command_headroom)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

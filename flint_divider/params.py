@@ -4,6 +4,8 @@ from pathlib import Path
 
 import yaml
 
+PROJECT = Path(__file__).resolve().parents[1]
+
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 RESISTORS = ("rppd", "rsil")
 NX_RANGE = (1, 10)
@@ -12,7 +14,7 @@ NX_RANGE = (1, 10)
 SIGNED_SUPPLY = {"ecl": 3.3, "tspc": 1.2}
 
 ECL_LATCH_ROLES = ("data", "hold", "clock", "tail", "follower", "sink")
-BIAS_ROLES = ("reference", "helper", "diode")
+BIAS_ROLES = ("reference",)
 
 SCHEMA = {
     "fd_ecl_latch": {
@@ -33,6 +35,7 @@ SCHEMA = {
             "nx": BIAS_ROLES,
             "resistor": None,
             "supply": "V",
+            "vb_loads": "count",
         },
     },
 }
@@ -57,6 +60,7 @@ class Params:
     follower_current: float = 0.0
     swing: float = 0.0
     nx: dict = field(default_factory=dict)
+    vb_loads: int = 0
 
 
 def parse_quantity(text, unit, path, key):
@@ -130,6 +134,10 @@ def load(path):
         raw = data[key]
         if key == "nx":
             values[key] = parse_nx(raw, unit, path)
+        elif unit == "count":
+            if isinstance(raw, bool) or not isinstance(raw, int) or raw < 1:
+                raise ParamError(path, key, "expected a whole number of at least 1, got %r" % (raw,))
+            values[key] = raw
         elif key == "resistor":
             if raw not in RESISTORS:
                 raise ParamError(path, key, "resistor %r is not one of %s" % (raw, ", ".join(RESISTORS)))

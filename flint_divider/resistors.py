@@ -1,22 +1,30 @@
 from . import template
 
-# typical sheet resistance, end resistance and width offset of the kit's models
+# sheet resistance per corner, end resistance, width offset (subcircuit and
+# model offsets added) and temperature
+# coefficients of the kit's resistor models (body tc1, tc2; end tc1rc, tc2rc)
 MODELS = {
-    "rppd": {"rsh": 260.0, "rz": 35e-6, "dw": 0.006e-6, "wmin": 0.5e-6, "lmin": 0.5e-6},
-    "rsil": {"rsh": 7.0, "rz": 4.5e-6, "dw": 0.01e-6, "wmin": 0.5e-6, "lmin": 0.5e-6},
+    "rppd": {"rsh": {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}, "rz": 35e-6, "dw": 0.012e-6,
+             "tc": (170e-6, 0.4e-6), "tcrc": (-950e-6, 0.0), "wmin": 0.5e-6, "lmin": 0.5e-6},
+    "rsil": {"rsh": {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}, "rz": 4.5e-6, "dw": 0.02e-6,
+             "tc": (3100e-6, 0.3e-6), "tcrc": (3100e-6, 0.3e-6), "wmin": 0.5e-6, "lmin": 0.5e-6},
 }
+TNOM = 27.0
 
 
-def resistance(model, w, l):
+def resistance(model, w, l, corner="typ", temp=TNOM):
     m = MODELS[model]
-    return 2 * m["rz"] / w + m["rsh"] * l / (w + m["dw"])
+    delta = temp - TNOM
+    body = m["rsh"][corner] * l / (w + m["dw"]) * (1 + m["tc"][0] * delta + m["tc"][1] * delta ** 2)
+    ends = 2 * m["rz"] / w * (1 + m["tcrc"][0] * delta + m["tcrc"][1] * delta ** 2)
+    return body + ends
 
 
 def length_for(model, ohms, w):
-    """Body length in metres that gives a resistance at the typical corner."""
+    """Body length in metres that gives a resistance at the typical corner and 27 C."""
     m = MODELS[model]
     body = ohms - 2 * m["rz"] / w
-    l = body * (w + m["dw"]) / m["rsh"]
+    l = body * (w + m["dw"]) / m["rsh"]["typ"]
     l = template.snap(l * 1e6) * 1e-6
     if l < m["lmin"] - 1e-12:
         raise ValueError("%s of %.0f ohm at w = %.2f um needs l = %.3f um, below the kit's minimum"

@@ -5,7 +5,11 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURES = ("error", "failed", "aborted", "singular matrix", "timestep too small", "could not find", "unknown subckt",
-            "no such vector")
+            "no such vector", "interrupted")
+
+# the last time point, for a run that must reach its stop time
+TRAN_END = ("let tran_end = time[length(time)-1]", "echo \"tran_end_s = $&tran_end\"")
+SHORT_STOP = 0.01
 
 
 class SimulationError(Exception):
@@ -19,13 +23,40 @@ def environment():
     return env
 
 
-def run(deck, folder, name="run"):
-    """Run one ngspice deck in its own folder and return the figures it echoed."""
+def kit_init(folder):
+    """A .spiceinit in the run folder that loads the kit's compiled models.
+
+    The kit's rppd and rsil are r3_cmc devices, which ngspice takes from an OSDI
+    library; signoff sets SPICE_USERINIT_DIR for its own runs, and then nothing is written.
+    """
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return None
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be loaded")
+    osdi = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set ng_nomodcheck", "set num_threads=1"]
+    for name in ("psp103.osdi", "r3_cmc.osdi"):
+        if not (osdi / name).is_file():
+            raise SimulationError("the kit has no %s" % name)
+        lines.append("osdi %s" % (osdi / name))
+    init = Path(folder) / ".spiceinit"
+    init.write_text("\n".join(lines) + "\n")
+    return init
+
+
+def run(deck, folder, name="run", stop=None):
+    """Run one ngspice deck in its own folder and return the figures it echoed.
+
+    With stop, the deck must echo the lines of TRAN_END after its transient, and a run that ends
+    short of stop fails.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / (name + ".cir")
     log = folder / (name + ".log")
     path.write_text(deck)
+    kit_init(folder)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(),
                                 capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
@@ -37,7 +68,10 @@ def run(deck, folder, name="run"):
     log.write_text(output)
     if result.returncode != 0:
         raise SimulationError("ngspice exited with %d on %s" % (result.returncode, path))
-    return parse(output, path)
+    figures = parse(output, path)
+    if stop is not None:
+        check_stop(figures, stop, path)
+    return figures
 
 
 def parse(output, path="deck"):
@@ -58,3 +92,9 @@ def require(figures, names, path="deck"):
     if missing:
         raise SimulationError("%s printed no %s" % (path, ", ".join(missing)))
     return [figures[name] for name in names]
+
+
+def check_stop(figures, stop, path="deck"):
+    (end,) = require(figures, ["tran_end_s"], path)
+    if end < stop * (1 - SHORT_STOP):
+        raise SimulationError("%s: the transient stopped at %g s, short of %g s" % (path, end, stop))

@@ -69,7 +69,6 @@ ROUTE_WIDTH = 0.24
 EMITTER_DROP = 0.2
 SHIFT_DROP = 0.8
 SINK_DROP = 0.4
-REFERENCE_COLLECTOR_DROP = 0.3
 
 # rails: kit current-density limits (SG13G2 Process Specification, section
 # 2.15) and the drop budget of an array

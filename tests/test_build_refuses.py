@@ -23,3 +23,17 @@ def test_refused_set_writes_nothing(case, tmp_path, monkeypatch):
 
     assert str(source) in str(caught.value)
     assert sorted(tmp_path.rglob("*")) == before
+
+
+def test_headroom_refusal_writes_nothing(tmp_path, monkeypatch):
+    source = tmp_path / "cells" / "fd_ecl_latch" / "fd_ecl_latch.yaml"
+    source.parent.mkdir(parents=True)
+    shutil.copy(Path(__file__).resolve().parent / "cases" / "headroom" / "rsil_loads" / "fd_ecl_latch.yaml", source)
+    before = sorted(tmp_path.rglob("*"))
+
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ParamError) as caught:
+        build_cell(source, tmp_path / "build")
+
+    assert caught.value.key == "resistor"
+    assert sorted(tmp_path.rglob("*")) == before

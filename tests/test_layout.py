@@ -64,11 +64,11 @@ def test_vee_on_an_upper_head_is_refused():
         plan(built, devices)
 
 
-def test_collector_on_vb_is_refused():
+def test_upper_head_on_vb_is_refused():
     built = design("fd_bias_mirror")
     devices = netlist_devices(built)
-    helper = next(device for device in devices if device.name == "QH")
-    helper.nets = ["VB", "NR", "NH", "VEE"]
+    reference = next(device for device in devices if device.name == "RREF")
+    reference.nets = ["VB", "VCC"]
     with pytest.raises(LayoutError, match="VB"):
         plan(built, devices)
 

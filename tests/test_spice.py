@@ -40,3 +40,47 @@ def test_run_echoes_figures(tmp_path):
     deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb_v = $&v(b)\"\n.endc\n.end\n"
     figures = spice.run(deck, tmp_path)
     assert figures["vb_v"] == pytest.approx(1.5, rel=1e-6)
+
+
+def transient(control):
+    return "\n".join(["rc step", "v1 a 0 pulse(0 1 0.1n 20p 20p 1n 2n)", "r1 a b 1k", "c1 b 0 0.1p",
+                      ".control", "set num_threads=1"] + control + list(spice.TRAN_END) + [".endc", ".end", ""])
+
+
+def test_transient_that_reaches_its_stop_passes(tmp_path):
+    figures = spice.run(transient(["tran 1p 2n"]), tmp_path, stop=2e-9)
+    assert figures["tran_end_s"] == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_transient_shorter_than_its_stop_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="short of"):
+        spice.run(transient(["tran 1p 1n"]), tmp_path, stop=2e-9)
+
+
+def test_interrupted_transient_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(transient(["stop when time > 1n", "tran 1p 2n"]), tmp_path, stop=2e-9)
+
+
+def test_transient_without_its_end_fails(tmp_path):
+    deck = "rc step\nv1 a 0 1\nr1 a b 1k\nc1 b 0 0.1p\n.control\ntran 1p 2n\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError, match="tran_end_s"):
+        spice.run(deck, tmp_path, stop=2e-9)
+
+
+def test_stop_within_one_percent_passes():
+    spice.check_stop({"tran_end_s": 1.995e-9}, 2e-9)
+    with pytest.raises(spice.SimulationError):
+        spice.check_stop({"tran_end_s": 1.97e-9}, 2e-9)
+
+
+def test_failed_control_measure_fails(tmp_path):
+    deck = transient(["tran 1p 2n", "meas tran vtop when v(b)=5", "echo \"vtop_s = $&vtop\""])
+    with pytest.raises(spice.SimulationError, match="failed"):
+        spice.run(deck, tmp_path, stop=2e-9)
+
+
+def test_failed_dot_measure_fails(tmp_path):
+    deck = transient(["tran 1p 2n"]).replace(".control", ".meas tran vtop when v(b)=5\n.control")
+    with pytest.raises(spice.SimulationError, match="failed"):
+        spice.run(deck, tmp_path, stop=2e-9)

@@ -29,7 +29,7 @@ C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RSA1
 model=rppd
 spiceprefix=X
 w=5e-07
-l=5.955e-06
+l=6.025e-06
 body=VEE
 b=0
 m=1
@@ -40,7 +40,7 @@ C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RSB1
 model=rppd
 spiceprefix=X
 w=5e-07
-l=2.84e-06
+l=2.875e-06
 body=VEE
 b=0
 m=1
@@ -60,7 +60,7 @@ C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RE1
 model=rppd
 spiceprefix=X
 w=5e-07
-l=1.285e-06
+l=1.3e-06
 body=VEE
 b=0
 m=1
@@ -71,7 +71,7 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RL1
 model=rppd
 spiceprefix=X
 w=1e-06
-l=2.05e-06
+l=2.065e-06
 body=VEE
 b=0
 m=1
@@ -118,7 +118,7 @@ C {sg13g2_pr/rppd.sym} 960 160 0 0 {name=RT
 model=rppd
 spiceprefix=X
 w=5e-07
-l=1.285e-06
+l=1.3e-06
 body=VEE
 b=0
 m=1
@@ -156,7 +156,7 @@ C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RL2
 model=rppd
 spiceprefix=X
 w=1e-06
-l=2.05e-06
+l=2.065e-06
 body=VEE
 b=0
 m=1
@@ -167,7 +167,7 @@ C {sg13g2_pr/rppd.sym} 720 320 0 0 {name=RE2
 model=rppd
 spiceprefix=X
 w=5e-07
-l=1.285e-06
+l=1.3e-06
 body=VEE
 b=0
 m=1
@@ -187,7 +187,7 @@ C {sg13g2_pr/rppd.sym} 1200 320 0 0 {name=RSB2
 model=rppd
 spiceprefix=X
 w=5e-07
-l=2.84e-06
+l=2.875e-06
 body=VEE
 b=0
 m=1
@@ -198,7 +198,7 @@ C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RSA2
 model=rppd
 spiceprefix=X
 w=5e-07
-l=5.955e-06
+l=6.025e-06
 body=VEE
 b=0
 m=1

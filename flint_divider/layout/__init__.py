@@ -166,8 +166,9 @@ def connect_terminal(drawing, terminal, tracks):
         return None
 
     if net == "VB":
-        if terminal.kind != "npn" or terminal.pin == "C":
-            raise LayoutError("%s: %s.%s on VB must be an npn13G2 base or emitter" % (drawing.cell, terminal.device, terminal.pin))
+        if terminal.kind != "npn" and not is_res_low:
+            raise LayoutError("%s: %s.%s on VB must be an npn13G2 terminal or a lower resistor head"
+                              % (drawing.cell, terminal.device, terminal.pin))
         stack(drawing, x, y, first, "Metal3")
         if first == "Metal1":
             pad(drawing, "Metal2", x, y)

@@ -1,55 +1,58 @@
+from .. import params as parameter_sets
 from .. import resistors, template
 from . import Device, Port, Topology
 
 WIDTH = 0.5e-6
-
-# follower and reference VBE near 27 C and near 125 C, for centring the
-# reference between tt and ss until the measured VBE table replaces them
-VBE_TT = 0.80
-VBE_SS = 0.68
-HELPER_VBE_TT = 0.72
-HELPER_VBE_SS = 0.58
-SS_SUPPLY = 3.135
-SS_SHEET = 286.0 / 260.0 * (1 + 170e-6 * 98)
+CENTRING_STEPS = 6
 
 
-def reference_ohms(params):
-    node_tt = template.EMITTER_DROP + VBE_TT + HELPER_VBE_TT
-    node_ss = template.EMITTER_DROP + VBE_SS + HELPER_VBE_SS
-    # current at each corner for a resistor of 1 ohm, then centre the pair
-    tt = params.supply - node_tt
-    ss = (SS_SUPPLY - node_ss) / SS_SHEET
-    return (tt + ss) / 2 / params.tail_current
-
-
-def build(params):
-    nx = params.nx
-    iref = params.tail_current
-    rref = reference_ohms(params)
-    remit = template.EMITTER_DROP / iref
-    rcoll = template.REFERENCE_COLLECTOR_DROP / iref
-
-    def npn(name, c, b, e, role, count):
-        return Device(name, "npn13G2", {"C": c, "B": b, "E": e, "S": "VEE"}, role, nx=count, group=role)
-
-    def res(name, top, bottom, role, ohms):
-        length = resistors.length_for(params.resistor, ohms, WIDTH)
-        return Device(name, params.resistor, {"P": top, "M": bottom}, role, w=WIDTH, l=length, group=role)
-
-    devices = [
-        npn("QDA", "VCC", "VCC", "N1", "diode", nx["diode"]),
-        npn("QDB", "N1", "N1", "NH", "diode", nx["diode"]),
-        npn("QH", "NH", "NR", "VB", "helper", nx["helper"]),
-        res("RREF", "VCC", "NR", "reference", rref),
-        res("RC", "NR", "NC", "reference", rcoll),
-        npn("QR", "NC", "VB", "NE", "reference", nx["reference"]),
-        res("RE", "NE", "VEE", "emitter", remit),
+def devices(params, reference_ohms, tail_emitter):
+    length = resistors.length_for(params.resistor, reference_ohms, WIDTH)
+    return [
+        Device("RREF", params.resistor, {"P": "VCC", "M": "VB"}, "reference", w=WIDTH, l=length, group="reference"),
+        Device("QR", "npn13G2", {"C": "VB", "B": "VB", "E": "NE", "S": "VEE"}, "reference",
+               nx=params.nx["reference"], group="reference"),
+        Device("RE", tail_emitter.model, {"P": "NE", "M": "VEE"}, "emitter",
+               w=tail_emitter.w, l=tail_emitter.l, group="reference"),
     ]
+
+
+def centred_reference(params, latch_design):
+    """Reference resistor that puts the middle of the tail current's spread on the parameter set's value.
+
+    The spread is taken over both corners, 27 C and 125 C and both supply ends,
+    with VB loaded by the parameter set's count of tails.
+    """
+    from .. import headroom
+
+    tail = latch_design.device("QT")
+    emitter = latch_design.device("RT")
+    ratio = tail.nx / params.nx["reference"]
+    if abs(ratio - 1) > 1e-9:
+        raise parameter_sets.ParamError(params.path, "nx.reference",
+                                        "must equal the tail's Nx (%d), so that the mirror copies 1:1" % tail.nx)
+    ohms = (params.supply - 1.0) / params.tail_current
+    for _ in range(CENTRING_STEPS):
+        trial = Topology(params.cell, [], devices(params, ohms, emitter))
+        currents = headroom.tail_spread(trial, latch_design, params.vb_loads)
+        middle = (max(currents) + min(currents)) / 2
+        ohms *= middle / params.tail_current
+    return ohms, emitter
+
+
+def build(params, latch_design=None):
+    from .. import topology
+
+    if latch_design is None:
+        latch_design = topology.build(parameter_sets.load(
+            parameter_sets.PROJECT / "cells" / "fd_ecl_latch" / "fd_ecl_latch.yaml"))
+    ohms, emitter = centred_reference(params, latch_design)
     ports = [Port("VB", "output")]
     for track in template.TRACKS:
         for suffix in ("P", "N"):
             name = track.name[0].upper() + suffix
             ports.append(Port(name, "inout", track.name, "both", "", feed=name))
     ports += [Port("VCC", "inout"), Port("VEE", "inout")]
-    derived = {"reference_ohm": rref, "emitter_ohm": remit, "collector_ohm": rcoll}
-    return Topology(params.cell, ports, devices, derived=derived)
+    design = Topology(params.cell, ports, devices(params, ohms, emitter))
+    design.derived = {"reference_ohm": ohms, "emitter_ohm": resistors.resistance(emitter.model, emitter.w, emitter.l)}
+    return design

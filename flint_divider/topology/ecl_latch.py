@@ -15,11 +15,16 @@ def res(params, name, top, bottom, role, ohms, width, group):
     return Device(name, params.resistor, {"P": top, "M": bottom}, role, w=width, l=length, group=group)
 
 
+def load_resistance(swing, tail_current):
+    """Load of a current-mode pair for a differential peak-to-peak swing."""
+    return swing / (2 * tail_current)
+
+
 def build(params):
     nx = params.nx
     itail = params.tail_current
     ifollow = params.follower_current
-    load = params.swing / (2 * itail)
+    load = load_resistance(params.swing, itail)
     emitter = template.EMITTER_DROP / itail
     sink_emitter = template.EMITTER_DROP / ifollow
     shift = template.SHIFT_DROP / ifollow

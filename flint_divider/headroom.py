@@ -1,0 +1,497 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import params as parameter_sets
+from . import resistors, vbe
+
+PROJECT = Path(__file__).resolve().parents[1]
+
+VCE_LIMIT = 1.6
+VCE_MARGIN = 0.05
+VCE_FLOOR = 0.35
+VBC_CEILING = 0.3
+WINDOW_FLOOR = 0.05
+SWING_TOLERANCE = 0.20
+CURRENT_TOLERANCE = 0.15
+
+# the emitter of a pair that carries only leakage sits at most this far
+# below the higher base; the plan takes both ends of that range
+LEAKAGE_VBE = 0.4
+
+# devices that must stay out of saturation: level 2, level 3 and the sinks
+SATURATION_ROLES = ("clock", "tail", "sink", "reference")
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    hbt: str
+    res: str
+    temp: float
+    vcc: float
+
+    def __str__(self):
+        return "%s, %g C, VCC %.3f V" % (self.corner, self.temp, self.vcc)
+
+
+CORNERS = (("tt", "typ", "typ"), ("ss", "wcs", "wcs"))
+TEMPERATURES = (27.0, 125.0)
+SUPPLIES = (3.135, 3.465)
+
+
+def conditions(temperatures=TEMPERATURES, supplies=SUPPLIES):
+    return [Condition(name, hbt, res, temp, vcc)
+            for name, hbt, res in CORNERS for temp in temperatures for vcc in supplies]
+
+
+class HeadroomError(parameter_sets.ParamError):
+    pass
+
+
+@dataclass
+class DeviceReport:
+    name: str
+    role: str
+    vce_max: float = -math.inf
+    vce_max_at: object = None
+    vce_min: float = math.inf
+    vce_min_at: object = None
+    vbc_max: float = -math.inf
+    vbc_max_at: object = None
+
+
+@dataclass
+class Report:
+    cell: str
+    devices: dict = field(default_factory=dict)
+    currents: list = field(default_factory=list)
+    swings: list = field(default_factory=list)
+    window: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+
+# device currents
+
+def resistance(device, condition):
+    return resistors.resistance(device.model, device.w, device.l, condition.res, condition.temp)
+
+
+def device_vbe(condition, current, nx):
+    return vbe.vbe(condition.hbt, condition.temp, current / nx)
+
+
+def device_beta(condition, current, nx):
+    return vbe.beta(condition.hbt, condition.temp, current / nx)
+
+
+def table_range(nx):
+    currents = next(iter(vbe.load().curves.values())).currents
+    return currents[0] * nx * (1 + 1e-9), currents[-1] * nx * (1 - 1e-9)
+
+
+def bisect(function, low, high, steps=48):
+    """Root of a function that rises through zero between low and high."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        raise ValueError("no root between %g and %g" % (low, high))
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def degenerated_current(condition, base, nx, emitter_ohms):
+    """Collector current of an npn13G2 with its base at a voltage and an emitter resistor to VEE."""
+    low, high = table_range(nx)
+
+    def excess(current):
+        beta = device_beta(condition, current, nx)
+        return device_vbe(condition, current, nx) + current * (1 + 1 / beta) * emitter_ohms - base
+
+    if excess(low) > 0:
+        raise ValueError("base at %.3f V drives less than the VBE table's lowest current" % base)
+    if excess(high) < 0:
+        raise ValueError("base at %.3f V drives more than the VBE table's highest current" % base)
+    return bisect(excess, low, high)
+
+
+def bias_point(bias, tail, tail_emitter, loads, condition):
+    """VB and the reference current of fd_bias_mirror with its rail loaded by identical tails."""
+    reference = bias.device("RREF")
+    diode = bias.device("QR")
+    emitter = bias.device("RE")
+    r_reference = resistance(reference, condition)
+    r_emitter = resistance(emitter, condition)
+    r_tail = resistance(tail_emitter, condition)
+
+    def surplus(vb):
+        current = degenerated_current(condition, vb, diode.nx, r_emitter)
+        drawn = current * (1 + 1 / device_beta(condition, current, diode.nx))
+        load = degenerated_current(condition, vb, tail.nx, r_tail)
+        drawn += loads * load / device_beta(condition, load, tail.nx)
+        return drawn - (condition.vcc - vb) / r_reference
+
+    def least_base(nx, emitter_ohms):
+        current = table_range(nx)[0]
+        beta = device_beta(condition, current, nx)
+        return device_vbe(condition, current, nx) + current * (1 + 1 / beta) * emitter_ohms
+
+    low = max(least_base(diode.nx, r_emitter), least_base(tail.nx, r_tail)) + 1e-4
+    vb = bisect(surplus, low, condition.vcc - 0.5)
+    return vb
+
+
+# level plans: node voltages of every phase of a cell
+
+def latch_phases(design, condition, vb):
+    devices = {device.name: device for device in design.devices}
+    tail = degenerated_current(condition, vb, devices["QT"].nx, resistance(devices["RT"], condition))
+    sink = degenerated_current(condition, vb, devices["QS1"].nx, resistance(devices["RE1"], condition))
+    load = resistance(devices["RL1"], condition)
+    upper = resistance(devices["RSA1"], condition)
+    lower = resistance(devices["RSB1"], condition)
+
+    def v(name, current):
+        return device_vbe(condition, current, devices[name].nx)
+
+    follower_base = sink / device_beta(condition, sink, devices["QF1"].nx)
+    vcc = condition.vcc
+    high = vcc - follower_base * load
+    low = high - tail * load
+    level_a = (high - v("QF1", sink), low - v("QF1", sink))
+    level_b = tuple(level - sink * upper for level in level_a)
+    common = {
+        "VCC": vcc, "VEE": 0.0, "VB": vb,
+        "NT": vb - v("QT", tail), "NS1": vb - v("QS1", sink), "NS2": vb - v("QS2", sink),
+    }
+
+    phases = []
+    for state in (1, 0):
+        q, qn = (level_a if state else level_a[::-1])
+        xp, xn = (high, low) if state else (low, high)
+        outputs = {"XP": xp, "XN": xn, "Q": q, "QN": qn,
+                   "QB": q - sink * upper, "QBN": qn - sink * upper,
+                   "KS1": q - sink * (upper + lower), "KS2": qn - sink * (upper + lower)}
+        for transparent in (True, False):
+            clock_high, clock_low = level_b
+            ck, ckn = (clock_high, clock_low) if transparent else (clock_low, clock_high)
+            d, dn = (q, qn)
+            et = clock_high - v("QC1", tail)
+            top = max(d, dn)
+            hold_top = max(q, qn)
+            if transparent:
+                ed_range = [top - v("QD1", tail)]
+                eh_range = [hold_top - v("QH1", tail), hold_top - LEAKAGE_VBE]
+            else:
+                ed_range = [top - v("QD1", tail), top - LEAKAGE_VBE]
+                eh_range = [hold_top - v("QH1", tail)]
+            for ed in ed_range:
+                for eh in eh_range:
+                    nodes = dict(common, **outputs)
+                    nodes.update({"D": d, "DN": dn, "CK": ck, "CKN": ckn, "ED": ed, "EH": eh, "ET": et})
+                    name = "%s, Q=%d" % ("transparent" if transparent else "hold", state)
+                    phases.append((name, nodes))
+    figures = {"tail": tail, "sink": sink, "swing": 2 * tail * load, "level_a": level_a[0],
+               "level_b": level_b[0], "shift": sink * upper}
+    return phases, figures
+
+
+def bias_phases(design, condition, vb):
+    diode = design.device("QR")
+    current = degenerated_current(condition, vb, diode.nx, resistance(design.device("RE"), condition))
+    nodes = {"VCC": condition.vcc, "VEE": 0.0, "VB": vb,
+             "NE": vb - device_vbe(condition, current, diode.nx)}
+    return [("bias", nodes)], {"reference": current}
+
+
+# evaluation
+
+def evaluate(design, phases_at, conditions_):
+    report = Report(design.cell)
+    for device in design.devices:
+        if device.model == "npn13G2":
+            report.devices[device.name] = DeviceReport(device.name, device.role)
+    covered = set()
+    for condition in conditions_:
+        for phase, nodes in phases_at(condition):
+            for device in design.devices:
+                if device.model != "npn13G2":
+                    continue
+                try:
+                    c, b, e = (nodes[device.nets[pin]] for pin in ("C", "B", "E"))
+                except KeyError as error:
+                    raise HeadroomError(design.cell, device.name, "the level plan has no voltage for net %s" % error)
+                entry = report.devices[device.name]
+                where = (condition, phase)
+                if c - e > entry.vce_max:
+                    entry.vce_max, entry.vce_max_at = c - e, where
+                if c - e < entry.vce_min:
+                    entry.vce_min, entry.vce_min_at = c - e, where
+                if b - c > entry.vbc_max:
+                    entry.vbc_max, entry.vbc_max_at = b - c, where
+                covered.add(device.name)
+    missing = sorted(set(report.devices) - covered)
+    if missing:
+        raise HeadroomError(design.cell, missing[0], "the level plan gives no figure")
+    return report
+
+
+def judge(report):
+    problems = []
+    ceiling = VCE_LIMIT - VCE_MARGIN
+    for entry in report.devices.values():
+        if entry.vce_max > ceiling:
+            condition, phase = entry.vce_max_at
+            problems.append((entry.name, "VCE %.3f V at %s (%s) exceeds %.2f V, the %.1f V limit less the %.0f mV margin"
+                             % (entry.vce_max, condition, phase, ceiling, VCE_LIMIT, VCE_MARGIN * 1e3)))
+        if entry.role in SATURATION_ROLES:
+            if entry.vce_min < VCE_FLOOR:
+                condition, phase = entry.vce_min_at
+                problems.append((entry.name, "VCE %.3f V at %s (%s) is under %.2f V"
+                                 % (entry.vce_min, condition, phase, VCE_FLOOR)))
+            if entry.vbc_max >= VBC_CEILING:
+                condition, phase = entry.vbc_max_at
+                problems.append((entry.name, "forward VBC %.3f V at %s (%s) is not under %.2f V"
+                                 % (entry.vbc_max, condition, phase, VBC_CEILING)))
+    return problems
+
+
+def window(tail_low, sink_high):
+    """Slack of the tail above saturation at the low supply and of the sinks under the VCE ceiling at the high one."""
+    ceiling = VCE_LIMIT - VCE_MARGIN
+    tail_slack = min(tail_low) - VCE_FLOOR
+    sink_slack = ceiling - max(sink_high)
+    return {"tail_slack": tail_slack, "sink_slack": sink_slack, "width": tail_slack + sink_slack}
+
+
+def companion(cell):
+    return parameter_sets.load(PROJECT / "cells" / cell / (cell + ".yaml"))
+
+
+def latch_study(latch_params, latch_design, bias_design, bias_params, conditions_=None):
+    conditions_ = conditions_ or conditions()
+    tail = latch_design.device("QT")
+    tail_emitter = latch_design.device("RT")
+    figures = {}
+    plans = {}
+
+    def phases_at(condition):
+        if condition not in plans:
+            vb = bias_point(bias_design, tail, tail_emitter, bias_params.vb_loads, condition)
+            phases, values = latch_phases(latch_design, condition, vb)
+            figures[condition] = dict(values, vb=vb)
+            plans[condition] = phases
+        return plans[condition]
+
+    report = evaluate(latch_design, phases_at, conditions_)
+    report.problems = judge(report)
+
+    # window between the tail at the low supply and the sinks at the high one
+    tail_low, sink_high = [], []
+    for condition in conditions_:
+        for phase, nodes in phases_at(condition):
+            if condition.vcc == min(SUPPLIES):
+                tail_low.append(nodes["ET"] - nodes["NT"])
+            if condition.vcc == max(SUPPLIES):
+                sink_high += [nodes["KS1"] - nodes["NS1"], nodes["KS2"] - nodes["NS2"]]
+    if tail_low and sink_high:
+        report.window = window(tail_low, sink_high)
+        report.problems += judge_window(report.window)
+
+    # the resistors at every corner, temperature and supply end
+    for condition in conditions_:
+        values = figures[condition]
+        report.swings.append((condition, values["swing"], values["swing"] / latch_params.swing - 1))
+        report.currents.append((condition, values["tail"], values["tail"] / latch_params.tail_current - 1))
+    report.problems += judge_spread(report.swings, SWING_TOLERANCE, "%s loads give a swing" % latch_params.resistor)
+    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE,
+                                    "%s emitter resistors give a tail current" % latch_params.resistor)
+    report.figures = figures
+    return report
+
+
+def judge_window(width):
+    if width["width"] < WINDOW_FLOOR:
+        return [("QT", "window of %.0f mV between tail saturation at %.3f V and sink VCE at %.3f V is under %.0f mV"
+                 % (width["width"] * 1e3, min(SUPPLIES), max(SUPPLIES), WINDOW_FLOOR * 1e3))]
+    return []
+
+
+def judge_spread(rows, tolerance, what, key="resistor"):
+    """Rows of (condition, value, relative error) that leave a tolerance."""
+    return [(key, "%s of %+.1f %% at %s, outside %.0f %%" % (what, error * 100, condition, tolerance * 100))
+            for condition, value, error in rows if abs(error) > tolerance]
+
+
+def bias_study(bias_params, bias_design, latch_design, conditions_=None):
+    conditions_ = conditions_ or conditions()
+    tail = latch_design.device("QT")
+    tail_emitter = latch_design.device("RT")
+    figures = {}
+
+    def phases_at(condition):
+        vb = bias_point(bias_design, tail, tail_emitter, bias_params.vb_loads, condition)
+        phases, values = bias_phases(bias_design, condition, vb)
+        current = degenerated_current(condition, vb, tail.nx, resistance(tail_emitter, condition))
+        figures[condition] = dict(values, vb=vb, tail=current)
+        return phases
+
+    report = evaluate(bias_design, phases_at, conditions_)
+    report.problems = judge(report)
+    for condition in conditions_:
+        values = figures[condition]
+        report.currents.append((condition, values["tail"], values["tail"] / bias_params.tail_current - 1))
+    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE,
+                                    "the %s reference gives a tail current" % bias_params.resistor)
+    report.figures = figures
+    return report
+
+
+def refuse(params, report):
+    if report.problems:
+        key, message = report.problems[0]
+        more = "" if len(report.problems) == 1 else " (and %d more)" % (len(report.problems) - 1)
+        raise HeadroomError(params.path, key, message + more)
+
+
+def tail_spread(bias_design, latch_design, loads, conditions_=None):
+    """Tail current of fd_ecl_latch at every condition for a given bias cell."""
+    conditions_ = conditions_ or conditions()
+    tail = latch_design.device("QT")
+    tail_emitter = latch_design.device("RT")
+    currents = []
+    for condition in conditions_:
+        vb = bias_point(bias_design, tail, tail_emitter, loads, condition)
+        currents.append(degenerated_current(condition, vb, tail.nx, resistance(tail_emitter, condition)))
+    return currents
+
+
+def study(params, design):
+    """The headroom study of a cell, with the companion cells it needs from the project."""
+    from . import topology
+
+    if params.cell == "fd_ecl_latch":
+        bias_params = companion("fd_bias_mirror")
+        bias_design = topology.bias_mirror.build(bias_params, latch_design=design)
+        return latch_study(params, design, bias_design, bias_params)
+    if params.cell == "fd_bias_mirror":
+        latch_design = topology.build(companion("fd_ecl_latch"))
+        return bias_study(params, design, latch_design)
+    raise HeadroomError(params.path, "cell", "no headroom study for %s" % params.cell)
+
+
+def check(params, design):
+    report = study(params, design)
+    refuse(params, report)
+    return report
+
+
+# tables for the documents
+
+def table(header, rows):
+    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(text).ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return lines
+
+
+def device_rows(report):
+    rows = []
+    for entry in report.devices.values():
+        condition, phase = entry.vce_max_at
+        rows.append([entry.name, entry.role, "%.3f" % entry.vce_min, "%.3f" % entry.vce_max,
+                     "%s, %s" % (condition, phase), "%.3f" % entry.vbc_max])
+    return rows
+
+
+def rst(report):
+    lines = table(["device", "role", "VCE min (V)", "VCE max (V)", "largest VCE at", "VBC max (V)"], device_rows(report))
+    lines.append("")
+    rows = [[str(condition), "%.1f" % (current * 1e6), "%+.1f" % (error * 100)] for condition, current, error in report.currents]
+    lines += table(["condition", "tail current (uA)", "error (%)"], rows)
+    if report.swings:
+        lines.append("")
+        rows = [[str(condition), "%.3f" % swing, "%+.1f" % (error * 100)] for condition, swing, error in report.swings]
+        lines += table(["condition", "swing (V)", "error (%)"], rows)
+    if report.window:
+        lines.append("")
+        lines += table(["window", "mV"], [["tail slack at %.3f V" % min(SUPPLIES), "%.0f" % (report.window["tail_slack"] * 1e3)],
+                                          ["sink slack at %.3f V" % max(SUPPLIES), "%.0f" % (report.window["sink_slack"] * 1e3)],
+                                          ["width", "%.0f" % (report.window["width"] * 1e3)]])
+    return lines
+
+
+INTRODUCTION = """\
+Headroom
+========
+
+Every npn13G2 of a cell is checked against its VCE limit from a DC level plan
+of the cell, not from one case that is assumed to bind. The plan takes VBE and
+beta from ``flint_divider/data/vbe_npn13g2.csv``, which ``tools/vbe_table.py``
+measures from the kit's models, and the resistors from the kit's sheet
+resistance, spread and temperature coefficients. It solves the bias mirror
+with VB loaded by the parameter set's count of tails, then sets every node of
+each phase of the cell (transparent and holding, with either output state).
+The emitter node of a pair that carries no current is taken at both ends of
+its range, one on-current VBE and 0.4 V below the higher base.
+
+Each cell is evaluated at the tt corner (typical models) and the ss corner
+(wcs models), at 27 C and 125 C, and at VCC = 3.135 V and 3.465 V. A parameter
+set is refused when any VCE exceeds 1.55 V (the 1.6 V limit less a 50 mV
+margin for switching overshoot), when a clock, tail or sink device has VCE
+under 0.35 V or forward VBC of 0.3 V or more, when the window between tail
+saturation at 3.135 V and sink VCE at 3.465 V is under 50 mV, or when the tail
+current leaves 15 % or the swing 20 % of the parameter set at any of these
+points.
+
+The plan was compared with an ngspice operating point of the schematic
+netlists by ``tests/test_headroom.py`` (test_plan_against_operating_point) at
+tt, 27 C, 3.135 V and at ss, 125 C, 3.465 V. The test bounds the difference at
+20 mV on six devices of fd_ecl_latch. The largest difference in the run that
+accompanied this document was 6 mV (QS1 at ss).
+
+The tables below were written by ``flint-divider headroom`` from the committed
+parameter sets.
+"""
+
+
+def cold_rows(report):
+    rows = []
+    for entry in sorted(report.devices.values(), key=lambda device: -device.vce_max)[:2]:
+        condition, phase = entry.vce_max_at
+        rows.append([entry.name, entry.role, "%.3f" % entry.vce_max, "%s, %s" % (condition, phase)])
+    return rows
+
+
+def document(source_note="flint-divider headroom"):
+    from . import topology
+
+    latch_params = companion("fd_ecl_latch")
+    bias_params = companion("fd_bias_mirror")
+    latch_design = topology.build(latch_params)
+    bias_design = topology.build(bias_params)
+    latch_report = latch_study(latch_params, latch_design, bias_design, bias_params)
+    bias_report = bias_study(bias_params, bias_design, latch_design)
+    cold = latch_study(latch_params, latch_design, bias_design, bias_params,
+                       conditions(temperatures=(-40.0,)))
+
+    lines = [".. generated by %s from cells/*/*.yaml; do not edit" % source_note, "", INTRODUCTION]
+    lines += ["fd_ecl_latch", "------------", ""]
+    lines += ["Devices, with the largest VCE of each and where it occurs.", ""]
+    lines += rst(latch_report)
+    lines += ["", "fd_bias_mirror", "--------------", ""]
+    lines += ["The reference resistor is centred so that the middle of the tail current's",
+              "spread over all eight points is the parameter set's tail current.", ""]
+    lines += rst(bias_report)
+    lines += ["", "Below the signed range", "----------------------", ""]
+    lines += ["At -40 C the off level-1 pair of fd_ecl_latch comes closest to the limit.",
+              "This is a stretch figure and refuses nothing.", ""]
+    lines += table(["device", "role", "VCE max (V)", "at"], cold_rows(cold))
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,237 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from flint_divider import headroom, params, spice, topology
+from flint_divider.headroom import Condition, DeviceReport, Report
+from flint_divider.topology import Device, Topology
+from flint_divider.topology.ecl_latch import load_resistance
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "headroom"
+CEILING = headroom.VCE_LIMIT - headroom.VCE_MARGIN
+TT = Condition("tt", "typ", "typ", 27.0, 3.3)
+
+
+@pytest.fixture(scope="module")
+def defaults():
+    latch_params = params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml")
+    bias_params = params.load(ROOT / "cells/fd_bias_mirror/fd_bias_mirror.yaml")
+    latch = topology.build(latch_params)
+    bias = topology.build(bias_params)
+    return latch_params, latch, bias_params, bias
+
+
+def test_default_sets_pass(defaults):
+    latch_params, latch, bias_params, bias = defaults
+    latch_report = headroom.latch_study(latch_params, latch, bias, bias_params)
+    bias_report = headroom.bias_study(bias_params, bias, latch)
+    assert latch_report.problems == []
+    assert bias_report.problems == []
+    npn = {device.name for device in latch.devices if device.model == "npn13G2"}
+    assert set(latch_report.devices) == npn
+    assert len(latch_report.currents) == 8 and len(latch_report.swings) == 8
+
+
+def test_reference_is_centred(defaults):
+    _, latch, bias_params, bias = defaults
+    currents = headroom.tail_spread(bias, latch, bias_params.vb_loads)
+    middle = (max(currents) + min(currents)) / 2
+    assert middle == pytest.approx(bias_params.tail_current, rel=0.005)
+
+
+def entry(name, role, vce_max=1.0, vce_min=1.0, vbc_max=-0.5):
+    device = DeviceReport(name, role)
+    device.vce_max, device.vce_max_at = vce_max, (TT, "phase")
+    device.vce_min, device.vce_min_at = vce_min, (TT, "phase")
+    device.vbc_max, device.vbc_max_at = vbc_max, (TT, "phase")
+    return device
+
+
+def judged(*devices):
+    report = Report("cell")
+    report.devices = {device.name: device for device in devices}
+    return headroom.judge(report)
+
+
+@pytest.mark.parametrize("role", ["data", "clock", "tail", "sink", "follower"])
+def test_vce_ceiling(role):
+    assert judged(entry("Q1", role, vce_max=CEILING - 0.01)) == []
+    problems = judged(entry("Q1", role, vce_max=CEILING + 0.01))
+    assert problems and problems[0][0] == "Q1" and "VCE 1.560 V" in problems[0][1]
+    assert "tt, 27 C, VCC 3.300 V" in problems[0][1]
+
+
+@pytest.mark.parametrize("role", ["clock", "tail", "sink"])
+def test_saturation_floor(role):
+    assert judged(entry("Q1", role, vce_min=headroom.VCE_FLOOR + 0.01)) == []
+    assert judged(entry("Q1", role, vce_min=headroom.VCE_FLOOR - 0.01))
+    assert judged(entry("Q1", role, vbc_max=headroom.VBC_CEILING - 0.01)) == []
+    assert judged(entry("Q1", role, vbc_max=headroom.VBC_CEILING + 0.01))
+
+
+def test_level_one_devices_may_sit_low():
+    assert judged(entry("Q1", "data", vce_min=0.2, vbc_max=0.35)) == []
+
+
+def test_window_floor():
+    def width(total):
+        return {"tail_slack": total / 2, "sink_slack": total / 2, "width": total}
+    assert headroom.judge_window(width(headroom.WINDOW_FLOOR + 0.01)) == []
+    assert headroom.judge_window(width(headroom.WINDOW_FLOOR - 0.01))
+
+
+def test_window_takes_the_worst_in_either_order():
+    tails, sinks = [0.40, 0.60], [1.2, 1.5]
+    forward = headroom.window(tails, sinks)
+    backward = headroom.window(tails[::-1], sinks[::-1])
+    assert forward == backward
+    assert forward["tail_slack"] == pytest.approx(0.40 - headroom.VCE_FLOOR)
+    assert forward["sink_slack"] == pytest.approx(CEILING - 1.5)
+
+
+@pytest.mark.parametrize("tolerance", [headroom.SWING_TOLERANCE, headroom.CURRENT_TOLERANCE])
+def test_spread_bounds(tolerance):
+    inside = [(TT, 1.0, tolerance - 0.01), (TT, 1.0, -(tolerance - 0.01))]
+    assert headroom.judge_spread(inside, tolerance, "x") == []
+    for error in (tolerance + 0.01, -(tolerance + 0.01)):
+        problems = headroom.judge_spread([(TT, 1.0, error)], tolerance, "x")
+        assert problems and problems[0][0] == "resistor"
+
+
+def toy(order):
+    devices = [Device("QA", "npn13G2", {"C": "C1", "B": "B", "E": "E", "S": "VEE"}, "data"),
+               Device("QB", "npn13G2", {"C": "C2", "B": "B", "E": "E", "S": "VEE"}, "data")]
+    design = Topology("toy", [], devices)
+    phases = [("one", {"C1": 1.2, "C2": 0.9, "B": 0.0, "E": 0.0}),
+              ("two", {"C1": 0.8, "C2": 1.4, "B": 0.0, "E": 0.0})]
+    conditions = [TT, Condition("ss", "wcs", "wcs", 125.0, 3.135)]
+    return headroom.evaluate(design, lambda condition: phases[::order], conditions[::order])
+
+
+def test_evaluate_takes_the_worst_in_either_order():
+    for order in (1, -1):
+        report = toy(order)
+        assert report.devices["QA"].vce_max == pytest.approx(1.2)
+        assert report.devices["QA"].vce_min == pytest.approx(0.8)
+        assert report.devices["QB"].vce_max == pytest.approx(1.4)
+        assert report.devices["QB"].vce_min == pytest.approx(0.9)
+
+
+def test_device_without_a_figure_fails():
+    devices = [Device("QA", "npn13G2", {"C": "C1", "B": "B", "E": "E", "S": "VEE"}, "data")]
+    design = Topology("toy", [], devices)
+    with pytest.raises(headroom.HeadroomError, match="QA"):
+        headroom.evaluate(design, lambda condition: [("one", {"B": 0.0, "E": 0.0})], [TT])
+
+
+def test_rsil_loads_are_refused():
+    latch_params = params.load(CASES / "rsil_loads" / "fd_ecl_latch.yaml")
+    design = topology.build(latch_params)
+    with pytest.raises(headroom.HeadroomError) as caught:
+        headroom.check(latch_params, design)
+    assert caught.value.key == "resistor"
+    assert "rsil" in caught.value.message and "swing" in caught.value.message
+    assert str(CASES / "rsil_loads") in str(caught.value)
+
+
+def test_rsil_reference_is_refused():
+    bias_params = params.load(CASES / "rsil_reference" / "fd_bias_mirror.yaml")
+    with pytest.raises(headroom.HeadroomError) as caught:
+        headroom.check(bias_params, topology.build(bias_params))
+    assert caught.value.key == "resistor" and "rsil reference" in caught.value.message
+
+
+def test_reference_paper_load_is_context_not_a_limit():
+    # A 5-GHz SiGe HBT Return-to-Zero Comparator, section "Circuit Design":
+    # 200 mV of differential swing from 1.2 mA, a load the paper rounds to 85 ohm
+    ohms = load_resistance(0.2, 1.2e-3)
+    assert ohms == pytest.approx(83.33, abs=0.01)
+    assert abs(85 - ohms) / 85 < 0.025
+
+
+# hand figures against ngspice
+
+def operating_point(folder, condition, plan, loads):
+    netlists = [ROOT / "cells" / cell / (cell + ".spice") for cell in ("fd_ecl_latch", "fd_bias_mirror")]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    tail = plan["tail_device"]
+    emitter = plan["tail_emitter"]
+    lines = ["headroom against the operating point",
+             ".lib %s hbt_%s" % (models / "cornerHBT.lib", condition.hbt),
+             ".lib %s res_%s" % (models / "cornerRES.lib", condition.res),
+             ".temp %g" % condition.temp]
+    lines += [".include %s" % path for path in netlists]
+    lines += ["vcc vcc 0 %g" % condition.vcc,
+              "vd d 0 %.6f" % plan["level_a"], "vdn dn 0 %.6f" % plan["level_a_low"],
+              "vck ck 0 %.6f" % plan["level_b"], "vckn ckn 0 %.6f" % plan["level_b_low"],
+              "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
+              "xdut d dn ck ckn q qn qb qbn vb vcc 0 fd_ecl_latch",
+              "vtail tail 0 %g" % (condition.vcc - 2.4)]
+    # the plan loads VB with the bias cell's count of tails; the latch holds three
+    for index in range(loads - 3):
+        lines += ["xq%d tail vb e%d 0 npn13G2 Nx=%d" % (index, index, tail.nx),
+                  "xr%d e%d 0 0 %s w=%g l=%g" % (index, index, emitter.model, emitter.w, emitter.l)]
+    nodes = ["xdut.xn", "xdut.xp", "xdut.ed", "xdut.et", "xdut.nt", "xdut.ks1", "xdut.ns1", "q", "qn", "vb"]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += ['echo "%s = $&v(%s)"' % (node.replace(".", "_"), node) for node in nodes]
+    lines += [".endc", ".end", ""]
+    env_figures = spice.run("\n".join(lines), folder, "op")
+    return {node: env_figures[node.replace(".", "_")] for node in nodes}
+
+
+@pytest.mark.parametrize("condition", [Condition("tt", "typ", "typ", 27.0, 3.135),
+                                       Condition("ss", "wcs", "wcs", 125.0, 3.465)], ids=str)
+def test_plan_against_operating_point(defaults, condition, tmp_path):
+    latch_params, latch, bias_params, bias = defaults
+    report = headroom.latch_study(latch_params, latch, bias, bias_params, [condition])
+    phases = dict(headroom.latch_phases(latch, condition, report.figures[condition]["vb"])[0])
+    nodes = phases["transparent, Q=1"]
+    plan = {"level_a": nodes["Q"], "level_a_low": nodes["QN"], "level_b": nodes["QB"], "level_b_low": nodes["QBN"],
+            "tail_device": latch.device("QT"), "tail_emitter": latch.device("RT")}
+    simulated = operating_point(tmp_path, condition, plan, bias_params.vb_loads)
+
+    pairs = {"QD1": ("xdut.xn", "xdut.ed", "XN", "ED"), "QD2": (None, "xdut.ed", "XP", "ED"),
+             "QC1": ("xdut.ed", "xdut.et", "ED", "ET"), "QT": ("xdut.et", "xdut.nt", "ET", "NT"),
+             "QF1": (None, "q", "VCC", "Q"), "QS1": ("xdut.ks1", "xdut.ns1", "KS1", "NS1")}
+    for device, (collector, emitter, plan_c, plan_e) in pairs.items():
+        c = condition.vcc if collector is None and plan_c == "VCC" else simulated.get(collector, None)
+        if c is None:
+            c = simulated["xdut.xp"]
+        measured = c - simulated[emitter]
+        planned = nodes[plan_c] - nodes[plan_e]
+        print("%s %s planned %.4f measured %.4f" % (condition, device, planned, measured))
+        assert measured == pytest.approx(planned, abs=0.020), device
+
+
+def test_bias_bench_against_mirror_equation(defaults, tmp_path):
+    _, latch, bias_params, bias = defaults
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text(".lib %s hbt_typ\n.lib %s res_typ\n.temp 27\n.param vdd=3.3\n"
+                      % (models / "cornerHBT.lib", models / "cornerRES.lib"))
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_NETLIST=str(ROOT / "cells/fd_bias_mirror/fd_bias_mirror.spice"))
+    result = subprocess.run(["python3", str(ROOT / "benches/bias.py")], capture_output=True, text=True,
+                            env=environment, cwd=ROOT, timeout=300)
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    vb, current = float(figures["vb_v"]), float(figures["itail_ua"]) * 1e-6
+
+    # the tail's own equation: VB = VBE(I / Nx) + I (1 + 1 / beta) RT
+    condition = TT
+    hand = headroom.degenerated_current(condition, vb, latch.device("QT").nx,
+                                        headroom.resistance(latch.device("RT"), condition))
+    assert current == pytest.approx(hand, rel=0.02)
+
+    # and the reference: (VCC - VB) / RREF feeds the diode and every base on VB
+    rref = headroom.resistance(bias.device("RREF"), condition)
+    beta = headroom.device_beta(condition, hand, latch.device("QT").nx)
+    reference = (3.3 - vb) / rref
+    fed = hand * (1 + 1 / beta) + bias_params.vb_loads * hand / beta
+    assert reference == pytest.approx(fed, rel=0.02)
+    assert not math.isnan(current)

@@ -1,0 +1,138 @@
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+from flint_divider import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/vce"
+
+spec = importlib.util.spec_from_file_location("vce", ROOT / "benches/vce.py")
+vce = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vce)
+
+PAIR_NETS = "in out vcc 0".split()
+
+
+def pair_stimulus():
+    return vce.Stimulus("in out vcc 0", 0.5e-9, 1e-12, lambda: ["vcc vcc 0 {vdd}", "vin in 0 {vdd - vbe - 0.8}"])
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    models = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.tech/ngspice"
+    assert (models / "models/cornerHBT.lib").is_file(), "the kit's ngspice models are missing"
+
+    # rppd is an r3_cmc device, which ngspice loads from the kit's osdi folder
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ng_nomodcheck\nosdi %s\n" % (models / "osdi/r3_cmc.osdi"))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([
+        "* tt",
+        ".lib %s/models/cornerRES.lib res_typ" % models,
+        ".lib %s/models/cornerCAP.lib cap_typ" % models,
+        ".lib %s/models/cornerHBT.lib hbt_typ" % models,
+        ".temp 27", ".param vdd=3.3", ".param vdd_cmos=1.2", ".param vbe=0.79", ""]))
+    return header
+
+
+def devices(name, cell="fd_test_pair", nets=PAIR_NETS):
+    return vce.transistors(vce.read_netlist((CASES / name).read_text()), cell, nets)
+
+
+def test_every_transistor_is_found_and_mapped():
+    found = {device.name: device for device in devices("pair.spice")}
+    assert sorted(found) == ["xqa", "xqb"]
+    assert (found["xqa"].collector, found["xqa"].base, found["xqa"].emitter) == ("vcc", "in", "out")
+    assert (found["xqb"].collector, found["xqb"].base, found["xqb"].emitter) == ("xdut.nc", "in", "xdut.ne")
+
+
+def test_transistors_of_inner_instances_are_found():
+    found = {device.name: device for device in devices("hierarchy.spice", "fd_test_top")}
+    assert sorted(found) == ["xmirror.xqr", "xpair.xqa", "xpair.xqb"]
+    assert (found["xpair.xqb"].collector, found["xpair.xqb"].emitter) == ("xdut.xpair.nc", "xdut.xpair.ne")
+    assert (found["xmirror.xqr"].collector, found["xmirror.xqr"].emitter) == ("xdut.vb", "xdut.xmirror.ne")
+    assert found["xpair.xqa"].collector == "vcc"
+
+
+def test_emitter_on_ground_port_reads_zero():
+    found = devices("hierarchy.spice", "fd_test_mirror", "vb vcc 0".split())
+    assert vce.voltage(found[0].emitter) == "v(xdut.ne)"
+    assert vce.voltage("0") == "0"
+
+
+def test_collector_that_reaches_nothing_fails():
+    with pytest.raises(vce.NetlistError, match="nfloat"):
+        devices("unreachable.spice")
+
+
+def test_netlist_without_transistors_fails():
+    with pytest.raises(vce.NetlistError, match="npn13g2"):
+        devices("resistors.spice")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(vce.NetlistError, match="fd_ecl_latch"):
+        devices("pair.spice", "fd_ecl_latch")
+
+
+def test_unreadable_line_fails():
+    with pytest.raises(vce.NetlistError, match="line 3"):
+        vce.read_netlist(".subckt fd_test_pair IN OUT\nX0 IN OUT rppd l=1u\nQ1 IN OUT 0 npn\n.ends\n")
+
+
+def test_largest_is_taken_in_either_order():
+    low = (vce.Transistor("xqb", "xdut.nc", "in", "xdut.ne"), 1.1, 1.0)
+    high = (vce.Transistor("xqa", "vcc", "in", "out"), 1.4, 1.3)
+    assert vce.largest([low, high]) == (high[0], 1.4)
+    assert vce.largest([high, low]) == (high[0], 1.4)
+
+
+def test_simulated_largest_is_taken_in_either_order(kit, tmp_path):
+    text = (CASES / "pair.spice").read_text()
+    first, second = "XQA VCC IN OUT VEE npn13g2 nx=1\n", "XQB nc IN ne VEE npn13g2 nx=1\n"
+    assert first + second in text
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace(first + second, second + first))
+
+    runs = []
+    for netlist in (CASES / "pair.spice", swapped):
+        results = vce.measure(kit, netlist, "fd_test_pair", tmp_path / netlist.stem, pair_stimulus())
+        runs.append(({device.name: value for device, value, _ in results}, vce.largest(results)))
+
+    (values, (device, value)), (swapped_values, (swapped_device, swapped_value)) = runs
+    assert values == pytest.approx(swapped_values, abs=1e-6)
+    assert abs(values["xqa"] - values["xqb"]) > 0.1
+    assert device.name == swapped_device.name == max(values, key=values.get)
+    assert value == swapped_value == max(values.values())
+
+
+def test_garbled_node_fails_in_simulation(kit, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        vce.measure(kit, CASES / "garbled.spice", "fd_test_pair", tmp_path, pair_stimulus())
+
+
+def test_vce_at_time_zero_matches_operating_point(kit, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / cell / (cell + ".spice")).read_text()
+                               for cell in ("fd_ecl_latch", "fd_bias_mirror")))
+    results = {device.name: start for device, _, start in vce.measure(kit, netlist, "fd_ecl_latch", tmp_path)}
+
+    # the same circuit, read at its operating point by the schematic's own net names
+    bench = (tmp_path / "vce.cir").read_text()
+    circuit = bench[:bench.index(".control")]
+    deck = circuit + "\n".join([
+        ".control", "set num_threads=1", "op",
+        "let qd2 = v(xdut.xp) - v(xdut.ed)",
+        "let qs1 = v(xdut.ks1) - v(xdut.ns1)",
+        "print qd2 qs1",
+        ".endc", ".end", ""])
+    printed = spice.run(deck, tmp_path / "op", "op")
+
+    assert results["xqd2"] == pytest.approx(printed["qd2"], abs=1e-3)
+    assert results["xqs1"] == pytest.approx(printed["qs1"], abs=1e-3)
