@@ -381,7 +381,85 @@ def study(params, design):
     if params.cell == "fd_bias_mirror":
         latch_design = topology.build(companion("fd_ecl_latch"))
         return bias_study(params, design, latch_design)
+    if params.cell == "fd_ecl_div2":
+        return copies_study(params, design)
+    if params.cell == "fd_ef_shift":
+        bias_params = companion("fd_bias_mirror")
+        latch_params = companion("fd_ecl_latch")
+        latch_design = topology.build(latch_params)
+        bias_design = topology.bias_mirror.build(bias_params, latch_design=latch_design)
+        return shift_study(params, design, latch_params, latch_design, bias_design, bias_params)
     raise HeadroomError(params.path, "cell", "no headroom study for %s" % params.cell)
+
+
+def copies_study(params, design):
+    """A cell made of latch copies: each copy runs at the levels of one latch of the same set."""
+    from . import topology
+
+    latch_design = topology.ecl_latch.build(params)
+    bias_params = companion("fd_bias_mirror")
+    bias_design = topology.bias_mirror.build(bias_params, latch_design=latch_design)
+    single = latch_study(params, latch_design, bias_design, bias_params)
+    report = Report(design.cell, currents=single.currents, swings=single.swings, window=single.window,
+                    problems=list(single.problems))
+    report.figures = single.figures
+    for device in design.devices:
+        if device.model != "npn13G2":
+            continue
+        original = single.devices.get(device.name[1:])
+        if original is None or device.name[0] not in "MS":
+            raise HeadroomError(params.path, device.name, "is no copy of a latch device, so the level plan gives no figure")
+        copy = DeviceReport(**dict(original.__dict__))
+        copy.name = device.name
+        report.devices[device.name] = copy
+    return report
+
+
+def shift_phases(design, condition, vb, level_a, swing):
+    devices = {device.name: device for device in design.devices}
+    sink = degenerated_current(condition, vb, devices["QS1"].nx, resistance(devices["RE1"], condition))
+    shift = resistance(devices["RS1"], condition)
+    upper = resistance(devices["RSA1"], condition)
+    collector = condition.vcc - sink * resistance(devices["RC1"], condition)
+    follower = device_vbe(condition, sink, devices["QF1"].nx)
+    emitter = vb - device_vbe(condition, sink, devices["QS1"].nx)
+    phases = []
+    for state in (1, 0):
+        a, an = (level_a, level_a - swing / 2) if state else (level_a - swing / 2, level_a)
+        nodes = {"VCC": condition.vcc, "VEE": 0.0, "VB": vb, "A": a, "AN": an, "KC1": collector, "KC2": collector,
+                 "KE1": a - follower, "KE2": an - follower,
+                 "B": a - follower - sink * upper, "BN": an - follower - sink * upper,
+                 "KS1": a - follower - sink * (upper + shift), "KS2": an - follower - sink * (upper + shift),
+                 "NS1": emitter, "NS2": emitter}
+        phases.append(("A=%d" % state, nodes))
+    return phases, {"sink": sink, "level_b": level_a - follower - sink * upper}
+
+
+def shift_study(params, design, latch_params, latch_design, bias_design, bias_params, conditions_=None):
+    conditions_ = conditions_ or conditions()
+    tail = latch_design.device("QT")
+    tail_emitter = latch_design.device("RT")
+    figures = {}
+    plans = {}
+
+    def phases_at(condition):
+        if condition not in plans:
+            vb = bias_point(bias_design, tail, tail_emitter, bias_params.vb_loads, condition)
+            latch = latch_phases(latch_design, condition, vb)[1]
+            phases, values = shift_phases(design, condition, vb, latch["level_a"], latch["swing"])
+            figures[condition] = dict(values, vb=vb, latch_level_b=latch["level_b"])
+            plans[condition] = phases
+        return plans[condition]
+
+    report = evaluate(design, phases_at, conditions_)
+    report.problems = judge(report)
+    for condition in conditions_:
+        values = figures[condition]
+        report.currents.append((condition, values["sink"], values["sink"] / params.follower_current - 1))
+    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE,
+                                    "%s emitter resistors give a sink current" % params.resistor)
+    report.figures = figures
+    return report
 
 
 def check(params, design):

@@ -9,6 +9,6 @@ DRIVE = {
 
 # highest zero and lowest one of an output
 THRESHOLD = {
-    "A": ("vdd - vbe - 0.075", "vdd - vbe - 0.005"),
-    "B": ("0.4 * (vdd - vbe) + 0.575", "0.4 * (vdd - vbe) + 0.655"),
+    "A": ("vdd - vbe - 0.06", "vdd - vbe - 0.005"),
+    "B": ("0.4 * (vdd - vbe) + 0.6", "0.4 * (vdd - vbe) + 0.65"),
 }

@@ -28,6 +28,26 @@ SCHEMA = {
             "supply": "V",
         },
     },
+    "fd_ecl_div2": {
+        "domain": "ecl",
+        "keys": {
+            "tail_current": "A",
+            "swing": "V",
+            "nx": ECL_LATCH_ROLES,
+            "resistor": None,
+            "follower_current": "A",
+            "supply": "V",
+        },
+    },
+    "fd_ef_shift": {
+        "domain": "ecl",
+        "keys": {
+            "follower_current": "A",
+            "nx": ("follower", "sink"),
+            "resistor": None,
+            "supply": "V",
+        },
+    },
     "fd_bias_mirror": {
         "domain": "ecl",
         "keys": {

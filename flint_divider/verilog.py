@@ -29,7 +29,39 @@ BIAS = """module {cell} (VB, SP, SN, CP, CN, MP, MN, VCC, VEE);
 endmodule
 """
 
-MODELS = {"fd_ecl_latch": LATCH, "fd_bias_mirror": BIAS}
+DIVIDER = """module {cell} (CK, CKN, Q, QN, QB, QBN, VB, VCC, VEE);
+  input CK, CKN;
+  output Q, QN, QB, QBN;
+  input VB;
+  inout VCC, VEE;
+
+  reg state = 1'b0;
+
+  // the master follows while CK is high, and the slave takes its value when CK falls
+  always @(negedge CK)
+    state <= !state;
+
+  assign Q = state;
+  assign QN = !state;
+  assign QB = state;
+  assign QBN = !state;
+endmodule
+"""
+
+SHIFT = """module {cell} (A, AN, B, BN, MP, MN, VB, VCC, VEE);
+  input A, AN;
+  output B, BN;
+  inout MP, MN;
+  input VB;
+  inout VCC, VEE;
+
+  // level B is level A one VBE lower; the modulus pair only passes through
+  assign B = A;
+  assign BN = AN;
+endmodule
+"""
+
+MODELS = {"fd_ecl_latch": LATCH, "fd_bias_mirror": BIAS, "fd_ecl_div2": DIVIDER, "fd_ef_shift": SHIFT}
 
 
 def verilog_text(design, source):

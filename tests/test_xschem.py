@@ -127,8 +127,9 @@ def changed(devices, name, **fields):
 
 def test_changed_nx_fails(latch):
     design, devices = latch
-    devices = changed(devices, "QF1", params={"Nx": 7.0})
-    with pytest.raises(xschem.XschemError, match="QF1: Nx 7, expected 8"):
+    expected = design.device("QF1").nx
+    devices = changed(devices, "QF1", params={"Nx": float(expected - 1)})
+    with pytest.raises(xschem.XschemError, match="QF1: Nx %d, expected %d" % (expected - 1, expected)):
         xschem.compare(design, devices)
 
 

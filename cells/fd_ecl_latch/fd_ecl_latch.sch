@@ -19,7 +19,7 @@ C {iopin.sym} -200 400 0 0 {name=p11 lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QF1
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=6
 }
 C {lab_pin.sym} 20 -30 0 1 {name=p12 lab=VCC}
 C {lab_pin.sym} -20 0 0 0 {name=p13 lab=XP}
@@ -71,7 +71,7 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RL1
 model=rppd
 spiceprefix=X
 w=1e-06
-l=2.065e-06
+l=1.675e-06
 body=VEE
 b=0
 m=1
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1200 30 0 0 {name=p27 lab=XP}
 C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=QD1
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=6
 }
 C {lab_pin.sym} 20 130 0 1 {name=p28 lab=XN}
 C {lab_pin.sym} -20 160 0 0 {name=p29 lab=D}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 160 0 1 {name=p31 lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 240 160 0 0 {name=QH1
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=6
 }
 C {lab_pin.sym} 260 130 0 1 {name=p32 lab=XN}
 C {lab_pin.sym} 220 160 0 0 {name=p33 lab=Q}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1220 160 0 1 {name=p49 lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 0 320 0 0 {name=QH2
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=6
 }
 C {lab_pin.sym} 20 290 0 1 {name=p50 lab=XP}
 C {lab_pin.sym} -20 320 0 0 {name=p51 lab=QN}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 20 320 0 1 {name=p53 lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 240 320 0 0 {name=QD2
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=6
 }
 C {lab_pin.sym} 260 290 0 1 {name=p54 lab=XP}
 C {lab_pin.sym} 220 320 0 0 {name=p55 lab=DN}
@@ -156,7 +156,7 @@ C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RL2
 model=rppd
 spiceprefix=X
 w=1e-06
-l=2.065e-06
+l=1.675e-06
 body=VEE
 b=0
 m=1
@@ -208,7 +208,7 @@ C {lab_pin.sym} 0 510 0 0 {name=p69 lab=QBN}
 C {sg13g2_pr/npn13G2.sym} 240 480 0 0 {name=QF2
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=6
 }
 C {lab_pin.sym} 260 450 0 1 {name=p70 lab=VCC}
 C {lab_pin.sym} 220 480 0 0 {name=p71 lab=XN}

@@ -61,11 +61,13 @@ class Topology:
 
 
 def build(params):
-    from . import bias_mirror, ecl_latch
+    from . import bias_mirror, ecl_div2, ecl_latch, ef_shift
 
     kinds = {
         "fd_ecl_latch": ecl_latch.build,
         "fd_bias_mirror": bias_mirror.build,
+        "fd_ecl_div2": ecl_div2.build,
+        "fd_ef_shift": ef_shift.build,
     }
     if params.cell not in kinds:
         raise KeyError("no topology for cell %s" % params.cell)

@@ -1,0 +1,43 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -20 {}
+L 7 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=A dir=in sim_pinnumber=1}
+T {A} -55 -6 0 0 0.2 0.2 {}
+L 7 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=AN dir=in sim_pinnumber=2}
+T {AN} -55 14 0 0 0.2 0.2 {}
+L 7 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=B dir=out sim_pinnumber=3}
+T {B} 55 -6 0 1 0.2 0.2 {}
+L 7 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=BN dir=out sim_pinnumber=4}
+T {BN} 55 14 0 1 0.2 0.2 {}
+L 7 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=MP dir=inout sim_pinnumber=5}
+T {MP} 55 34 0 1 0.2 0.2 {}
+L 7 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=MN dir=inout sim_pinnumber=6}
+T {MN} 55 54 0 1 0.2 0.2 {}
+L 7 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VB dir=in sim_pinnumber=7}
+T {VB} -55 34 0 0 0.2 0.2 {}
+L 7 80 80 60 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=VCC dir=inout sim_pinnumber=8}
+T {VCC} 55 74 0 1 0.2 0.2 {}
+L 7 80 100 60 100 {}
+B 5 77.5 97.5 82.5 102.5 {name=VEE dir=inout sim_pinnumber=9}
+T {VEE} 55 94 0 1 0.2 0.2 {}
+T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}

@@ -1,0 +1,24 @@
+from .. import template
+from . import Port, Topology
+from .ecl_latch import derived_values, latch_devices
+
+# the master takes the slave's inverted output and the clock; the slave takes
+# the master's output and the crossed clock
+MASTER = {"D": "QN", "DN": "Q", "CK": "CK", "CKN": "CKN", "Q": "MQ", "QN": "MQN", "QB": "MQB", "QBN": "MQBN"}
+SLAVE = {"D": "MQ", "DN": "MQN", "CK": "CKN", "CKN": "CK", "Q": "Q", "QN": "QN", "QB": "QB", "QBN": "QBN"}
+
+
+def build(params):
+    devices = latch_devices(params, "M", MASTER) + latch_devices(params, "S", SLAVE)
+    ports = [
+        Port("CK", "input", "clock", "left", template.LEVEL_B),
+        Port("CKN", "input", "clock", "left", template.LEVEL_B),
+        Port("Q", "output", "signal", "right", template.LEVEL_A),
+        Port("QN", "output", "signal", "right", template.LEVEL_A),
+        Port("QB", "output", "clock", "right", template.LEVEL_B),
+        Port("QBN", "output", "clock", "right", template.LEVEL_B),
+        Port("VB", "input"),
+        Port("VCC", "inout"),
+        Port("VEE", "inout"),
+    ]
+    return Topology(params.cell, ports, devices, derived=derived_values(params))
