@@ -3,6 +3,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
 
+# the generator of this tree, also in a copy where signoff plants a fault
+FLINT := python3 -m flint_divider.cli
+
 APT_PACKAGES := make patch python3 python3-pip
 CELL_SETS := $(sort $(wildcard cells/*/*.yaml))
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
@@ -51,8 +54,8 @@ build:
 		echo "no parameter sets under cells/" >&2
 		exit 1
 	fi
-	timed build flint-divider build $(CELL_SETS)
-	timed headroom flint-divider headroom
+	timed build $(FLINT) build $(CELL_SETS)
+	timed headroom $(FLINT) headroom
 
 # pending is printed even when signoff fails, so that the log shows what is open
 test:

@@ -61,6 +61,40 @@ def latch_sources():
             square("vckn", "ckn", 10e9, 0, clock_low, clock_high)]
 
 
+def square_10g(name, node, high, low):
+    return "%s %s 0 pulse({%s} {%s} 0 20p 20p 30p 100p)" % (name, node, low, high)
+
+
+def div2_sources():
+    clock_low, clock_high = levels.DRIVE["B"]
+    return ["vcc vcc 0 {vdd}",
+            "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
+            square_10g("vck", "ck", clock_high, clock_low),
+            square_10g("vckn", "ckn", clock_low, clock_high)]
+
+
+def shift_sources():
+    data_low, data_high = levels.DRIVE["A"]
+    modulus = "((%s) + (%s)) / 2" % levels.DRIVE["B"]
+    # the modulus pair only passes through and is held at level B
+    return ["vcc vcc 0 {vdd}",
+            "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
+            square_10g("va", "a", data_high, data_low),
+            square_10g("van", "an", data_low, data_high),
+            "vmp mp 0 {%s}" % modulus,
+            "vmn mn 0 {%s}" % modulus]
+
+
+def chain4_sources():
+    data_low, data_high = levels.DRIVE["A"]
+    passing = "((%s) + (%s)) / 2" % levels.DRIVE["B"]
+    # the array holds its own bias cell; its clock and modulus pairs only pass through
+    return ["vcc vcc 0 {vdd}",
+            square_10g("vsp", "sp", data_high, data_low),
+            square_10g("vsn", "sn", data_low, data_high)] + ["v%s %s 0 {%s}" % (net, net, passing)
+                                                               for net in ("cp", "cn", "mp", "mn")]
+
+
 def bias_sources():
     latch = topology.build(parameters.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
     loads = parameters.load(ROOT / "cells/fd_bias_mirror/fd_bias_mirror.yaml").vb_loads
@@ -79,6 +113,9 @@ def bias_sources():
 STIMULI = {
     "fd_ecl_latch": Stimulus("d dn ck ckn q qn qb qbn vb vcc 0", 2e-9, 1e-12, latch_sources),
     "fd_bias_mirror": Stimulus("vb 0 0 0 0 0 0 vcc 0", 1e-9, 1e-12, bias_sources),
+    "fd_ecl_div2": Stimulus("ck ckn q qn qb qbn vb vcc 0", 2e-9, 1e-12, div2_sources),
+    "fd_ef_shift": Stimulus("a an b bn mp mn vb vcc 0", 2e-9, 1e-12, shift_sources),
+    "fd_ecl_chain4": Stimulus("sp sn cp cn mp mn q qn qb qbn vb vcc 0", 2e-9, 1e-12, chain4_sources),
 }
 
 

@@ -1,7 +1,8 @@
 import shutil
 from pathlib import Path
 
-from . import headroom, lef, params, topology, verilog, xschem
+from . import headroom, lef, params, rails, topology, verilog, xschem
+from .layout import array as array_layout
 from .layout import plan, script
 
 VIEWS = (".sch", ".sym", ".spice", ".py", ".lef", ".v")
@@ -18,6 +19,8 @@ def relative(path):
 def build_cell(source, build_root="build"):
     """Every view of one cell from its parameter set, under build_root."""
     parameter_set = params.load(source)
+    if parameter_set.is_array:
+        return build_array(parameter_set, source, build_root)
     design = topology.build(parameter_set)
     headroom.check(parameter_set, design)
     cell = design.cell
@@ -33,6 +36,46 @@ def build_cell(source, build_root="build"):
     xschem.compare(design, devices)
     drawing = plan(design, devices)
     layout_script = script.write(drawing, folder / (cell + ".py"), origin)
+    gds = script.run(layout_script, Path(build_root) / "gds" / (cell + ".gds"))
+
+    lef.write(drawing, design, gds, folder / (cell + ".lef"), origin)
+    verilog.write(design, folder / (cell + ".v"), origin)
+    return folder
+
+
+def slice_views(cell, build_root):
+    folder = Path(build_root) / "cells" / cell
+    return [folder / (cell + ".sym"), folder / (cell + ".lef"), Path(build_root) / "gds" / (cell + ".gds")]
+
+
+def build_array(parameter_set, source, build_root="build"):
+    """Every view of an array, from the built views of its slices.
+
+    A slice with no built views is built first. Its headroom is checked there,
+    so the array has no headroom check of its own.
+    """
+    slices = list(dict.fromkeys(parameter_set.slices))
+    for name in slices:
+        if not all(path.is_file() for path in slice_views(name, build_root)):
+            build_cell(params.slice_source(name), build_root)
+
+    design = topology.build(parameter_set)
+    cell = design.cell
+    origin = relative(source)
+    folder = Path(build_root) / "cells" / cell
+    folder.mkdir(parents=True, exist_ok=True)
+
+    libraries = [Path(build_root) / "cells" / name for name in slices]
+    symbols = {name: library / (name + ".sym") for name, library in zip(slices, libraries)}
+    xschem.write_schematic(design, folder, symbols)
+    netlist = xschem.netlist(folder, cell, source=origin, libraries=libraries)
+    _, devices = xschem.parse_netlist(netlist)
+    xschem.compare_instances(design, devices)
+
+    abstracts = {name: array_layout.read_abstract(library / (name + ".lef")) for name, library in zip(slices, libraries)}
+    rails.check_array(source, parameter_set.slices, [abstracts[name].width for name in parameter_set.slices])
+    drawing = array_layout.plan(design, abstracts)
+    layout_script = array_layout.write(drawing, folder / (cell + ".py"), origin)
     gds = script.run(layout_script, Path(build_root) / "gds" / (cell + ".gds"))
 
     lef.write(drawing, design, gds, folder / (cell + ".lef"), origin)

@@ -3,20 +3,27 @@ import sys
 from pathlib import Path
 
 from . import build
-from .params import ParamError
+from .params import SCHEMA, ParamError
+
+
+def is_array(path):
+    return SCHEMA.get(Path(path).stem, {}).get("kind") == "array"
 
 
 def parameter_sets(names):
     if not names:
-        return sorted(Path("cells").glob("*/*.yaml"))
-    found = []
-    for name in names:
-        path = Path(name)
-        if path.suffix in (".yaml", ".yml"):
-            found.append(path)
-        else:
-            found.append(Path("cells") / name / (name + ".yaml"))
-    return found
+        found = sorted(Path("cells").glob("*/*.yaml"))
+    else:
+        found = []
+        for name in names:
+            path = Path(name)
+            if path.suffix in (".yaml", ".yml"):
+                found.append(path)
+            else:
+                found.append(Path("cells") / name / (name + ".yaml"))
+
+    # arrays are built from their slices' views, so they come last
+    return [path for path in found if not is_array(path)] + [path for path in found if is_array(path)]
 
 
 def command_build(arguments):

@@ -147,13 +147,21 @@ def bias_point(bias, tail, tail_emitter, loads, condition):
 
 # level plans: node voltages of every phase of a cell
 
+def level_b_nodes(devices, condition, vb, prefix, side, level_a, sink):
+    """Nodes of a level-B stage whose base sits at a level-A voltage."""
+    follower = device_vbe(condition, sink, devices[prefix + "QG" + side].nx)
+    output = level_a - follower
+    return {prefix + "KC" + side: condition.vcc - sink * resistance(devices[prefix + "RC" + side], condition),
+            prefix + "KG" + side: output - sink * resistance(devices[prefix + "RG" + side], condition),
+            prefix + "NG" + side: vb - device_vbe(condition, sink, devices[prefix + "QSG" + side].nx)}, output
+
+
 def latch_phases(design, condition, vb):
     devices = {device.name: device for device in design.devices}
     tail = degenerated_current(condition, vb, devices["QT"].nx, resistance(devices["RT"], condition))
-    sink = degenerated_current(condition, vb, devices["QS1"].nx, resistance(devices["RE1"], condition))
+    sink = degenerated_current(condition, vb, devices["QSF1"].nx, resistance(devices["REF1"], condition))
     load = resistance(devices["RL1"], condition)
-    upper = resistance(devices["RSA1"], condition)
-    lower = resistance(devices["RSB1"], condition)
+    follower_drop = resistance(devices["RF1"], condition)
 
     def v(name, current):
         return device_vbe(condition, current, devices[name].nx)
@@ -163,19 +171,21 @@ def latch_phases(design, condition, vb):
     high = vcc - follower_base * load
     low = high - tail * load
     level_a = (high - v("QF1", sink), low - v("QF1", sink))
-    level_b = tuple(level - sink * upper for level in level_a)
-    common = {
-        "VCC": vcc, "VEE": 0.0, "VB": vb,
-        "NT": vb - v("QT", tail), "NS1": vb - v("QS1", sink), "NS2": vb - v("QS2", sink),
-    }
+    level_b = tuple(level - v("QG1", sink) for level in level_a)
+    common = {"VCC": vcc, "VEE": 0.0, "VB": vb, "NT": vb - v("QT", tail)}
+    for side in ("1", "2"):
+        common["NF" + side] = vb - v("QSF" + side, sink)
 
     phases = []
     for state in (1, 0):
         q, qn = (level_a if state else level_a[::-1])
         xp, xn = (high, low) if state else (low, high)
         outputs = {"XP": xp, "XN": xn, "Q": q, "QN": qn,
-                   "QB": q - sink * upper, "QBN": qn - sink * upper,
-                   "KS1": q - sink * (upper + lower), "KS2": qn - sink * (upper + lower)}
+                   "KF1": q - sink * follower_drop, "KF2": qn - sink * follower_drop}
+        for side, base, name in (("1", q, "QB"), ("2", qn, "QBN")):
+            nodes, output = level_b_nodes(devices, condition, vb, "", side, base, sink)
+            outputs.update(nodes)
+            outputs[name] = output
         for transparent in (True, False):
             clock_high, clock_low = level_b
             ck, ckn = (clock_high, clock_low) if transparent else (clock_low, clock_high)
@@ -196,7 +206,7 @@ def latch_phases(design, condition, vb):
                     name = "%s, Q=%d" % ("transparent" if transparent else "hold", state)
                     phases.append((name, nodes))
     figures = {"tail": tail, "sink": sink, "swing": 2 * tail * load, "level_a": level_a[0],
-               "level_b": level_b[0], "shift": sink * upper}
+               "level_b": level_b[0], "shift": level_a[0] - level_b[0]}
     return phases, figures
 
 
@@ -297,7 +307,8 @@ def latch_study(latch_params, latch_design, bias_design, bias_params, conditions
             if condition.vcc == min(SUPPLIES):
                 tail_low.append(nodes["ET"] - nodes["NT"])
             if condition.vcc == max(SUPPLIES):
-                sink_high += [nodes["KS1"] - nodes["NS1"], nodes["KS2"] - nodes["NS2"]]
+                sink_high += [nodes["K%s%s" % (kind, side)] - nodes["N%s%s" % (kind, side)]
+                              for kind in "FG" for side in "12"]
     if tail_low and sink_high:
         report.window = window(tail_low, sink_high)
         report.problems += judge_window(report.window)
@@ -417,22 +428,19 @@ def copies_study(params, design):
 
 def shift_phases(design, condition, vb, level_a, swing):
     devices = {device.name: device for device in design.devices}
-    sink = degenerated_current(condition, vb, devices["QS1"].nx, resistance(devices["RE1"], condition))
-    shift = resistance(devices["RS1"], condition)
-    upper = resistance(devices["RSA1"], condition)
-    collector = condition.vcc - sink * resistance(devices["RC1"], condition)
-    follower = device_vbe(condition, sink, devices["QF1"].nx)
-    emitter = vb - device_vbe(condition, sink, devices["QS1"].nx)
+    sink = degenerated_current(condition, vb, devices["QSG1"].nx, resistance(devices["REG1"], condition))
     phases = []
+    outputs = {}
     for state in (1, 0):
         a, an = (level_a, level_a - swing / 2) if state else (level_a - swing / 2, level_a)
-        nodes = {"VCC": condition.vcc, "VEE": 0.0, "VB": vb, "A": a, "AN": an, "KC1": collector, "KC2": collector,
-                 "KE1": a - follower, "KE2": an - follower,
-                 "B": a - follower - sink * upper, "BN": an - follower - sink * upper,
-                 "KS1": a - follower - sink * (upper + shift), "KS2": an - follower - sink * (upper + shift),
-                 "NS1": emitter, "NS2": emitter}
+        nodes = {"VCC": condition.vcc, "VEE": 0.0, "VB": vb, "A": a, "AN": an}
+        for side, base, name in (("1", a, "B"), ("2", an, "BN")):
+            stage, output = level_b_nodes(devices, condition, vb, "", side, base, sink)
+            nodes.update(stage)
+            nodes[name] = output
+            outputs[state] = output
         phases.append(("A=%d" % state, nodes))
-    return phases, {"sink": sink, "level_b": level_a - follower - sink * upper}
+    return phases, {"sink": sink, "level_b": phases[0][1]["B"]}
 
 
 def shift_study(params, design, latch_params, latch_design, bias_design, bias_params, conditions_=None):
@@ -515,8 +523,9 @@ of the cell, not from one case that is assumed to bind. The plan takes VBE and
 beta from ``flint_divider/data/vbe_npn13g2.csv``, which ``tools/vbe_table.py``
 measures from the kit's models, and the resistors from the kit's sheet
 resistance, spread and temperature coefficients. It solves the bias mirror
-with VB loaded by the parameter set's count of tails, then sets every node of
-each phase of the cell (transparent and holding, with either output state).
+with VB loaded by the parameter set's count of tails and sinks, then sets every
+node of each phase of the cell (transparent and holding, with either output
+state).
 The emitter node of a pair that carries no current is taken at both ends of
 its range, one on-current VBE and 0.4 V below the higher base.
 
@@ -532,8 +541,8 @@ points.
 The plan was compared with an ngspice operating point of the schematic
 netlists by ``tests/test_headroom.py`` (test_plan_against_operating_point) at
 tt, 27 C, 3.135 V and at ss, 125 C, 3.465 V. The test bounds the difference at
-20 mV on six devices of fd_ecl_latch. The largest difference in the run that
-accompanied this document was 6 mV (QS1 at ss).
+20 mV on seven devices of fd_ecl_latch. The largest difference in the run that
+accompanied this document was 11 mV (QSF1 at ss).
 
 The tables below were written by ``flint-divider headroom`` from the committed
 parameter sets.

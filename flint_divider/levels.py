@@ -4,11 +4,11 @@
 
 DRIVE = {
     "A": ("vdd - vbe - 0.12", "vdd - vbe + 0.035"),
-    "B": ("0.4 * (vdd - vbe) + 0.54", "0.4 * (vdd - vbe) + 0.69"),
+    "B": ("vdd - 2 * vbe - 0.09", "vdd - 2 * vbe + 0.065"),
 }
 
 # highest zero and lowest one of an output
 THRESHOLD = {
-    "A": ("vdd - vbe - 0.06", "vdd - vbe - 0.005"),
-    "B": ("0.4 * (vdd - vbe) + 0.6", "0.4 * (vdd - vbe) + 0.65"),
+    "A": ("vdd - vbe - 0.045", "vdd - vbe - 0.005"),
+    "B": ("vdd - 2 * vbe - 0.01", "vdd - 2 * vbe + 0.02"),
 }

@@ -58,6 +58,16 @@ SCHEMA = {
             "vb_loads": "count",
         },
     },
+
+    # arrays: slices abutted left to right, each with its own parameter set under cells/
+    "fd_ecl_chain4": {
+        "domain": "ecl",
+        "kind": "array",
+        "keys": {
+            "supply": "V",
+            "slices": "cells",
+        },
+    },
 }
 
 
@@ -81,6 +91,12 @@ class Params:
     swing: float = 0.0
     nx: dict = field(default_factory=dict)
     vb_loads: int = 0
+    kind: str = "slice"
+    slices: list = field(default_factory=list)
+
+    @property
+    def is_array(self):
+        return self.kind == "array"
 
 
 def parse_quantity(text, unit, path, key):
@@ -120,6 +136,26 @@ def parse_nx(value, roles, path):
     return result
 
 
+def parse_slices(value, domain, path):
+    if not isinstance(value, list) or not value:
+        raise ParamError(path, "slices", "expected a list of slice cells, left to right")
+    for position, name in enumerate(value, start=1):
+        if not isinstance(name, str) or name not in SCHEMA:
+            raise ParamError(path, "slices", "slice %d: unknown cell %r" % (position, name))
+        if SCHEMA[name].get("kind") == "array":
+            raise ParamError(path, "slices", "slice %d: %s is an array, not a slice" % (position, name))
+        if SCHEMA[name]["domain"] != domain:
+            raise ParamError(path, "slices", "slice %d: %s is a %s cell in an %s array"
+                             % (position, name, SCHEMA[name]["domain"], domain))
+        if not slice_source(name).is_file():
+            raise ParamError(path, "slices", "slice %d: %s has no parameter set under cells/" % (position, name))
+    return list(value)
+
+
+def slice_source(cell):
+    return PROJECT / "cells" / cell / (cell + ".yaml")
+
+
 def load(path):
     path = Path(path)
     try:
@@ -154,6 +190,8 @@ def load(path):
         raw = data[key]
         if key == "nx":
             values[key] = parse_nx(raw, unit, path)
+        elif unit == "cells":
+            values[key] = parse_slices(raw, schema["domain"], path)
         elif unit == "count":
             if isinstance(raw, bool) or not isinstance(raw, int) or raw < 1:
                 raise ParamError(path, key, "expected a whole number of at least 1, got %r" % (raw,))
@@ -169,4 +207,4 @@ def load(path):
     if abs(values["supply"] - signed) > 1e-9:
         raise ParamError(path, "supply", "only %.1f V is signed, got %s" % (signed, data["supply"]))
 
-    return Params(cell=cell, path=str(path), domain=domain, **values)
+    return Params(cell=cell, path=str(path), domain=domain, kind=schema.get("kind", "slice"), **values)

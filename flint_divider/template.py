@@ -20,6 +20,10 @@ RAIL_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 STRAP_LAYER = "TopMetal1"
 STRAP_VIA_PITCH = 3.84
 
+# the TopMetal1 strap is wider than the rail under it and reaches over the
+# slice, away from the rail edge of the slice
+STRAP_WIDTH = 18.0
+
 # bias rail, Metal3, never merged with a supply
 VB_RAIL = (2.88, 3.6)
 VB_LAYER = "Metal3"
@@ -65,16 +69,33 @@ CHANNEL = (32.16, 57.6)
 ROUTE_PITCH = 0.48
 ROUTE_WIDTH = 0.24
 
-# level plan constants of the current-mode cells
+# level plan constants of the current-mode cells: the drop across every tail
+# and sink emitter resistor, from a level-A follower's emitter to its sink, and
+# in a level-B stage from its output to its sink and from VCC to its collector
 EMITTER_DROP = 0.2
-SHIFT_DROP = 0.8
-SINK_DROP = 0.4
+FOLLOWER_SINK_DROP = 1.0
+LEVEL_B_SINK_DROP = 0.5
+LEVEL_B_COLLECTOR_DROP = 0.4
 
-# rails: kit current-density limits (SG13G2 Process Specification, section
-# 2.15) and the drop budget of an array
+# rails: current-density limits and sheet resistance of the kit (SG13G2
+# Process Specification, sections 2.13 and 2.15); the limits hold for 11 years
+# at 105 C
 RAIL_DENSITY_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0,
                           "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+DENSITY_RATED_C = 105.0
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+             "Metal5": 0.088, "TopMetal1": 0.018}
+SHEET_TC = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6,
+            "Metal5": 3500e-6, "TopMetal1": 3700e-6}
 RAIL_DROP_LIMIT = 0.005
+RAIL_TEMPERATURE = 125.0
+
+# the kit rates current density at 105 C only; the limit at a hotter die
+# follows Black's equation with a current exponent of 2 and an activation
+# energy of 0.9 eV, an assumption that lowers the limit
+BLACK_EXPONENT = 2.0
+ACTIVATION_EV = 0.9
+BOLTZMANN_EV = 8.617e-5
 
 
 def snap(value, step=GRID):
@@ -99,3 +120,72 @@ def reserved_channel_y():
             bands.append((y - PIN_WIDTH / 2, y + PIN_WIDTH / 2))
     bands.append(VDD_BAND)
     return bands
+
+
+def rail_widths():
+    low, high = VEE_RAIL
+    widths = {layer: high - low for layer in RAIL_LAYERS}
+    widths[STRAP_LAYER] = STRAP_WIDTH
+    return widths
+
+
+def density_derating(temp=RAIL_TEMPERATURE):
+    """Factor on the kit's current-density limit for the same lifetime at another temperature."""
+    import math
+
+    hot = temp + 273.15
+    rated = DENSITY_RATED_C + 273.15
+    return math.exp(ACTIVATION_EV / (BLACK_EXPONENT * BOLTZMANN_EV) * (1 / hot - 1 / rated))
+
+
+def rail_conductance(temp=RAIL_TEMPERATURE):
+    """Conductance of each layer of one rail, in siemens times micrometres of rail length."""
+    return {layer: width / (SHEET_OHM[layer] * (1 + SHEET_TC[layer] * (temp - 27.0)))
+            for layer, width in rail_widths().items()}
+
+
+def rail_ohm_per_um(temp=RAIL_TEMPERATURE):
+    return 1 / sum(rail_conductance(temp).values())
+
+
+def rail_capacity_ma(temp=RAIL_TEMPERATURE):
+    """Largest current one rail carries with every layer at or under its limit, sharing by conductance."""
+    conductance = rail_conductance(temp)
+    total = sum(conductance.values())
+    derating = density_derating(temp) if temp > DENSITY_RATED_C else 1.0
+    widths = rail_widths()
+    return min(RAIL_DENSITY_MA_PER_UM[layer] * derating * widths[layer] * total / conductance[layer]
+               for layer in conductance)
+
+
+def rail_load(slices, temp=RAIL_TEMPERATURE):
+    """Rail current and drop of an array fed at its left end.
+
+    slices is a list of (width in um, supply current in mA), left to right.
+    Each slice draws its current evenly along its width.
+    """
+    if not slices:
+        raise ValueError("an array needs at least one slice")
+    for width, current in slices:
+        if width <= 0 or current < 0:
+            raise ValueError("slice of width %r um drawing %r mA" % (width, current))
+    ohms = rail_ohm_per_um(temp)
+    total = sum(current for _, current in slices)
+    drop = 0.0
+    beyond = total
+    for width, current in slices:
+        drop += ohms * width * (beyond - current / 2) * 1e-3
+        beyond -= current
+    return {"current_ma": total, "capacity_ma": rail_capacity_ma(temp), "drop_v": drop}
+
+
+def rail_problems(slices, temp=RAIL_TEMPERATURE):
+    load = rail_load(slices, temp)
+    problems = []
+    if load["current_ma"] > load["capacity_ma"]:
+        problems.append("rail current %.2f mA exceeds the %.2f mA that the rail stack carries at %g C"
+                        % (load["current_ma"], load["capacity_ma"], temp))
+    if load["drop_v"] > RAIL_DROP_LIMIT:
+        problems.append("rail drop %.1f mV to the far slice exceeds %.0f mV"
+                        % (load["drop_v"] * 1e3, RAIL_DROP_LIMIT * 1e3))
+    return problems

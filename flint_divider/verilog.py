@@ -61,7 +61,33 @@ SHIFT = """module {cell} (A, AN, B, BN, MP, MN, VB, VCC, VEE);
 endmodule
 """
 
-MODELS = {"fd_ecl_latch": LATCH, "fd_bias_mirror": BIAS, "fd_ecl_div2": DIVIDER, "fd_ef_shift": SHIFT}
+CHAIN4 = """module {cell} (SP, SN, CP, CN, MP, MN, Q, QN, QB, QBN, VB, VCC, VEE);
+  input SP, SN;
+  inout CP, CN, MP, MN;
+  output Q, QN, QB, QBN;
+  output VB;
+  inout VCC, VEE;
+
+  reg first = 1'b0;
+  reg second = 1'b0;
+
+  // the shifter only moves SP down to level B, so each divider toggles when its
+  // clock falls: the first on SP, the second on the first's output
+  always @(negedge SP)
+    first <= !first;
+
+  always @(negedge first)
+    second <= !second;
+
+  assign Q = second;
+  assign QN = !second;
+  assign QB = second;
+  assign QBN = !second;
+endmodule
+"""
+
+MODELS = {"fd_ecl_latch": LATCH, "fd_bias_mirror": BIAS, "fd_ecl_div2": DIVIDER, "fd_ef_shift": SHIFT,
+          "fd_ecl_chain4": CHAIN4}
 
 
 def verilog_text(design, source):

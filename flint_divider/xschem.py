@@ -22,6 +22,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 COLUMN = 240
 ROW = 160
 COLUMNS = 6
+ARRAY_PITCH = 400
 
 
 class XschemError(Exception):
@@ -48,16 +49,21 @@ def kit_symbols():
     return Path(root) / PDK / "libs.tech" / "xschem" / LIBRARY
 
 
+def symbol_offsets(text):
+    offsets = {}
+    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*?name=(\w+)", text, re.M):
+        x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
+        offsets[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return offsets
+
+
 def pin_offsets(model):
     path = kit_symbols() / (model + ".sym")
     try:
         text = path.read_text()
     except OSError:
         raise XschemError("no kit symbol for model %s" % model)
-    offsets = {}
-    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*?name=(\w+)", text, re.M):
-        x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
-        offsets[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    offsets = symbol_offsets(text)
     missing = [pin for pin in PINS[model] if pin not in offsets]
     if missing:
         raise XschemError("kit symbol %s has no pin %s" % (model, ", ".join(missing)))
@@ -82,15 +88,18 @@ def instance_attributes(device):
     return "\n".join(lines) + "\n"
 
 
-def schematic_text(topology):
-    parts = [HEADER, "G {}\nK {}\nV {}\nS {}\nE {}\n"]
-    label = 0
-
-    # ports
+def port_pins(topology):
+    parts = []
     for index, port in enumerate(topology.ports):
         kind = {"input": "ipin", "output": "opin"}.get(port.direction, "iopin")
-        label += 1
-        parts.append("C {%s.sym} -200 %d 0 0 {name=p%d lab=%s}\n" % (kind, index * 40, label, port.name))
+        parts.append("C {%s.sym} -200 %d 0 0 {name=p%d lab=%s}\n" % (kind, index * 40, index + 1, port.name))
+    return parts
+
+
+def schematic_text(topology):
+    parts = [HEADER, "G {}\nK {}\nV {}\nS {}\nE {}\n"]
+    parts += port_pins(topology)
+    label = len(topology.ports)
 
     # devices and their pin labels
     offsets = {}
@@ -108,6 +117,31 @@ def schematic_text(topology):
             flip = 1 if dx > 0 else 0
             parts.append("C {lab_pin.sym} %s %s 0 %d {name=p%d lab=%s}\n"
                          % (coordinate(x + dx), coordinate(y + dy), flip, label, device.nets[pin]))
+    return "".join(parts)
+
+
+def array_schematic_text(topology, symbols):
+    """Schematic of an array: one instance of each slice's own symbol, in a row."""
+    parts = [HEADER, "G {}\nK {}\nV {}\nS {}\nE {}\n"]
+    parts += port_pins(topology)
+    label = len(topology.ports)
+    for index, instance in enumerate(topology.devices):
+        path = Path(symbols[instance.model])
+        try:
+            offsets = symbol_offsets(path.read_text())
+        except OSError:
+            raise XschemError("%s: no symbol for slice %s at %s" % (topology.cell, instance.model, path))
+        missing = [pin for pin in instance.pins if pin not in offsets]
+        if missing:
+            raise XschemError("%s: symbol %s has no pin %s" % (topology.cell, path.name, ", ".join(missing)))
+        x = index * ARRAY_PITCH
+        parts.append("C {%s.sym} %d 0 0 0 {name=%s}\n" % (instance.model, x, instance.name))
+        for pin in instance.pins:
+            dx, dy = offsets[pin]
+            label += 1
+            flip = 1 if dx > 0 else 0
+            parts.append("C {lab_pin.sym} %s %s 0 %d {name=p%d lab=%s}\n"
+                         % (coordinate(x + dx), coordinate(dy), flip, label, instance.nets[pin]))
     return "".join(parts)
 
 
@@ -139,12 +173,15 @@ def symbol_text(topology):
     return "".join(parts)
 
 
-def write_schematic(topology, folder):
+def write_schematic(topology, folder, symbols=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / (topology.cell + ".sch")
     symbol = folder / (topology.cell + ".sym")
-    schematic.write_text(schematic_text(topology))
+    if symbols is None:
+        schematic.write_text(schematic_text(topology))
+    else:
+        schematic.write_text(array_schematic_text(topology, symbols))
     symbol.write_text(symbol_text(topology))
     return schematic, symbol
 
@@ -163,7 +200,8 @@ def absolute_path(line):
     return re.search(r"(^|[\s=\"'{(,])/[\w.]", line) is not None
 
 
-def netlist(folder, cell, source=None):
+def netlist(folder, cell, source=None, libraries=()):
+    """Netlist of a schematic in batch mode; libraries are folders of slice symbols that an array places."""
     folder = Path(folder).resolve()
     schematic = folder / (cell + ".sch")
     output = folder / (cell + ".spice")
@@ -184,8 +222,10 @@ def netlist(folder, cell, source=None):
 
     # a private HOME keeps a user's own xschemrc and history out of the run
     with tempfile.TemporaryDirectory(prefix="xschem-home-") as home:
-        command = COMMAND + ["--rcfile", str(RCFILE), "--tcl", "set undo_type memory",
-                             "-o", str(folder), str(schematic)]
+        tcl = "set undo_type memory"
+        for library in libraries:
+            tcl += "; append XSCHEM_LIBRARY_PATH :%s" % Path(library).resolve()
+        command = COMMAND + ["--rcfile", str(RCFILE), "--tcl", tcl, "-o", str(folder), str(schematic)]
         try:
             run = subprocess.run(command, cwd=folder, env=environment(home), stdin=subprocess.DEVNULL,
                                  capture_output=True, text=True, timeout=300)
@@ -209,11 +249,32 @@ def netlist(folder, cell, source=None):
     if not lines or not lines[0].startswith("**"):
         raise XschemError("%s: netlist does not open with xschem's comment line" % cell)
     title = "** generated by flint-divider build from %s (%s)" % (source, " ".join(COMMAND))
+    if libraries:
+        lines = own_subckt(lines, cell)
     body = [line for line in lines[1:] if not absolute_path(line)]
     output.write_text("\n".join([title] + body) + "\n")
 
     check_subckt(output, cell, symbol_pins(folder / (cell + ".sym")))
     return output
+
+
+def own_subckt(lines, cell):
+    """The lines up to the array's own .ends.
+
+    xschem descends into every slice's schematic and writes its subcircuit after
+    the array's. Those definitions are cut, because each slice is netlisted in
+    its own cell and signoff takes it from there.
+    """
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise XschemError("%s: netlist has no .ends" % cell)
+    kept = lines[:ends[0] + 1]
+    for line in lines[ends[0] + 1:]:
+        words = line.strip().split()
+        if words and not words[0].startswith("*") and words[0].lower() not in (".subckt", ".ends") \
+                and not words[0].lower().startswith("x"):
+            raise XschemError("%s: unexpected line after the array's subcircuit: %s" % (cell, line.strip()))
+    return kept
 
 
 def symbol_pins(path):
@@ -384,5 +445,26 @@ def compare(topology, devices):
             problems.append("%s: not in the topology" % name)
     if len(devices) != len(topology.devices):
         problems.append("device count %d, expected %d" % (len(devices), len(topology.devices)))
+    if problems:
+        raise XschemError("%s: netlist differs from the topology\n%s" % (topology.cell, "\n".join(problems)))
+
+
+def compare_instances(topology, devices):
+    """An array's netlist against its topology: one instance of each slice, on the walked nets."""
+    problems = []
+    found = {device.name: device for device in devices}
+    if len(found) != len(devices):
+        problems.append("an instance appears twice")
+    for instance in topology.devices:
+        # the reader drops the X that starts every element name
+        device = found.pop(instance.name[1:], None)
+        if device is None:
+            problems.append("%s: missing from the netlist" % instance.name)
+        elif device.model != instance.model:
+            problems.append("%s: cell %s, expected %s" % (instance.name, device.model, instance.model))
+        elif device.nets != instance.pin_nets():
+            problems.append("%s: nets %s, expected %s" % (instance.name, " ".join(device.nets), " ".join(instance.pin_nets())))
+    for name in found:
+        problems.append("X%s: not in the topology" % name)
     if problems:
         raise XschemError("%s: netlist differs from the topology\n%s" % (topology.cell, "\n".join(problems)))

@@ -172,11 +172,12 @@ def operating_point(folder, condition, plan, loads):
               "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
               "xdut d dn ck ckn q qn qb qbn vb vcc 0 fd_ecl_latch",
               "vtail tail 0 %g" % (condition.vcc - 2.4)]
-    # the plan loads VB with the bias cell's count of tails; the latch holds three
-    for index in range(loads - 3):
+    # the plan loads VB with the bias cell's count of tails and sinks; the latch holds five
+    for index in range(loads - 5):
         lines += ["xq%d tail vb e%d 0 npn13G2 Nx=%d" % (index, index, tail.nx),
                   "xr%d e%d 0 0 %s w=%g l=%g" % (index, index, emitter.model, emitter.w, emitter.l)]
-    nodes = ["xdut.xn", "xdut.xp", "xdut.ed", "xdut.et", "xdut.nt", "xdut.ks1", "xdut.ns1", "q", "qn", "vb"]
+    nodes = ["xdut.xn", "xdut.xp", "xdut.ed", "xdut.et", "xdut.nt", "xdut.kf1", "xdut.nf1", "xdut.kg1", "xdut.ng1",
+             "q", "qn", "qb", "vb"]
     lines += [".control", "set num_threads=1", "op"]
     lines += ['echo "%s = $&v(%s)"' % (node.replace(".", "_"), node) for node in nodes]
     lines += [".endc", ".end", ""]
@@ -197,7 +198,8 @@ def test_plan_against_operating_point(defaults, condition, tmp_path):
 
     pairs = {"QD1": ("xdut.xn", "xdut.ed", "XN", "ED"), "QD2": (None, "xdut.ed", "XP", "ED"),
              "QC1": ("xdut.ed", "xdut.et", "ED", "ET"), "QT": ("xdut.et", "xdut.nt", "ET", "NT"),
-             "QF1": (None, "q", "VCC", "Q"), "QS1": ("xdut.ks1", "xdut.ns1", "KS1", "NS1")}
+             "QF1": (None, "q", "VCC", "Q"), "QSF1": ("xdut.kf1", "xdut.nf1", "KF1", "NF1"),
+             "QSG1": ("xdut.kg1", "xdut.ng1", "KG1", "NG1")}
     for device, (collector, emitter, plan_c, plan_e) in pairs.items():
         c = condition.vcc if collector is None and plan_c == "VCC" else simulated.get(collector, None)
         if c is None:

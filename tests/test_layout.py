@@ -50,7 +50,8 @@ def test_extra_device_is_refused():
 def test_substrate_off_vee_is_refused():
     built = design("fd_ecl_latch")
     devices = netlist_devices(built)
-    devices[0].nets = devices[0].nets[:3] + ["VCC"]
+    first = next(device for device in devices if device.model == "npn13G2")
+    first.nets = first.nets[:3] + ["VCC"]
     with pytest.raises(LayoutError, match="substrate"):
         plan(built, devices)
 
@@ -93,7 +94,16 @@ def test_unknown_model_is_refused():
 def test_full_channel_is_refused():
     from flint_divider.layout import allocate_tracks
     with pytest.raises(LayoutError, match="channel is full"):
-        allocate_tracks(["N%d" % index for index in range(200)])
+        allocate_tracks({"N%d" % index: (0.0, 10.0) for index in range(200)})
+
+
+def test_disjoint_nets_share_a_track_in_either_order():
+    from flint_divider.layout import allocate_tracks
+    for spans in ({"A": (0.0, 10.0), "B": (12.0, 20.0)}, {"B": (12.0, 20.0), "A": (0.0, 10.0)}):
+        tracks = allocate_tracks(spans)
+        assert tracks["A"] == tracks["B"]
+    tracks = allocate_tracks({"A": (0.0, 10.0), "B": (10.5, 20.0)})
+    assert tracks["A"] != tracks["B"]
 
 
 PROBE = textwrap.dedent('''

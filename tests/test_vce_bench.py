@@ -129,10 +129,10 @@ def test_vce_at_time_zero_matches_operating_point(kit, tmp_path):
     deck = circuit + "\n".join([
         ".control", "set num_threads=1", "op",
         "let qd2 = v(xdut.xp) - v(xdut.ed)",
-        "let qs1 = v(xdut.ks1) - v(xdut.ns1)",
-        "print qd2 qs1",
+        "let qsf1 = v(xdut.kf1) - v(xdut.nf1)",
+        "print qd2 qsf1",
         ".endc", ".end", ""])
     printed = spice.run(deck, tmp_path / "op", "op")
 
     assert results["xqd2"] == pytest.approx(printed["qd2"], abs=1e-3)
-    assert results["xqs1"] == pytest.approx(printed["qs1"], abs=1e-3)
+    assert results["xqsf1"] == pytest.approx(printed["qsf1"], abs=1e-3)

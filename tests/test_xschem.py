@@ -61,7 +61,8 @@ def test_resistor_body_is_vee(latch):
 
 def test_missing_symbol_fails(tmp_path):
     design = copy.deepcopy(build("fd_ecl_latch"))
-    design.devices[0].symbol = "npn13G2x"
+    follower = design.device("QF1")
+    follower.symbol = "npn13G2x"
     xschem.write_schematic(design, tmp_path)
     with pytest.raises(xschem.XschemError, match="(?s)fd_ecl_latch.*QF1 .*npn13G2x +IS MISSING"):
         xschem.netlist(tmp_path, "fd_ecl_latch")
@@ -161,7 +162,7 @@ def test_missing_device_fails(latch):
     with pytest.raises(xschem.XschemError) as caught:
         xschem.compare(design, devices)
     assert "QC2: missing from the netlist" in str(caught.value)
-    assert "device count 19, expected 20" in str(caught.value)
+    assert "device count %d, expected %d" % (len(design.devices) - 1, len(design.devices)) in str(caught.value)
 
 
 def test_extra_device_and_nets_fail(latch):

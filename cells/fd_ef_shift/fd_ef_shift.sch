@@ -25,27 +25,16 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=p10 lab=VCC}
 C {lab_pin.sym} 0 30 0 0 {name=p11 lab=KC1}
-C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=QF1
+C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=QG1
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
 C {lab_pin.sym} 260 -30 0 1 {name=p12 lab=KC1}
 C {lab_pin.sym} 220 0 0 0 {name=p13 lab=A}
-C {lab_pin.sym} 260 30 0 1 {name=p14 lab=KE1}
+C {lab_pin.sym} 260 30 0 1 {name=p14 lab=B}
 C {lab_pin.sym} 260 0 0 1 {name=p15 lab=VEE}
-C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RSA1
-model=rppd
-spiceprefix=X
-w=5e-07
-l=5.1e-07
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 480 -30 0 0 {name=p16 lab=KE1}
-C {lab_pin.sym} 480 30 0 0 {name=p17 lab=B}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RS1
+C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RG1
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -54,18 +43,18 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 720 -30 0 0 {name=p18 lab=B}
-C {lab_pin.sym} 720 30 0 0 {name=p19 lab=KS1}
-C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=QS1
+C {lab_pin.sym} 480 -30 0 0 {name=p16 lab=B}
+C {lab_pin.sym} 480 30 0 0 {name=p17 lab=KG1}
+C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=QSG1
 model=npn13G2
 spiceprefix=X
 Nx=3
 }
-C {lab_pin.sym} 980 -30 0 1 {name=p20 lab=KS1}
-C {lab_pin.sym} 940 0 0 0 {name=p21 lab=VB}
-C {lab_pin.sym} 980 30 0 1 {name=p22 lab=NS1}
-C {lab_pin.sym} 980 0 0 1 {name=p23 lab=VEE}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RE1
+C {lab_pin.sym} 740 -30 0 1 {name=p18 lab=KG1}
+C {lab_pin.sym} 700 0 0 0 {name=p19 lab=VB}
+C {lab_pin.sym} 740 30 0 1 {name=p20 lab=NG1}
+C {lab_pin.sym} 740 0 0 1 {name=p21 lab=VEE}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=REG1
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -74,29 +63,29 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -30 0 0 {name=p24 lab=NS1}
+C {lab_pin.sym} 960 -30 0 0 {name=p22 lab=NG1}
+C {lab_pin.sym} 960 30 0 0 {name=p23 lab=VEE}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=REG2
+model=rppd
+spiceprefix=X
+w=5e-07
+l=1.3e-06
+body=VEE
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 -30 0 0 {name=p24 lab=NG2}
 C {lab_pin.sym} 1200 30 0 0 {name=p25 lab=VEE}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RE2
-model=rppd
-spiceprefix=X
-w=5e-07
-l=1.3e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 0 130 0 0 {name=p26 lab=NS2}
-C {lab_pin.sym} 0 190 0 0 {name=p27 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 240 160 0 0 {name=QS2
+C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=QSG2
 model=npn13G2
 spiceprefix=X
 Nx=3
 }
-C {lab_pin.sym} 260 130 0 1 {name=p28 lab=KS2}
-C {lab_pin.sym} 220 160 0 0 {name=p29 lab=VB}
-C {lab_pin.sym} 260 190 0 1 {name=p30 lab=NS2}
-C {lab_pin.sym} 260 160 0 1 {name=p31 lab=VEE}
-C {sg13g2_pr/rppd.sym} 480 160 0 0 {name=RS2
+C {lab_pin.sym} 20 130 0 1 {name=p26 lab=KG2}
+C {lab_pin.sym} -20 160 0 0 {name=p27 lab=VB}
+C {lab_pin.sym} 20 190 0 1 {name=p28 lab=NG2}
+C {lab_pin.sym} 20 160 0 1 {name=p29 lab=VEE}
+C {sg13g2_pr/rppd.sym} 240 160 0 0 {name=RG2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -105,29 +94,18 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 480 130 0 0 {name=p32 lab=BN}
-C {lab_pin.sym} 480 190 0 0 {name=p33 lab=KS2}
-C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=RSA2
-model=rppd
-spiceprefix=X
-w=5e-07
-l=5.1e-07
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 720 130 0 0 {name=p34 lab=KE2}
-C {lab_pin.sym} 720 190 0 0 {name=p35 lab=BN}
-C {sg13g2_pr/npn13G2.sym} 960 160 0 0 {name=QF2
+C {lab_pin.sym} 240 130 0 0 {name=p30 lab=BN}
+C {lab_pin.sym} 240 190 0 0 {name=p31 lab=KG2}
+C {sg13g2_pr/npn13G2.sym} 480 160 0 0 {name=QG2
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 980 130 0 1 {name=p36 lab=KC2}
-C {lab_pin.sym} 940 160 0 0 {name=p37 lab=AN}
-C {lab_pin.sym} 980 190 0 1 {name=p38 lab=KE2}
-C {lab_pin.sym} 980 160 0 1 {name=p39 lab=VEE}
-C {sg13g2_pr/rppd.sym} 1200 160 0 0 {name=RC2
+C {lab_pin.sym} 500 130 0 1 {name=p32 lab=KC2}
+C {lab_pin.sym} 460 160 0 0 {name=p33 lab=AN}
+C {lab_pin.sym} 500 190 0 1 {name=p34 lab=BN}
+C {lab_pin.sym} 500 160 0 1 {name=p35 lab=VEE}
+C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=RC2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -136,5 +114,5 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 130 0 0 {name=p40 lab=VCC}
-C {lab_pin.sym} 1200 190 0 0 {name=p41 lab=KC2}
+C {lab_pin.sym} 720 130 0 0 {name=p36 lab=VCC}
+C {lab_pin.sym} 720 190 0 0 {name=p37 lab=KC2}

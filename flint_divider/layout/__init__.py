@@ -12,6 +12,7 @@ JOG = 0.9
 STUB = template.ROUTE_WIDTH
 ENDCAP = 0.05
 PIN_CLEARANCE = 0.45
+TRACK_GAP = 0.96
 SUPPLY_NETS = ("VCC", "VEE")
 
 
@@ -177,9 +178,8 @@ def connect_terminal(drawing, terminal, tracks):
         return None
 
     # column of the Metal4 stub
-    column = x
+    column = terminal_column(terminal)
     if is_res_low:
-        column = x + JOG
         via(drawing, "Via1", x, y)
         horizontal(drawing, "Metal2", y, x, column, width=geo.PAD_SHORT + 0.04)
         stack(drawing, column, y, "Metal2", "Metal4")
@@ -202,28 +202,70 @@ def connect_terminal(drawing, terminal, tracks):
     return column
 
 
-def allocate_tracks(nets):
+def allocate_tracks(spans):
+    """Channel track of each net, nets whose spans do not overlap sharing a track (left-edge packing).
+
+    spans maps a net to the lowest and highest column it reaches.
+    """
     reserved = []
     for track in template.TRACKS:
         reserved += [track.true_y, track.comp_y]
-    tracks = {}
+    heights = []
     y = template.CHANNEL[0]
-    for net in nets:
-        while any(abs(y - pin) < PIN_CLEARANCE + STUB / 2 + 0.05 for pin in reserved):
-            y = template.snap(y + template.ROUTE_PITCH)
-        if y > template.CHANNEL[1]:
-            raise LayoutError("channel is full at net %s" % net)
-        tracks[net] = y
+    while y <= template.CHANNEL[1]:
+        if not any(abs(y - pin) < PIN_CLEARANCE + STUB / 2 + 0.05 for pin in reserved):
+            heights.append(y)
         y = template.snap(y + template.ROUTE_PITCH)
+
+    ends = {}
+    tracks = {}
+    for net in sorted(spans, key=lambda name: (spans[name][0], spans[name][1], name)):
+        low, high = spans[net]
+        for height in heights:
+            if ends.get(height, -1e9) + TRACK_GAP <= low:
+                tracks[net] = height
+                ends[height] = high
+                break
+        else:
+            raise LayoutError("channel is full at net %s" % net)
     return tracks
 
 
+def balanced_spans(spans, classes):
+    """Every net of a balanced class takes the class's whole span, so that its track is as long as the others'."""
+    result = dict(spans)
+    for group in classes:
+        members = [net for net in group if net in spans]
+        if len(members) != len(group):
+            raise LayoutError("balanced nets %s are not all routed" % ", ".join(sorted(group - set(members))))
+        low = min(spans[net][0] for net in members)
+        high = max(spans[net][1] for net in members)
+        for net in members:
+            result[net] = (low, high)
+    return result
+
+
+def terminal_column(terminal):
+    if terminal.kind == "res" and terminal.pin == "M":
+        return terminal.x + JOG
+    return terminal.x
+
+
+def pin_column(index, edge, width):
+    offset = template.PIN_LENGTH - 0.3 + index * 0.96
+    return offset if edge == "left" else width - offset
+
+
 def rails(drawing, width):
+    straps = {"VEE": (template.VEE_RAIL[0], template.VEE_RAIL[0] + template.STRAP_WIDTH),
+              "VCC": (template.VCC_RAIL[1] - template.STRAP_WIDTH, template.VCC_RAIL[1])}
     for name, (low, high) in (("VEE", template.VEE_RAIL), ("VCC", template.VCC_RAIL)):
         for layer in template.RAIL_LAYERS:
             box = Box(0, low, width, high)
             if layer == "Metal2":
                 drawing.pin(name, layer, box)
+            elif layer == template.STRAP_LAYER:
+                drawing.pin(name, layer, Box(0, straps[name][0], width, straps[name][1]), text=False)
             else:
                 drawing.add(layer, box)
         centre = (low + high) / 2
@@ -272,13 +314,11 @@ def edge_pins(drawing, ports, edge, width, tracks):
     columns = []
     for index, port in enumerate(ports):
         y = track_y(port)
-        offset = template.PIN_LENGTH - 0.3 + index * 0.96
+        x = pin_column(index, edge, width)
         if edge == "left":
             box = Box(0, y - template.PIN_WIDTH / 2, template.PIN_LENGTH + index * 0.96, y + template.PIN_WIDTH / 2)
-            x = offset
         else:
             box = Box(width - template.PIN_LENGTH - index * 0.96, y - template.PIN_WIDTH / 2, width, y + template.PIN_WIDTH / 2)
-            x = width - offset
         drawing.add("Metal2", box)
         drawing.pins.append((port.name, "Metal2", Box(box.x1 if edge == "left" else width - template.PIN_LENGTH, box.y1,
                                                       template.PIN_LENGTH if edge == "left" else width, box.y2)))
@@ -320,29 +360,32 @@ def plan(topology, devices):
     drawing.width = width
 
     # channel tracks for every net that is not a supply or VB
-    routed = []
+    reach = defaultdict(list)
     for terminal in terminals:
-        if terminal.net not in SUPPLY_NETS + ("VB",) and terminal.net not in routed:
-            routed.append(terminal.net)
-    for port in left_ports + right_ports:
-        if port.name not in routed:
-            raise LayoutError("%s: port %s reaches no device" % (topology.cell, port.name))
-    tracks = allocate_tracks(routed)
+        if terminal.net not in SUPPLY_NETS + ("VB",):
+            reach[terminal.net].append(terminal_column(terminal))
+    for edge, ports in (("left", left_ports), ("right", right_ports)):
+        for index, port in enumerate(ports):
+            if port.name not in reach:
+                raise LayoutError("%s: port %s reaches no device" % (topology.cell, port.name))
+            reach[port.name].append(pin_column(index, edge, width))
+    spans = balanced_spans({net: (min(columns), max(columns)) for net, columns in reach.items()}, topology.balanced)
+    tracks = allocate_tracks(spans)
 
     rails(drawing, width)
     guard_ring(drawing, width)
     feed_throughs(drawing, topology, width)
 
-    spans = defaultdict(list)
+    columns_of = defaultdict(list)
     for terminal in terminals:
         column = connect_terminal(drawing, terminal, tracks)
         if column is not None:
-            spans[terminal.net].append(column)
+            columns_of[terminal.net].append(column)
     for name, column in edge_pins(drawing, left_ports, "left", width, tracks) + edge_pins(drawing, right_ports, "right", width, tracks):
-        spans[name].append(column)
-    for net, columns in spans.items():
+        columns_of[name].append(column)
+    for net, columns in columns_of.items():
         if len(columns) < 2:
             raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
-        horizontal(drawing, "Metal3", tracks[net], min(columns), max(columns))
+        horizontal(drawing, "Metal3", tracks[net], *spans[net])
     drawing.tracks = tracks
     return drawing

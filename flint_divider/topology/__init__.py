@@ -42,6 +42,8 @@ class Topology:
     devices: list
     groups: list = field(default_factory=list)
     derived: dict = field(default_factory=dict)
+    # nets that must carry equal wiring, for a balanced supply current
+    balanced: list = field(default_factory=list)
 
     def port_names(self):
         return [port.name for port in self.ports]
@@ -61,7 +63,10 @@ class Topology:
 
 
 def build(params):
-    from . import bias_mirror, ecl_div2, ecl_latch, ef_shift
+    from . import array, bias_mirror, ecl_div2, ecl_latch, ef_shift
+
+    if params.is_array:
+        return array.build(params)
 
     kinds = {
         "fd_ecl_latch": ecl_latch.build,

@@ -1,6 +1,6 @@
 from .. import template
 from . import Port, Topology
-from .ecl_latch import derived_values, latch_devices
+from .ecl_latch import balanced_nets, derived_values, latch_devices
 
 # the master takes the slave's inverted output and the clock; the slave takes
 # the master's output and the crossed clock
@@ -21,4 +21,17 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=derived_values(params))
+    # the master and the slave each run one half of the clock period, so the
+    # pairs on their ports are balanced together: the slave's output pair with
+    # the master's, and so on
+    master_inner, master_ports = balanced_nets("M", MASTER)
+    slave_inner, slave_ports = balanced_nets("S", SLAVE)
+    merged = []
+    for group in [master | slave for master, slave in zip(master_ports, slave_ports)]:
+        for other in merged:
+            if other & group:
+                other |= group
+                break
+        else:
+            merged.append(set(group))
+    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=master_inner + slave_inner + merged)

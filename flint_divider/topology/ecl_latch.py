@@ -1,21 +1,12 @@
-from .. import resistors, template
-from . import Device, Port, Topology
+from .. import template
+from . import Port, Topology
+from .stages import follower_values, level_a_follower, level_b_stage, npn, res
 
 LOAD_WIDTH = 1.0e-6
 EMITTER_WIDTH = 0.5e-6
-SHIFT_WIDTH = 0.5e-6
 
 PORT_NAMES = ("D", "DN", "CK", "CKN", "Q", "QN", "QB", "QBN", "VB", "VCC", "VEE")
 SUPPLIES = ("VB", "VCC", "VEE")
-
-
-def npn(name, c, b, e, role, nx, group):
-    return Device(name, "npn13G2", {"C": c, "B": b, "E": e, "S": "VEE"}, role, nx=nx, group=group)
-
-
-def res(params, name, top, bottom, role, ohms, width, group):
-    length = resistors.length_for(params.resistor, ohms, width)
-    return Device(name, params.resistor, {"P": top, "M": bottom}, role, w=width, l=length, group=group)
 
 
 def load_resistance(swing, tail_current):
@@ -24,26 +15,19 @@ def load_resistance(swing, tail_current):
 
 
 def derived_values(params):
-    return {
-        "load_ohm": load_resistance(params.swing, params.tail_current),
-        "tail_emitter_ohm": template.EMITTER_DROP / params.tail_current,
-        "sink_emitter_ohm": template.EMITTER_DROP / params.follower_current,
-        "shift_ohm": template.SHIFT_DROP / params.follower_current,
-        "sink_shift_ohm": template.SINK_DROP / params.follower_current,
-    }
+    values = {"load_ohm": load_resistance(params.swing, params.tail_current),
+              "tail_emitter_ohm": template.EMITTER_DROP / params.tail_current}
+    values.update(follower_values(params))
+    return values
 
 
-def follower_half(params, side, prefix, base, output, level_b, collector, emitter):
-    """Emitter follower with its two shift resistors and sink, as in every current-mode cell."""
-    nx = params.nx
-    values = derived_values(params)
-    return [
-        npn(prefix + "QF" + side, "VCC", base, output, "follower", nx["follower"], prefix + "follower" + side),
-        res(params, prefix + "RSA" + side, output, level_b, "shift", values["shift_ohm"], SHIFT_WIDTH, prefix + "shift" + side),
-        res(params, prefix + "RSB" + side, level_b, collector, "shift", values["sink_shift_ohm"], SHIFT_WIDTH, prefix + "shift" + side),
-        npn(prefix + "QS" + side, collector, "VB", emitter, "sink", nx["sink"], prefix + "sink" + side),
-        res(params, prefix + "RE" + side, emitter, "VEE", "emitter", values["sink_emitter_ohm"], EMITTER_WIDTH, prefix + "sink" + side),
-    ]
+def balanced_nets(prefix="", nets=None):
+    """Nets of one latch whose wiring must match: inner pairs, then the pairs on its ports."""
+    nets = dict({name: name for name in PORT_NAMES}, **(nets or {}))
+    inner = [{prefix + first, prefix + second} for first, second in
+             (("XP", "XN"), ("ED", "EH"), ("KF1", "KF2"), ("NF1", "NF2"), ("KC1", "KC2"), ("KG1", "KG2"), ("NG1", "NG2"))]
+    ports = [{nets[first], nets[second]} for first, second in (("D", "DN"), ("CK", "CKN"), ("Q", "QN"), ("QB", "QBN"))]
+    return inner, ports
 
 
 def latch_devices(params, prefix="", nets=None):
@@ -56,7 +40,7 @@ def latch_devices(params, prefix="", nets=None):
         return prefix + name
 
     def half(side, xp, xn, din, q, qb):
-        return follower_half(params, side, prefix, inner(xp), q, qb, inner("KS" + side), inner("NS" + side)) + [
+        return level_b_stage(params, prefix, side, q, qb) + level_a_follower(params, prefix, side, inner(xp), q) + [
             res(params, prefix + "RL" + side, "VCC", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side),
             npn(prefix + "QD" + side, inner(xn), din, inner("ED"), "data", nx["data"], prefix + "data" + side),
             npn(prefix + "QH" + side, inner(xn), q, inner("EH"), "hold", nx["hold"], prefix + "hold" + side),
@@ -88,4 +72,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=derived_values(params))
+    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=sum(balanced_nets(), []))

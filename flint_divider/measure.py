@@ -1,0 +1,212 @@
+import bisect
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+# largest departure of one clock half period from their mean
+HALF_PERIOD_SPREAD = 0.05
+
+
+class NoOutput(Exception):
+    """The output crossed too seldom to give a ratio: the divider does not divide at this rate."""
+
+    def __init__(self, crossings, message):
+        self.crossings = crossings
+        super().__init__(message)
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Crossing:
+    time: float
+    rising: bool
+
+
+@dataclass
+class Supply:
+    peak_to_peak: float
+    mean: float
+    aligned: float
+    shifted: float
+
+    @property
+    def ripple_pct(self):
+        return self.peak_to_peak / self.mean * 100
+
+    @property
+    def imbalance_pct(self):
+        return max(self.aligned, self.shifted) / self.mean * 100
+
+
+def read_waveform(path, names):
+    """Read a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set.
+
+    Returns the time column and one column for each of names, in that order.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error.strerror))
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError("%s is empty" % path)
+
+    expected = ["time"] + [name.lower() for name in names]
+    number, header = lines[0]
+    if [word.lower() for word in header] != expected:
+        raise MeasureError("%s line %d: columns %s, expected %s" % (path, number, " ".join(header), " ".join(expected)))
+
+    columns = [[] for _ in expected]
+    for number, words in lines[1:]:
+        if len(words) != len(expected):
+            raise MeasureError("%s line %d: %d values, expected %d" % (path, number, len(words), len(expected)))
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError("%s line %d: cannot read %s" % (path, number, " ".join(words)))
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError("%s line %d: a value is not finite" % (path, number))
+        for column, value in zip(columns, values):
+            column.append(value)
+
+    time = columns[0]
+    if len(time) < 2:
+        raise MeasureError("%s holds fewer than two time points" % path)
+    for index in range(1, len(time)):
+        if time[index] < time[index - 1]:
+            raise MeasureError("%s: time runs backwards at point %d" % (path, index))
+    return time, columns[1:]
+
+
+def crossings(time, values, level=0.0, hysteresis=0.0):
+    """Crossings of level, each counted once the signal is past level by hysteresis on the far side."""
+    found = []
+    state = None
+    pending = None
+    for index in range(len(time)):
+        value = values[index]
+        if index:
+            before = values[index - 1]
+            if before < level <= value or before > level >= value:
+                start, stop = time[index - 1], time[index]
+                at = start + (level - before) * (stop - start) / (value - before)
+                pending = Crossing(at, value > before)
+        if value > level + hysteresis:
+            if state is False and pending is not None and pending.rising:
+                found.append(pending)
+            state = True
+        elif value < level - hysteresis:
+            if state is True and pending is not None and not pending.rising:
+                found.append(pending)
+            state = False
+    return found
+
+
+def between(edges, start, stop):
+    return [edge for edge in edges if start <= edge.time <= stop]
+
+
+def ratio_by_count(inputs, outputs, start, stop):
+    """Input crossings per output crossing, counted between output crossings in the window.
+
+    The count spans whole output periods, so an output whose duty cycle is not 50 % reads true.
+    """
+    ends = between(outputs, start, stop)
+    if len(ends) < 3:
+        raise NoOutput(len(ends), "%d output crossings from %g to %g s, at least 3 are needed" % (len(ends), start, stop))
+    if len(ends) % 2 == 0:
+        ends = ends[:-1]
+    first, last = ends[0].time, ends[-1].time
+    count = sum(1 for edge in inputs if first <= edge.time < last)
+    return count / (len(ends) - 1)
+
+
+def mean_period(edges, start, stop):
+    rising = [edge.time for edge in between(edges, start, stop) if edge.rising]
+    if len(rising) < 2:
+        raise MeasureError("%d rising crossings from %g to %g s, at least 2 are needed" % (len(rising), start, stop))
+    return (rising[-1] - rising[0]) / (len(rising) - 1)
+
+
+def ratio_by_period(inputs, outputs, start, stop):
+    return mean_period(outputs, start, stop) / mean_period(inputs, start, stop)
+
+
+def divide_ratio(inputs, outputs, start, stop, tolerance=0.01):
+    """The ratio by counting and by period, which must agree within tolerance."""
+    count = ratio_by_count(inputs, outputs, start, stop)
+    period = ratio_by_period(inputs, outputs, start, stop)
+    if abs(count / period - 1) > tolerance:
+        raise MeasureError("the edge count gives %.4f and the period %.4f, more than %g %% apart"
+                           % (count, period, tolerance * 100))
+    return count, period
+
+
+def window(time, values, start, stop):
+    """Samples from start to stop, with both ends interpolated."""
+    if stop <= start:
+        raise MeasureError("empty window from %g to %g s" % (start, stop))
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the waveform covers %g to %g s, short of the window from %g to %g s"
+                           % (time[0], time[-1], start, stop))
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, stop)
+    times = [start] + time[first:last] + [stop]
+    inside = [value_at(time, values, start)] + values[first:last] + [value_at(time, values, stop)]
+    return times, inside
+
+
+def value_at(time, values, at):
+    index = bisect.bisect_left(time, at)
+    if index < len(time) and time[index] == at:
+        return values[index]
+    before, after = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (at - before) / (after - before)
+
+
+def average(time, values, start, stop):
+    """Trapezoidal mean from start to stop."""
+    times, inside = window(time, values, start, stop)
+    area = sum((times[index] - times[index - 1]) * (inside[index] + inside[index - 1]) / 2
+               for index in range(1, len(times)))
+    return area / (stop - start)
+
+
+def spread(values):
+    return max(values) - min(values)
+
+
+def half_period_spread(time, current, edges):
+    averages = [average(time, current, start, stop) for start, stop in zip(edges, edges[1:])]
+    return spread(averages)
+
+
+def supply(time, current, clock, start, cycles, hysteresis=0.0):
+    """Ripple and half-period imbalance of a supply current over whole clock cycles.
+
+    The windows start at the first clock crossing at or after start. The half-period averages are taken
+    twice, from the crossings and a quarter period later, because a window edge on a crossing splits the
+    charge pulse of that clock edge in two, so unequal pulses on the two edges would cancel.
+    """
+    edges = [edge.time for edge in crossings(time, clock, 0.0, hysteresis) if edge.time >= start]
+    needed = 2 * cycles + 1
+    if len(edges) < needed:
+        raise MeasureError("%d clock crossings after %g s, %d are needed" % (len(edges), start, needed))
+    edges = edges[:needed]
+
+    half = (edges[-1] - edges[0]) / (needed - 1)
+    for earlier, later in zip(edges, edges[1:]):
+        if abs(later - earlier - half) > HALF_PERIOD_SPREAD * half:
+            raise MeasureError("a clock half period of %g s at %g s, against a mean of %g s" % (later - earlier, earlier, half))
+
+    _, inside = window(time, current, edges[0], edges[-1])
+    mean = average(time, current, edges[0], edges[-1])
+    if mean <= 0:
+        raise MeasureError("the mean supply current is %g A" % mean)
+    aligned = half_period_spread(time, current, edges)
+    shifted = half_period_spread(time, current, [edge + half / 2 for edge in edges])
+    return Supply(spread(inside), mean, aligned, shifted)

@@ -1,0 +1,253 @@
+import math
+
+import pytest
+
+from flint_divider import measure
+
+STEP = 0.5e-12
+CLOCK = 2e9
+HALF = 0.5 / CLOCK
+SETTLE = 2e-9
+CYCLES = 16
+STOP = SETTLE + (CYCLES + 1) / CLOCK
+BASE = 1e-3
+PULSE_WIDTH = 50e-12
+
+
+def grid(stop, step=STEP):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+def sine(time, frequency, amplitude=1.0, offset=0.0, phase=0.0):
+    return [offset + amplitude * math.sin(2 * math.pi * frequency * at + phase) for at in time]
+
+
+def divided(time, frequency, ratio, delay):
+    # toggles every ratio input crossings, delay after the crossing
+    half = 0.5 / frequency
+    return [1.0 if math.floor((at - delay) / (ratio * half)) % 2 == 0 else -1.0 for at in time]
+
+
+def hann(at, centre, height):
+    offset = at - centre
+    if abs(offset) >= PULSE_WIDTH / 2:
+        return 0.0
+    return height * (1 + math.cos(2 * math.pi * offset / PULSE_WIDTH)) / 2
+
+
+def pulsed_current(time, height, rising_gain, falling_gain, shift=0.0):
+    # one pulse per clock crossing; crossings at even multiples of HALF rise
+    current = []
+    for at in time:
+        nearest = round((at - shift) / HALF)
+        centre = nearest * HALF + shift
+        gain = rising_gain if nearest % 2 == 0 else falling_gain
+        current.append(BASE + hann(at, centre, gain * height))
+    return current
+
+
+def write(path, columns, names):
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join("%.12e" % value for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# edge counting and period
+
+@pytest.mark.parametrize("ratio", [1, 2, 3, 4])
+def test_divider_ratio_by_both_methods(ratio):
+    frequency = 1e9
+    time = grid(24e-9, 1e-12)
+    inputs = measure.crossings(time, sine(time, frequency), 0.0, 0.05)
+    outputs = measure.crossings(time, divided(time, frequency, ratio, 37.3e-12), 0.0, 0.05)
+    count, period = measure.divide_ratio(inputs, outputs, 3e-9, 23e-9)
+    assert count == ratio
+    assert period == pytest.approx(ratio, rel=1e-4)
+
+
+def test_divide_by_three_is_not_two():
+    frequency = 10e9
+    time = grid(6e-9, 0.25e-12)
+    inputs = measure.crossings(time, sine(time, frequency), 0.0, 0.05)
+    outputs = measure.crossings(time, divided(time, frequency, 3, 12.1e-12), 0.0, 0.05)
+    count, period = measure.divide_ratio(inputs, outputs, 2e-9, 5.5e-9)
+    assert count == 3
+    assert period == pytest.approx(3, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0, 1])
+def test_uneven_duty_reads_true(offset):
+    # high for one input crossing and low for five, so the output crossings are unevenly spaced
+    inputs = edges([index * 1e-10 for index in range(120)])
+    pattern = [index * 1e-10 + 5e-12 for index in range(offset, 120) if index % 6 in (0, 1)]
+    outputs = [measure.Crossing(at, index % 2 == 0) for index, at in enumerate(pattern)]
+    count, period = measure.divide_ratio(inputs, outputs, 0, 1.2e-8)
+    assert count == 3
+    assert period == pytest.approx(3)
+
+
+def edges(times, rising=None):
+    return [measure.Crossing(at, rising if rising is not None else index % 2 == 0) for index, at in enumerate(times)]
+
+
+def test_count_and_period_that_disagree_fail():
+    inputs = edges([index * 1e-10 for index in range(100)])
+    # only the rising output edges were seen, so the count doubles
+    outputs = edges([index * 4e-10 + 5e-12 for index in range(25)], rising=True)
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.divide_ratio(inputs, outputs, 0, 1e-8)
+
+
+def test_period_above_count_fails():
+    # every input crossing is taken as rising, so the input period halves
+    inputs = edges([index * 1e-10 for index in range(100)], rising=True)
+    outputs = edges([index * 2e-10 + 5e-12 for index in range(50)])
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.divide_ratio(inputs, outputs, 0, 1e-8)
+
+
+def test_too_few_output_crossings_fail():
+    inputs = edges([index * 1e-10 for index in range(100)])
+    outputs = edges([5e-12, 2.05e-10])
+    with pytest.raises(measure.NoOutput, match="output crossings") as caught:
+        measure.ratio_by_count(inputs, outputs, 0, 1e-8)
+    assert caught.value.crossings == 2
+
+
+def test_noisy_crossing_counts_once():
+    time = [0, 1, 2, 3, 4, 5, 6, 7]
+    values = [-1, -0.01, 0.01, -0.01, 0.02, 1, 0.5, -1]
+    found = measure.crossings(time, values, 0.0, 0.1)
+    assert [edge.rising for edge in found] == [True, False]
+    assert found[0].time == pytest.approx(3 + 1 / 3)
+
+
+# ripple
+
+@pytest.mark.parametrize("phase", [0.0, math.pi])
+def test_ripple_of_a_sine_on_a_level(phase):
+    time = grid(STOP)
+    current = sine(time, 2 * CLOCK, 0.1e-3, BASE, phase)
+    result = measure.supply(time, current, sine(time, CLOCK), SETTLE, CYCLES)
+    assert result.mean == pytest.approx(BASE, rel=1e-6)
+    assert result.peak_to_peak == pytest.approx(0.2e-3, rel=1e-4)
+    assert result.ripple_pct == pytest.approx(20, rel=1e-4)
+    assert result.imbalance_pct < 1e-3
+
+
+# imbalance
+
+def test_equal_pulses_read_no_imbalance():
+    time = grid(STOP)
+    current = pulsed_current(time, 0.3e-3, 1.0, 1.0)
+    result = measure.supply(time, current, sine(time, CLOCK), SETTLE, CYCLES)
+    assert result.imbalance_pct < 0.01
+    assert result.ripple_pct > 25
+
+
+def expected_imbalance(height, rising_gain, falling_gain):
+    area = height * PULSE_WIDTH / 2
+    mean = BASE + (rising_gain + falling_gain) / 2 * area / HALF
+    return (rising_gain - falling_gain) * area / HALF / mean * 100
+
+
+def test_unequal_pulses_on_the_crossings_need_the_shifted_windows():
+    time = grid(STOP)
+    current = pulsed_current(time, 0.3e-3, 1.15, 0.85)
+    result = measure.supply(time, current, sine(time, CLOCK), SETTLE, CYCLES)
+    expected = expected_imbalance(0.3e-3, 1.15, 0.85)
+    assert expected == pytest.approx(0.9, abs=0.05)
+    assert result.aligned / result.mean * 100 < 0.01
+    assert result.shifted / result.mean * 100 == pytest.approx(expected, rel=0.01)
+    assert result.imbalance_pct == pytest.approx(expected, rel=0.01)
+
+
+def test_unequal_pulses_between_the_crossings_need_the_aligned_windows():
+    time = grid(STOP)
+    current = pulsed_current(time, 0.3e-3, 1.15, 0.85, shift=HALF / 2)
+    result = measure.supply(time, current, sine(time, CLOCK), SETTLE, CYCLES)
+    expected = expected_imbalance(0.3e-3, 1.15, 0.85)
+    assert result.shifted / result.mean * 100 < 0.01
+    assert result.aligned / result.mean * 100 == pytest.approx(expected, rel=0.01)
+    assert result.imbalance_pct == pytest.approx(expected, rel=0.01)
+
+
+def test_irregular_clock_fails():
+    time = grid(STOP)
+    clock = sine(time, CLOCK)
+    current = [BASE] * len(time)
+    clock = [-1.0 if 4e-9 < at < 4.3e-9 else value for at, value in zip(time, clock)]
+    with pytest.raises(measure.MeasureError, match="half period"):
+        measure.supply(time, current, clock, SETTLE, CYCLES)
+
+
+def test_reverse_supply_current_fails():
+    time = grid(STOP)
+    with pytest.raises(measure.MeasureError, match="mean supply current"):
+        measure.supply(time, [-BASE] * len(time), sine(time, CLOCK), SETTLE, CYCLES)
+
+
+# waveform files
+
+def test_waveform_file_is_read(tmp_path):
+    time = grid(STOP)
+    current = pulsed_current(time, 0.3e-3, 1.15, 0.85)
+    path = write(tmp_path / "supply.txt", [time, current, sine(time, CLOCK)], ["supply", "clock"])
+    read_time, (read_current, read_clock) = measure.read_waveform(path, ["supply", "clock"])
+    result = measure.supply(read_time, read_current, read_clock, SETTLE, CYCLES)
+    assert result.imbalance_pct == pytest.approx(expected_imbalance(0.3e-3, 1.15, 0.85), rel=0.01)
+
+
+def test_truncated_waveform_fails(tmp_path):
+    time = grid(SETTLE + CYCLES / CLOCK / 2)
+    path = write(tmp_path / "supply.txt", [time, [BASE] * len(time), sine(time, CLOCK)], ["supply", "clock"])
+    read_time, (current, clock) = measure.read_waveform(path, ["supply", "clock"])
+    with pytest.raises(measure.MeasureError, match="clock crossings"):
+        measure.supply(read_time, current, clock, SETTLE, CYCLES)
+
+
+def test_waveform_shorter_than_the_shifted_windows_fails():
+    # every crossing is there, but the last shifted window runs past the end
+    time = grid(SETTLE + CYCLES / CLOCK + HALF / 4)
+    with pytest.raises(measure.MeasureError, match="short of the window"):
+        measure.supply(time, [BASE] * len(time), sine(time, CLOCK), SETTLE - HALF / 2, CYCLES)
+
+
+def test_empty_waveform_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.read_waveform(path, ["supply", "clock"])
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_waveform(tmp_path / "absent.txt", ["supply", "clock"])
+
+
+def test_header_only_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text("time supply clock\n")
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.read_waveform(path, ["supply", "clock"])
+
+
+@pytest.mark.parametrize("body, message", [
+    ("0 1e-3 0\n1e-12 1e-3x 0.1\n", "cannot read"),
+    ("0 1e-3 0\n1e-12 1e-3\n", "2 values"),
+    ("0 1e-3 0\n1e-12 nan 0.1\n", "not finite"),
+    ("1e-12 1e-3 0\n0 1e-3 0.1\n", "backwards"),
+])
+def test_garbled_waveform_fails(tmp_path, body, message):
+    path = tmp_path / "supply.txt"
+    path.write_text("time supply clock\n" + body)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_waveform(path, ["supply", "clock"])
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text("time clock supply\n0 0 1e-3\n1e-12 0.1 1e-3\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_waveform(path, ["supply", "clock"])
