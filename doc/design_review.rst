@@ -28,8 +28,11 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - serious
      - fd_ecl_div2 is one slice with the feedback and clock crossover inside.
        Each track has one function, direction and level at each edge.
-     - Not covered yet. The part with fd_ecl_div2 and fd_ecl_chain4 adds the
-       chain4 count at 1 and 10 GHz and a test that walks every array junction.
+     - fd_ecl_div2 is built as planned (Specification, section
+       "fd_ecl_div2"), and tests/test_array.py walks every array junction by
+       function, direction and level. chain4_count_1g passes on the extracted
+       array, and chain4_count_10g is open (Specification, section
+       "Results").
    * - 2
      - rsil rises about 47 % from tt to ss, which moves the swing, the tail
        current and a 50 ohm termination out of their windows together.
@@ -47,9 +50,11 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - VCC and VEE are strapped on TopMetal1 with via stacks in every slice.
        The template computes array current against the limit at 125 C and the
        rail drop against 5 mV.
-     - Partly. The straps and via stacks are drawn and tested by
-       tests/test_template.py. The current and drop computation is not covered
-       yet, and the part with fd_ecl_chain4 and the rails will cover it.
+     - The TopMetal1 strap was widened to 18 um, and tests/test_template.py
+       checks the straps and via stacks. tests/test_rails.py holds hand
+       figures and cases just past the current limit and the drop, and
+       tests/test_rail_bench.py compares fd_ecl_chain4 on resistor-ladder
+       rails with hand figures (Specification, section "Rails").
    * - 4
      - The off B-side level-2 device of a series-gated AND, and a reset device
        driven from level B, see about 2.1 V.
@@ -79,10 +84,10 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - The reference is centred in the tt to ss spread, the helper collector
        is fed through two diode-connected devices, and the reference is sized
        against the array's VB load.
-     - The bias bench with VB loaded by 14 tails at both corners, and through
-       bias_current_range at both supply ends and temperatures, and
-       test_bias_bench_against_mirror_equation (within 2 %). The circuit has
-       since changed. The beta helper and its diodes are gone, and the
+     - The bias bench with VB loaded by vb_loads (22) tails at both corners,
+       and through bias_current_range at both supply ends and temperatures,
+       and test_bias_bench_against_mirror_equation (within 2 %). The circuit
+       has since changed. The beta helper and its diodes are gone, and the
        reference is a diode-connected device (Specification, section
        "fd_bias_mirror").
    * - 7
@@ -91,7 +96,7 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - serious
      - A vce bench runs on every cell with an npn13G2 and fails on a device
        with no figure. In fd_cml2cmos it also bounds the MOS terminal pairs.
-     - Partly. The vce bench runs on fd_bias_mirror and fd_ecl_latch, and
+     - Partly. The vce bench runs on every built cell, and
        tests/test_vce_bench.py holds the case of an uncovered npn13G2.
        fd_cml2cmos, fd_ecl_and and fd_prescaler are not built yet, and
        fd_cml2cmos will add its MOS bound.
@@ -119,9 +124,9 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - serious
      - VCE rows run 27 C and 125 C at both corners and supply ends, with a
        50 mV static margin.
-     - The vce rows of fd_bias_mirror and fd_ecl_latch, at every combination
-       of 3.135 V and 3.465 V with 27 C and 125 C in both corners, and the
-       50 mV margin test of tests/test_headroom.py.
+     - The vce rows of every built cell, at every combination of 3.135 V and
+       3.465 V with 27 C and 125 C in both corners, and the 50 mV margin test
+       of tests/test_headroom.py.
    * - 11
      - The xschem netlist comments out .subckt and starts with an absolute
        path, so it is no LVS reference and differs between build folders.
@@ -136,32 +141,37 @@ Specification (sections "Circuits chosen before the template was frozen" and
        not follow.
      - minor
      - Corner parameters vbe and vdd_cmos, and levels written in vdd and vbe.
-     - The logic check of fd_ecl_latch in signoff/ecl.toml, with levels written
-       in the corner parameters vdd and vbe.
+     - The logic check of the current-mode cells in signoff/ecl.toml, with
+       levels written in the corner parameters vdd and vbe.
    * - 13
      - resistor_past_lvs at +5 nm stays inside the LVS tolerance, and changing
        only the PCell length fails DRC as well.
      - minor
      - One grid step past 1 % of the extracted length, in the size source the
        layout writer reads, and one recorded drc, lvs and spec run.
-     - Not covered yet. The part with the LVS fault adds the fault entry and
-       the recorded run.
+     - The resistor_past_lvs fault, and its recorded drc, lvs and spec run
+       (Specification, section "Planted faults").
    * - 14
      - The CI budget added to exactly 60 minutes with nothing for set-up or
        extraction.
      - minor
      - A short vce bench apart from the long runs, 12 minutes of slack, and
        each stage timed.
-     - Partly. CI prints the time of each stage. The budget figures are not
-       measured yet, and will be as each stage comes into CI.
+     - The CI log, which prints the time of each stage.
    * - 15
      - A series-gated divide-by-2 ripples 66 % with a square clock and 15.6 %
        with a sine, so a 10 % ripple target says nothing about symmetry.
      - serious
      - A VCO-like sine clock, a 20 % ripple row with a 10 % stretch, and a
        0.5 % row on the half-period-average imbalance.
-     - Not covered yet. The part with fd_ecl_div2 adds the div2 bench, and the
-       part with fd_rz_latch adds the rz bench and the fault against both rows.
+     - The div2_ripple and div2_imbalance rows, which both pass
+       (Specification, section "Results"). On the routing described in the
+       Specification, section "Channel routing", the div2 bench at tt gave
+       ripple_pct 5.57 % and imbalance_pct 0.36 % with the sine, and
+       ripple_square_pct 12.99 % and imbalance_square_pct 0.37 % with a
+       square clock of 25 ps edges (``signoff sim signoff/ecl.toml div2
+       --corner tt``). The part with fd_rz_latch adds the rz bench and the
+       fault against both rows.
 
 Cases from the second review
 ============================
@@ -176,9 +186,13 @@ Cases from the second review
    * - 1
      - The imbalance windows split each clock-edge pulse in half, so unequal
        pulses cancel.
-     - Not built yet. The rule is written in the Specification (section
-       "Benches to come"), and the pending rows of div2_imbalance and
-       rz_imbalance state it.
+     - Built into benches/divider.py and flint_divider/measure.py, and
+       tests/test_measure.py holds unequal pulses centred on the crossings
+       (Specification, section "Supply ripple"). The case held on an
+       earlier extracted divider, whose layout coupled its long tracks
+       unevenly: at ss the windows at the crossings alone read 3.79 %,
+       against 6.18 % for the larger of both window phases. On the current
+       layout both phases read under the 0.5 % limit.
    * - 2
      - The bias row skipped the supply ends.
      - Held, because the bias bench measured +24.2 % on the previous circuit
@@ -189,6 +203,6 @@ Cases from the second review
      - The modulus pair had no path to fd_div23 inside fd_prescaler.
      - Handled in the template. fd_bias_mirror carries the signal, clock and
        modulus pairs through, and fd_ef_shift and fd_term50 must carry the
-       modulus pair through (Specification, section "Track functions"). Their
-       pending rows say so. The junction walk over every array is not built
-       yet.
+       modulus pair through (Specification, section "Track functions").
+       fd_ef_shift does, and the pending row of fd_term50 says so. The
+       junction walk of tests/test_array.py checks every array.

@@ -15,11 +15,12 @@ checked against the schematic, never the other way round.
 
 The current-mode cells run from VCC. Their stack has three levels under the
 load resistors. Level 1 holds the data and hold pairs, level 2 the clock pair,
-and level 3 the tail current source with its emitter resistor. Emitter followers
-shift the outputs down. The upper tap of a follower gives level A, one VBE below
-the collector nodes, and drives level 1. The lower tap, one shift resistor
-further down, gives level B and drives level 2. The tails and the follower sinks
-are biased from the rail VB, which fd_bias_mirror drives.
+and level 3 the tail current source with its emitter resistor. Each collector
+node drives two emitter followers in series. The first gives level A, one VBE
+below the collector node, and drives level 1. The second, the level-B stage
+(``flint_divider/topology/stages.py``), takes level A on its base and gives
+level B, one VBE under level A, which drives level 2. The tails and the
+follower sinks are biased from the rail VB, which fd_bias_mirror drives.
 
 Supplies
 --------
@@ -63,34 +64,48 @@ The resistors of the level plan are sized from fixed drops, defined in
    * - EMITTER_DROP
      - 0.2 V
      - every tail and sink emitter resistor
-   * - SHIFT_DROP
-     - 0.8 V
-     - the upper shift resistor, from level A to level B
-   * - SINK_DROP
+   * - FOLLOWER_SINK_DROP
+     - 1.0 V
+     - the sink resistor of a level-A follower, from level A to the sink
+       collector
+   * - LEVEL_B_COLLECTOR_DROP
      - 0.4 V
-     - the lower shift resistor, from level B to the sink collector
+     - the collector resistor of a level-B stage, from VCC to the follower
+       collector
+   * - LEVEL_B_SINK_DROP
+     - 0.5 V
+     - the sink resistor of a level-B stage, from level B to the sink collector
 
-SINK_DROP keeps the follower sink under its VCE limit at VCC = 3.465 V.
+Level B lies two VBE under VCC, so the level-B follower and its sink each sit
+behind a resistor to stay under the VCE limit.
+
+Level B was first planned as a tap on the shift resistor of the level-A
+follower. That tap sat behind 3.2 kOhm, and in fd_ecl_chain4 the first divider
+clocked the second through it with edges of about 0.8 ns. The second divider
+then toggled on both clock edges and the chain divided by 2. Signoff's logic
+check of fd_ecl_chain4 found this, and an ideal buffer in place of the tap
+gave 4. Level B is therefore driven by a follower of its own.
 
 Logic levels
 ------------
 
-The logic levels of fd_ecl_latch are defined in ``flint_divider/levels.py`` as
-expressions of the corner parameters vdd and vbe. The logic check states the
-same expressions in ``signoff/ecl.toml``, and ``tests/test_config.py`` holds the
-two equal. Level A is written as vdd - vbe plus a constant. Level B is written
-as 0.4 (vdd - vbe) plus a constant, because the level shift takes up part of
-any change in vdd - vbe. The logic runs of ``signoff/ecl.toml`` at tt and ss
-showed level B about 30 mV apart while vdd - vbe moved 75 mV.
+The logic levels of the current-mode cells are defined in
+``flint_divider/levels.py`` as expressions of the corner parameters vdd and
+vbe. The logic check states the same expressions in ``signoff/ecl.toml``, and
+``tests/test_config.py`` holds the two equal. Level A is written as vdd - vbe
+plus a constant, and level B, one follower lower, as vdd - 2 vbe plus a
+constant.
 
 Headroom
 --------
 
-A DC level plan of each cell checks every npn13G2 against its VCE limit and
-saturation floors, and the tail current and swing against their bounds, at both
-corners, both supply ends, 27 C and 125 C. A parameter set that fails any of
-these checks is refused. The limits, the method and the tables of the
-committed cells are given in the Headroom document.
+A DC level plan of each current-mode slice checks every npn13G2 against its VCE
+limit and saturation floors, and the tail current and swing against their
+bounds, at both corners, both supply ends, 27 C and 125 C. A parameter set that
+fails any of these checks is refused. The slices of an array are checked when
+they are built, so an array has no headroom check of its own. The limits, the
+method and the tables of the committed cells are given in the Headroom
+document.
 
 The plan takes VBE and beta from ``flint_divider/data/vbe_npn13g2.csv``, which
 ``tools/vbe_table.py`` measures from the kit's models. It takes resistances from
@@ -123,8 +138,10 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
    * - VCC rail
      - y 58.48 to 60.48 um, full width, same layers, pin on Metal2
    * - rail strap
-     - TopMetal1 over each supply rail, joined to Metal1 by a via stack (Via1 to
-       TopVia1) every 3.84 um, the first at 1.92 um from the left edge
+     - TopMetal1, 18 um wide over each supply rail from the outer edge (VEE
+       y 0 to 18.0 um, VCC y 42.48 to 60.48 um), joined to Metal1 by a via
+       stack (Via1 to TopVia1) every 3.84 um, the first at 1.92 um from the
+       left edge
    * - VB rail
      - y 2.88 to 3.6 um, Metal3, full width, never merged with a supply
    * - VDD band
@@ -151,16 +168,40 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
      - y 32.16 to 57.6 um, tracks 0.24 um wide on a 0.48 um pitch, pin and VDD
        heights left free
    * - rail current density
-     - Metal1 1.0 mA/um, Metal2 to Metal5 2.0 mA/um, TopMetal1 15.0 mA/um (SG13G2
-       Process Specification, section 2.15)
+     - Metal1 1.0 mA/um, Metal2 to Metal5 2.0 mA/um, TopMetal1 15.0 mA/um at
+       105 C (SG13G2 Process Specification, section 2.15), derated to 125 C
    * - rail drop budget
-     - 5 mV along an array
+     - 5 mV from the left end of an array to its far slice, at 125 C
 
 ``flint_divider/template.py`` is the one place these numbers are defined. The
 layout writer, the LEF writer and the tests read them from there. The numbers
 were confirmed by DRC of fd_ecl_latch abutted to itself, plain and mirrored,
 with the kit's DRC deck (``tools/abut_drc.py``, run by ``make abut``). The run is
 recorded in the CI log of each build.
+
+Rails
+-----
+
+``flint_divider/template.py`` computes the resistance of the rail stack and the
+current it can carry at 125 C from the kit's sheet resistance, temperature
+coefficients and current-density limits (SG13G2 Process Specification,
+sections 2.13 and 2.15). The layers share the current in proportion to their
+conductance. The kit rates current density at 105 C only. The limit at 125 C is
+taken from Black's equation with a current exponent of 2 and an activation
+energy of 0.9 eV, which halves it. This is an assumption of the project, not a
+figure of the kit.
+
+``flint_divider/rails.py`` takes each slice's supply current as the sum of its
+current sources at their nominal currents plus the 15 % bias tolerance, drawn
+evenly along the slice's width. An array is fed at its left end, where the
+bias mirror sits. The build refuses an array whose rail current exceeds the
+limit or whose drop to the far slice exceeds 5 mV. ``tests/test_rails.py``
+compares the resistance and drop with hand figures and holds cases just past
+each bound. ``tests/test_rail_bench.py`` simulates fd_ecl_chain4 from the
+slices' schematic netlists on resistor-ladder rails at 125 C, and compares the
+far slice's VEE rise and the far tail's loss of current with hand figures. The
+run made when the test was written gave a 3.97 mV rise and a 1.5 % loss of the
+far tail's current.
 
 Track functions
 ---------------
@@ -196,6 +237,26 @@ signal, clock and modulus pairs through. fd_ef_shift and fd_term50 must carry
 the modulus pair through as well, so that the modulus control can reach
 fd_div23 inside fd_prescaler.
 
+Channel routing
+---------------
+
+Nets inside a slice are routed on channel tracks. Nets whose column spans do
+not overlap share a track (left-edge packing). Nets that the topology lists as
+balanced take the same span, so that their tracks are equally long. These are
+the complementary pairs on a latch's ports and, in fd_ecl_div2, each such pair
+of the master together with the matching pair of the slave.
+
+fd_ecl_div2 needs more than equal lengths, because its supply current must be
+the same in both halves of the clock period. The slave is a translated copy
+of the master, so each inner net of the slave takes the track of its master
+counterpart. The pairs that span both latches (MQB/MQBN, MQ/MQN, CK/CKN, Q/QN,
+QB/QBN) lie at the bottom of the channel in that order, each pair on adjacent
+tracks with an empty track between pairs, and two empty tracks above the
+last pair. With the packing alone, the extracted divider drew 6.2 % more
+current in one half period than in the other (the run on commit 7c98b99 in
+"Results" below), because its long tracks coupled to whichever neighbours the
+packing gave them, up to 94 fF each.
+
 Cells
 =====
 
@@ -212,8 +273,10 @@ with its emitter resistor RT forms level 3. The loads RL1 and RL2 are rppd
 resistors from VCC. The followers QF1 and QF2 drive Q and QN at level A and feed
 the bases of the hold pair, which closes the regenerative loop. The latch is
 transparent while CK is above CKN and holds otherwise. Each follower sinks
-through RSA (level A down to the level-B tap QB or QBN) and RSB into the sink QS,
-whose emitter resistor is RE.
+through RF into the sink QSF, whose emitter resistor is REF. The level-B stages
+QG1 and QG2 take Q and QN and drive QB and QBN. Each has its collector resistor
+RC from VCC and sinks through RG into the sink QSG, whose emitter resistor is
+REG.
 
 .. list-table::
    :header-rows: 1
@@ -263,15 +326,22 @@ whose emitter resistor is RE.
    * - follower_current
      - 0.25 mA
    * - swing
-     - 0.3 V
+     - 0.25 V
    * - resistor
      - rppd
    * - nx
-     - data 8, hold 8, clock 3, tail 3, follower 8, sink 3
+     - data 6, hold 6, clock 3, tail 3, follower 6, sink 3
 
-The loads are swing / (2 tail_current), RT is EMITTER_DROP / tail_current, and
-RE, RSA and RSB are EMITTER_DROP, SHIFT_DROP and SINK_DROP over
-follower_current. The loads are 1.0 um wide and the other resistors 0.5 um.
+The loads are swing / (2 tail_current) and RT is EMITTER_DROP / tail_current.
+The sink emitter resistors REF and REG are EMITTER_DROP over follower_current,
+and RF, RC and RG are FOLLOWER_SINK_DROP, LEVEL_B_COLLECTOR_DROP and
+LEVEL_B_SINK_DROP over follower_current. The loads are 1.0 um wide and the
+other resistors 0.5 um.
+
+The sizes were chosen by a schematic sweep of the divider. Swing 0.25 V and
+Nx 6 for the data, hold and follower devices keep the off level-1 VCE at
+1.547 V in the headroom plan, and the schematic divider divides at 12 GHz at
+tt and 8 GHz at ss. No size inside the VCE ceiling divided at 10 GHz at ss.
 
 fd_bias_mirror
 --------------
@@ -286,12 +356,14 @@ circuit added a beta helper with a diode stack on its collector, so its
 reference followed VCC less two VBE and the emitter drop. The bias bench on the
 extracted netlist (``signoff sim signoff/ecl.toml bias`` at each point) gave
 that circuit a tail current from -14.3 % (ss, 27 C, 3.135 V) to +24.2 % (tt,
-125 C, 3.465 V). The same runs on the present circuit give -12.4 % to +12.3 %
-over both corners, both supply ends, 27 C and 125 C.
+125 C, 3.465 V). The same runs on the diode-connected reference, with 14 loads
+on VB, gave -12.4 % to +12.3 % over both corners, both supply ends, 27 C and
+125 C.
 
 The base currents of the tails and sinks on VB load the reference. The key
-vb_loads states their count, which is 14 for the tails and sinks of
-fd_ecl_chain4. The generator centres RREF so that the middle of the tail
+vb_loads states their count, which is 22 for fd_ecl_chain4: four latches with
+five current sources each (the tail and four sinks) and the two sinks of
+fd_ef_shift. The generator centres RREF so that the middle of the tail
 current's spread over those eight points is the parameter set's tail_current
 (centred_reference in ``flint_divider/topology/bias_mirror.py``). An array with
 more tails on VB than vb_loads draws less tail current, so a parameter set must
@@ -341,12 +413,163 @@ state the load of the array that it biases.
    * - resistor
      - rppd
    * - vb_loads
-     - 14
+     - 22
    * - nx.reference
      - 3
 
 RE has the width and length of RT. RREF is 0.5 um wide, and its length follows
 from the centring.
+
+fd_ef_shift
+-----------
+
+fd_ef_shift moves a pair from level A to level B. It takes A and AN from the
+left signal track and drives B and BN on the right clock track through two
+level-B stages (QG1 and QG2 with RC, RG, QSG and REG as in fd_ecl_latch). The
+modulus pair passes through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - track or rail
+     - level
+   * - A, AN
+     - input
+     - signal, left edge
+     - A
+   * - B, BN
+     - output
+     - clock, right edge
+     - B
+   * - MP, MN
+     - inout
+     - modulus, passed through
+     - B
+   * - VB
+     - input
+     - VB rail
+     - VB
+   * - VCC
+     - inout
+     - VCC rail
+     - supply
+   * - VEE
+     - inout
+     - VEE rail
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - committed value
+   * - supply
+     - 3.3 V
+   * - follower_current
+     - 0.25 mA
+   * - resistor
+     - rppd
+   * - nx
+     - follower 6, sink 3
+
+fd_ecl_div2
+-----------
+
+fd_ecl_div2 holds two copies of the latch circuit in one slice, the master
+(device names prefixed M) and the slave (prefixed S). The master's D is the
+slave's QN and the slave's D is the master's Q. The slave is clocked by the
+crossed clock. The feedback and the clock crossover therefore stay inside the
+slice. The slave's outputs are the cell's outputs, and QB and QBN carry the
+divided output to the next slice's clock pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - track or rail
+     - level
+   * - CK, CKN
+     - input
+     - clock, left edge
+     - B
+   * - Q, QN
+     - output
+     - signal, right edge
+     - A
+   * - QB, QBN
+     - output
+     - clock, right edge
+     - B
+   * - VB
+     - input
+     - VB rail
+     - VB
+   * - VCC
+     - inout
+     - VCC rail
+     - supply
+   * - VEE
+     - inout
+     - VEE rail
+     - supply
+
+The parameter set has the keys and committed values of fd_ecl_latch, and each
+copy is sized as that latch.
+
+fd_ecl_chain4
+-------------
+
+fd_ecl_chain4 is an array. Its parameter set lists the slices (key slices),
+which are abutted left to right: fd_bias_mirror, fd_ef_shift, fd_ecl_div2 and
+fd_ecl_div2. The input enters at level A on SP and SN, fd_ef_shift moves it to
+level B, and each divider halves it, so Q, QN, QB and QBN run at a quarter of
+the input frequency. The build walks every junction of the row
+(``flint_divider/topology/array.py``) and refuses an input with no driver, two
+drivers on one track, a level that differs between driver and receiver, and an
+input or output on the wrong edge. The same walk gives the array's ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - track or rail
+     - level
+   * - SP, SN
+     - input
+     - signal, left edge
+     - A
+   * - CP, CN
+     - inout
+     - clock, left edge, passed through fd_bias_mirror only
+     -
+   * - MP, MN
+     - inout
+     - modulus, left edge, passed through fd_bias_mirror and fd_ef_shift
+     -
+   * - Q, QN
+     - output
+     - signal, right edge
+     - A
+   * - QB, QBN
+     - output
+     - clock, right edge
+     - B
+   * - VB
+     - output
+     - VB rail, driven by fd_bias_mirror
+     - VB
+   * - VCC
+     - inout
+     - VCC rail
+     - supply
+   * - VEE
+     - inout
+     - VEE rail
+     - supply
 
 Circuits chosen before the template was frozen
 ==============================================
@@ -381,8 +604,7 @@ that its own supply and level plan require.
 Verification
 ============
 
-Sign-off is ``signoff run signoff/ecl.toml``. The checks that apply to
-fd_ecl_latch and fd_bias_mirror are listed below.
+Sign-off is ``signoff run signoff/ecl.toml``. Its checks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -401,15 +623,19 @@ fd_ecl_latch and fd_bias_mirror are listed below.
    * - original
      - that no cell equals a kit cell
    * - logic
-     - fd_ecl_latch against its Verilog model, with levels written in the corner
-       parameters vdd and vbe and VB fed from fd_bias_mirror
+     - fd_ecl_latch, fd_ef_shift, fd_ecl_div2 and fd_ecl_chain4 against their
+       Verilog models, with levels written in the corner parameters vdd and
+       vbe and VB fed from fd_bias_mirror
    * - spec
      - the specification rows of the locked limits file, over its corners
    * - rebuilt
-     - that the committed schematic, symbol, netlist, layout script, LEF and
-       Verilog equal a fresh build
+     - that the committed schematic, symbol, netlist, layout script, LEF,
+       Verilog and Headroom document equal a fresh build
    * - lock
      - that the limits files equal the locked copies and are included
+   * - faults
+     - that each planted fault, applied to a copy of the tree and built there
+       with ``make build``, fails the check named for it
 
 fd_bias_mirror holds no logic, so the bias bench stands in for the logic check
 on it.
@@ -418,7 +644,8 @@ Benches
 -------
 
 The benches run on the extracted netlists and print the figures that the
-specification rows judge.
+specification rows judge. Where VB is fed from fd_bias_mirror, the netlist
+holds that cell as well.
 
 .. list-table::
    :header-rows: 1
@@ -429,19 +656,31 @@ specification rows judge.
      - figures
    * - bias
      - ``benches/bias.py``
-     - fd_bias_mirror with VB loaded by 14 tails of the latch's size, operating
-       point
+     - fd_bias_mirror with VB loaded by vb_loads tails of the latch's size,
+       operating point
      - itail_ua, itail_err_pct, vb_v
-   * - vce_bias, vce_latch
+   * - vce_bias, vce_latch, vce_shift, vce_div2, vce_chain4
      - ``benches/vce.py``
-     - fd_bias_mirror under a supply ramp, or fd_ecl_latch clocked at 10 GHz
-       with data at 5 GHz and VB fed from fd_bias_mirror, short transient
+     - fd_bias_mirror under a supply ramp, fd_ecl_latch clocked at 10 GHz
+       with data at 5 GHz, or fd_ef_shift, fd_ecl_div2 and fd_ecl_chain4 driven
+       by a 10 GHz square wave at their input level, short transient
      - vce_max_v, vce_device_count
    * - latch
      - ``benches/latch.py``
      - fd_ecl_latch with VB fed from fd_bias_mirror, transient through a
        transparent and a hold phase
      - swing_v, swing_err_pct, delay_ps
+   * - shift
+     - ``benches/shift.py``
+     - fd_ef_shift with VB fed from fd_bias_mirror, A stepped low and high
+       again at the level-A drive levels, modulus pair held at level B
+     - level_b_v, level_b_low_v, delay_ps
+   * - div2, chain4
+     - ``benches/divider.py``
+     - fd_ecl_div2 or fd_ecl_chain4, divide ratio at 1 and 10 GHz, and for
+       fd_ecl_div2 the supply ripple
+     - ratio_1g, ratio_10g, ripple_pct, imbalance_pct, ripple_square_pct,
+       imbalance_square_pct
 
 The vce bench measures every npn13G2 of the extracted netlist, including those
 inside subcircuits. It fails when any npn13G2 gets no figure.
@@ -451,11 +690,144 @@ bias_current_range and latch_swing_range apply the limits of bias_current and
 latch_swing at VCC = 3.135 V and 3.465 V and at 27 C and 125 C, in both
 corners.
 
-Benches to come
----------------
+Divide ratio
+------------
 
-The div2 and rz benches compute imbalance_pct twice, once with the averaging
-windows starting at the clock crossings and once a quarter input period later,
-and report the larger peak-to-peak. A window that starts at a crossing splits
-each clock-edge pulse in half, so unequal pulses would cancel. Each bench must
-be tested with unequal pulses centred on the crossings.
+The input is a square wave with 20 ps edges between the level-B drive levels
+for fd_ecl_div2 and the level-A drive levels for fd_ecl_chain4, and the
+outputs start in state 0. Crossings of the differential input and output are counted
+with 30 mV of hysteresis. The ratio is counted as input crossings per output
+crossing over whole output periods, so that an output whose duty cycle is not
+50 % reads true. It is also taken as the mean output period over the mean
+input period, and the two must agree within 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - input
+     - settling
+     - measured
+     - largest step
+   * - 1g
+     - 1 GHz
+     - 3 ns
+     - 20 input periods
+     - 2 ps
+   * - 10g
+     - 10 GHz
+     - 2 ns
+     - 40 input periods
+     - 1 ps
+
+A divider that gives fewer than three output crossings in the window has
+stopped dividing. The bench then prints output_crossings_1g or
+output_crossings_10g and no ratio, so only the count row of that run fails.
+
+Supply ripple
+-------------
+
+fd_ecl_div2 is clocked with a 2 GHz sine of 0.15 V amplitude on each side,
+centred between the level-B drive levels. fd_bias_mirror runs from a supply of
+its own, so that I(VCC) is the divider's alone. After 2 ns of settling, 16
+clock periods are measured from the first clock crossing, with a largest step
+of 0.5 ps. A clock half period more than 5 % from the mean fails the bench.
+
+ripple_pct is the peak-to-peak of I(VCC) over its mean. imbalance_pct is the
+peak-to-peak of I(VCC) averaged over each half clock period, over the mean.
+The averages are taken twice, with the windows starting at the clock crossings
+and a quarter period later, and the larger spread is reported. A window that
+starts at a crossing splits each clock-edge pulse in half, so unequal pulses
+would cancel. ``tests/test_measure.py`` holds unequal pulses centred on the
+crossings, which only the shifted windows see, and unequal pulses between
+them, which only the aligned windows see. The bench also prints both spreads
+(imbalance_aligned_pct and imbalance_shifted_pct). The rz bench must take its
+imbalance the same way.
+
+The same run with a square clock of 25 ps edges prints ripple_square_pct and
+imbalance_square_pct, which no row judges.
+
+The 0.5 ps step was checked on one extracted netlist of fd_ecl_div2 at tt, a
+layout of the same topology before the routing described in "Channel routing". ``benches/divider.py
+fd_ecl_div2 --ripple-only --ripple-step 0.25e-12``, run on a copy of signoff's
+tt files, gave ripple_pct 14.6000 % against 14.6012 % at 0.5 ps.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - change
+     - must fail
+   * - cut_follower_feedback
+     - The base of QH1 is tied to its own emitter in every latch, so the
+       divider holds no state.
+     - spec:div2_count_1g
+   * - resistor_past_lvs
+     - The layout writer draws RL1 of fd_ecl_latch at the first 5 nm grid
+       point past 1 % longer than the schematic, in the device list that it
+       reads, so contacts and routes follow the longer body.
+     - lvs:fd_ecl_latch
+
+On the schematic, the divider with cut_follower_feedback stopped dividing at
+every frequency. resistor_past_lvs was run once on a faulted copy of the tree
+(the patch applied, ``make build``, then ``signoff run signoff/ecl.toml --only
+drc,lvs,spec -v``). LVS failed with ``XRL1 is rppd W=1 L=1.675 in the schematic
+and W=1 L=1.695 in the layout``, DRC passed for all five cells, and spec
+reported the same rows as the clean tree.
+
+Results
+-------
+
+The last whole run (``taskset -c 2-7 signoff run signoff/ecl.toml`` on the
+tree committed with this section, six cores, 3.6 minutes) passed drc, lvs,
+pex, lef, original, logic (30 items), rebuilt and faults (2 of 2). Its rows for
+the built cells are listed below, with the worst value over the corners and
+points that each row runs. Open rows are on ``signoff/pending`` with their
+reasons. The 2-core CI run of the commit before it (7c98b99) took 14 minutes
+in all, 11 of them in signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - result
+     - figure
+   * - vce_bias, vce_latch, vce_shift, vce_div2, vce_chain4
+     - pass
+     - largest 1.576 V (vce_div2)
+   * - bias_current, bias_current_range
+     - pass
+     - -12.64 % at ss
+   * - latch_swing, latch_swing_range
+     - pass
+     - 13.5 % (latch_swing_range)
+   * - div2_count_1g, chain4_count_1g
+     - pass
+     -
+   * - div2_ripple, div2_ripple_tight (stretch)
+     - pass
+     - 7.09 % at ss, 5.57 % at tt
+   * - div2_imbalance
+     - pass
+     - 0.41 % at ss, 0.36 % at tt
+   * - div2_count_10g
+     - open
+     - 6.0 at tt, 8.75 at ss
+   * - chain4_count_10g
+     - open
+     - 12.7 at tt, 9.25 at ss
+   * - vce_div2_cold (stretch)
+     - missed
+     - 1.703 V at -40 C
+   * - bias_current_tight (stretch)
+     - missed
+     - -12.64 % at ss
+
+The 10 GHz counts are open because the VCE ceiling holds the level-1 pairs and
+followers to about 42 uA per stripe, and no size inside it divided at 10 GHz
+at ss on the schematic. vce_div2_cold lies below the signed temperature range,
+where the headroom plan already puts the off level-1 pair past 1.6 V (Headroom,
+section "Below the signed range").

@@ -171,3 +171,34 @@ def test_resistor_geometry_matches_the_pcell(pcell_report):
     for pin, head in zip(("M", "P"), heads):
         x, y = geometry.res_terminal(0.5, 2.0, pin)
         assert head[0] < x < head[2] and head[1] < y < head[3]
+
+
+def test_stack_takes_the_lowest_tracks_in_order():
+    from flint_divider.layout import allocate_tracks
+    spans = {"A": (0.0, 50.0), "B": (0.0, 50.0), "C": (60.0, 70.0)}
+    tracks = allocate_tracks(spans, ["B", "", "A"])
+    assert tracks["B"] < tracks["A"]
+    # an empty track lies between B and A, and C sits above the stack and its guard
+    assert tracks["A"] - tracks["B"] > template.ROUTE_PITCH * 1.5
+    assert tracks["C"] > tracks["A"]
+
+
+def test_image_shares_the_track_of_its_net():
+    from flint_divider.layout import allocate_tracks
+    spans = {"MX": (0.0, 10.0), "SX": (100.0, 110.0), "MY": (2.0, 8.0), "SY": (102.0, 108.0)}
+    tracks = allocate_tracks(spans, images={"MX": "SX", "MY": "SY"})
+    assert tracks["MX"] == tracks["SX"] and tracks["MY"] == tracks["SY"]
+    assert tracks["MX"] != tracks["MY"]
+
+
+def test_stacked_net_that_is_not_routed_is_refused():
+    from flint_divider.layout import allocate_tracks
+    with pytest.raises(LayoutError, match="not routed"):
+        allocate_tracks({"A": (0.0, 1.0)}, ["A", "B"])
+
+
+def test_div2_layout_is_a_translated_pair():
+    built = design("fd_ecl_div2")
+    drawing = plan(built, netlist_devices(built))
+    for net, image in built.images.items():
+        assert drawing.tracks[net] == drawing.tracks[image], net

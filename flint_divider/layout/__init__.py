@@ -13,6 +13,7 @@ STUB = template.ROUTE_WIDTH
 ENDCAP = 0.05
 PIN_CLEARANCE = 0.45
 TRACK_GAP = 0.96
+STACK_GUARD = 2
 SUPPLY_NETS = ("VCC", "VEE")
 
 
@@ -202,11 +203,15 @@ def connect_terminal(drawing, terminal, tracks):
     return column
 
 
-def allocate_tracks(spans):
+def allocate_tracks(spans, stack=(), images=None):
     """Channel track of each net, nets whose spans do not overlap sharing a track (left-edge packing).
 
-    spans maps a net to the lowest and highest column it reaches.
+    spans maps a net to the lowest and highest column it reaches. The nets of
+    stack take the lowest tracks, one each, in their order ("" leaves a track
+    empty), and no other net shares those tracks. A net's image in images takes
+    the net's track; the caller must make sure that the two never overlap.
     """
+    images = images or {}
     reserved = []
     for track in template.TRACKS:
         reserved += [track.true_y, track.comp_y]
@@ -219,7 +224,20 @@ def allocate_tracks(spans):
 
     ends = {}
     tracks = {}
-    for net in sorted(spans, key=lambda name: (spans[name][0], spans[name][1], name)):
+    for index, net in enumerate(stack):
+        if index >= len(heights):
+            raise LayoutError("channel is full at net %s" % (net or "an empty stack track"))
+        if not net:
+            continue
+        if net not in spans:
+            raise LayoutError("stacked net %s is not routed" % net)
+        tracks[net] = heights[index]
+    # empty tracks above a stack, so that its top net sees no closer neighbour
+    # than its bottom net does
+    heights = heights[len(stack) + (STACK_GUARD if stack else 0):]
+
+    copies = set(images.values())
+    for net in sorted(set(spans) - set(stack) - copies, key=lambda name: (spans[name][0], spans[name][1], name)):
         low, high = spans[net]
         for height in heights:
             if ends.get(height, -1e9) + TRACK_GAP <= low:
@@ -228,6 +246,11 @@ def allocate_tracks(spans):
                 break
         else:
             raise LayoutError("channel is full at net %s" % net)
+    for net, image in images.items():
+        if image in spans:
+            if net not in tracks:
+                raise LayoutError("net %s, whose image is %s, has no track" % (net, image))
+            tracks[image] = tracks[net]
     return tracks
 
 
@@ -370,7 +393,7 @@ def plan(topology, devices):
                 raise LayoutError("%s: port %s reaches no device" % (topology.cell, port.name))
             reach[port.name].append(pin_column(index, edge, width))
     spans = balanced_spans({net: (min(columns), max(columns)) for net, columns in reach.items()}, topology.balanced)
-    tracks = allocate_tracks(spans)
+    tracks = allocate_tracks(spans, topology.stack, topology.images)
 
     rails(drawing, width)
     guard_ring(drawing, width)

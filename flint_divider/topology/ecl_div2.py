@@ -24,8 +24,8 @@ def build(params):
     # the master and the slave each run one half of the clock period, so the
     # pairs on their ports are balanced together: the slave's output pair with
     # the master's, and so on
-    master_inner, master_ports = balanced_nets("M", MASTER)
-    slave_inner, slave_ports = balanced_nets("S", SLAVE)
+    master_ports = balanced_nets(MASTER)
+    slave_ports = balanced_nets(SLAVE)
     merged = []
     for group in [master | slave for master, slave in zip(master_ports, slave_ports)]:
         for other in merged:
@@ -34,4 +34,14 @@ def build(params):
                 break
         else:
             merged.append(set(group))
-    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=master_inner + slave_inner + merged)
+    # the slave is a translated copy of the master, so each of its inner nets
+    # takes the track of the master's; the pairs that span both latches lie on
+    # adjacent tracks, an empty track ("") apart from the next pair
+    images = {}
+    for device in devices[:len(devices) // 2]:
+        for net in device.nets.values():
+            if net.startswith("M") and net not in MASTER.values():
+                images[net] = "S" + net[1:]
+    stack = ["MQB", "MQBN", "", "MQ", "MQN", "", "CK", "CKN", "", "Q", "QN", "", "QB", "QBN"]
+    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=merged, stack=stack,
+                    images=images)

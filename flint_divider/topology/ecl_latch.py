@@ -21,13 +21,14 @@ def derived_values(params):
     return values
 
 
-def balanced_nets(prefix="", nets=None):
-    """Nets of one latch whose wiring must match: inner pairs, then the pairs on its ports."""
+def balanced_nets(nets=None):
+    """Pairs on the ports of one latch, whose wiring must match.
+
+    The pairs inside a latch are mirror images about its centre and match already;
+    giving them a common span would stretch each across the latch.
+    """
     nets = dict({name: name for name in PORT_NAMES}, **(nets or {}))
-    inner = [{prefix + first, prefix + second} for first, second in
-             (("XP", "XN"), ("ED", "EH"), ("KF1", "KF2"), ("NF1", "NF2"), ("KC1", "KC2"), ("KG1", "KG2"), ("NG1", "NG2"))]
-    ports = [{nets[first], nets[second]} for first, second in (("D", "DN"), ("CK", "CKN"), ("Q", "QN"), ("QB", "QBN"))]
-    return inner, ports
+    return [{nets[first], nets[second]} for first, second in (("D", "DN"), ("CK", "CKN"), ("Q", "QN"), ("QB", "QBN"))]
 
 
 def latch_devices(params, prefix="", nets=None):
@@ -72,4 +73,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=sum(balanced_nets(), []))
+    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=balanced_nets())

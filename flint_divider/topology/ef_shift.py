@@ -16,5 +16,5 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    balanced = [{"A", "AN"}, {"B", "BN"}, {"KC1", "KC2"}, {"KG1", "KG2"}, {"NG1", "NG2"}]
+    balanced = [{"A", "AN"}, {"B", "BN"}]
     return Topology(params.cell, ports, devices, derived=follower_values(params), balanced=balanced)

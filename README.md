@@ -1,6 +1,6 @@
 # flint-divider
 
-flint-divider is a library of SiGe HBT prescaler cells for IHP SG13G2. Each cell is generated from a YAML parameter set (cells/CELL/CELL.yaml) into an xschem schematic and netlist, a KLayout layout script and its GDS, a LEF abstract and a Verilog model. A parameter set that fails validation is refused with a message that names the file and the key, and nothing is written for it.
+flint-divider is a library of SiGe HBT prescaler cells for IHP SG13G2. Each cell is generated from a YAML parameter set (cells/CELL/CELL.yaml) into an xschem schematic and netlist, a KLayout layout script and its GDS, a LEF abstract and a Verilog model. An array cell such as fd_ecl_chain4 is a parameter set that lists its slices, which the build abuts left to right after checking every junction and the rail current and drop. A parameter set that fails validation is refused with a message that names the file and the key, and nothing is written for it.
 
 ## Use
 
@@ -17,13 +17,15 @@ make test
 |---|---|
 | all | install, then build (the default target) |
 | install | missing Debian packages, pytest if missing, and this package with `pip install -e .` |
-| build | `flint-divider build` for every cells/*/*.yaml |
+| build | `python3 -m flint_divider.cli build` for every cells/*/*.yaml, then `headroom` |
 | test | pytest, signoff, then the pending list |
 | abut | DRC of abutted slices with tools/abut_drc.py, run by `$PYTHON_EXE` |
 
+The Makefile runs the generator as `python3 -m flint_divider.cli` rather than the installed command, so that a copy of the tree, where signoff plants a fault, builds with its own code. `flint-divider` stays the command for users.
+
 The build writes every view under build/ (build/cells/CELL and build/gds/CELL.gds). `flint-divider build --update` also copies the views over the committed ones in cells/CELL, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
-The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs the same packages, gives itself a fresh HOME when none is writable, and then runs `make build` and `make test`.
+The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs the same packages, gives itself a fresh HOME when none is writable, and then runs `make build`, `make abut` and `make test`.
 
 ## Tools
 
