@@ -317,12 +317,9 @@ def latch_study(latch_params, latch_design, bias_design, bias_params, conditions
     for condition in conditions_:
         values = figures[condition]
         report.swings.append((condition, values["swing"], values["swing"] / latch_params.swing - 1))
-        report.currents.append((condition, values["tail"], values["tail"] / latch_params.tail_current - 1))
     report.problems += judge_spread(report.swings, SWING_TOLERANCE, "%s loads give a swing" % latch_params.resistor)
-    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE,
-                                    "%s emitter resistors give a tail current" % latch_params.resistor)
-    report.figures = figures
-    return report
+    return current_spread(report, figures, conditions_, "tail", latch_params.tail_current,
+                          "%s emitter resistors give a tail current" % latch_params.resistor)
 
 
 def judge_window(width):
@@ -353,11 +350,16 @@ def bias_study(bias_params, bias_design, latch_design, conditions_=None):
 
     report = evaluate(bias_design, phases_at, conditions_)
     report.problems = judge(report)
+    return current_spread(report, figures, conditions_, "tail", bias_params.tail_current,
+                          "the %s reference gives a tail current" % bias_params.resistor)
+
+
+def current_spread(report, figures, conditions_, key, target, what):
+    """A current of the plan at every condition against the parameter set, judged against the tolerance."""
     for condition in conditions_:
-        values = figures[condition]
-        report.currents.append((condition, values["tail"], values["tail"] / bias_params.tail_current - 1))
-    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE,
-                                    "the %s reference gives a tail current" % bias_params.resistor)
+        value = figures[condition][key]
+        report.currents.append((condition, value, value / target - 1))
+    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE, what)
     report.figures = figures
     return report
 
@@ -461,13 +463,8 @@ def shift_study(params, design, latch_params, latch_design, bias_design, bias_pa
 
     report = evaluate(design, phases_at, conditions_)
     report.problems = judge(report)
-    for condition in conditions_:
-        values = figures[condition]
-        report.currents.append((condition, values["sink"], values["sink"] / params.follower_current - 1))
-    report.problems += judge_spread(report.currents, CURRENT_TOLERANCE,
-                                    "%s emitter resistors give a sink current" % params.resistor)
-    report.figures = figures
-    return report
+    return current_spread(report, figures, conditions_, "sink", params.follower_current,
+                          "%s emitter resistors give a sink current" % params.resistor)
 
 
 def check(params, design):

@@ -16,29 +16,19 @@ SIGNED_SUPPLY = {"ecl": 3.3, "tspc": 1.2}
 ECL_LATCH_ROLES = ("data", "hold", "clock", "tail", "follower", "sink")
 BIAS_ROLES = ("reference",)
 
+# the latch and every cell built of latch copies
+LATCH_KEYS = {
+    "tail_current": "A",
+    "swing": "V",
+    "nx": ECL_LATCH_ROLES,
+    "resistor": None,
+    "follower_current": "A",
+    "supply": "V",
+}
+
 SCHEMA = {
-    "fd_ecl_latch": {
-        "domain": "ecl",
-        "keys": {
-            "tail_current": "A",
-            "swing": "V",
-            "nx": ECL_LATCH_ROLES,
-            "resistor": None,
-            "follower_current": "A",
-            "supply": "V",
-        },
-    },
-    "fd_ecl_div2": {
-        "domain": "ecl",
-        "keys": {
-            "tail_current": "A",
-            "swing": "V",
-            "nx": ECL_LATCH_ROLES,
-            "resistor": None,
-            "follower_current": "A",
-            "supply": "V",
-        },
-    },
+    "fd_ecl_latch": {"domain": "ecl", "keys": LATCH_KEYS},
+    "fd_ecl_div2": {"domain": "ecl", "keys": LATCH_KEYS},
     "fd_ef_shift": {
         "domain": "ecl",
         "keys": {
