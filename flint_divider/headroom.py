@@ -432,7 +432,6 @@ def shift_phases(design, condition, vb, level_a, swing):
     devices = {device.name: device for device in design.devices}
     sink = degenerated_current(condition, vb, devices["QSG1"].nx, resistance(devices["REG1"], condition))
     phases = []
-    outputs = {}
     for state in (1, 0):
         a, an = (level_a, level_a - swing / 2) if state else (level_a - swing / 2, level_a)
         nodes = {"VCC": condition.vcc, "VEE": 0.0, "VB": vb, "A": a, "AN": an}
@@ -440,7 +439,6 @@ def shift_phases(design, condition, vb, level_a, swing):
             stage, output = level_b_nodes(devices, condition, vb, "", side, base, sink)
             nodes.update(stage)
             nodes[name] = output
-            outputs[state] = output
         phases.append(("A=%d" % state, nodes))
     return phases, {"sink": sink, "level_b": phases[0][1]["B"]}
 

@@ -38,6 +38,7 @@ class Drawing:
     shapes: dict = field(default_factory=lambda: defaultdict(list))
     labels: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
 
     def add(self, layer, box):
         self.shapes[layer].append(box)
@@ -399,14 +400,11 @@ def plan(topology, devices):
     guard_ring(drawing, width)
     feed_throughs(drawing, topology, width)
 
-    columns_of = defaultdict(list)
     for terminal in terminals:
-        column = connect_terminal(drawing, terminal, tracks)
-        if column is not None:
-            columns_of[terminal.net].append(column)
-    for name, column in edge_pins(drawing, left_ports, "left", width, tracks) + edge_pins(drawing, right_ports, "right", width, tracks):
-        columns_of[name].append(column)
-    for net, columns in columns_of.items():
+        connect_terminal(drawing, terminal, tracks)
+    edge_pins(drawing, left_ports, "left", width, tracks)
+    edge_pins(drawing, right_ports, "right", width, tracks)
+    for net, columns in reach.items():
         if len(columns) < 2:
             raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
         horizontal(drawing, "Metal3", tracks[net], *spans[net])
