@@ -137,8 +137,9 @@ def pcell_report(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pcells")
     probe = folder / "probe.py"
     probe.write_text(PROBE)
+    environment = dict(klayout_environment(), TMPDIR=str(folder))
     result = subprocess.run(["klayout", "-zz", "-r", str(probe)], capture_output=True, text=True,
-                            env=klayout_environment(), timeout=300)
+                            env=environment, timeout=300)
     assert result.returncode == 0, result.stderr
     return result.stdout.splitlines()
 

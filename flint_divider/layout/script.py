@@ -1,5 +1,6 @@
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import geometry as geo
@@ -103,8 +104,14 @@ def run(script, gds):
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     if Path(gds).exists():
         Path(gds).unlink()
-    result = subprocess.run(["klayout", "-zz", "-rd", "gds=%s" % gds, "-r", str(script)],
-                            capture_output=True, text=True, env=klayout_environment(), timeout=300)
+
+    # the kit's PCell library writes preprocessed modules under fixed names in
+    # the temporary folder, so runs that start together need folders of their own
+    with tempfile.TemporaryDirectory(prefix="klayout-") as private:
+        environment = klayout_environment()
+        environment["TMPDIR"] = private
+        result = subprocess.run(["klayout", "-zz", "-rd", "gds=%s" % gds, "-r", str(script)],
+                                capture_output=True, text=True, env=environment, timeout=300)
     if result.returncode != 0 or not Path(gds).exists():
         raise RuntimeError("klayout failed on %s (exit %d): %s" % (script, result.returncode,
                                                                   (result.stderr or result.stdout).strip()[-2000:]))
