@@ -49,6 +49,52 @@ A parameter set states its supply, and any value other than 3.3 V (1.2 V for a
 CMOS cell) is refused, because only that value is signed. Every npn13G2 must
 stay at or below VCE = 1.6 V, the vce_max of the kit's model card.
 
+Parameter sets
+--------------
+
+A parameter set names its cell (``cell``) and its circuit (``topology``). The
+schema of the keys follows the topology, so a second drive or any other
+variant of a circuit is a parameter set of its own under a new cell name, and
+it is built into every view and held to the same headroom check as the
+committed cell. The file must be named after the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - topology
+     - committed cell
+     - keys besides cell, topology and supply
+   * - ecl_latch
+     - fd_ecl_latch
+     - tail_current, follower_current, swing, resistor, nx (data, hold,
+       clock, tail, follower, sink)
+   * - ecl_div2
+     - fd_ecl_div2
+     - as ecl_latch
+   * - ef_shift
+     - fd_ef_shift
+     - follower_current, resistor, nx (follower, sink)
+   * - bias_mirror
+     - fd_bias_mirror
+     - tail_current, resistor, vb_loads, nx (reference)
+   * - ecl_chain4
+     - fd_ecl_chain4
+     - slices (cells with parameter sets under ``cells/``, left to right)
+
+A set is refused, with nothing written, for an unknown or missing key, a key
+written twice (at any depth, both lines named), YAML that cannot be read (its
+line and column named), a value without its unit, an Nx outside 1 to 10 and a
+supply other than the signed one. Every derived resistor must be at least the
+kit's minimum length. A shorter one is refused with the key that sets its
+value (``swing`` for a load, ``tail_current`` for a tail emitter or the
+reference, ``follower_current`` for the follower and level-B resistors), its
+device and its value, together with every headroom problem of the same set.
+
+A variant is biased from the committed fd_bias_mirror, whose reference is
+centred for the committed latch's tail. The headroom plan of a variant
+therefore loads VB with the committed tails and lets the variant's own tail
+draw from that VB.
+
 Level plan
 ----------
 

@@ -13,7 +13,7 @@ def relative(path):
     try:
         return str(path.resolve().relative_to(Path.cwd().resolve()))
     except ValueError:
-        return "cells/%s/%s" % (path.stem, path.name)
+        return str(path)
 
 
 def build_cell(source, build_root="build"):

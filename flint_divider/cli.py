@@ -3,11 +3,16 @@ import sys
 from pathlib import Path
 
 from . import build
-from .params import SCHEMA, ParamError
+from .params import SCHEMA, ParamError, read_mapping
 
 
 def is_array(path):
-    return SCHEMA.get(Path(path).stem, {}).get("kind") == "array"
+    """Whether a parameter set states an array topology; an unreadable set is refused later, when it is built."""
+    try:
+        kind = read_mapping(path).get("topology")
+    except ParamError:
+        return False
+    return SCHEMA.get(kind, {}).get("kind") == "array"
 
 
 def parameter_sets(names):

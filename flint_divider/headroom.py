@@ -3,7 +3,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import params as parameter_sets
-from . import resistors, vbe
+from . import resistors
+from .operating import (SUPPLIES, Condition, bias_point, conditions, degenerated_current,  # noqa: F401
+                        device_beta, device_vbe, resistance, tail_spread)
 
 PROJECT = Path(__file__).resolve().parents[1]
 
@@ -23,30 +25,15 @@ LEAKAGE_VBE = 0.4
 SATURATION_ROLES = ("clock", "tail", "sink", "reference")
 
 
-@dataclass(frozen=True)
-class Condition:
-    corner: str
-    hbt: str
-    res: str
-    temp: float
-    vcc: float
-
-    def __str__(self):
-        return "%s, %g C, VCC %.3f V" % (self.corner, self.temp, self.vcc)
-
-
-CORNERS = (("tt", "typ", "typ"), ("ss", "wcs", "wcs"))
-TEMPERATURES = (27.0, 125.0)
-SUPPLIES = (3.135, 3.465)
-
-
-def conditions(temperatures=TEMPERATURES, supplies=SUPPLIES):
-    return [Condition(name, hbt, res, temp, vcc)
-            for name, hbt, res in CORNERS for temp in temperatures for vcc in supplies]
-
-
 class HeadroomError(parameter_sets.ParamError):
-    pass
+    """A refusal that names its first problem's key and lists every other problem after it."""
+
+    def __init__(self, path, key, message, others=()):
+        super().__init__(path, key, message)
+        self.others = list(others)
+        if self.others:
+            lines = ["%s: %s: %s" % (self.path, other_key, text) for other_key, text in self.others]
+            self.args = ("\n".join([self.args[0]] + lines),)
 
 
 @dataclass
@@ -69,80 +56,6 @@ class Report:
     swings: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
-
-
-# device currents
-
-def resistance(device, condition):
-    return resistors.resistance(device.model, device.w, device.l, condition.res, condition.temp)
-
-
-def device_vbe(condition, current, nx):
-    return vbe.vbe(condition.hbt, condition.temp, current / nx)
-
-
-def device_beta(condition, current, nx):
-    return vbe.beta(condition.hbt, condition.temp, current / nx)
-
-
-def table_range(nx):
-    currents = next(iter(vbe.load().curves.values())).currents
-    return currents[0] * nx * (1 + 1e-9), currents[-1] * nx * (1 - 1e-9)
-
-
-def bisect(function, low, high, steps=48):
-    """Root of a function that rises through zero between low and high."""
-    f_low, f_high = function(low), function(high)
-    if f_low > 0 or f_high < 0:
-        raise ValueError("no root between %g and %g" % (low, high))
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if function(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
-
-
-def degenerated_current(condition, base, nx, emitter_ohms):
-    """Collector current of an npn13G2 with its base at a voltage and an emitter resistor to VEE."""
-    low, high = table_range(nx)
-
-    def excess(current):
-        beta = device_beta(condition, current, nx)
-        return device_vbe(condition, current, nx) + current * (1 + 1 / beta) * emitter_ohms - base
-
-    if excess(low) > 0:
-        raise ValueError("base at %.3f V drives less than the VBE table's lowest current" % base)
-    if excess(high) < 0:
-        raise ValueError("base at %.3f V drives more than the VBE table's highest current" % base)
-    return bisect(excess, low, high)
-
-
-def bias_point(bias, tail, tail_emitter, loads, condition):
-    """VB and the reference current of fd_bias_mirror with its rail loaded by identical tails."""
-    reference = bias.device("RREF")
-    diode = bias.device("QR")
-    emitter = bias.device("RE")
-    r_reference = resistance(reference, condition)
-    r_emitter = resistance(emitter, condition)
-    r_tail = resistance(tail_emitter, condition)
-
-    def surplus(vb):
-        current = degenerated_current(condition, vb, diode.nx, r_emitter)
-        drawn = current * (1 + 1 / device_beta(condition, current, diode.nx))
-        load = degenerated_current(condition, vb, tail.nx, r_tail)
-        drawn += loads * load / device_beta(condition, load, tail.nx)
-        return drawn - (condition.vcc - vb) / r_reference
-
-    def least_base(nx, emitter_ohms):
-        current = table_range(nx)[0]
-        beta = device_beta(condition, current, nx)
-        return device_vbe(condition, current, nx) + current * (1 + 1 / beta) * emitter_ohms
-
-    low = max(least_base(diode.nx, r_emitter), least_base(tail.nx, r_tail)) + 1e-4
-    vb = bisect(surplus, low, condition.vcc - 0.5)
-    return vb
 
 
 # level plans: node voltages of every phase of a cell
@@ -284,14 +197,16 @@ def companion(cell):
 
 def latch_study(latch_params, latch_design, bias_design, bias_params, conditions_=None):
     conditions_ = conditions_ or conditions()
-    tail = latch_design.device("QT")
-    tail_emitter = latch_design.device("RT")
     figures = {}
     plans = {}
 
+    # VB is loaded by the tails that the mirror was centred for, which copy its
+    # own diode and emitter resistor; a variant's tail only draws from that VB
+    load, load_emitter = bias_design.device("QR"), bias_design.device("RE")
+
     def phases_at(condition):
         if condition not in plans:
-            vb = bias_point(bias_design, tail, tail_emitter, bias_params.vb_loads, condition)
+            vb = bias_point(bias_design, load, load_emitter, bias_params.vb_loads, condition)
             phases, values = latch_phases(latch_design, condition, vb)
             figures[condition] = dict(values, vb=vb)
             plans[condition] = phases
@@ -364,45 +279,46 @@ def current_spread(report, figures, conditions_, key, target, what):
     return report
 
 
-def refuse(params, report):
-    if report.problems:
-        key, message = report.problems[0]
-        more = "" if len(report.problems) == 1 else " (and %d more)" % (len(report.problems) - 1)
-        raise HeadroomError(params.path, key, message + more)
+def refuse(params, problems):
+    if problems:
+        key, message = problems[0]
+        raise HeadroomError(params.path, key, message, problems[1:])
 
 
-def tail_spread(bias_design, latch_design, loads, conditions_=None):
-    """Tail current of fd_ecl_latch at every condition for a given bias cell."""
-    conditions_ = conditions_ or conditions()
-    tail = latch_design.device("QT")
-    tail_emitter = latch_design.device("RT")
-    currents = []
-    for condition in conditions_:
-        vb = bias_point(bias_design, tail, tail_emitter, loads, condition)
-        currents.append(degenerated_current(condition, vb, tail.nx, resistance(tail_emitter, condition)))
-    return currents
+def geometry_problems(design):
+    """Resistors whose derived length is below the kit's minimum, keyed by the parameter that sets them."""
+    problems = []
+    for device in design.devices:
+        if getattr(device, "model", None) not in resistors.MODELS:
+            continue
+        problem = resistors.short_of_minimum(device.model, device.ohms, device.w, device.l)
+        if problem:
+            problems.append((device.key or "resistor", "%s resistor %s: %s" % (device.role, device.name, problem)))
+    return problems
 
 
 def study(params, design):
-    """The headroom study of a cell, with the companion cells it needs from the project."""
+    """The headroom study of a cell, with the companion cells it needs from the project.
+
+    VB always comes from the committed fd_bias_mirror, centred for the committed
+    latch, because that is the mirror a user places beside any variant.
+    """
     from . import topology
 
-    if params.cell == "fd_ecl_latch":
+    if params.topology == "ecl_latch":
         bias_params = companion("fd_bias_mirror")
-        bias_design = topology.bias_mirror.build(bias_params, latch_design=design)
-        return latch_study(params, design, bias_design, bias_params)
-    if params.cell == "fd_bias_mirror":
+        return latch_study(params, design, topology.build(bias_params), bias_params)
+    if params.topology == "bias_mirror":
         latch_design = topology.build(companion("fd_ecl_latch"))
         return bias_study(params, design, latch_design)
-    if params.cell == "fd_ecl_div2":
+    if params.topology == "ecl_div2":
         return copies_study(params, design)
-    if params.cell == "fd_ef_shift":
+    if params.topology == "ef_shift":
         bias_params = companion("fd_bias_mirror")
         latch_params = companion("fd_ecl_latch")
         latch_design = topology.build(latch_params)
-        bias_design = topology.bias_mirror.build(bias_params, latch_design=latch_design)
-        return shift_study(params, design, latch_params, latch_design, bias_design, bias_params)
-    raise HeadroomError(params.path, "cell", "no headroom study for %s" % params.cell)
+        return shift_study(params, design, latch_params, latch_design, topology.build(bias_params), bias_params)
+    raise HeadroomError(params.path, "topology", "no headroom study for %s" % params.topology)
 
 
 def copies_study(params, design):
@@ -411,8 +327,7 @@ def copies_study(params, design):
 
     latch_design = topology.ecl_latch.build(params)
     bias_params = companion("fd_bias_mirror")
-    bias_design = topology.bias_mirror.build(bias_params, latch_design=latch_design)
-    single = latch_study(params, latch_design, bias_design, bias_params)
+    single = latch_study(params, latch_design, topology.build(bias_params), bias_params)
     report = Report(design.cell, currents=single.currents, swings=single.swings, window=single.window,
                     problems=list(single.problems))
     report.figures = single.figures
@@ -466,8 +381,19 @@ def shift_study(params, design, latch_params, latch_design, bias_design, bias_pa
 
 
 def check(params, design):
-    report = study(params, design)
-    refuse(params, report)
+    """Refuse a set for every headroom and resistor-geometry problem at once."""
+    problems = geometry_problems(design)
+    report = None
+    try:
+        report = study(params, design)
+    except ValueError as error:
+        # a resistor far below its minimum can leave the plan without a solution
+        if not problems:
+            raise
+        problems.append(("headroom", "no level plan with these resistors: %s" % error))
+    else:
+        problems += report.problems
+    refuse(params, problems)
     return report
 
 
@@ -535,9 +461,11 @@ points.
 
 The plan was compared with an ngspice operating point of the schematic
 netlists by ``tests/test_headroom.py`` (test_plan_against_operating_point) at
-tt, 27 C, 3.135 V and at ss, 125 C, 3.465 V. The test bounds the difference at
-20 mV on seven devices of fd_ecl_latch. The largest difference in the run that
-accompanied this document was 11 mV (QSF1 at ss).
+tt, 27 C, 3.135 V, at ss, 125 C, 3.465 V and at ss, 27 C, 3.465 V, where the
+off level-1 pair peaks. The test bounds the difference at 20 mV on seven
+devices of fd_ecl_latch. In the run that accompanied this document the largest
+difference was 11 mV (QSF1 at ss, 125 C), and the off data device QD2 at ss,
+27 C, 3.465 V read 1.547 V in the plan and 1.545 V in ngspice.
 
 The tables below were written by ``flint-divider headroom`` from the committed
 parameter sets.

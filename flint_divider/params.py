@@ -9,6 +9,7 @@ PROJECT = Path(__file__).resolve().parents[1]
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 RESISTORS = ("rppd", "rsil")
 NX_RANGE = (1, 10)
+CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 # signed supplies: the only values a parameter set may state
 SIGNED_SUPPLY = {"ecl": 3.3, "tspc": 1.2}
@@ -26,10 +27,11 @@ LATCH_KEYS = {
     "supply": "V",
 }
 
+# keyed by topology, so that a cell of a new name can reuse a circuit
 SCHEMA = {
-    "fd_ecl_latch": {"domain": "ecl", "keys": LATCH_KEYS},
-    "fd_ecl_div2": {"domain": "ecl", "keys": LATCH_KEYS},
-    "fd_ef_shift": {
+    "ecl_latch": {"domain": "ecl", "keys": LATCH_KEYS},
+    "ecl_div2": {"domain": "ecl", "keys": LATCH_KEYS},
+    "ef_shift": {
         "domain": "ecl",
         "keys": {
             "follower_current": "A",
@@ -38,7 +40,7 @@ SCHEMA = {
             "supply": "V",
         },
     },
-    "fd_bias_mirror": {
+    "bias_mirror": {
         "domain": "ecl",
         "keys": {
             "tail_current": "A",
@@ -50,7 +52,7 @@ SCHEMA = {
     },
 
     # arrays: slices abutted left to right, each with its own parameter set under cells/
-    "fd_ecl_chain4": {
+    "ecl_chain4": {
         "domain": "ecl",
         "kind": "array",
         "keys": {
@@ -72,6 +74,7 @@ class ParamError(Exception):
 @dataclass
 class Params:
     cell: str
+    topology: str
     path: str
     domain: str
     supply: float
@@ -130,15 +133,21 @@ def parse_slices(value, domain, path):
     if not isinstance(value, list) or not value:
         raise ParamError(path, "slices", "expected a list of slice cells, left to right")
     for position, name in enumerate(value, start=1):
-        if not isinstance(name, str) or name not in SCHEMA:
-            raise ParamError(path, "slices", "slice %d: unknown cell %r" % (position, name))
-        if SCHEMA[name].get("kind") == "array":
+        if not isinstance(name, str) or not CELL_NAME.fullmatch(name) or not slice_source(name).is_file():
+            raise ParamError(path, "slices", "slice %d: unknown cell %r, with no parameter set under cells/"
+                             % (position, name))
+        try:
+            inner = read_mapping(slice_source(name))
+        except ParamError as error:
+            raise ParamError(path, "slices", "slice %d: %s" % (position, error))
+        schema = SCHEMA.get(inner.get("topology"))
+        if schema is None:
+            raise ParamError(path, "slices", "slice %d: %s states no known topology" % (position, name))
+        if schema.get("kind") == "array":
             raise ParamError(path, "slices", "slice %d: %s is an array, not a slice" % (position, name))
-        if SCHEMA[name]["domain"] != domain:
+        if schema["domain"] != domain:
             raise ParamError(path, "slices", "slice %d: %s is a %s cell in an %s array"
-                             % (position, name, SCHEMA[name]["domain"], domain))
-        if not slice_source(name).is_file():
-            raise ParamError(path, "slices", "slice %d: %s has no parameter set under cells/" % (position, name))
+                             % (position, name, schema["domain"], domain))
     return list(value)
 
 
@@ -146,29 +155,70 @@ def slice_source(cell):
     return PROJECT / "cells" / cell / (cell + ".yaml")
 
 
-def load(path):
+def duplicate_keys(node, prefix=""):
+    """Keys written twice in any mapping of a composed YAML document, with their lines."""
+    if isinstance(node, yaml.MappingNode):
+        seen = {}
+        for key_node, value_node in node.value:
+            key = prefix + str(key_node.value)
+            line = key_node.start_mark.line + 1
+            if key in seen:
+                yield key, seen[key], line
+            else:
+                seen[key] = line
+            yield from duplicate_keys(value_node, key + ".")
+    elif isinstance(node, yaml.SequenceNode):
+        for item in node.value:
+            yield from duplicate_keys(item, prefix)
+
+
+def yaml_problem(error):
+    mark = getattr(error, "problem_mark", None)
+    words = " ".join(part for part in (getattr(error, "context", None), getattr(error, "problem", None)) if part)
+    words = words or str(error).splitlines()[0]
+    if mark is None:
+        return "not valid YAML: %s" % words
+    return "not valid YAML at line %d, column %d: %s" % (mark.line + 1, mark.column + 1, words)
+
+
+def read_mapping(path):
+    """The top-level map of a parameter set, refused when it is not valid YAML or repeats a key."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise ParamError(path, "file", "cannot read: %s" % error.strerror)
     try:
+        node = yaml.compose(text, Loader=yaml.SafeLoader)
         data = yaml.safe_load(text)
     except yaml.YAMLError as error:
-        raise ParamError(path, "file", "not valid YAML: %s" % str(error).splitlines()[0])
+        raise ParamError(path, "file", yaml_problem(error))
+    for key, first, second in duplicate_keys(node):
+        raise ParamError(path, key, "written twice, at lines %d and %d" % (first, second))
     if not isinstance(data, dict):
         raise ParamError(path, "file", "expected a map of keys")
+    return data
+
+
+def load(path):
+    path = Path(path)
+    data = read_mapping(path)
     cell = data.get("cell")
     if cell is None:
         raise ParamError(path, "cell", "missing")
-    if cell not in SCHEMA:
-        raise ParamError(path, "cell", "unknown cell %r" % (cell,))
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell):
+        raise ParamError(path, "cell", "%r is no cell name (lower-case letters, digits and underscores)" % (cell,))
     if path.stem != cell:
         raise ParamError(path, "cell", "file is named %s but states cell %s" % (path.stem, cell))
-    schema = SCHEMA[cell]
+    kind = data.get("topology")
+    if kind is None:
+        raise ParamError(path, "topology", "missing")
+    if kind not in SCHEMA:
+        raise ParamError(path, "topology", "unknown topology %r, expected one of %s" % (kind, ", ".join(SCHEMA)))
+    schema = SCHEMA[kind]
     keys = schema["keys"]
     for key in data:
-        if key != "cell" and key not in keys:
+        if key not in ("cell", "topology") and key not in keys:
             raise ParamError(path, key, "unknown key")
     for key in keys:
         if key not in data:
@@ -197,4 +247,4 @@ def load(path):
     if abs(values["supply"] - signed) > 1e-9:
         raise ParamError(path, "supply", "only %.1f V is signed, got %s" % (signed, data["supply"]))
 
-    return Params(cell=cell, path=str(path), domain=domain, kind=schema.get("kind", "slice"), **values)
+    return Params(cell=cell, topology=kind, path=str(path), domain=domain, kind=schema.get("kind", "slice"), **values)

@@ -20,13 +20,28 @@ def resistance(model, w, l, corner="typ", temp=TNOM):
     return body + ends
 
 
-def length_for(model, ohms, w):
-    """Body length in metres that gives a resistance at the typical corner and 27 C."""
+def body_length(model, ohms, w):
+    """Body length in metres that gives a resistance at the typical corner and 27 C, on the grid.
+
+    The length is not bounded, and it can be negative where the heads alone exceed the value.
+    """
     m = MODELS[model]
     body = ohms - 2 * m["rz"] / w
     l = body * (w + m["dw"]) / m["rsh"]["typ"]
-    l = template.snap(l * 1e6) * 1e-6
-    if l < m["lmin"] - 1e-12:
-        raise ValueError("%s of %.0f ohm at w = %.2f um needs l = %.3f um, below the kit's minimum"
-                         % (model, ohms, w * 1e6, l * 1e6))
-    return round(l, 12)
+    return round(template.snap(l * 1e6) * 1e-6, 12)
+
+
+def short_of_minimum(model, ohms, w, l):
+    """Why a body length is below the kit's minimum, or None."""
+    if l < MODELS[model]["lmin"] - 1e-12:
+        return ("%s of %.0f ohm at w = %.2f um needs l = %.3f um, below the kit's minimum of %.2f um"
+                % (model, ohms, w * 1e6, l * 1e6, MODELS[model]["lmin"] * 1e6))
+    return None
+
+
+def length_for(model, ohms, w):
+    l = body_length(model, ohms, w)
+    problem = short_of_minimum(model, ohms, w, l)
+    if problem:
+        raise ValueError(problem)
+    return l

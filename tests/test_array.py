@@ -112,7 +112,7 @@ def test_level_a_output_on_a_level_b_input(designs):
 def test_unabutted_array_is_refused(designs, tmp_path):
     source = tmp_path / "fd_ecl_chain4" / "fd_ecl_chain4.yaml"
     source.parent.mkdir()
-    source.write_text("cell: fd_ecl_chain4\nsupply: 3.3 V\nslices: [fd_ef_shift, fd_ef_shift]\n")
+    source.write_text("cell: fd_ecl_chain4\ntopology: ecl_chain4\nsupply: 3.3 V\nslices: [fd_ef_shift, fd_ef_shift]\n")
     with pytest.raises(ParamError, match="X2: input A has no driver") as caught:
         topology.array.build(params.load(source), designs)
     assert caught.value.key == "slices"

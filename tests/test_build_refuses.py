@@ -37,3 +37,33 @@ def test_headroom_refusal_writes_nothing(tmp_path, monkeypatch):
 
     assert caught.value.key == "resistor"
     assert sorted(tmp_path.rglob("*")) == before
+
+
+def test_short_resistor_is_refused_with_its_key_and_every_headroom_problem(tmp_path, monkeypatch):
+    source = tmp_path / "cells" / "fd_ecl_latch" / "fd_ecl_latch.yaml"
+    source.parent.mkdir(parents=True)
+    shutil.copy(Path(__file__).resolve().parent / "cases" / "headroom" / "short_load" / "fd_ecl_latch.yaml", source)
+    before = sorted(tmp_path.rglob("*"))
+
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ParamError) as caught:
+        build_cell(source, tmp_path / "build")
+
+    assert caught.value.key == "swing"
+    message = str(caught.value)
+    first = message.splitlines()[0]
+    assert "RL1" in first and "62 ohm" in first and "below the kit's minimum" in first
+    assert "tail_current: emitter resistor RT" in message
+    assert "QD1: VCE" in message
+    assert "tail current of" in message
+    assert sorted(tmp_path.rglob("*")) == before
+
+
+def test_short_resistor_is_refused_not_failed(tmp_path, capsys):
+    from flint_divider import cli
+
+    source = Path(__file__).resolve().parent / "cases" / "headroom" / "short_load" / "fd_ecl_latch.yaml"
+    assert cli.main(["build", str(source), "--build", str(tmp_path / "build")]) == 1
+    printed = capsys.readouterr().err
+    assert printed.startswith("refused: ")
+    assert "failed:" not in printed

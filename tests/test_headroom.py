@@ -134,8 +134,11 @@ def test_rsil_loads_are_refused():
     design = topology.build(latch_params)
     with pytest.raises(headroom.HeadroomError) as caught:
         headroom.check(latch_params, design)
+    # VB comes from the committed rppd mirror, so the rsil tail resistor leaves
+    # the current window while the swing partly cancels (rsil up, current down)
     assert caught.value.key == "resistor"
-    assert "rsil" in caught.value.message and "swing" in caught.value.message
+    assert "rsil emitter resistors give a tail current" in caught.value.message
+    assert all("rsil" in text for _, text in caught.value.others)
     assert str(CASES / "rsil_loads") in str(caught.value)
 
 
@@ -185,8 +188,10 @@ def operating_point(folder, condition, plan, loads):
     return {node: env_figures[node.replace(".", "_")] for node in nodes}
 
 
+# the off level-1 pair peaks with wcs models at 27 C and the high supply
 @pytest.mark.parametrize("condition", [Condition("tt", "typ", "typ", 27.0, 3.135),
-                                       Condition("ss", "wcs", "wcs", 125.0, 3.465)], ids=str)
+                                       Condition("ss", "wcs", "wcs", 125.0, 3.465),
+                                       Condition("ss", "wcs", "wcs", 27.0, 3.465)], ids=str)
 def test_plan_against_operating_point(defaults, condition, tmp_path):
     latch_params, latch, bias_params, bias = defaults
     report = headroom.latch_study(latch_params, latch, bias, bias_params, [condition])

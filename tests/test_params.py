@@ -24,7 +24,12 @@ REFUSED = [
     ("not_yaml/fd_ecl_latch.yaml", "file"),
     ("empty/fd_ecl_latch.yaml", "file"),
     ("name_mismatch/fd_ecl_latch_fast.yaml", "cell"),
-    ("nokit/nokit_latch.yaml", "cell"),
+    ("nokit/nokit_latch.yaml", "topology"),
+    ("no_topology/fd_ecl_latch.yaml", "topology"),
+    ("bad_cell_name/FD-Latch.yaml", "cell"),
+    ("duplicate_key/fd_ecl_latch.yaml", "swing"),
+    ("duplicate_nx/fd_ecl_latch.yaml", "nx.data"),
+    ("tab_indent/fd_ecl_latch.yaml", "file"),
 ]
 
 
@@ -63,7 +68,7 @@ def test_committed_sets_load():
     for path in paths:
         loaded = params.load(path)
         assert loaded.cell == path.stem == path.parent.name
-        assert loaded.domain == params.SCHEMA[loaded.cell]["domain"]
+        assert loaded.domain == params.SCHEMA[loaded.topology]["domain"]
 
 
 def test_units_converted():
@@ -74,3 +79,20 @@ def test_units_converted():
     assert loaded.swing == pytest.approx(0.3)
     assert loaded.resistor == "rppd"
     assert set(loaded.nx) == set(params.ECL_LATCH_ROLES)
+
+
+def test_key_written_twice_names_both_lines():
+    message = str(pytest.raises(ParamError, params.load, CASES / "duplicate_key" / "fd_ecl_latch.yaml").value)
+    assert "written twice, at lines 6 and 15" in message
+
+
+def test_yaml_error_keeps_its_position():
+    message = str(pytest.raises(ParamError, params.load, CASES / "tab_indent" / "fd_ecl_latch.yaml").value)
+    assert "line 10, column 1" in message
+    assert "\\t" in message
+
+
+def test_variant_states_its_own_name():
+    loaded = params.load(ROOT / "tests" / "cases" / "variants" / "fd_ecl_div2_x2.yaml")
+    assert (loaded.cell, loaded.topology) == ("fd_ecl_div2_x2", "ecl_div2")
+    assert loaded.tail_current == pytest.approx(0.4e-3)

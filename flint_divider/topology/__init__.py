@@ -20,6 +20,9 @@ class Device:
     l: float = 0.0
     group: str = ""
     side: str = ""
+    # resistors: the value asked for and the parameter-set key that sets it
+    ohms: float = 0.0
+    key: str = ""
 
     def pin_nets(self):
         return [self.nets[pin] for pin in PINS[self.model]]
@@ -50,6 +53,8 @@ class Topology:
     # pairs of nets that are images of each other in a mirror-symmetric cell;
     # an image takes the track of its net
     images: dict = field(default_factory=dict)
+    # the circuit, as the parameter set's topology key names it
+    kind: str = ""
 
     def port_names(self):
         return [port.name for port in self.ports]
@@ -71,15 +76,15 @@ class Topology:
 def build(params):
     from . import array, bias_mirror, ecl_div2, ecl_latch, ef_shift
 
-    if params.is_array:
-        return array.build(params)
-
     kinds = {
-        "fd_ecl_latch": ecl_latch.build,
-        "fd_bias_mirror": bias_mirror.build,
-        "fd_ecl_div2": ecl_div2.build,
-        "fd_ef_shift": ef_shift.build,
+        "ecl_latch": ecl_latch.build,
+        "bias_mirror": bias_mirror.build,
+        "ecl_div2": ecl_div2.build,
+        "ef_shift": ef_shift.build,
+        "ecl_chain4": array.build,
     }
-    if params.cell not in kinds:
-        raise KeyError("no topology for cell %s" % params.cell)
-    return kinds[params.cell](params)
+    if params.topology not in kinds:
+        raise KeyError("no topology %s for cell %s" % (params.topology, params.cell))
+    design = kinds[params.topology](params)
+    design.kind = params.topology
+    return design

@@ -1,5 +1,5 @@
 from .. import params as parameter_sets
-from .. import resistors, template
+from .. import operating, resistors, template
 from . import Device, Port, Topology
 
 WIDTH = 0.5e-6
@@ -7,13 +7,14 @@ CENTRING_STEPS = 6
 
 
 def devices(params, reference_ohms, tail_emitter):
-    length = resistors.length_for(params.resistor, reference_ohms, WIDTH)
+    length = resistors.body_length(params.resistor, reference_ohms, WIDTH)
     return [
-        Device("RREF", params.resistor, {"P": "VCC", "M": "VB"}, "reference", w=WIDTH, l=length, group="reference"),
+        Device("RREF", params.resistor, {"P": "VCC", "M": "VB"}, "reference", w=WIDTH, l=length, group="reference",
+               ohms=reference_ohms, key="tail_current"),
         Device("QR", "npn13G2", {"C": "VB", "B": "VB", "E": "NE", "S": "VEE"}, "reference",
                nx=params.nx["reference"], group="reference"),
         Device("RE", tail_emitter.model, {"P": "NE", "M": "VEE"}, "emitter",
-               w=tail_emitter.w, l=tail_emitter.l, group="reference"),
+               w=tail_emitter.w, l=tail_emitter.l, group="reference", ohms=tail_emitter.ohms, key="tail_current"),
     ]
 
 
@@ -23,8 +24,6 @@ def centred_reference(params, latch_design):
     The spread is taken over both corners, 27 C and 125 C and both supply ends,
     with VB loaded by the parameter set's count of tails.
     """
-    from .. import headroom
-
     tail = latch_design.device("QT")
     emitter = latch_design.device("RT")
     ratio = tail.nx / params.nx["reference"]
@@ -34,7 +33,7 @@ def centred_reference(params, latch_design):
     ohms = (params.supply - 1.0) / params.tail_current
     for _ in range(CENTRING_STEPS):
         trial = Topology(params.cell, [], devices(params, ohms, emitter))
-        currents = headroom.tail_spread(trial, latch_design, params.vb_loads)
+        currents = operating.tail_spread(trial, latch_design, params.vb_loads)
         middle = (max(currents) + min(currents)) / 2
         ohms *= middle / params.tail_current
     return ohms, emitter

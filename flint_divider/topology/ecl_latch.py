@@ -42,7 +42,8 @@ def latch_devices(params, prefix="", nets=None):
 
     def half(side, xp, xn, din, q, qb):
         return level_b_stage(params, prefix, side, q, qb) + level_a_follower(params, prefix, side, inner(xp), q) + [
-            res(params, prefix + "RL" + side, "VCC", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side),
+            res(params, prefix + "RL" + side, "VCC", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side,
+                key="swing"),
             npn(prefix + "QD" + side, inner(xn), din, inner("ED"), "data", nx["data"], prefix + "data" + side),
             npn(prefix + "QH" + side, inner(xn), q, inner("EH"), "hold", nx["hold"], prefix + "hold" + side),
         ]
@@ -52,7 +53,8 @@ def latch_devices(params, prefix="", nets=None):
     centre = [
         npn(prefix + "QC1", inner("ED"), nets["CK"], inner("ET"), "clock", nx["clock"], prefix + "clock"),
         npn(prefix + "QT", inner("ET"), "VB", inner("NT"), "tail", nx["tail"], prefix + "tail"),
-        res(params, prefix + "RT", inner("NT"), "VEE", "emitter", values["tail_emitter_ohm"], EMITTER_WIDTH, prefix + "tail"),
+        res(params, prefix + "RT", inner("NT"), "VEE", "emitter", values["tail_emitter_ohm"], EMITTER_WIDTH, prefix + "tail",
+            key="tail_current"),
         npn(prefix + "QC2", inner("EH"), nets["CKN"], inner("ET"), "clock", nx["clock"], prefix + "clock"),
     ]
     return left + centre + list(reversed(right))

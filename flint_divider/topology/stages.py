@@ -8,9 +8,15 @@ def npn(name, c, b, e, role, nx, group):
     return Device(name, "npn13G2", {"C": c, "B": b, "E": e, "S": "VEE"}, role, nx=nx, group=group)
 
 
-def res(params, name, top, bottom, role, ohms, width, group):
-    length = resistors.length_for(params.resistor, ohms, width)
-    return Device(name, params.resistor, {"P": top, "M": bottom}, role, w=width, l=length, group=group)
+def res(params, name, top, bottom, role, ohms, width, group, key="follower_current"):
+    """A resistor of the parameter set's material; key names the parameter that sets its value.
+
+    Its length is not checked here, so that a set with a resistor below the kit's
+    minimum is refused with every other problem of the set (headroom.check).
+    """
+    length = resistors.body_length(params.resistor, ohms, width)
+    return Device(name, params.resistor, {"P": top, "M": bottom}, role, w=width, l=length, group=group,
+                  ohms=ohms, key=key)
 
 
 def follower_values(params):

@@ -1,4 +1,5 @@
 cell: fd_ecl_latch
+topology: ecl_latch
 supply: 3.3 V
 tail_current: lots
 follower_current: 0.25 mA

@@ -1,4 +1,5 @@
 cell: nokit_latch
+topology: nokit_latch
 supply: 3.3 V
 tail_current: 0.25 mA
 follower_current: 0.25 mA

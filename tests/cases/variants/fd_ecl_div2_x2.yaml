@@ -1,0 +1,14 @@
+cell: fd_ecl_div2_x2
+topology: ecl_div2
+supply: 3.3 V
+tail_current: 0.4 mA
+follower_current: 0.4 mA
+swing: 0.25 V
+resistor: rppd
+nx:
+  data: 10
+  hold: 10
+  clock: 5
+  tail: 5
+  follower: 10
+  sink: 5

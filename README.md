@@ -1,6 +1,6 @@
 # flint-divider
 
-flint-divider is a library of SiGe HBT prescaler cells for IHP SG13G2. Each cell is generated from a YAML parameter set (cells/CELL/CELL.yaml) into an xschem schematic and netlist, a KLayout layout script and its GDS, a LEF abstract and a Verilog model. An array cell such as fd_ecl_chain4 is a parameter set that lists its slices, which the build abuts left to right after checking every junction and the rail current and drop. A parameter set that fails validation is refused with a message that names the file and the key, and nothing is written for it.
+flint-divider is a library of SiGe HBT prescaler cells for IHP SG13G2. Each cell is generated from a YAML parameter set (cells/CELL/CELL.yaml) into an xschem schematic and netlist, a KLayout layout script and its GDS, a LEF abstract and a Verilog model. An array cell such as fd_ecl_chain4 is a parameter set that lists its slices, which the build abuts left to right after checking every junction and the rail current and drop. A parameter set names its cell and its circuit (`topology`), so that a variant of a circuit, such as a second drive of a divider, is built under a name of its own. A parameter set that fails validation is refused with a message that names the file and the key, and nothing is written for it.
 
 ## Use
 
