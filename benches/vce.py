@@ -8,16 +8,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from flint_divider import levels, spice, topology  # noqa: E402
 from flint_divider import params as parameters  # noqa: E402
+from flint_divider.topology import ecl_div2, ecl_latch, stages  # noqa: E402
 
 MODEL = "npn13g2"
 SETTLE = 0.2e-9
-ROOT = Path(__file__).resolve().parents[1]
 
 # nodes of each element kind, after the name
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
 
+# clock steps, from the highest rate of the count rows down, so that a divider
+# that missed edges at 10 GHz ends on the slowest rate with its state resolved
+RATES = (10e9, 8e9, 6e9, 5e9, 4e9, 3e9, 2e9)
+ARRAY_RATE = 10e9
+ARRAY_CYCLES = 20
+
+# at 125 C the 10 GHz burst can leave the array's dividers near their
+# metastable point, so four slow cycles resolve them before the level read
+SLOWEST = 2e9
+ARRAY_SLOW = 4
+
+# data edge positions, one per clock cycle
+POSITIONS = 8
+
+EDGE = 20e-12
+STEP = 2e-12
+
+# the inputs are held still at the end, and the levels are read in the last
+# 0.3 ns, where no edge is left to overshoot. The extracted dividers take
+# about 0.8 ns to settle to within 2 mV at 125 C.
+HOLD = 1.2e-9
+HOLD_EDGE = 0.1e-9
+LEVEL_WINDOW = 0.3e-9
+
+# bound of the data pair's high base against the cell's own Q high
+LEVEL_BOUND = 0.01
+
+# a level window in which a level moves more than this is not settled
+SETTLED = 2e-3
+
+# base drive of the replica switches, 0.4 V apart so that each pair switches fully
+SWITCH_LEVELS = ("vdd - 1.1", "vdd - 0.7")
+
 
 class NetlistError(Exception):
+    pass
+
+
+class LevelError(Exception):
     pass
 
 
@@ -41,63 +78,178 @@ class Stimulus:
     nets: str
     stop: float
     step: float
-    sources: object
+    sources: list
+    # the data pair and the cell's own output pair, whose high levels are compared
+    data: tuple = ()
+    outputs: tuple = ()
+    levels_from: float = 0.0
 
 
-def latch_sources():
-    def square(name, node, frequency, delay, high, low):
-        period = 1 / frequency
-        width = period / 2 - 20e-12
-        return "%s %s 0 pulse({%s} {%s} %g 20p 20p %g %g)" % (name, node, low, high, delay, width, period)
+# stepped clock and data
 
-    data_low, data_high = levels.DRIVE["A"]
-    clock_low, clock_high = levels.DRIVE["B"]
-    # data edges fall midway through a clock phase, so every one reaches the outputs
-    return ["vcc vcc 0 {vdd}",
-            "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
-            square("vd", "d", 5e9, 25e-12, data_high, data_low),
-            square("vdn", "dn", 5e9, 25e-12, data_low, data_high),
-            square("vck", "ck", 10e9, 0, clock_high, clock_low),
-            square("vckn", "ckn", 10e9, 0, clock_low, clock_high)]
+def clock_cycles(segments, start):
+    """Start and period of every clock cycle, for segments of a rate and a count of cycles."""
+    cycles = []
+    time = start
+    for rate, count in segments:
+        for _ in range(count):
+            cycles.append((time, 1 / rate))
+            time += 1 / rate
+    return cycles, time
 
 
-def square_10g(name, node, high, low):
-    return "%s %s 0 pulse({%s} {%s} 0 20p 20p 30p 100p)" % (name, node, low, high)
+def square_points(cycles, hold):
+    """A clock or input that rises at the start of every cycle and is held high from hold on."""
+    points = [(0.0, 0)]
+    for start, period in cycles:
+        points += [(start, 0), (start + EDGE, 1), (start + period / 2, 1), (start + period / 2 + EDGE, 0)]
+    return points + [(hold, 0), (hold + EDGE, 1)]
 
 
-def div2_sources():
-    clock_low, clock_high = levels.DRIVE["B"]
-    return ["vcc vcc 0 {vdd}",
-            "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
-            square_10g("vck", "ck", clock_high, clock_low),
-            square_10g("vckn", "ckn", clock_low, clock_high)]
+def data_points(cycles, hold):
+    """The data toggles once per cycle, and its edge moves an eighth of the period earlier each cycle.
+
+    Eight positions an eighth apart put four edges in each clock phase, whatever delay the replica
+    stages add, and stepping backwards keeps every edge a good part of a period from the next.
+    """
+    points = [(0.0, 0)]
+    level = 0
+    for index, (start, period) in enumerate(cycles):
+        slot = POSITIONS - 1 - index % POSITIONS
+        time = start + (slot + 0.5) / POSITIONS * period
+        points += [(time, level), (time + EDGE, 1 - level)]
+        level = 1 - level
+    if level == 0:
+        points += [(hold + HOLD_EDGE, 0), (hold + HOLD_EDGE + EDGE, 1)]
+    return points
 
 
-def shift_sources():
-    data_low, data_high = levels.DRIVE["A"]
-    modulus = "((%s) + (%s)) / 2" % levels.DRIVE["B"]
-    # the modulus pair only passes through and is held at level B
-    return ["vcc vcc 0 {vdd}",
-            "xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror",
-            square_10g("va", "a", data_high, data_low),
-            square_10g("van", "an", data_low, data_high),
-            "vmp mp 0 {%s}" % modulus,
-            "vmn mn 0 {%s}" % modulus]
+def pwl(name, node, points, invert=False):
+    values = tuple(reversed(SWITCH_LEVELS)) if invert else SWITCH_LEVELS
+    corners = ["%.12g {%s}" % (time, values[logic]) for time, logic in points]
+    lines = ["%s %s 0 pwl(" % (name, node)]
+    for first in range(0, len(corners), 4):
+        lines.append("+ " + " ".join(corners[first:first + 4]))
+    lines.append("+ )")
+    return lines
 
 
-def chain4_sources():
-    data_low, data_high = levels.DRIVE["A"]
-    passing = "((%s) + (%s)) / 2" % levels.DRIVE["B"]
-    # the array holds its own bias cell; its clock and modulus pairs only pass through
-    return ["vcc vcc 0 {vdd}",
-            square_10g("vsp", "sp", data_high, data_low),
-            square_10g("vsn", "sn", data_low, data_high)] + ["v%s %s 0 {%s}" % (net, net, passing)
-                                                               for net in ("cp", "cn", "mp", "mn")]
+# replica stages
+
+def switch(params, prefix, bases, collectors):
+    """Current switch of the cell's own loads, data pair and tail, whose collectors follow their own bases."""
+    values = ecl_latch.derived_values(params)
+    emitter, tail = prefix + "E", prefix + "NT"
+    devices = []
+    for side, base, collector, other in zip("12", bases, collectors, reversed(collectors)):
+        devices += [stages.res(params, prefix + "RL" + side, "VCC", collector, "load", values["load_ohm"],
+                               ecl_latch.LOAD_WIDTH, prefix),
+                    stages.npn(prefix + "QP" + side, other, base, emitter, "data", params.nx["data"], prefix)]
+    return devices + [
+        stages.npn(prefix + "QT", emitter, "VB", tail, "tail", params.nx["tail"], prefix),
+        stages.res(params, prefix + "RT", tail, "VEE", "emitter", values["tail_emitter_ohm"], ecl_latch.EMITTER_WIDTH,
+                   prefix)]
 
 
-def bias_sources():
-    latch = topology.build(parameters.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
-    loads = parameters.load(ROOT / "cells/fd_bias_mirror/fd_bias_mirror.yaml").vb_loads
+def replica(switch_set, stage_set, prefix, bases, outputs, level):
+    """Devices that drive an input pair at level A through the followers, or at level B behind them."""
+    collectors = [prefix + "X1", prefix + "X2"]
+    followers = outputs if level == "A" else [prefix + "A1", prefix + "A2"]
+    devices = switch(switch_set, prefix, bases, collectors)
+    for side, collector, output in zip("12", collectors, followers):
+        devices += stages.level_a_follower(stage_set, prefix, side, collector, output)
+    if level == "B":
+        for side, base, output in zip("12", followers, outputs):
+            devices += stages.level_b_stage(stage_set, prefix, side, base, output)
+    return devices
+
+
+def instance(device):
+    nets = {"VCC": "vcc", "VEE": "0", "VB": "replica_vb"}
+    pins = " ".join(nets.get(net, net).lower() for net in device.pin_nets())
+    if device.model == "npn13G2":
+        return "x%s %s npn13G2 Nx=%d" % (device.name.lower(), pins, device.nx)
+    return "x%s %s 0 %s w=%g l=%g" % (device.name.lower(), pins, device.model, device.w, device.l)
+
+
+def driven(switch_set, stage_set, prefix, points, outputs, level):
+    """Ideal sources on the replica's pair, and the replica itself."""
+    bases = [prefix + "p", prefix + "n"]
+    lines = pwl("v%sp" % prefix, bases[0], points) + pwl("v%sn" % prefix, bases[1], points, invert=True)
+    return lines + [instance(device) for device in replica(switch_set, stage_set, prefix, bases, outputs, level)]
+
+
+def own_set(cell):
+    return parameters.load(parameters.slice_source(cell))
+
+
+# the replica has a bias cell of its own, so the cell under test keeps its VB load
+SUPPLY = ["vcc vcc 0 {vdd}", "xbias_replica replica_vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror"]
+BIAS = ["xbias vb 0 0 0 0 0 0 vcc 0 fd_bias_mirror"]
+
+
+def passing(nets):
+    # pass-through pairs reach no device, so any level serves
+    middle = "((%s) + (%s)) / 2" % levels.DRIVE["B"]
+    return ["v%s %s 0 {%s}" % (net, net, middle) for net in nets]
+
+
+def stepped(segments):
+    cycles, hold = clock_cycles(segments, SETTLE)
+    return cycles, hold, hold + HOLD
+
+
+def latch_stimulus(rates=RATES, data_offset=0.0):
+    """fd_ecl_latch with the clock stepped through rates and the data edges through both phases.
+
+    data_offset moves the data pair off the replica's level, for the bench's own test.
+    """
+    latch = own_set("fd_ecl_latch")
+    cycles, hold, stop = stepped([(rate, POSITIONS) for rate in rates])
+    clock, data = square_points(cycles, hold), data_points(cycles, hold)
+    followers = ("d", "dn")
+    lines = list(SUPPLY + BIAS)
+    if data_offset:
+        followers = ("data_d", "data_dn")
+        lines += ["voffset d data_d %g" % data_offset, "voffsetn dn data_dn %g" % data_offset]
+    lines += driven(latch, latch, "data_", data, followers, "A")
+    lines += driven(latch, latch, "clock_", clock, ("ck", "ckn"), "B")
+    return Stimulus("d dn ck ckn q qn qb qbn vb vcc 0", stop, STEP, lines, ("d", "dn"), ("q", "qn"),
+                    stop - LEVEL_WINDOW)
+
+
+def div2_stimulus(rates=RATES):
+    divider = own_set("fd_ecl_div2")
+    cycles, hold, stop = stepped([(rate, POSITIONS) for rate in rates])
+    clock = square_points(cycles, hold)
+    lines = SUPPLY + BIAS + driven(divider, divider, "clock_", clock, ("ck", "ckn"), "B")
+    # the master's data bases are the divider's own outputs, so the two levels agree by construction
+    data = (ecl_div2.MASTER["D"].lower(), ecl_div2.MASTER["DN"].lower())
+    return Stimulus("ck ckn q qn qb qbn vb vcc 0", stop, STEP, lines, data, ("q", "qn"), stop - LEVEL_WINDOW)
+
+
+def shift_stimulus(rates=RATES):
+    # the shifter has no current switch of its own, so its input comes from the latch's
+    cycles, hold, stop = stepped([(rate, POSITIONS) for rate in rates])
+    wave = square_points(cycles, hold)
+    lines = SUPPLY + BIAS + driven(own_set("fd_ecl_latch"), own_set("fd_ef_shift"), "input_", wave, ("a", "an"), "A")
+    return Stimulus("a an b bn mp mn vb vcc 0", stop, STEP, lines + passing(("mp", "mn")))
+
+
+def chain4_stimulus(rate=ARRAY_RATE, count=ARRAY_CYCLES, slow=ARRAY_SLOW):
+    # the array's Q comes out of its last divider, so the replica copies that slice
+    chain = own_set("fd_ecl_chain4")
+    last = own_set(chain.slices[-1])
+    cycles, hold, stop = stepped([(rate, count), (SLOWEST, slow)])
+    wave = square_points(cycles, hold)
+    lines = SUPPLY + driven(last, last, "input_", wave, ("sp", "sn"), "A") + passing(("cp", "cn", "mp", "mn"))
+    return Stimulus("sp sn cp cn mp mn q qn qb qbn vb vcc 0", stop, STEP, lines, ("sp", "sn"), ("q", "qn"),
+                    stop - LEVEL_WINDOW)
+
+
+def bias_stimulus():
+    latch = topology.build(own_set("fd_ecl_latch"))
+    loads = own_set("fd_bias_mirror").vb_loads
     tail = latch.device("QT")
     emitter = latch.device("RT")
 
@@ -107,15 +259,15 @@ def bias_sources():
     for index in range(loads):
         lines += ["xtail%d tail vb e%d 0 npn13G2 Nx=%d" % (index, index, tail.nx),
                   "xemitter%d e%d 0 0 %s w=%g l=%g" % (index, index, emitter.model, emitter.w, emitter.l)]
-    return lines
+    return Stimulus("vb 0 0 0 0 0 0 vcc 0", 1e-9, 1e-12, lines)
 
 
 STIMULI = {
-    "fd_ecl_latch": Stimulus("d dn ck ckn q qn qb qbn vb vcc 0", 2e-9, 1e-12, latch_sources),
-    "fd_bias_mirror": Stimulus("vb 0 0 0 0 0 0 vcc 0", 1e-9, 1e-12, bias_sources),
-    "fd_ecl_div2": Stimulus("ck ckn q qn qb qbn vb vcc 0", 2e-9, 1e-12, div2_sources),
-    "fd_ef_shift": Stimulus("a an b bn mp mn vb vcc 0", 2e-9, 1e-12, shift_sources),
-    "fd_ecl_chain4": Stimulus("sp sn cp cn mp mn q qn qb qbn vb vcc 0", 2e-9, 1e-12, chain4_sources),
+    "fd_ecl_latch": latch_stimulus,
+    "fd_bias_mirror": bias_stimulus,
+    "fd_ecl_div2": div2_stimulus,
+    "fd_ef_shift": shift_stimulus,
+    "fd_ecl_chain4": chain4_stimulus,
 }
 
 
@@ -217,7 +369,7 @@ def deck(header, netlist, cell, stimulus, devices):
     lines = ["vce: every %s of %s" % (MODEL, cell),
              ".include %s" % header,
              ".include %s" % netlist]
-    lines += stimulus.sources()
+    lines += stimulus.sources
     lines += ["xdut %s %s" % (stimulus.nets, cell)]
     for index, device in enumerate(devices):
         lines.append("* vce%d %s c=%s b=%s e=%s" % (index, device.name, device.collector, device.base,
@@ -231,21 +383,43 @@ def deck(header, netlist, cell, stimulus, devices):
                   "let vce%d_start = vce%d[0]" % (index, index),
                   "echo \"vce%d_max_v = $&vce%d_max\"" % (index, index),
                   "echo \"vce%d_start_v = $&vce%d_start\"" % (index, index)]
+    for index, net in enumerate(stimulus.data + stimulus.outputs):
+        window = "from=%g to=%g" % (stimulus.levels_from, stimulus.stop)
+        lines += ["meas tran level%d avg %s %s" % (index, voltage(net), window),
+                  "meas tran level%d_pp pp %s %s" % (index, voltage(net), window),
+                  "echo \"level%d_v = $&level%d\"" % (index, index),
+                  "echo \"level%d_pp_v = $&level%d_pp\"" % (index, index)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def high_level(figures, first, nets, path):
+    """The level of the higher net of a pair, which must have settled in the window."""
+    found = []
+    for index, net in enumerate(nets, first):
+        level, spread = spice.require(figures, ["level%d_v" % index, "level%d_pp_v" % index], path)
+        if spread > SETTLED:
+            raise spice.SimulationError("%s: v(%s) moves by %.1f mV in the level window" % (path, net, spread * 1e3))
+        found.append(level)
+    return max(found)
+
+
 def measure(header, netlist, cell, folder, stimulus=None):
-    """Return each transistor with its largest VCE and its VCE at time zero."""
-    stimulus = stimulus or STIMULI[cell]
+    """Each transistor with its largest VCE and its VCE at time zero, and the high levels of the data pair
+    and the output pair (None for a cell without a data pair)."""
+    stimulus = stimulus or STIMULI[cell]()
     devices = transistors(read_netlist(Path(netlist).read_text()), cell, stimulus.nets.split())
     figures = spice.run(deck(header, netlist, cell, stimulus, devices), folder, "vce", stop=stimulus.stop)
+    path = Path(folder) / "vce.cir"
     results = []
     for index, device in enumerate(devices):
-        largest, start = spice.require(figures, ["vce%d_max_v" % index, "vce%d_start_v" % index],
-                                       Path(folder) / "vce.cir")
+        largest, start = spice.require(figures, ["vce%d_max_v" % index, "vce%d_start_v" % index], path)
         results.append((device, largest, start))
-    return results
+    pair_levels = None
+    if stimulus.data:
+        pair_levels = (high_level(figures, 0, stimulus.data, path),
+                       high_level(figures, len(stimulus.data), stimulus.outputs, path))
+    return results, pair_levels
 
 
 def largest(results):
@@ -253,21 +427,38 @@ def largest(results):
     return device, value
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in STIMULI:
-        raise NetlistError("usage: vce.py CELL, with CELL one of %s" % ", ".join(STIMULI))
-    cell = sys.argv[1]
-    results = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cell,
-                      Path(os.environ.get("SIGNOFF_DIR", ".")))
+def level_error(data_high, q_high):
+    error = data_high - q_high
+    if abs(error) > LEVEL_BOUND:
+        raise LevelError("the data pair's high base sits %.1f mV from the cell's own Q high, past %.0f mV"
+                         % (error * 1e3, LEVEL_BOUND * 1e3))
+    return error
+
+
+def report(header, netlist, cell, folder, stimulus=None):
+    results, pair_levels = measure(header, netlist, cell, folder, stimulus)
     device, value = largest(results)
     print("vce_max_v = %.4f" % value)
     print("vce_device_count = %d" % len(results))
     print("vce: largest at %s" % device.name, file=sys.stderr)
+    if pair_levels:
+        data_high, q_high = pair_levels
+        print("data_high_v = %.4f" % data_high)
+        print("q_high_v = %.4f" % q_high)
+        print("level_error_v = %.4f" % (data_high - q_high))
+        level_error(data_high, q_high)
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in STIMULI:
+        raise NetlistError("usage: vce.py CELL, with CELL one of %s" % ", ".join(STIMULI))
+    report(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sys.argv[1],
+           Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, NetlistError, parameters.ParamError, KeyError, OSError) as error:
+    except (spice.SimulationError, NetlistError, LevelError, parameters.ParamError, KeyError, OSError) as error:
         print("vce: %s" % error, file=sys.stderr)
         sys.exit(1)

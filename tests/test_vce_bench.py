@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -16,8 +17,37 @@ spec.loader.exec_module(vce)
 PAIR_NETS = "in out vcc 0".split()
 
 
+# one clock rate is enough where a test is about the bench, not the figure
+SHORT = (10e9,)
+
+
 def pair_stimulus():
-    return vce.Stimulus("in out vcc 0", 0.5e-9, 1e-12, lambda: ["vcc vcc 0 {vdd}", "vin in 0 {vdd - vbe - 0.8}"])
+    return vce.Stimulus("in out vcc 0", 0.5e-9, 1e-12, ["vcc vcc 0 {vdd}", "vin in 0 {vdd - vbe - 0.8}"])
+
+
+def latch_netlist(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / cell / (cell + ".spice")).read_text()
+                               for cell in ("fd_ecl_latch", "fd_bias_mirror")))
+    return netlist
+
+
+def waveform(lines, name):
+    """Corners of a PWL source of the bench, as time and logic level."""
+    start = next(index for index, line in enumerate(lines) if line.split()[0] == name)
+    end = lines.index("+ )", start)
+    corners = re.findall(r"(\S+) \{([^}]*)\}", " ".join(line[1:] for line in lines[start + 1:end]))
+    return [(float(time), vce.SWITCH_LEVELS.index(level)) for time, level in corners]
+
+
+def figures(output):
+    return {match.group(1): float(match.group(2)) for match in map(spice.FIGURE.match, output.splitlines()) if match}
+
+
+def edges(corners):
+    """Middle of each edge, with the level it goes to."""
+    return [((first + second) / 2, after) for (first, before), (second, after) in zip(corners, corners[1:])
+            if before != after]
 
 
 @pytest.fixture
@@ -102,7 +132,7 @@ def test_simulated_largest_is_taken_in_either_order(kit, tmp_path):
 
     runs = []
     for netlist in (CASES / "pair.spice", swapped):
-        results = vce.measure(kit, netlist, "fd_test_pair", tmp_path / netlist.stem, pair_stimulus())
+        results, _ = vce.measure(kit, netlist, "fd_test_pair", tmp_path / netlist.stem, pair_stimulus())
         runs.append(({device.name: value for device, value, _ in results}, vce.largest(results)))
 
     (values, (device, value)), (swapped_values, (swapped_device, swapped_value)) = runs
@@ -118,10 +148,9 @@ def test_garbled_node_fails_in_simulation(kit, tmp_path):
 
 
 def test_vce_at_time_zero_matches_operating_point(kit, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "cells" / cell / (cell + ".spice")).read_text()
-                               for cell in ("fd_ecl_latch", "fd_bias_mirror")))
-    results = {device.name: start for device, _, start in vce.measure(kit, netlist, "fd_ecl_latch", tmp_path)}
+    netlist = latch_netlist(tmp_path)
+    found, _ = vce.measure(kit, netlist, "fd_ecl_latch", tmp_path, vce.latch_stimulus(SHORT))
+    results = {device.name: start for device, _, start in found}
 
     # the same circuit, read at its operating point by the schematic's own net names
     bench = (tmp_path / "vce.cir").read_text()
@@ -136,3 +165,54 @@ def test_vce_at_time_zero_matches_operating_point(kit, tmp_path):
 
     assert results["xqd2"] == pytest.approx(printed["qd2"], abs=1e-3)
     assert results["xqsf1"] == pytest.approx(printed["qsf1"], abs=1e-3)
+
+
+def test_level_error_bound():
+    assert vce.level_error(2.6099, 2.6) == pytest.approx(0.0099)
+    assert vce.level_error(2.5901, 2.6) == pytest.approx(-0.0099)
+    with pytest.raises(vce.LevelError):
+        vce.level_error(2.6101, 2.6)
+    with pytest.raises(vce.LevelError):
+        vce.level_error(2.5899, 2.6)
+
+
+def test_clock_steps_from_2_to_10_ghz_with_data_edges_in_both_phases():
+    lines = vce.latch_stimulus().sources
+    clock = edges(waveform(lines, "vclock_p"))
+    data = edges(waveform(lines, "vdata_p"))
+    rises = [time for time, level in clock if level == 1]
+    falls = [time for time, level in clock if level == 0]
+    assert len(falls) == len(rises) - 1
+    assert all(rise < fall < after for rise, fall, after in zip(rises, falls, rises[1:]))
+
+    phases = {}
+    for rise, fall, after in zip(rises, falls, rises[1:]):
+        rate = round(1 / (after - rise) / 1e9, 6)
+        for time, _ in data:
+            if rise <= time < after:
+                phases.setdefault(rate, []).append("transparent" if time < fall else "hold")
+    assert sorted(phases) == [2, 3, 4, 5, 6, 8, 10]
+    for rate, found in phases.items():
+        assert found.count("transparent") == found.count("hold") == vce.POSITIONS / 2, rate
+
+
+def test_pwl_corners_rise_in_time():
+    for name in ("vclock_p", "vclock_n", "vdata_p", "vdata_n"):
+        times = [time for time, _ in waveform(vce.latch_stimulus().sources, name)]
+        assert all(first < second for first, second in zip(times, times[1:])), name
+
+
+def test_data_at_replica_level_passes(kit, tmp_path, capsys):
+    vce.report(kit, latch_netlist(tmp_path), "fd_ecl_latch", tmp_path, vce.latch_stimulus(SHORT))
+    printed = figures(capsys.readouterr().out)
+    assert abs(printed["level_error_v"]) <= vce.LEVEL_BOUND
+    assert printed["data_high_v"] == pytest.approx(printed["q_high_v"], abs=vce.LEVEL_BOUND)
+    assert printed["vce_device_count"] == 15
+
+
+def test_mislevelled_data_fails(kit, tmp_path, capsys):
+    stimulus = vce.latch_stimulus(SHORT, data_offset=0.02)
+    with pytest.raises(vce.LevelError):
+        vce.report(kit, latch_netlist(tmp_path), "fd_ecl_latch", tmp_path, stimulus)
+    printed = figures(capsys.readouterr().out)
+    assert printed["level_error_v"] == pytest.approx(0.02, abs=0.005)
