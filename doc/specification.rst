@@ -661,10 +661,10 @@ holds that cell as well.
      - itail_ua, itail_err_pct, vb_v
    * - vce_bias, vce_latch, vce_shift, vce_div2, vce_chain4
      - ``benches/vce.py``
-     - fd_bias_mirror under a supply ramp, fd_ecl_latch clocked at 10 GHz
-       with data at 5 GHz, or fd_ef_shift, fd_ecl_div2 and fd_ecl_chain4 driven
-       by a 10 GHz square wave at their input level, short transient
-     - vce_max_v, vce_device_count
+     - each cell driven through replica stages of its own parameter set, with
+       the clock or input stepped from 10 GHz to 2 GHz, or fd_bias_mirror
+       under a supply ramp (see "VCE")
+     - vce_max_v, vce_device_count, data_high_v, q_high_v, level_error_v
    * - latch
      - ``benches/latch.py``
      - fd_ecl_latch with VB fed from fd_bias_mirror, transient through a
@@ -682,13 +682,71 @@ holds that cell as well.
      - ratio_1g, ratio_10g, ripple_pct, imbalance_pct, ripple_square_pct,
        imbalance_square_pct
 
-The vce bench measures every npn13G2 of the extracted netlist, including those
-inside subcircuits. It fails when any npn13G2 gets no figure.
-
 ``signoff/ecl.toml`` adds two rows of the project to the locked ones.
 bias_current_range and latch_swing_range apply the limits of bias_current and
 latch_swing at VCC = 3.135 V and 3.465 V and at 27 C and 125 C, in both
 corners.
+
+VCE
+---
+
+The vce bench measures every npn13G2 of the extracted netlist, including those
+inside subcircuits, and fails when any npn13G2 gets no figure. vce_max_v is
+the largest collector-emitter voltage of any of them from 0.2 ns to the end of
+one transient per signed point, taken with a largest step of 2 ps.
+
+Every input pair is driven the way a neighbouring slice drives it, so that its
+levels follow the models and the temperature. A replica current switch, made
+of the cell's own load resistors, a pair at the data Nx and a tail at the tail
+Nx with its emitter resistor, is switched by ideal sources 0.4 V apart with
+20 ps edges. The cell's own level-A followers take the replica's collectors to
+level A, and for a clock input the cell's own level-B stages follow them. The
+replica is fed from an fd_bias_mirror of its own, so the cell under test keeps
+its VB load. The replica of fd_ef_shift takes its switch from the parameter
+set of fd_ecl_latch, because the shifter has none. The replica of
+fd_ecl_chain4 is built from the parameter set of its last slice,
+fd_ecl_div2, whose outputs are the array's Q. Pass-through pairs reach no
+device and are held at a fixed level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - stimulus
+   * - fd_ecl_latch
+     - Clock at 10, 8, 6, 5, 4, 3 and 2 GHz, eight cycles at each rate. The
+       data toggles once per cycle, and its edge moves an eighth of the period
+       earlier each cycle, so that four edges at each rate fall in the
+       transparent phase and four in the hold phase.
+   * - fd_ecl_div2
+     - clock stepped as for fd_ecl_latch
+   * - fd_ef_shift
+     - input stepped as the clock of fd_ecl_latch
+   * - fd_ecl_chain4
+     - 20 input cycles at 10 GHz, then four at 2 GHz
+   * - fd_bias_mirror
+     - supply ramp from 0 to VCC in 0.1 ns, VB loaded by vb_loads tails
+
+The rates fall from 10 GHz to 2 GHz, so that a divider that misses edges at
+the high rates ends in a resolved state. At 125 C the 10 GHz burst leaves the
+dividers of fd_ecl_chain4 near their metastable point, and the four slow
+cycles resolve them.
+
+Every run except that of fd_bias_mirror ends with its clock, data or input
+held high for 1.2 ns. The high levels of the data pair and of the cell's own
+output pair are their averages over the last 0.3 ns, where no edge is left to
+overshoot, and a level that moves by more than 2 mV there fails the bench. The
+bench prints the data pair's high level as data_high_v, the output pair's as
+q_high_v and their difference as level_error_v, and it fails when the
+difference exceeds 10 mV. The data pair is D and DN in fd_ecl_latch and SP and
+SN in fd_ecl_chain4. The master's data bases in fd_ecl_div2 are the divider's
+own outputs, so its two levels agree by construction. fd_ef_shift and
+fd_bias_mirror have no data pair.
+
+The 2 ps step was checked on the decks that ``signoff sim`` wrote for
+fd_ecl_latch and fd_ecl_chain4 at ss, 3.465 V and 27 C, run again with ngspice
+at 1 ps and 4 ps. fd_ecl_latch gave 1.56259 V at 1 ps, 1.56256 V at 2 ps and
+1.56232 V at 4 ps, and fd_ecl_chain4 gave 1.58387 V, 1.58386 V and 1.58375 V.
 
 Divide ratio
 ------------
@@ -781,13 +839,22 @@ reported the same rows as the clean tree.
 Results
 -------
 
-The last whole run (``taskset -c 2-7 signoff run signoff/ecl.toml`` on the
-tree committed with this section, six cores, 3.6 minutes) passed drc, lvs,
-pex, lef, original, logic (30 items), rebuilt and faults (2 of 2). Its rows for
-the built cells are listed below, with the worst value over the corners and
-points that each row runs. Open rows are on ``signoff/pending`` with their
-reasons. The 2-core CI run of the commit before it (7c98b99) took 14 minutes
-in all, 11 of them in signoff.
+The last whole run (``taskset -c 0,1 signoff run signoff/ecl.toml`` on commit
+36c23ae, two cores, 16.6 minutes, 12.0 of them in spec) passed drc, lvs, pex,
+lef, original, logic (30 items), rebuilt and faults (2 of 2), and failed spec
+on vce_chain4. Its rows for the built cells are listed below, with the worst
+value over the corners and points that each row runs, and for the vce rows the
+device that reached it. Open rows are on ``signoff/pending`` with their
+reasons. The same command on an export of the commit before it (d87afc7),
+whose vce bench drove fixed logic levels, took 11.6 minutes, 7.2 of them in
+spec.
+
+The vce figures were also made alone with ``taskset -c 0,1 signoff sim
+signoff/ecl.toml vce_latch vce_div2 vce_shift vce_chain4 vce_bias -j 2 --out
+build/signoff/vce_all`` on the same commit, which gave the same values in 6.3
+minutes. One run at ss, 3.465 V and 27 C took 14.7 s for fd_ecl_latch, 26.8 s
+for fd_ecl_div2, 4.5 s for fd_ef_shift, 44.3 s for fd_ecl_chain4 and 0.9 s for
+fd_bias_mirror, with one ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -795,9 +862,22 @@ in all, 11 of them in signoff.
    * - row
      - result
      - figure
-   * - vce_bias, vce_latch, vce_shift, vce_div2, vce_chain4
+   * - vce_latch
      - pass
-     - largest 1.576 V (vce_div2)
+     - 1.5626 V at ss, 3.465 V, 27 C (QH1)
+   * - vce_div2
+     - pass
+     - 1.5751 V at ss, 3.465 V, 27 C (QD1 of the master)
+   * - vce_chain4
+     - fail
+     - 1.5839 V at ss, 3.465 V, 27 C (QG1 of fd_ef_shift), no figure at
+       125 C and 3.135 V
+   * - vce_shift
+     - pass
+     - 1.3738 V at ss, 3.135 V, 27 C (QG1)
+   * - vce_bias
+     - pass
+     - 0.7825 V at tt, 3.465 V, 27 C (QR)
    * - bias_current, bias_current_range
      - pass
      - -12.64 % at ss
@@ -821,7 +901,7 @@ in all, 11 of them in signoff.
      - 12.7 at tt, 9.25 at ss
    * - vce_div2_cold (stretch)
      - missed
-     - 1.703 V at -40 C
+     - 1.7022 V at ss, -40 C (QD1 of the master)
    * - bias_current_tight (stretch)
      - missed
      - -12.64 % at ss
@@ -831,3 +911,11 @@ followers to about 42 uA per stripe, and no size inside it divided at 10 GHz
 at ss on the schematic. vce_div2_cold lies below the signed temperature range,
 where the headroom plan already puts the off level-1 pair past 1.6 V (Headroom,
 section "Below the signed range").
+
+vce_chain4 has no figure at 125 C and 3.135 V because its bench failed the
+level check there. The data pair's high base sat 14.5 mV above the array's own
+Q high at tt and 10.3 mV at ss. The largest VCE of those two runs was 1.3193 V
+and 1.3293 V. The deck of the tt run, run again with the levels at its end
+printed, gave a swing of 130 mV at SP and at the output of fd_ef_shift, 104 mV
+at the output of the first divider and 94 mV at Q, whose high level was 5 mV
+below that of the first divider.
