@@ -176,6 +176,21 @@ def test_level_error_bound():
         vce.level_error(2.5899, 2.6)
 
 
+def test_high_level_takes_the_higher_net_in_either_order():
+    figures = {"level0_v": 2.55, "level0_pp_v": 1e-4, "level1_v": 2.69, "level1_pp_v": 1e-4}
+    assert vce.high_level(figures, 0, ("d", "dn"), "deck") == 2.69
+    swapped = {"level0_v": 2.69, "level0_pp_v": 1e-4, "level1_v": 2.55, "level1_pp_v": 1e-4}
+    assert vce.high_level(swapped, 0, ("d", "dn"), "deck") == 2.69
+
+
+def test_unsettled_or_missing_level_fails():
+    moving = {"level0_v": 2.69, "level0_pp_v": vce.SETTLED + 1e-4, "level1_v": 2.55, "level1_pp_v": 1e-4}
+    with pytest.raises(spice.SimulationError, match="v\\(d\\) moves"):
+        vce.high_level(moving, 0, ("d", "dn"), "deck")
+    with pytest.raises(spice.SimulationError, match="level1_pp_v"):
+        vce.high_level({"level0_v": 2.69, "level0_pp_v": 1e-4, "level1_v": 2.55}, 0, ("d", "dn"), "deck")
+
+
 def test_clock_steps_from_2_to_10_ghz_with_data_edges_in_both_phases():
     lines = vce.latch_stimulus().sources
     clock = edges(waveform(lines, "vclock_p"))
