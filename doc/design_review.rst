@@ -206,3 +206,49 @@ Cases from the second review
        modulus pair through (Specification, section "Track functions").
        fd_ef_shift does, and the pending row of fd_term50 says so. The
        junction walk of tests/test_array.py checks every array.
+
+Round 2
+=======
+
+The second round was held on the Speed section of the plan, after the central
+cells had been built. The findings below are those that the repairs of the
+central cells took up. The others (16, 18 and 19) belong to the speed and
+placement work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - The vce bench drove its inputs at logic levels built from the corner
+       parameter vbe, which is meant for 125 C. With wcs models at 27 C the
+       data high level sat 95 mV above the cell's own Q high and hid the off
+       data device. A latch with pairs at Nx 2 and followers at Nx 8 read
+       1.585 V on that bench and 1.604 V when its inputs came through
+       followers of its own size.
+     - serious
+     - Every input pair is driven through replica stages of the cell's own
+       parameter set (current switch, level-A followers, level-B stages), the
+       bench prints the data pair's high level against the cell's own Q high
+       and fails past 10 mV, and the data edges step across both clock phases
+       in one run.
+     - tests/test_vce_bench.py: test_mislevelled_data_fails (20 mV offset on
+       the committed schematic netlists must fail),
+       test_data_at_replica_level_passes, test_level_error_bound (10.1 mV
+       fails and 9.9 mV passes, both signs) and
+       test_clock_steps_from_2_to_10_ghz_with_data_edges_in_both_phases. The
+       vce rows (Specification, sections "VCE" and "Results").
+   * - 20
+     - The worst VCE is not at the fastest clock. A resized latch peaked at a
+       10 GHz clock and the committed one at 5 GHz, while the bench ran one
+       clock rate.
+     - minor
+     - One transient per signed point with the clock stepped through 10, 8, 6,
+       5, 4, 3 and 2 GHz, and arrays at one rate. The stage is timed in CI.
+     - test_clock_steps_from_2_to_10_ghz_with_data_edges_in_both_phases, and
+       the signoff stage time that the CI log prints.

@@ -965,3 +965,8 @@ and 1.3293 V. The deck of the tt run, run again with the levels at its end
 printed, gave a swing of 130 mV at SP and at the output of fd_ef_shift, 104 mV
 at the output of the first divider and 94 mV at Q, whose high level was 5 mV
 below that of the first divider.
+The row stays on ``signoff/pending`` with these figures, and the check is not
+eased. A replica fed from the array's own VB in place of its own
+fd_bias_mirror was tried with ``signoff sim signoff/ecl.toml vce_chain4 --at
+temp=125 --at vdd=3.135`` and did not help: 16.4 mV at tt, and at ss v(q)
+moved by 7.0 mV in the level window. It was not kept.
