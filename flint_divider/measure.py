@@ -6,6 +6,11 @@ from pathlib import Path
 # largest departure of one clock half period from their mean
 HALF_PERIOD_SPREAD = 0.05
 
+# toggle-rate window, bisected to (high - low) / 2**steps = 0.25 GHz
+RATE_LOW = 0.25e9
+RATE_HIGH = 32.25e9
+RATE_STEPS = 7
+
 
 class NoOutput(Exception):
     """The output crossed too seldom to give a ratio: the divider does not divide at this rate."""
@@ -39,6 +44,17 @@ class Supply:
     @property
     def imbalance_pct(self):
         return max(self.aligned, self.shifted) / self.mean * 100
+
+
+@dataclass
+class RateSearch:
+    divides: float
+    fails: float
+    tried: list
+
+    @property
+    def resolution(self):
+        return self.fails - self.divides
 
 
 def read_waveform(path, names):
@@ -210,3 +226,38 @@ def supply(time, current, clock, start, cycles, hysteresis=0.0):
     aligned = half_period_spread(time, current, edges)
     shifted = half_period_spread(time, current, [edge + half / 2 for edge in edges])
     return Supply(spread(inside), mean, aligned, shifted)
+
+
+def search_rate(divides, low=RATE_LOW, high=RATE_HIGH, steps=RATE_STEPS):
+    """Bisect the highest rate at which divides(rate) holds, in exactly steps + 2 calls.
+
+    Both ends of the window are tried first, and the search refuses a window whose bottom fails or
+    whose top divides, because then the answer lies outside it.
+    """
+    if not 0 < low < high:
+        raise MeasureError("the window from %g to %g Hz is empty" % (low, high))
+    if not isinstance(steps, int) or steps < 1:
+        raise MeasureError("a bisection needs at least one step, not %r" % (steps,))
+    tried = []
+
+    def attempt(rate):
+        result = divides(rate)
+        # a run that cannot decide must raise, not answer something that reads as a failure
+        if not isinstance(result, bool):
+            raise MeasureError("the divide check at %g Hz gave %r, not True or False" % (rate, result))
+        tried.append((rate, result))
+        return result
+
+    if not attempt(low):
+        raise MeasureError("the divider does not divide at %g Hz, the bottom of the window" % low)
+    if attempt(high):
+        raise MeasureError("the divider still divides at %g Hz, the top of the window" % high)
+
+    good, bad = low, high
+    for _ in range(steps):
+        middle = (good + bad) / 2
+        if attempt(middle):
+            good = middle
+        else:
+            bad = middle
+    return RateSearch(good, bad, tried)

@@ -251,3 +251,97 @@ def test_wrong_columns_fail(tmp_path):
     path.write_text("time clock supply\n0 0 1e-3\n1e-12 0.1 1e-3\n")
     with pytest.raises(measure.MeasureError, match="columns"):
         measure.read_waveform(path, ["supply", "clock"])
+
+
+# toggle-rate search
+
+GHZ = 1e9
+
+
+def below(true_rate):
+    calls = []
+
+    def divides(rate):
+        calls.append(rate)
+        return rate <= true_rate
+
+    return divides, calls
+
+
+def test_project_window_resolves_a_quarter_gigahertz():
+    assert (measure.RATE_HIGH - measure.RATE_LOW) / 2 ** measure.RATE_STEPS == 0.25 * GHZ
+
+
+@pytest.mark.parametrize("true_rate, last, first", [
+    (9.9 * GHZ, 9.75 * GHZ, 10.0 * GHZ),
+    (16.3 * GHZ, 16.25 * GHZ, 16.5 * GHZ),
+    (0.3 * GHZ, 0.25 * GHZ, 0.5 * GHZ),
+    (32.2 * GHZ, 32.0 * GHZ, 32.25 * GHZ),
+])
+def test_search_brackets_the_true_rate(true_rate, last, first):
+    divides, calls = below(true_rate)
+    result = measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+    assert result.divides == pytest.approx(last, abs=1)
+    assert result.fails == pytest.approx(first, abs=1)
+    assert result.resolution == pytest.approx(0.25 * GHZ, abs=1)
+    assert result.divides <= true_rate < result.fails
+
+
+def test_true_rate_on_a_grid_point_is_found_exactly():
+    divides, calls = below(10.0 * GHZ)
+    result = measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+    assert result.divides == 10.0 * GHZ
+    assert result.fails == 10.25 * GHZ
+
+
+def test_search_calls_steps_plus_two_times_in_order():
+    divides, calls = below(5.1 * GHZ)
+    result = measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+    assert len(calls) == measure.RATE_STEPS + 2
+    assert [rate for rate, _ in result.tried] == calls
+    assert calls[:3] == [0.25 * GHZ, 32.25 * GHZ, 16.25 * GHZ]
+    assert [passed for _, passed in result.tried] == [rate <= 5.1 * GHZ for rate in calls]
+
+
+def test_rate_below_the_window_fails():
+    divides, calls = below(0.2 * GHZ)
+    with pytest.raises(measure.MeasureError, match="bottom of the window"):
+        measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+    assert calls == [0.25 * GHZ]
+
+
+@pytest.mark.parametrize("true_rate", [32.25 * GHZ, 40 * GHZ])
+def test_rate_at_or_above_the_top_fails(true_rate):
+    divides, calls = below(true_rate)
+    with pytest.raises(measure.MeasureError, match="top of the window"):
+        measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+    assert calls == [0.25 * GHZ, 32.25 * GHZ]
+
+
+class BrokenRun(Exception):
+    pass
+
+
+def test_failing_run_propagates():
+    calls = []
+
+    def divides(rate):
+        calls.append(rate)
+        if rate == 16.25 * GHZ:
+            raise BrokenRun("no waveform at %g Hz" % rate)
+        return rate < 10 * GHZ
+
+    with pytest.raises(BrokenRun, match="no waveform"):
+        measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+    assert calls == [0.25 * GHZ, 32.25 * GHZ, 16.25 * GHZ]
+
+
+def test_answer_that_is_not_a_verdict_fails():
+    with pytest.raises(measure.MeasureError, match="not True or False"):
+        measure.search_rate(lambda rate: None, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
+
+
+@pytest.mark.parametrize("low, high, steps", [(1e9, 1e9, 7), (2e9, 1e9, 7), (0, 1e9, 7), (1e9, 2e9, 0)])
+def test_empty_window_or_no_steps_fail(low, high, steps):
+    with pytest.raises(measure.MeasureError):
+        measure.search_rate(lambda rate: True, low, high, steps)
