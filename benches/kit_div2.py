@@ -49,8 +49,8 @@ class Kit:
     lef: Path
 
 
-def kit_paths(root=None):
-    root = root or os.environ.get("PDK_ROOT")
+def kit_paths():
+    root = os.environ.get("PDK_ROOT")
     if not root:
         raise spice.SimulationError("PDK_ROOT is not set, so the kit's cells cannot be found")
     kit = Path(root) / "ihp-sg13g2"
