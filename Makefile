@@ -28,7 +28,7 @@ timed() {
 }
 endef
 
-.PHONY: all install build test abut
+.PHONY: all install build char test abut
 
 all:
 	@$(MAKE) install
@@ -56,6 +56,13 @@ build:
 	fi
 	timed build $(FLINT) build $(CELL_SETS)
 	timed headroom $(FLINT) headroom
+
+# the measured tables come from the netlists that signoff extracts from the layouts
+char:
+	@$(timed)
+	timed extract signoff extract signoff/ecl.toml
+	timed char $(FLINT) char
+	timed datasheet $(FLINT) datasheet
 
 # pending is printed even when signoff fails, so that the log shows what is open
 test:

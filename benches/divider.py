@@ -73,15 +73,8 @@ def deck(header, netlist, cell, divider, title, sources, stop, step, vectors):
              ".include %s" % netlist,
              "vcc vcc 0 {vdd}"]
     lines += divider.fixture + sources + divider.start
-    lines += ["xdut %s %s" % (divider.nets, cell),
-              ".control",
-              "set num_threads=1",
-              "tran %g %g 0 %g" % (step, stop, step)]
-    lines += list(spice.TRAN_END)
-    lines += ["let %s = %s" % (name, expression) for name, expression in vectors]
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              "wrdata wave.txt %s" % " ".join(name for name, _ in vectors),
-              ".endc", ".end", ""]
+    lines += ["xdut %s %s" % (divider.nets, cell)]
+    lines += spice.transient_to_file(step, stop, vectors)
     return "\n".join(lines)
 
 

@@ -118,16 +118,8 @@ def deck(kit, corner, title, clock, stop, step, vectors):
              "vload vload 0 %g" % corner.vdd,
              clock,
              "xdivider q qn clk qn vdd vdd 0 %s" % CELL,
-             "xload loadq loadqn q loadqn vload vload 0 %s" % CELL,
-             ".control",
-             "set num_threads=1",
-             "tran %g %g 0 %g" % (step, stop, step)]
-    lines += list(spice.TRAN_END)
-    lines += ["let %s = %s" % (name, expression) for name, expression in vectors]
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              "wrdata wave.txt %s" % " ".join(name for name, _ in vectors),
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+             "xload loadq loadqn q loadqn vload vload 0 %s" % CELL]
+    return "\n".join(lines + spice.transient_to_file(step, stop, vectors))
 
 
 def centred(corner):

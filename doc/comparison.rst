@@ -46,8 +46,10 @@ exactly 2 by edge count and a period ratio within 1 % of it. Crossings are
 taken at VDD/2 and counted once the signal is 10 % of VDD past that level.
 The largest time step is a hundredth of the clock period, and at most 20 ps.
 
-The maximum toggle rate is found by bisection over the window from 0.25 GHz to
-32.25 GHz in 7 steps, which resolves 0.25 GHz. Both ends are run first, and
+The maximum toggle rate is found by bisection over the window from 1 GHz to
+33 GHz in 7 steps, which resolves 0.25 GHz. The characteriser searches
+fd_ecl_div2 over the same window (Specification, section
+"Characterisation"). Both ends are run first, and
 the bench fails when the bottom does not divide or the top does. A 20 ps edge
 does not fit into half a period above 25 GHz, so there the edges take half a
 period and the clock is a triangle. In the runs below only the top of the
@@ -91,11 +93,11 @@ Results
    * - maximum toggle rate
      - tt
      - 3.5 GHz
-     - see fd_ecl_div2 datasheet
+     - 5.00 GHz
    * - maximum toggle rate
      - ss
      - 2.25 GHz
-     - see fd_ecl_div2 datasheet
+     - 3.50 GHz
    * - supply current (itotal_ma)
      - tt
      - 0.0844 mA
@@ -115,11 +117,11 @@ Results
    * - toggle rate per mW
      - tt
      - 34.6 GHz/mW
-     - see fd_ecl_div2 datasheet
+     - 0.567 GHz/mW
    * - toggle rate per mW
      - ss
      - 28.2 GHz/mW
-     - see fd_ecl_div2 datasheet
+     - 0.491 GHz/mW
    * - ripple_pct
      - tt
      - 290.8 %
@@ -153,7 +155,13 @@ The kit divider runs from VDD and fd_ecl_div2 from VCC (3.3 V at tt, 3.135 V
 at ss). The fd_ecl_div2 current excludes fd_bias_mirror, which its bench feeds
 from a separate supply, and its outputs drive no load in that bench.
 
-The kit divider toggles up to 3.5 GHz at tt and 2.25 GHz at ss. The estimate
+The kit divider toggles up to 3.5 GHz at tt and 2.25 GHz at ss, and the
+extracted fd_ecl_div2 up to 5.00 GHz and 3.50 GHz, 1.4 and 1.6 times as fast,
+at about 90 times the power. A prescaler cell has a reason to exist only if it
+is several times faster than the kit's CMOS after extraction at ss (flint-divider
+architecture, section "Speed"), so today's layout of fd_ecl_div2 does not
+meet that aim. The architecture (section "Speed") records 8 GHz at ss for
+the schematic of the same divider, so the layout sets the gap. The estimate
 from the Liberty of the PDK in the flint-divider architecture (section "Speed") was
 about 3 GHz and 2 GHz. Its Q and Q_N switch after the rising clock edge only,
 so its two half periods draw unequal charge, which shows in its imbalance.
@@ -176,8 +184,12 @@ root with PDK_ROOT=/opt/pdk.
      - ``signoff sim signoff/ecl.toml div2 --corner tt``
    * - fd_ecl_div2 at ss: the same figures
      - ``signoff sim signoff/ecl.toml div2 --corner ss``
-   * - fd_ecl_div2 power
-     - itotal_ma of the two signoff runs times VCC of the corner
+   * - fd_ecl_div2 maximum toggle rate
+     - ``flint-divider char fd_ecl_div2`` (``make char``), the committed
+       cells/fd_ecl_div2/fd_ecl_div2.csv
+   * - fd_ecl_div2 power and toggle rate per mW
+     - itotal_ma of the two signoff runs times VCC of the corner, which the
+       characteriser's table gives as power_mw
    * - fd_ecl_div2 area
      - ``grep SIZE cells/fd_ecl_div2/fd_ecl_div2.lef``
 

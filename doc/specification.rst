@@ -970,3 +970,112 @@ eased. A replica fed from the array's own VB in place of its own
 fd_bias_mirror was tried with ``signoff sim signoff/ecl.toml vce_chain4 --at
 temp=125 --at vdd=3.135`` and did not help: 16.4 mV at tt, and at ss v(q)
 moved by 7.0 mV in the level window. It was not kept.
+
+Characterisation
+================
+
+Every current-mode cell has a measured table (``cells/CELL/CELL.csv``) and a
+datasheet (``cells/CELL/CELL.rst``). ``make char`` runs ``signoff extract
+signoff/ecl.toml``, then ``flint-divider char``, which measures every cell on
+build/extracted/CELL.spice at the tt and ss corners of the locked limits
+file, and ``flint-divider datasheet``. The runs are spread over one worker per
+core, each ngspice run has its own folder under build/char and one thread,
+and every search has a fixed count of steps. A failed run, a missing measure,
+a transient short of its stop time or a waveform line that cannot be read
+fails the characterisation, and no table is written. Signoff's rebuilt check
+compares the committed tables and datasheets with the ones that CI has just
+made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+   * - swing, tail current, delay, supply current
+     - fd_ecl_latch and fd_ef_shift: six cycles of a 1 GHz clock (data
+       changes in each hold phase) or input. fd_ecl_div2 and fd_ecl_chain4:
+       the count run at 1 GHz, the foot of the toggle-rate search. The swing
+       is the settled level of the differential output in the 200 ps before
+       the input crossing that moves it, and the delay is the median from
+       that input crossing to the output crossing. The tail current is V(NT)
+       over the extracted tail emitter resistor at the corner.
+   * - maximum toggle rate
+     - bisection from 1 GHz to 33 GHz in 7 steps (0.25 GHz). The input is a
+       square wave with 20 ps edges (a quarter period above 12.5 GHz). A rate
+       divides when the edge count over 16 output cycles after 2 ns (8 for
+       fd_ecl_chain4) gives exactly the ratio and the period agrees within
+       1 %. Both ends of the window are run, and the search fails when the
+       bottom does not divide or the top does.
+   * - ripple and imbalance
+     - the sine run of the div2 bench (section "Supply ripple").
+   * - VB and reference current
+     - the operating point of the bias bench, VB loaded by vb_loads tails.
+
+Second looks
+------------
+
+Each kind of measured figure was compared once with a hand calculation or a
+second simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - comparison
+     - result
+   * - swing
+     - ``tests/test_characterise.py`` (test_swing_against_tail_current_times_load)
+       on the committed tables of fd_ecl_latch and fd_ecl_div2. The swing must
+       lie between the level that a hold pair fed from its own outputs keeps,
+       x = I R tanh(x / 2 VT), less 10 %, and the full 2 I R plus 10 %, with I
+       the measured tail current and R the load at the corner.
+     - fd_ecl_latch reads 0.2815 V at tt against 2 I R = 0.269 V. The load
+       current in that run is 2 % above the tail current, and the followers
+       add the rest. fd_ecl_div2 reads 0.2494 V at tt and 0.2125 V at ss,
+       below 2 I R (0.267 V and 0.249 V), because each latch of the loop is
+       driven by the other's own swing.
+   * - tail current
+     - the same test file (test_tail_current_against_mirror_equation): the
+       measured tail current of fd_bias_mirror against VB = VBE(I / Nx) +
+       I (1 + 1 / beta) RT, solved with the VBE table at the measured VB.
+     - within 2 % at tt and ss.
+   * - delay
+     - test_delay_against_ngspice_measure: the clocked fd_ecl_latch run on the
+       schematic netlists, its median delay from the waveform against
+       ngspice's own trig and targ measures on the same deck.
+     - within 0.5 ps.
+   * - maximum toggle rate
+     - ``flint-divider char fd_ecl_div2 fd_ecl_chain4 --confirm``: runs at the
+       committed rate and one step above it, each with 32 output cycles (16
+       for fd_ecl_chain4) after 4 ns.
+     - see the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - at the committed rate
+     - one step above
+   * - fd_ecl_div2
+     - tt
+     - 5.00 GHz, ratio 2
+     - 5.25 GHz, ratio 2.72
+   * - fd_ecl_div2
+     - ss
+     - 3.50 GHz, ratio 2
+     - 3.75 GHz, output stopped
+   * - fd_ecl_chain4
+     - tt
+     - 4.50 GHz, ratio 4
+     - 4.75 GHz, ratio 5.45
+   * - fd_ecl_chain4
+     - ss
+     - 1.75 GHz, ratio 4
+     - 2.00 GHz, ratio 3.97
+
+At ss the output of fd_ecl_chain4 sags in each hold phase of its second
+divider (0.145 V settled swing against 0.2125 V for fd_ecl_div2). Its own
+fd_bias_mirror carries the full load of 22 tails, so its tail current is
+lower than in the fd_ecl_div2 testbench, and at 125 C the hold pair, driven by
+the latch's own outputs, keeps only part of that swing.

@@ -65,6 +65,62 @@ def command_headroom(arguments):
     return 0
 
 
+def publish(paths, update):
+    """Report written views and, with update, copy each over the committed one in cells/CELL."""
+    for path in paths:
+        print("wrote %s" % path)
+        if update:
+            target = Path("cells") / path.stem / path.name
+            target.write_text(path.read_text())
+            print("updated %s" % target)
+
+
+def command_char(arguments):
+    from . import characterise
+
+    cells = [path.stem for path in parameter_sets(arguments.cells)]
+    if arguments.confirm:
+        return command_confirm(characterise, cells, arguments)
+    try:
+        tables = characterise.characterise(cells, arguments.build, arguments.jobs)
+    except (characterise.CharacteriseError, ParamError) as error:
+        print("failed: %s" % error, file=sys.stderr)
+        return 1
+    publish(characterise.write_tables(tables, arguments.build), arguments.update)
+    return 0
+
+
+def command_confirm(characterise, cells, arguments):
+    """Longer count runs at each divider's committed toggle rate and one step above, at every corner."""
+    failed = 0
+    for cell in cells:
+        table = characterise.read_table(Path("cells") / cell / (cell + ".csv"))
+        for corner, row in zip(characterise.corners(), table):
+            if row["toggle_max_ghz"] is None:
+                continue
+            job = characterise.prepare(cell, corner, arguments.build, characterise.kit_root())
+            for frequency, ratio in characterise.confirm(job, row["toggle_max_ghz"] * 1e9):
+                expected = characterise.RATIOS[job.design.kind]
+                verdict = "divides" if ratio == expected else "does not divide"
+                failed += (frequency == row["toggle_max_ghz"] * 1e9) != (ratio == expected)
+                print("%s %s %.2f GHz: ratio %s, %s" % (cell, corner.name, frequency / 1e9,
+                                                       "none" if ratio is None else "%g" % ratio, verdict))
+    return 1 if failed else 0
+
+
+def command_datasheet(arguments):
+    from . import characterise, datasheet
+
+    cells = [path.stem for path in parameter_sets(arguments.cells)]
+    try:
+        written = datasheet.write(cells, arguments.build)
+    except (characterise.CharacteriseError, ParamError, KeyError, OSError) as error:
+        print("failed: %s" % error, file=sys.stderr)
+        return 1
+    publish(written, arguments.update)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="flint-divider")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,6 +133,19 @@ def main(argv=None):
     study.add_argument("--build", default="build", help="build folder")
     study.add_argument("--update", action="store_true", help="also write doc/headroom.rst")
     study.set_defaults(handler=command_headroom)
+    char = commands.add_parser("char", help="measure the cells on their extracted netlists at every signed corner")
+    char.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    char.add_argument("--build", default="build", help="build folder, holding extracted/ from signoff extract")
+    char.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one per core)")
+    char.add_argument("--update", action="store_true", help="copy the tables over the committed ones")
+    char.add_argument("--confirm", action="store_true",
+                      help="check each committed toggle rate with longer runs at it and one step above")
+    char.set_defaults(handler=command_char)
+    sheet = commands.add_parser("datasheet", help="write the datasheets from the built views and measured tables")
+    sheet.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    sheet.add_argument("--build", default="build", help="build folder")
+    sheet.add_argument("--update", action="store_true", help="copy the datasheets over the committed ones")
+    sheet.set_defaults(handler=command_datasheet)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

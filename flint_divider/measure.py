@@ -7,8 +7,8 @@ from pathlib import Path
 HALF_PERIOD_SPREAD = 0.05
 
 # toggle-rate window, bisected to (high - low) / 2**steps = 0.25 GHz
-RATE_LOW = 0.25e9
-RATE_HIGH = 32.25e9
+RATE_LOW = 1e9
+RATE_HIGH = 33e9
 RATE_STEPS = 7
 
 

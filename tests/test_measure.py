@@ -275,8 +275,8 @@ def test_project_window_resolves_a_quarter_gigahertz():
 @pytest.mark.parametrize("true_rate, last, first", [
     (9.9 * GHZ, 9.75 * GHZ, 10.0 * GHZ),
     (16.3 * GHZ, 16.25 * GHZ, 16.5 * GHZ),
-    (0.3 * GHZ, 0.25 * GHZ, 0.5 * GHZ),
-    (32.2 * GHZ, 32.0 * GHZ, 32.25 * GHZ),
+    (1.1 * GHZ, 1.0 * GHZ, 1.25 * GHZ),
+    (32.9 * GHZ, 32.75 * GHZ, 33.0 * GHZ),
 ])
 def test_search_brackets_the_true_rate(true_rate, last, first):
     divides, calls = below(true_rate)
@@ -299,23 +299,23 @@ def test_search_calls_steps_plus_two_times_in_order():
     result = measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
     assert len(calls) == measure.RATE_STEPS + 2
     assert [rate for rate, _ in result.tried] == calls
-    assert calls[:3] == [0.25 * GHZ, 32.25 * GHZ, 16.25 * GHZ]
+    assert calls[:3] == [1.0 * GHZ, 33.0 * GHZ, 17.0 * GHZ]
     assert [passed for _, passed in result.tried] == [rate <= 5.1 * GHZ for rate in calls]
 
 
 def test_rate_below_the_window_fails():
-    divides, calls = below(0.2 * GHZ)
+    divides, calls = below(0.9 * GHZ)
     with pytest.raises(measure.MeasureError, match="bottom of the window"):
         measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
-    assert calls == [0.25 * GHZ]
+    assert calls == [1.0 * GHZ]
 
 
-@pytest.mark.parametrize("true_rate", [32.25 * GHZ, 40 * GHZ])
+@pytest.mark.parametrize("true_rate", [33.0 * GHZ, 40 * GHZ])
 def test_rate_at_or_above_the_top_fails(true_rate):
     divides, calls = below(true_rate)
     with pytest.raises(measure.MeasureError, match="top of the window"):
         measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
-    assert calls == [0.25 * GHZ, 32.25 * GHZ]
+    assert calls == [1.0 * GHZ, 33.0 * GHZ]
 
 
 class BrokenRun(Exception):
@@ -327,13 +327,13 @@ def test_failing_run_propagates():
 
     def divides(rate):
         calls.append(rate)
-        if rate == 16.25 * GHZ:
+        if rate == 17.0 * GHZ:
             raise BrokenRun("no waveform at %g Hz" % rate)
         return rate < 10 * GHZ
 
     with pytest.raises(BrokenRun, match="no waveform"):
         measure.search_rate(divides, measure.RATE_LOW, measure.RATE_HIGH, measure.RATE_STEPS)
-    assert calls == [0.25 * GHZ, 32.25 * GHZ, 16.25 * GHZ]
+    assert calls == [1.0 * GHZ, 33.0 * GHZ, 17.0 * GHZ]
 
 
 def test_answer_that_is_not_a_verdict_fails():

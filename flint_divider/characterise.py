@@ -1,0 +1,516 @@
+import concurrent.futures
+import csv
+import functools
+import importlib.util
+import io
+import os
+import shutil
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import levels, measure, resistors, spice, topology, xschem
+from . import params as parameter_sets
+
+PROJECT = parameter_sets.PROJECT
+LIMITS = PROJECT / "signoff" / "ecl.limits.toml"
+MODELS = Path("libs.tech") / "ngspice" / "models"
+
+# the toggle-rate search, over the window of measure.search_rate
+WINDOW = (measure.RATE_LOW, measure.RATE_HIGH)
+SEARCH_STEPS = measure.RATE_STEPS
+EDGE = 20e-12
+SETTLE = 2e-9
+# output cycles counted at each rate; the array's runs are four times as long per output cycle
+OUTPUT_CYCLES = {"ecl_div2": 16, "ecl_chain4": 8}
+HYSTERESIS = 0.03
+
+COLUMNS = ("corner", "vcc_v", "temp_c", "swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "itotal_ma",
+           "power_mw", "ripple_pct", "ripple_ua", "imbalance_pct", "vb_v", "level_b_v")
+FORMATS = {"vcc_v": "%.3f", "temp_c": "%g", "swing_v": "%.4f", "tail_ua": "%.1f", "delay_ps": "%.1f",
+           "toggle_max_ghz": "%.2f", "itotal_ma": "%.3f", "power_mw": "%.2f", "ripple_pct": "%.2f",
+           "ripple_ua": "%.1f", "imbalance_pct": "%.3f", "vb_v": "%.4f", "level_b_v": "%.4f"}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    hbt: str
+    res: str
+    cap: str
+    mos: str
+    vdd: float
+    temp: float
+    params: tuple = ()
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: Corner
+    header: Path
+    netlist: Path
+    folder: Path
+    parameter_set: object = None
+    design: object = None
+    figures: dict = field(default_factory=dict)
+
+
+def corners(path=LIMITS):
+    """The signed corners of the specification, as signoff runs them."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError("cannot read the corners of %s: %s" % (path, error))
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            typical = entry["process"] == "tt"
+            found.append(Corner(entry["name"], entry.get("hbt", "typ" if typical else "wcs"),
+                                entry.get("res", "typ" if typical else "wcs"),
+                                entry.get("cap", "typ" if typical else "wcs"), entry["process"],
+                                float(entry["vdd"]), float(entry["temp"]),
+                                tuple(sorted(entry.get("params", {}).items()))))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError("%s: a corner cannot be read: %s" % (path, error))
+    if [corner.name for corner in found] != ["tt", "ss"]:
+        raise CharacteriseError("%s: expected the corners tt and ss, found %s"
+                                % (path, ", ".join(corner.name for corner in found) or "none"))
+    return found
+
+
+def header_text(corner, kit):
+    models = Path(kit) / MODELS
+    if not (models / "cornerHBT.lib").is_file():
+        raise CharacteriseError("the kit's ngspice models are not under %s" % models)
+    lines = ["* %s" % corner.name,
+             ".lib %s mos_%s" % (models / "cornerMOSlv.lib", corner.mos),
+             ".lib %s res_%s" % (models / "cornerRES.lib", corner.res),
+             ".lib %s cap_%s" % (models / "cornerCAP.lib", corner.cap),
+             ".lib %s hbt_%s" % (models / "cornerHBT.lib", corner.hbt),
+             ".temp %g" % corner.temp,
+             ".param vdd=%g" % corner.vdd]
+    lines += [".param %s=%g" % (name, value) for name, value in corner.params]
+    return "\n".join(lines) + "\n"
+
+
+@functools.lru_cache(maxsize=None)
+def bench(name):
+    """A bench script of benches/, loaded as a module so that its decks are shared with signoff's runs."""
+    path = PROJECT / "benches" / (name + ".py")
+    spec = importlib.util.spec_from_file_location("bench_" + name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# waveforms
+
+def waveform_deck(title, header, netlist, sources, instance, stop, step, vectors, extra=()):
+    lines = [title, ".include %s" % header, ".include %s" % netlist]
+    lines += list(sources) + [instance] + list(extra)
+    return "\n".join(lines + spice.transient_to_file(step, stop, vectors))
+
+
+def run_waveform(text, folder, stop, names):
+    spice.run(text, folder, "run", stop=stop)
+    time, columns = measure.read_waveform(Path(folder) / "wave.txt", names)
+    return time, dict(zip(names, columns))
+
+
+def causes(inputs, outputs):
+    """Each output crossing with the latest input crossing before it."""
+    pairs = []
+    for output in outputs:
+        earlier = [edge for edge in inputs if edge.time < output.time]
+        if earlier:
+            pairs.append((max(earlier, key=lambda edge: edge.time), output))
+    if not pairs:
+        raise measure.MeasureError("no output crossing follows an input crossing")
+    return pairs
+
+
+def delays(pairs):
+    return [output.time - cause.time for cause, output in pairs]
+
+
+def settled_levels(time, values, pairs, before=0.2e-9):
+    """Mean level of a signal in a window that ends at the input crossing before each output crossing.
+
+    The window closes before the output starts to move, so it sees the settled level that the output leaves.
+    """
+    highs, lows = [], []
+    for cause, output in pairs:
+        if cause.time - before < time[0]:
+            continue
+        level = measure.average(time, values, cause.time - before, cause.time)
+        (lows if output.rising else highs).append(level)
+    if not highs or not lows:
+        raise measure.MeasureError("no settled high and low level before the crossings")
+    return sum(highs) / len(highs), sum(lows) / len(lows)
+
+
+def resistor_ohms(netlist, name, corner):
+    """Resistance of one resistor of an extracted netlist at a corner, found by the net on its upper pin."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        models = [word for word in words if word in resistors.MODELS]
+        if len(words) >= 4 and words[0].upper().startswith("X") and words[1].lower() == name and models:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                w, l = xschem.spice_number(values["w"]), xschem.spice_number(values["l"])
+            except (KeyError, ValueError):
+                raise CharacteriseError("%s: cannot read the size of the resistor on %s" % (netlist, name))
+            return resistors.resistance(models[0], w, l, corner.res, corner.temp)
+    raise CharacteriseError("%s holds no resistor from net %s" % (netlist, name))
+
+
+# clocked runs of the slices
+
+BIAS_SUPPLY = ["vccbias vccbias 0 {vdd}", "xbias vb 0 0 0 0 0 0 vccbias 0 fd_bias_mirror"]
+CYCLES = 6
+CLOCK = 1e9
+STEP = 2e-12
+
+
+def steps(points):
+    return " ".join("%g {%s}" % point for point in points)
+
+
+def square_points(frequency, low, high, cycles, edge=EDGE):
+    period = 1 / frequency
+    points = [(0, low)]
+    for cycle in range(cycles):
+        start = cycle * period
+        points += [(start + period / 4, low), (start + period / 4 + edge, high),
+                   (start + 3 * period / 4, high), (start + 3 * period / 4 + edge, low)]
+    return points
+
+
+def inverted(points, low, high):
+    return [(time, high if level == low else low) for time, level in points]
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def static_figures(job, time, waves, tails=()):
+    """Swing, delay, supply current and tail currents between the first and last output crossing of a run."""
+    inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
+    outputs = measure.crossings(time, waves["output"], 0.0, HYSTERESIS)
+    if len(outputs) < 4:
+        raise measure.MeasureError("%d output crossings, at least 4 are needed" % len(outputs))
+    pairs = causes(inputs, outputs[1:])
+    high, low = settled_levels(time, waves["output"], pairs)
+    start, stop = outputs[1].time, outputs[-1].time
+    current = measure.average(time, waves["supply"], start, stop)
+    if current <= 0:
+        raise measure.MeasureError("the supply current is %g A" % current)
+    figures = {"swing_v": high - low, "delay_ps": median(delays(pairs)) * 1e12,
+               "itotal_ma": current * 1e3, "power_mw": current * job.corner.vdd * 1e3}
+    if tails:
+        currents = [measure.average(time, waves[name], start, stop) / ohms for name, ohms in tails]
+        figures["tail_ua"] = sum(currents) / len(currents) * 1e6
+    return figures
+
+
+def latch_run(job):
+    data_low, data_high = levels.DRIVE["A"]
+    clock_low, clock_high = levels.DRIVE["B"]
+    period = 1 / CLOCK
+
+    # data changes in the middle of each hold phase, so Q follows on every rising clock edge
+    clock = square_points(CLOCK, clock_low, clock_high, CYCLES)
+    data = [(0, data_low)]
+    for cycle in range(CYCLES):
+        at = cycle * period + period / 10
+        before, after = (data_low, data_high) if cycle % 2 == 0 else (data_high, data_low)
+        data += [(at, before), (at + EDGE, after)]
+    sources = ["vcc vcc 0 {vdd}"] + BIAS_SUPPLY + [
+        "vd d 0 pwl(%s)" % steps(data), "vdn dn 0 pwl(%s)" % steps(inverted(data, data_low, data_high)),
+        "vck ck 0 pwl(%s)" % steps(clock), "vckn ckn 0 pwl(%s)" % steps(inverted(clock, clock_low, clock_high))]
+    stop = CYCLES * period
+    vectors = [("drive", "v(ck) - v(ckn)"), ("output", "v(q) - v(qn)"), ("supply", "-i(vcc)"), ("nt", "v(xdut.nt)")]
+    text = waveform_deck("%s: swing, delay and currents" % job.cell, job.header, job.netlist, sources,
+                         "xdut d dn ck ckn q qn qb qbn vb vcc 0 %s" % job.cell, stop, STEP, vectors)
+    time, waves = run_waveform(text, job.folder / "clocked", stop, [name for name, _ in vectors])
+    return static_figures(job, time, waves, [("nt", resistor_ohms(job.netlist, "nt", job.corner))])
+
+
+def shift_run(job):
+    low, high = levels.DRIVE["A"]
+    modulus = "((%s) + (%s)) / 2" % levels.DRIVE["B"]
+    drive = square_points(CLOCK, low, high, CYCLES)
+    sources = ["vcc vcc 0 {vdd}"] + BIAS_SUPPLY + [
+        "va a 0 pwl(%s)" % steps(drive), "van an 0 pwl(%s)" % steps(inverted(drive, low, high)),
+        "vmp mp 0 {%s}" % modulus, "vmn mn 0 {%s}" % modulus]
+    stop = CYCLES / CLOCK
+    vectors = [("drive", "v(a) - v(an)"), ("output", "v(b) - v(bn)"), ("supply", "-i(vcc)"), ("level", "v(b)")]
+    text = waveform_deck("%s: level B, delay and currents" % job.cell, job.header, job.netlist, sources,
+                         "xdut a an b bn mp mn vb vcc 0 %s" % job.cell, stop, STEP, vectors)
+    time, waves = run_waveform(text, job.folder / "clocked", stop, [name for name, _ in vectors])
+    figures = static_figures(job, time, waves)
+    inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
+    outputs = measure.crossings(time, waves["output"], 0.0, HYSTERESIS)
+    figures["level_b_v"] = settled_levels(time, waves["level"], causes(inputs, outputs[1:]))[0]
+    return figures
+
+
+def bias_run(job):
+    module = bench("bias")
+    latch = topology.build(parameter_sets.load(PROJECT / "cells" / "fd_ecl_latch" / "fd_ecl_latch.yaml"))
+    text = module.deck(job.header, job.netlist, latch.device("QT"), latch.device("RT"), job.parameter_set.vb_loads)
+    text = text.replace(".endc", "echo \"supply_a = $&i(vcc)\"\n.endc")
+    figures = spice.run(text, job.folder / "op", "bias")
+    current, vb, supply = spice.require(figures, ["itail_a", "vb_v", "supply_a"], job.folder / "op" / "bias.cir")
+
+    # the loads hang from their own source, so I(VCC) is the reference branch alone
+    return {"tail_ua": current * 1e6, "vb_v": vb, "itotal_ma": -supply * 1e3,
+            "power_mw": -supply * job.corner.vdd * 1e3}
+
+
+# dividers
+
+RATIOS = {"ecl_div2": 2, "ecl_chain4": 4}
+TAILS = {"ecl_div2": ("mnt", "snt")}
+
+
+def count_step(period):
+    """Largest time step of a count run: fifty points a period, and never coarser than a quarter of an edge."""
+    return min(EDGE / 4, period / 50)
+
+
+def count_run(job, frequency, folder, settle=SETTLE, output_cycles=None):
+    """Divide ratio by edge count at one input rate, with the waveform of the run."""
+    output_cycles = output_cycles or OUTPUT_CYCLES[job.design.kind]
+    module = bench("divider")
+    divider = module.DIVIDERS[job.cell]
+    low, high = levels.DRIVE[divider.level]
+    period = 1 / frequency
+    edge = min(EDGE, period / 4)
+    stop = settle + RATIOS[job.design.kind] * output_cycles * period
+    end = stop + 2 * period
+    sources = [module.square("vinp", "inp", frequency, low, high, edge),
+               module.square("vinn", "inn", frequency, low, high, edge, invert=True)]
+    vectors = [("drive", "v(inp) - v(inn)"), ("divided", "v(outp) - v(outn)"), ("output", "v(q) - v(qn)"),
+               ("supply", "-i(vcc)")] + [(net, "v(xdut.%s)" % net) for net in TAILS.get(job.design.kind, ())]
+    title = "%s: divide ratio at %.2f GHz" % (job.cell, frequency / 1e9)
+    text = module.deck(job.header, job.netlist, job.cell, divider, title, sources, end, count_step(period), vectors)
+    time, waves = run_waveform(text, folder, end, [name for name, _ in vectors])
+    inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
+    outputs = measure.crossings(time, waves["divided"], 0.0, HYSTERESIS)
+    ratio, _ = measure.divide_ratio(inputs, outputs, settle, stop)
+    return ratio, time, waves
+
+
+def confirm(job, rate, step=None):
+    """A second look at a found toggle rate: longer runs at the rate and one search step above it.
+
+    Each run counts twice the output cycles of the search after twice its settling time. Returns the ratio
+    of each run, or None where the output stopped.
+    """
+    step = step or (WINDOW[1] - WINDOW[0]) / 2 ** SEARCH_STEPS
+    results = []
+    for frequency in (rate, rate + step):
+        folder = job.folder / ("confirm_%.2fg" % (frequency / 1e9))
+        try:
+            ratio, _, _ = count_run(job, frequency, folder, 2 * SETTLE, 2 * OUTPUT_CYCLES[job.design.kind])
+        except measure.NoOutput:
+            ratio = None
+        except measure.MeasureError as error:
+            if "apart" not in str(error):
+                raise
+            ratio = None
+        results.append((frequency, ratio))
+    return results
+
+
+def count_folder(job, frequency):
+    return job.folder / ("count_%.2fg" % (frequency / 1e9))
+
+
+def divides(job, frequency):
+    """Whether the divider gives exactly its ratio at one input rate; a failed simulation is no answer."""
+    try:
+        ratio, _, _ = count_run(job, frequency, count_folder(job, frequency))
+    except measure.NoOutput:
+        return False
+    except measure.MeasureError as error:
+        # the edge count and the period disagree: the output skips or doubles edges
+        if "apart" in str(error):
+            return False
+        raise
+    return ratio == RATIOS[job.design.kind]
+
+
+def divider_run(job):
+    found = measure.search_rate(lambda frequency: divides(job, frequency), WINDOW[0], WINDOW[1], SEARCH_STEPS)
+    figures = {"toggle_max_ghz": found.divides / 1e9}
+
+    # swing, delay and currents from the run at the foot of the window, where every edge settles
+    names = ["drive", "divided", "output", "supply"] + list(TAILS.get(job.design.kind, ()))
+    time, columns = measure.read_waveform(count_folder(job, WINDOW[0]) / "wave.txt", names)
+    waves = dict(zip(names, columns))
+    tails = [(net, resistor_ohms(job.netlist, net, job.corner)) for net in TAILS.get(job.design.kind, ())]
+    figures.update(static_figures(job, time, waves, tails))
+    return figures
+
+
+def ripple_run(job):
+    module = bench("divider")
+    result = module.ripple(job.header, job.netlist, job.cell, module.DIVIDERS[job.cell], job.folder, "ripple_sine",
+                           "sine", module.RIPPLE_STEP)
+    return {"ripple_pct": result.ripple_pct, "ripple_ua": result.peak_to_peak * 1e6,
+            "imbalance_pct": result.imbalance_pct}
+
+
+# relative run time, for the order in which the runs start
+COST = {("ecl_chain4", "divider_run"): 3, ("ecl_div2", "divider_run"): 2, ("ecl_div2", "ripple_run"): 1}
+
+RUNS = {"ecl_latch": (latch_run,), "ef_shift": (shift_run,), "bias_mirror": (bias_run,),
+        "ecl_div2": (divider_run, ripple_run), "ecl_chain4": (divider_run,)}
+# cells whose VB comes from fd_bias_mirror beside them in the testbench
+FED = ("ecl_latch", "ef_shift", "ecl_div2")
+
+FIGURES = {
+    "ecl_latch": ("swing_v", "tail_ua", "delay_ps", "itotal_ma", "power_mw"),
+    "ef_shift": ("swing_v", "delay_ps", "itotal_ma", "power_mw", "level_b_v"),
+    "bias_mirror": ("tail_ua", "vb_v", "itotal_ma", "power_mw"),
+    "ecl_div2": ("swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "itotal_ma", "power_mw", "ripple_pct",
+                 "ripple_ua", "imbalance_pct"),
+    "ecl_chain4": ("swing_v", "delay_ps", "toggle_max_ghz", "itotal_ma", "power_mw"),
+}
+
+
+# the table
+
+def table_text(cell, rows, source):
+    """The measured table of one cell: a row per corner, blank where a figure does not apply."""
+    output = io.StringIO()
+    output.write("# generated by flint-divider char from %s; do not edit\n" % source)
+    writer = csv.writer(output, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for row in rows:
+        writer.writerow([row["corner"]] + [FORMATS[name] % row[name] if row.get(name) is not None else ""
+                                           for name in COLUMNS[1:]])
+    return output.getvalue()
+
+
+def read_table(path):
+    """Rows of a measured table, each a dict of floats; a garbled or short table fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CharacteriseError("cannot read %s: %s" % (path, error.strerror))
+    if not lines or not lines[0].startswith("# generated by"):
+        raise CharacteriseError("%s: the first line must name its generator" % path)
+    records = list(csv.reader(lines[1:]))
+    if not records or tuple(records[0]) != COLUMNS:
+        raise CharacteriseError("%s: the columns are not %s" % (path, ",".join(COLUMNS)))
+    rows = []
+    for number, record in enumerate(records[1:], 3):
+        if len(record) != len(COLUMNS):
+            raise CharacteriseError("%s line %d: %d fields, expected %d" % (path, number, len(record), len(COLUMNS)))
+        row = {"corner": record[0]}
+        for name, text in zip(COLUMNS[1:], record[1:]):
+            if text == "":
+                row[name] = None
+                continue
+            try:
+                row[name] = float(text)
+            except ValueError:
+                raise CharacteriseError("%s line %d: %s is %r, not a number" % (path, number, name, text))
+        rows.append(row)
+    if [row["corner"] for row in rows] != ["tt", "ss"]:
+        raise CharacteriseError("%s: expected rows tt and ss" % path)
+    return rows
+
+
+# the run
+
+def prepare(cell, corner, build_root, kit):
+    source = parameter_sets.PROJECT / "cells" / cell / (cell + ".yaml")
+    parameter_set = parameter_sets.load(source)
+    design = topology.build(parameter_set)
+    if design.kind not in RUNS:
+        raise CharacteriseError("%s: no characterisation for topology %s" % (cell, design.kind))
+    extracted = Path(build_root) / "extracted"
+    netlists = [extracted / (cell + ".spice")]
+    if design.kind in FED:
+        netlists.append(extracted / "fd_bias_mirror.spice")
+    folder = Path(build_root) / "char" / cell / corner.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    text = []
+    for path in netlists:
+        if not path.is_file():
+            raise CharacteriseError("%s is missing: run signoff extract first" % path)
+        text.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(text))
+    header = folder / "header.spice"
+    header.write_text(header_text(corner, kit))
+    return Job(cell, corner, header.resolve(), netlist.resolve(), folder.resolve(), parameter_set, design)
+
+
+def run_job(job, run):
+    try:
+        return run(job)
+    except (spice.SimulationError, measure.MeasureError, CharacteriseError, OSError, KeyError) as error:
+        raise CharacteriseError("%s at %s, %s: %s" % (job.cell, job.corner.name, run.__name__, error))
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def characterise(cells, build_root="build", workers=None, kit=None):
+    """Measured tables of the cells, from their extracted netlists at every signed corner."""
+    kit = kit or kit_root()
+    jobs = [prepare(cell, corner, build_root, kit) for cell in cells for corner in corners()]
+    tasks = [(job, run) for job in jobs for run in RUNS[job.design.kind]]
+
+    # the longest runs start first, so that the short ones fill the gaps at the end
+    tasks.sort(key=lambda task: -COST.get((task[0].design.kind, task[1].__name__), 0))
+    workers = workers or len(os.sched_getaffinity(0))
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, job, run): (job, run) for job, run in tasks}
+        for future in concurrent.futures.as_completed(futures):
+            job, _ = futures[future]
+            try:
+                job.figures.update(future.result())
+            except CharacteriseError as error:
+                failures.append(str(error))
+    if failures:
+        raise CharacteriseError("; ".join(sorted(failures)))
+
+    tables = {}
+    for cell in cells:
+        rows = []
+        for job in (job for job in jobs if job.cell == cell):
+            missing = [name for name in FIGURES[job.design.kind] if name not in job.figures]
+            if missing:
+                raise CharacteriseError("%s at %s: no %s" % (cell, job.corner.name, ", ".join(missing)))
+            rows.append(dict(job.figures, corner=job.corner.name, vcc_v=job.corner.vdd, temp_c=job.corner.temp))
+        tables[cell] = rows
+    return tables
+
+
+def write_tables(tables, build_root="build"):
+    written = []
+    for cell, rows in tables.items():
+        path = Path(build_root) / "cells" / cell / (cell + ".csv")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(table_text(cell, rows, "build/extracted/%s.spice" % cell))
+        written.append(path)
+    return written

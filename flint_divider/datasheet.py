@@ -1,0 +1,227 @@
+from pathlib import Path
+
+import yaml
+
+from . import characterise, headroom, template, topology
+from .headroom import table
+from . import params as parameter_sets
+from .layout import array as array_layout
+
+FUNCTIONS = {
+    "ecl_latch": "Series-gated ECL latch. While CK is high the data pair steers the tail current and Q follows D. "
+                 "While CK is low the hold pair, fed back from the level-A followers, keeps the state. Q and QN are "
+                 "at level A, QB and QBN one VBE lower at level B.",
+    "ecl_div2": "Master-slave divide-by-2. Two fd_ecl_latch circuits share the slice, the slave is a translated copy "
+                "of the master, and the feedback from QN to the master's data input and the clock crossover are "
+                "routed inside. Q toggles on every falling edge of CK.",
+    "ef_shift": "Emitter-follower level shifter. A and AN at level A come out one VBE lower on B and BN at level B, "
+                "where they can clock the next divider. The modulus pair passes through.",
+    "bias_mirror": "Mirror bias cell. A reference resistor from VCC feeds a diode-connected npn13G2 with its emitter "
+                   "resistor, whose base and collector drive the tail bias rail VB of every tail and sink in an "
+                   "array. The signal, clock and modulus pairs pass through.",
+    "ecl_chain4": "Divide-by-4 array: fd_bias_mirror, fd_ef_shift and two fd_ecl_div2 slices abutted left to right. "
+                  "SP at level A is shifted to level B and clocks the first divider, whose QB output clocks the "
+                  "second.",
+}
+
+# why each device is drawn, by role and by the stage it belongs to
+REASONS = {
+    ("data", ""): "level-1 data pair, steers the tail current by D while the latch's clock is high",
+    ("hold", ""): "level-1 hold pair, keeps the state from the level-A outputs while the latch's clock is low",
+    ("clock", ""): "level-2 clock pair, selects the data or the hold pair",
+    ("tail", ""): "level-3 tail current source, mirrored from VB",
+    ("load", ""): "collector load, sets the swing with the tail current",
+    ("emitter", "tail"): "tail emitter resistor, sets the tail current from VB",
+    ("emitter", "follower"): "emitter resistor of the level-A follower's sink",
+    ("emitter", "levelb"): "emitter resistor of the level-B follower's sink",
+    ("emitter", "reference"): "emitter resistor of the reference, a copy of the tail's",
+    ("follower", "follower"): "level-A emitter follower, drives Q and the hold pair",
+    ("follower", "levelb"): "level-B follower, drives QB for the next clock pair",
+    ("sink", "follower"): "current sink of the level-A follower, biased from VB",
+    ("sink", "levelb"): "current sink of the level-B follower, biased from VB",
+    ("shift", "follower"): "level-shift resistor under the level-A follower, keeps its sink under the VCE limit",
+    ("shift", "levelb"): "level-shift resistor under the level-B follower, keeps its sink under the VCE limit",
+    ("collector", "levelb"): "collector resistor of the level-B follower, keeps it under the VCE limit",
+    ("reference", "reference"): "reference branch: resistor from VCC and diode-connected npn13G2 that set VB",
+}
+
+# the master's level-B stage drives no port and is kept only as the slave's image
+MASTER_LEVEL_B = ("The master's level-B stage (the devices marked with a note) drives no port. It is kept as the "
+                  "image of the slave's, so that both half periods load VCC alike. Whether the imbalance row needs it "
+                  "has not been measured yet.")
+
+FIGURES = {
+    "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
+    "tail_ua": ("tail current (uA)", "mean V(NT) over the extracted tail emitter resistor at the corner"),
+    "delay_ps": ("delay (ps)", "median time from the input crossing to the next output crossing (50 % points)"),
+    "toggle_max_ghz": ("maximum toggle rate (GHz)", None),
+    "itotal_ma": ("supply current (mA)", "mean I(VCC) over whole output cycles"),
+    "power_mw": ("power (mW)", "supply current times VCC"),
+    "ripple_pct": ("ripple (% of mean)", None),
+    "ripple_ua": ("ripple (uA peak to peak)", None),
+    "imbalance_pct": ("half-period imbalance (% of mean)", None),
+    "vb_v": ("VB (V)", "operating point with VB loaded by vb_loads tails of the latch's size"),
+    "level_b_v": ("level B high (V)", "settled high level of B"),
+}
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def stage(device):
+    """The kind of stage a device's placement group names: follower, levelb, reference, tail or none."""
+    # the master's and the slave's groups carry an M or S in front
+    group = device.group[1:] if device.group[:1] in ("M", "S") and device.group[1:2].islower() else device.group
+    for kind in ("follower", "levelb", "reference", "tail"):
+        if group.startswith(kind):
+            return kind
+    return ""
+
+
+def master_level_b(design, device):
+    return design.kind == "ecl_div2" and device.name.startswith("M") and stage(device) == "levelb"
+
+
+def reason(design, device):
+    kind = stage(device)
+    for key in ((device.role, kind), (device.role, "")):
+        if key in REASONS:
+            return REASONS[key] + (" (note)" if master_level_b(design, device) else "")
+    raise KeyError("%s: no reason is written for device %s (role %s)" % (design.cell, device.name, device.role))
+
+
+def size(device):
+    if device.model == "npn13G2":
+        return "Nx = %d" % device.nx
+    return "w = %.2f um, l = %.3f um" % (device.w * 1e6, device.l * 1e6)
+
+
+def device_rows(design):
+    groups = {}
+    for device in design.devices:
+        key = (device.model, size(device), reason(design, device))
+        groups.setdefault(key, []).append(device.name)
+    return [[", ".join(names), model, text, why] for (model, text, why), names in groups.items()]
+
+
+def headroom_rows(report):
+    roles = {}
+    for entry in report.devices.values():
+        roles.setdefault(entry.role, []).append(entry)
+    rows = []
+    for role, entries in roles.items():
+        top = max(entries, key=lambda entry: entry.vce_max)
+        low = min(entries, key=lambda entry: entry.vce_min)
+        condition, phase = top.vce_max_at
+        rows.append([role, "%.3f (%s)" % (top.vce_max, top.name), "%s, %s" % (condition, phase),
+                     "%.3f (%s)" % (low.vce_min, low.name)])
+    return rows
+
+
+def method(name, kind):
+    if name == "toggle_max_ghz":
+        low, high = characterise.WINDOW
+        return ("bisection from %g to %g GHz in %d steps (%.2f GHz), square input of %g ps edges (a quarter "
+                "period above %g GHz), exact ratio over %d output cycles after %g ns"
+                % (low / 1e9, high / 1e9, characterise.SEARCH_STEPS, (high - low) / 2 ** characterise.SEARCH_STEPS / 1e9,
+                   characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9, characterise.OUTPUT_CYCLES[kind],
+                   characterise.SETTLE * 1e9))
+    if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
+        return "the div2 bench's sine run: 2 GHz, 150 mV each side at level B, 16 cycles after 2 ns, 0.5 ps step"
+    if name == "itotal_ma" and kind == "bias_mirror":
+        return "I(VCC) of the reference branch at the operating point"
+    if name == "tail_ua" and kind == "bias_mirror":
+        return "collector current of one of the vb_loads tails at the operating point"
+    if name in ("swing_v", "delay_ps", "itotal_ma", "tail_ua") and kind in ("ecl_div2", "ecl_chain4"):
+        return FIGURES[name][1] + ", in the count run at %g GHz" % (characterise.WINDOW[0] / 1e9)
+    if name in ("swing_v", "delay_ps", "itotal_ma", "tail_ua", "level_b_v"):
+        return FIGURES[name][1] + ", %d cycles at %g GHz" % (characterise.CYCLES, characterise.CLOCK / 1e9)
+    return FIGURES[name][1]
+
+
+def measured_rows(kind, rows):
+    by_corner = {row["corner"]: row for row in rows}
+    lines = []
+    for name in characterise.FIGURES[kind]:
+        label = FIGURES[name][0]
+        values = []
+        for corner in ("tt", "ss"):
+            value = by_corner[corner][name]
+            if value is None:
+                raise characterise.CharacteriseError("the table has no %s at %s" % (name, corner))
+            values.append(characterise.FORMATS[name] % value)
+        lines.append([label] + values + [method(name, kind)])
+    return lines
+
+
+def document(cell, table_path, build_root="build"):
+    source = parameter_sets.PROJECT / "cells" / cell / (cell + ".yaml")
+    parameter_set = parameter_sets.load(source)
+    design = topology.build(parameter_set)
+    rows = characterise.read_table(table_path)
+    abstract = array_layout.read_abstract(Path(build_root) / "cells" / cell / (cell + ".lef"))
+    corners = {row["corner"]: row for row in rows}
+
+    lines = [".. generated by flint-divider datasheet from cells/%s/%s.yaml and %s.csv; do not edit" % (cell, cell, cell), ""]
+    lines += ["=" * len(cell), cell, "=" * len(cell), ""]
+    lines += [FUNCTIONS[design.kind], ""]
+    lines += ["The slice is %.2f um wide and %.2f um high (LEF SIZE), with the rails, VB rail and pin tracks of the "
+              "library's slice template." % (abstract.width, template.HEIGHT), ""]
+
+    lines += heading("Ports", "=")
+    port_rows = [[port.name, port.direction, port.level or "", port.track or "", port.edge or ""]
+                 for port in design.ports]
+    lines += table(["port", "direction", "level", "track", "edge"], port_rows) + [""]
+
+    lines += heading("Parameter set", "=")
+    data = yaml.safe_load(source.read_text())
+    flat = []
+    for key, value in data.items():
+        if isinstance(value, dict):
+            flat += [["%s.%s" % (key, inner), str(item)] for inner, item in value.items()]
+        elif isinstance(value, list):
+            flat.append([key, ", ".join(str(item) for item in value)])
+        else:
+            flat.append([key, str(value)])
+    lines += table(["key", "value"], flat) + [""]
+
+    if design.kind != "ecl_chain4":
+        lines += ["Derived values, computed by the generator:", ""]
+        derived = [[name.replace("_ohm", ""), "%.1f" % value] for name, value in design.derived.items()]
+        lines += table(["resistor", "ohm"], derived) + [""]
+        lines += heading("Devices", "=")
+        lines += ["Every device that the cell draws, with its size and the reason it is there.", ""]
+        lines += table(["devices", "model", "size", "reason"], device_rows(design)) + [""]
+        if any(master_level_b(design, device) for device in design.devices):
+            lines += [MASTER_LEVEL_B, ""]
+        lines += heading("Headroom", "=")
+        lines += ["Largest and smallest VCE of each role from the level plan (Headroom document), over both corners, "
+                  "27 C and 125 C and VCC = 3.135 V and 3.465 V.", ""]
+        lines += table(["role", "largest VCE (V)", "at", "smallest VCE (V)"],
+                       headroom_rows(headroom.study(parameter_set, design))) + [""]
+    else:
+        lines += ["The slices keep their own parameter sets, devices and headroom tables.", ""]
+
+    lines += heading("Measured", "=")
+    tt, ss = corners["tt"], corners["ss"]
+    lines += ["Every figure comes from ngspice runs of ``flint-divider char %s`` on build/extracted/%s.spice, "
+              "which ``signoff extract signoff/ecl.toml`` writes from the layout. The tt column was run with "
+              "typical models at %g C and VCC = %g V, the ss column with wcs HBT, resistor and capacitor models "
+              "at %g C and VCC = %g V." % (cell, cell, tt["temp_c"], tt["vcc_v"], ss["temp_c"], ss["vcc_v"]), ""]
+    if design.kind in characterise.FED:
+        lines += ["VB is fed from an extracted fd_bias_mirror on a supply of its own, so the supply current is the "
+                  "cell's alone.", ""]
+    lines += table(["figure", "tt", "ss", "method"], measured_rows(design.kind, rows)) + [""]
+    return "\n".join(lines)
+
+
+def write(cells, build_root="build"):
+    written = []
+    for cell in cells:
+        folder = Path(build_root) / "cells" / cell
+        text = document(cell, folder / (cell + ".csv"), build_root)
+        path = folder / (cell + ".rst")
+        path.write_text(text)
+        written.append(path)
+    return written

@@ -1,0 +1,283 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from flint_divider import characterise, datasheet, headroom, measure, params, spice, topology
+from flint_divider.headroom import Condition, DeviceReport, Report
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "char"
+TT = characterise.Corner("tt", "typ", "typ", "typ", "tt", 3.3, 27.0)
+
+
+# the table
+
+def test_table_round_trip(tmp_path):
+    rows = characterise.read_table(CASES / "good.csv")
+    assert rows[0]["swing_v"] == pytest.approx(0.2815)
+    assert rows[1]["toggle_max_ghz"] is None
+    path = tmp_path / "table.csv"
+    path.write_text(characterise.table_text("fd_ecl_latch", rows, "build/extracted/fd_ecl_latch.spice"))
+    assert path.read_text() == (CASES / "good.csv").read_text()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled_value", "0.25S2"), ("short_row", "13 fields"), ("no_generator", "generator"),
+    ("wrong_columns", "columns"), ("no_ss", "tt and ss"), ("empty", "generator"), ("missing", "cannot read")])
+def test_garbled_table_fails(case, words):
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.read_table(CASES / (case + ".csv"))
+
+
+def test_corners_come_from_the_limits_file():
+    found = characterise.corners()
+    assert [(corner.name, corner.hbt, corner.vdd, corner.temp) for corner in found] == \
+        [("tt", "typ", 3.3, 27.0), ("ss", "wcs", 3.135, 125.0)]
+    assert dict(found[1].params)["vbe"] == pytest.approx(0.70)
+
+
+@pytest.mark.parametrize("text, words", [("[[corner]]\nname = \"tt\"\n", "cannot be read"),
+                                         ("corner = [", "cannot read"),
+                                         ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 27\n", "tt and ss")])
+def test_garbled_corners_fail(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.corners(path)
+
+
+# figures from a waveform, against a hand calculation
+
+def square(time, edges, low, high, rise):
+    """A signal that starts low and ramps by rise seconds at each edge time."""
+    values = []
+    for at in time:
+        level = low
+        for index, edge in enumerate(edges):
+            start, target = (low, high) if index % 2 == 0 else (high, low)
+            if at >= edge + rise:
+                level = target
+            elif at > edge:
+                level = start + (target - start) * (at - edge) / rise
+        values.append(level)
+    return values
+
+
+def test_static_figures_by_hand():
+    step = 1e-12
+    time = [index * step for index in range(6001)]
+    inputs = [0.5e-9 + index * 1e-9 for index in range(6)]
+    outputs = [edge + 60e-12 for edge in inputs]
+    waves = {"drive": square(time, inputs, -0.15, 0.15, 20e-12),
+             "output": square(time, [edge - 10e-12 for edge in outputs], -0.13, 0.13, 20e-12),
+             "supply": [1.5e-3] * len(time),
+             "nt": [0.2] * len(time)}
+    job = characterise.Job("fd_test", TT, Path("h"), Path("n"), Path("f"))
+    figures = characterise.static_figures(job, time, waves, [("nt", 800.0)])
+    assert figures["swing_v"] == pytest.approx(0.26, abs=1e-6)
+    # the input crosses zero half way up its ramp, 10 ps after its edge
+    assert figures["delay_ps"] == pytest.approx(50, abs=0.5)
+    assert figures["itotal_ma"] == pytest.approx(1.5)
+    assert figures["power_mw"] == pytest.approx(1.5 * 3.3)
+    assert figures["tail_ua"] == pytest.approx(250)
+
+
+def test_output_that_never_moves_fails():
+    time = [index * 1e-12 for index in range(3001)]
+    waves = {"drive": square(time, [0.5e-9, 1.5e-9, 2.5e-9], -0.15, 0.15, 20e-12),
+             "output": [0.13] * len(time), "supply": [1e-3] * len(time)}
+    job = characterise.Job("fd_test", TT, Path("h"), Path("n"), Path("f"))
+    with pytest.raises(measure.MeasureError, match="output crossings"):
+        characterise.static_figures(job, time, waves)
+
+
+def test_delay_takes_the_latest_input_edge():
+    edge = measure.Crossing
+    inputs = [edge(1.0, True), edge(2.0, False)]
+    outputs = [edge(2.5, True)]
+    assert characterise.delays(characterise.causes(inputs, outputs)) == [0.5]
+    assert characterise.delays(characterise.causes(list(reversed(inputs)), outputs)) == [0.5]
+    with pytest.raises(measure.MeasureError):
+        characterise.causes([edge(3.0, True)], outputs)
+
+
+def test_resistor_is_read_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A\nX0 a b VEE rppd l=1.3u w=0.5u b=0\nX1 nt VEE VEE rppd l=1.3u w=0.5u b=0\n.ends\n")
+    assert characterise.resistor_ohms(netlist, "nt", TT) == pytest.approx(800.16, abs=0.01)
+    with pytest.raises(characterise.CharacteriseError, match="no resistor"):
+        characterise.resistor_ohms(netlist, "et", TT)
+    netlist.write_text("X1 nt VEE VEE rppd l=x1.3 w=0.5u b=0\n")
+    with pytest.raises(characterise.CharacteriseError, match="size"):
+        characterise.resistor_ohms(netlist, "nt", TT)
+
+
+# the divide check under the search
+
+@pytest.fixture
+def divider_job():
+    design = topology.build(params.load(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.yaml"))
+    return characterise.Job("fd_ecl_div2", TT, Path("h"), Path("n"), Path("f"), design=design)
+
+
+@pytest.mark.parametrize("outcome, expected", [
+    (2.0, True), (3.0, False), (measure.NoOutput(2, "two crossings"), False),
+    (measure.MeasureError("the edge count gives 2.0 and the period 2.3, more than 1 % apart"), False)])
+def test_divides(divider_job, monkeypatch, outcome, expected):
+    def fake(job, frequency, folder):
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome, [], {}
+
+    monkeypatch.setattr(characterise, "count_run", fake)
+    assert characterise.divides(divider_job, 5e9) is expected
+
+
+@pytest.mark.parametrize("error", [spice.SimulationError("ngspice exited with 1"),
+                                   measure.MeasureError("wave.txt line 9: cannot read 1.0e-9 nan")])
+def test_divide_check_that_cannot_run_fails(divider_job, monkeypatch, error):
+    def fake(job, frequency, folder):
+        raise error
+
+    monkeypatch.setattr(characterise, "count_run", fake)
+    with pytest.raises(type(error)):
+        characterise.divides(divider_job, 5e9)
+
+
+# the whole run
+
+@pytest.fixture
+def extracted(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in ("fd_ecl_latch", "fd_bias_mirror"):
+        (folder / (cell + ".spice")).write_text("* %s\n" % cell)
+    return tmp_path
+
+
+def test_failed_run_fails_the_characterisation(extracted, monkeypatch):
+    def broken(job):
+        raise spice.SimulationError("run.cir: Error: no such vector xdut.nt")
+
+    monkeypatch.setitem(characterise.RUNS, "ecl_latch", (broken,))
+    with pytest.raises(characterise.CharacteriseError, match="fd_ecl_latch at (tt|ss), broken: run.cir"):
+        characterise.characterise(["fd_ecl_latch"], extracted, 1)
+
+
+def test_missing_figure_fails_the_characterisation(extracted, monkeypatch):
+    def partial(job):
+        return {"swing_v": 0.25, "tail_ua": 250.0, "itotal_ma": 1.0, "power_mw": 3.3}
+
+    monkeypatch.setitem(characterise.RUNS, "ecl_latch", (partial,))
+    with pytest.raises(characterise.CharacteriseError, match="no delay_ps"):
+        characterise.characterise(["fd_ecl_latch"], extracted, 1)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="signoff extract"):
+        characterise.characterise(["fd_ecl_latch"], tmp_path, 1)
+
+
+# the datasheet
+
+def report_entry(name, role, vce_max, vce_min):
+    entry = DeviceReport(name, role)
+    condition = Condition("tt", "typ", "typ", 27.0, 3.3)
+    entry.vce_max, entry.vce_max_at = vce_max, (condition, "hold")
+    entry.vce_min, entry.vce_min_at = vce_min, (condition, "hold")
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_rows_pick_the_worst_in_either_order(order):
+    report = Report("cell")
+    entries = [report_entry("QD1", "data", 1.50, 1.20), report_entry("QD2", "data", 1.54, 1.10)][::order]
+    report.devices = {entry.name: entry for entry in entries}
+    (row,) = datasheet.headroom_rows(report)
+    assert row[1].startswith("1.540 (QD2)") and row[3].startswith("1.100 (QD2)")
+
+
+def test_every_committed_device_has_a_reason():
+    for cell in ("fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift", "fd_bias_mirror"):
+        design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
+        rows = datasheet.device_rows(design)
+        assert sum(len(row[0].split(", ")) for row in rows) == len(design.devices)
+
+
+def test_device_without_a_reason_fails():
+    design = topology.build(params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
+    design.devices[0].role = "cascode"
+    with pytest.raises(KeyError, match="no reason"):
+        datasheet.device_rows(design)
+
+
+# second looks on the committed tables
+
+def corner_condition(row):
+    return Condition(row["corner"], "typ" if row["corner"] == "tt" else "wcs",
+                     "typ" if row["corner"] == "tt" else "wcs", row["temp_c"], row["vcc_v"])
+
+
+def held_level(full, temp):
+    """Level x that a hold pair fed from its own outputs keeps: x = I R tanh(x / 2 VT)."""
+    thermal = 8.617333e-5 * (temp + 273.15)
+    level = full
+    for _ in range(200):
+        level = full * math.tanh(level / (2 * thermal))
+    return level
+
+
+@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_ecl_div2"])
+def test_swing_against_tail_current_times_load(cell):
+    """The settled swing lies between the hold loop's own level and the full 2 I R, each within 10 %."""
+    design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
+    load = design.device("RL1" if cell == "fd_ecl_latch" else "MRL1")
+    for row in characterise.read_table(ROOT / "cells" / cell / (cell + ".csv")):
+        full = row["tail_ua"] * 1e-6 * headroom.resistance(load, corner_condition(row))
+        assert 2 * held_level(full, row["temp_c"]) * 0.9 <= row["swing_v"] <= 2 * full * 1.1, row["corner"]
+
+
+def test_held_level():
+    level = held_level(0.125, 27)
+    assert level == pytest.approx(0.125 * math.tanh(level / (2 * 8.617333e-5 * 300.15)), abs=1e-9)
+    assert 0.12 < level < 0.125
+
+    # under a loop gain of one the hold pair keeps no state
+    assert held_level(0.04, 27) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_tail_current_against_mirror_equation():
+    latch = topology.build(params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
+    for row in characterise.read_table(ROOT / "cells/fd_bias_mirror/fd_bias_mirror.csv"):
+        condition = corner_condition(row)
+        hand = headroom.degenerated_current(condition, row["vb_v"], latch.device("QT").nx,
+                                            headroom.resistance(latch.device("RT"), condition))
+        assert row["tail_ua"] * 1e-6 == pytest.approx(hand, rel=0.02), row["corner"]
+        assert not math.isnan(hand)
+
+
+def test_delay_against_ngspice_measure(tmp_path):
+    corner = characterise.corners()[0]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / cell / (cell + ".spice")).read_text()
+                               for cell in ("fd_ecl_latch", "fd_bias_mirror")))
+    header = tmp_path / "header.spice"
+    header.write_text(characterise.header_text(corner, characterise.kit_root()))
+    design = topology.build(params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
+    job = characterise.Job("fd_ecl_latch", corner, header, netlist, tmp_path, design=design)
+    figures = characterise.latch_run(job)
+
+    # the same deck, measured by ngspice from each rising clock edge to the next output crossing
+    deck = (tmp_path / "clocked" / "run.cir").read_text()
+    period = 1 / characterise.CLOCK
+    lines = []
+    for cycle in range(1, characterise.CYCLES):
+        start = cycle * period + period / 4
+        lines += ["meas tran delay%d trig drive val=0 rise=1 td=%g targ output val=0 cross=1 td=%g"
+                  % (cycle, start, start), "echo \"delay%d = $&delay%d\"" % (cycle, cycle)]
+    deck = deck.replace("set wr_singlescale", "\n".join(lines) + "\nset wr_singlescale")
+    measured = spice.run(deck, tmp_path / "meas", "meas")
+    values = sorted(measured["delay%d" % cycle] for cycle in range(1, characterise.CYCLES))
+    assert figures["delay_ps"] == pytest.approx(values[len(values) // 2] * 1e12, abs=0.5)
+    assert 20 < figures["delay_ps"] < 500
