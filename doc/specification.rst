@@ -1010,6 +1010,11 @@ made.
      - the sine run of the div2 bench (section "Supply ripple").
    * - VB and reference current
      - the operating point of the bias bench, VB loaded by vb_loads tails.
+   * - wiring
+     - the datasheet's five largest signal nets, from the capacitors that
+       signoff's extraction writes into build/extracted/CELL.spice. Each
+       capacitor counts on both of its nets, and the signal nets are those
+       that reach a device, less VCC, VEE and VB. No bound is set on them yet.
 
 Second looks
 ------------

@@ -5,6 +5,7 @@ import importlib.util
 import io
 import os
 import shutil
+import statistics
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -169,6 +170,46 @@ def resistor_ohms(netlist, name, corner):
     raise CharacteriseError("%s holds no resistor from net %s" % (netlist, name))
 
 
+# wiring of the extracted layout
+
+SUPPLY_NETS = ("vcc", "vee", "vb", "0")
+
+
+def wiring(netlist):
+    """Wiring capacitance of every signal net of an extracted netlist, in farads, largest first.
+
+    Each capacitor that the extraction wrote (Cw...) counts on both of its nets, to a supply or
+    to another net. Signal nets are those that reach a device, less the supplies and VB.
+    """
+    path = Path(netlist)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CharacteriseError("cannot read %s: %s" % (path, error.strerror))
+    devices, totals = set(), {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            positional = [word.lower() for word in words if "=" not in word]
+            devices.update(positional[1:-1])
+        elif kind == "C":
+            if len(words) != 4:
+                raise CharacteriseError("%s line %d: cannot read %r" % (path, number, line))
+            try:
+                farads = xschem.spice_number(words[3])
+            except ValueError:
+                raise CharacteriseError("%s line %d: %s is no capacitance" % (path, number, words[3]))
+            for net in (words[1].lower(), words[2].lower()):
+                totals[net] = totals.get(net, 0.0) + farads
+    signals = [(net, totals.get(net, 0.0)) for net in devices if net not in SUPPLY_NETS]
+    if not signals:
+        raise CharacteriseError("%s has no signal net on a device" % path)
+    return sorted(signals, key=lambda item: (-item[1], item[0]))
+
+
 # clocked runs of the slices
 
 BIAS_SUPPLY = ["vccbias vccbias 0 {vdd}", "xbias vb 0 0 0 0 0 0 vccbias 0 fd_bias_mirror"]
@@ -195,12 +236,6 @@ def inverted(points, low, high):
     return [(time, high if level == low else low) for time, level in points]
 
 
-def median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
 def static_figures(job, time, waves, tails=()):
     """Swing, delay, supply current and tail currents between the first and last output crossing of a run."""
     inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
@@ -209,11 +244,14 @@ def static_figures(job, time, waves, tails=()):
         raise measure.MeasureError("%d output crossings, at least 4 are needed" % len(outputs))
     pairs = causes(inputs, outputs[1:])
     high, low = settled_levels(time, waves["output"], pairs)
-    start, stop = outputs[1].time, outputs[-1].time
+
+    # the first crossing may still carry the start-up, and the window spans whole output cycles
+    last = len(outputs) - 1 if (len(outputs) - 2) % 2 == 0 else len(outputs) - 2
+    start, stop = outputs[1].time, outputs[last].time
     current = measure.average(time, waves["supply"], start, stop)
     if current <= 0:
         raise measure.MeasureError("the supply current is %g A" % current)
-    figures = {"swing_v": high - low, "delay_ps": median(delays(pairs)) * 1e12,
+    figures = {"swing_v": high - low, "delay_ps": statistics.median(delays(pairs)) * 1e12,
                "itotal_ma": current * 1e3, "power_mw": current * job.corner.vdd * 1e3}
     if tails:
         currents = [measure.average(time, waves[name], start, stop) / ohms for name, ohms in tails]
@@ -226,7 +264,7 @@ def latch_run(job):
     clock_low, clock_high = levels.DRIVE["B"]
     period = 1 / CLOCK
 
-    # data changes in the middle of each hold phase, so Q follows on every rising clock edge
+    # data changes early in each hold phase, so Q follows on every rising clock edge
     clock = square_points(CLOCK, clock_low, clock_high, CYCLES)
     data = [(0, data_low)]
     for cycle in range(CYCLES):

@@ -50,6 +50,8 @@ MASTER_LEVEL_B = ("The master's level-B stage (the devices marked with a note) d
                   "image of the slave's, so that both half periods load VCC alike. Whether the imbalance row needs it "
                   "has not been measured yet.")
 
+WIRING_ROWS = 5
+
 FIGURES = {
     "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
     "tail_ua": ("tail current (uA)", "mean V(NT) over the extracted tail emitter resistor at the corner"),
@@ -202,6 +204,13 @@ def document(cell, table_path, build_root="build"):
                        headroom_rows(headroom.study(parameter_set, design))) + [""]
     else:
         lines += ["The slices keep their own parameter sets, devices and headroom tables.", ""]
+
+    lines += heading("Wiring", "=")
+    nets = characterise.wiring(Path(build_root) / "extracted" / (cell + ".spice"))
+    lines += ["Wiring capacitance of the five largest of the %d signal nets, from build/extracted/%s.spice. "
+              "Each extracted capacitor counts on both of its nets." % (len(nets), cell), ""]
+    lines += table(["net", "wiring (fF)"], [[net, "%.1f" % (farads * 1e15)] for net, farads in nets[:WIRING_ROWS]])
+    lines += [""]
 
     lines += heading("Measured", "=")
     tt, ss = corners["tt"], corners["ss"]

@@ -281,3 +281,33 @@ def test_delay_against_ngspice_measure(tmp_path):
     values = sorted(measured["delay%d" % cycle] for cycle in range(1, characterise.CYCLES))
     assert figures["delay_ps"] == pytest.approx(values[len(values) // 2] * 1e12, abs=0.5)
     assert 20 < figures["delay_ps"] < 500
+
+
+# wiring of an extracted netlist
+
+def test_wiring_counts_each_capacitor_on_both_nets():
+    nets = dict(characterise.wiring(CASES / "wiring.spice"))
+    assert nets == pytest.approx({"in": 13e-15, "nc": 3.5e-15, "out": 3.5e-15, "ne": 0.0})
+
+
+@pytest.mark.parametrize("first, second", [("2e-15", "9e-15"), ("9e-15", "2e-15")])
+def test_wiring_orders_the_largest_first_in_either_order(tmp_path, first, second):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(".subckt pair A B VEE\nX0 A B VEE VEE npn13G2 Nx=1\nCw0 A VEE %s\nCw1 B VEE %s\n.ends\n"
+                       % (first, second))
+    nets = characterise.wiring(netlist)
+    assert nets[0][0] == ("b" if float(second) > float(first) else "a")
+    assert nets[0][1] == pytest.approx(9e-15)
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt pair A VEE\nX0 A A VEE VEE npn13G2 Nx=1\nCw0 A VEE 2fF3\n.ends\n", "no capacitance"),
+    (".subckt pair A VEE\nX0 A A VEE VEE npn13G2 Nx=1\nCw0 A VEE\n.ends\n", "cannot read"),
+    (".subckt pair VCC VEE\nX0 VCC VEE rppd l=1u w=1u\n.ends\n", "no signal net")])
+def test_garbled_wiring_fails(tmp_path, text, words):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.wiring(netlist)
+    with pytest.raises(characterise.CharacteriseError, match="cannot read"):
+        characterise.wiring(tmp_path / "missing.spice")
