@@ -160,8 +160,9 @@ extracted fd_ecl_div2 up to 5.00 GHz and 3.50 GHz, 1.4 and 1.6 times as fast,
 at about 90 times the power. A prescaler cell has a reason to exist only if it
 is several times faster than the kit's CMOS after extraction at ss (flint-divider
 architecture, section "Speed"), so today's layout of fd_ecl_div2 does not
-meet that aim. The architecture (section "Speed") records 8 GHz at ss for
-the schematic of the same divider, so the layout sets the gap. The estimate
+meet that aim. The schematic of the same divider reaches 12.75 GHz at tt and
+8.00 GHz at ss with the same search (Specification, section "Schematic
+bound"), so the layout sets the gap. The estimate
 from the Liberty of the PDK in the flint-divider architecture (section "Speed") was
 about 3 GHz and 2 GHz. Its Q and Q_N switch after the rising clock edge only,
 so its two half periods draw unequal charge, which shows in its imbalance.

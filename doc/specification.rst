@@ -1081,6 +1081,49 @@ second simulation.
 
 At ss the output of fd_ecl_chain4 sags in each hold phase of its second
 divider (0.145 V settled swing against 0.2125 V for fd_ecl_div2). Its own
-fd_bias_mirror carries the full load of 22 tails, so its tail current is
-lower than in the fd_ecl_div2 testbench, and at 125 C the hold pair, driven by
-the latch's own outputs, keeps only part of that swing.
+fd_bias_mirror carries the full load of 22 tails, for which the table of
+fd_bias_mirror gives 218.4 uA per tail at ss, against 228.2 uA in the
+fd_ecl_div2 testbench. At 125 C the hold pair, driven by the latch's own
+outputs, keeps only part of that swing.
+
+Schematic bound
+---------------
+
+``flint-divider char CELL --schematic`` runs the same measurements on the
+committed xschem netlists, into build/schematic. The figures are an upper
+bound and no committed view. The run made with this section
+(``flint-divider char fd_ecl_div2 fd_ecl_latch --schematic``) set the
+schematic beside the extracted layout as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic tt
+     - extracted tt
+     - schematic ss
+     - extracted ss
+   * - fd_ecl_div2 maximum toggle rate (GHz)
+     - 12.75
+     - 5.00
+     - 8.00
+     - 3.50
+   * - fd_ecl_div2 delay (ps)
+     - 43.8
+     - 121.7
+     - 65.9
+     - 161.7
+   * - fd_ecl_latch delay (ps)
+     - 38.5
+     - 102.0
+     - 55.2
+     - 134.9
+   * - fd_ecl_div2 imbalance (%)
+     - 0.017
+     - 0.360
+     - 0.014
+     - 0.408
+
+The extracted divider reaches 39 % of its schematic's toggle rate at tt and
+44 % at ss, and the datasheet's wiring table shows why: its level-A nets carry
+about 155 fF to 161 fF of wiring each.

@@ -474,17 +474,27 @@ def read_table(path):
 
 # the run
 
-def prepare(cell, corner, build_root, kit):
+def netlist_sources(cell, design, build_root, schematic=False):
+    """The netlists a cell's testbench includes: extracted from the layout, or the committed schematic ones."""
+    if not schematic:
+        extracted = Path(build_root) / "extracted"
+        paths = [extracted / (cell + ".spice")]
+        if design.kind in FED:
+            paths.append(extracted / "fd_bias_mirror.spice")
+        return paths
+    names = [cell] + (["fd_bias_mirror"] if design.kind in FED else []) + design.derived.get("slices", [])
+    names = list(dict.fromkeys(names))
+    return [parameter_sets.PROJECT / "cells" / name / (name + ".spice") for name in names]
+
+
+def prepare(cell, corner, build_root, kit, schematic=False):
     source = parameter_sets.PROJECT / "cells" / cell / (cell + ".yaml")
     parameter_set = parameter_sets.load(source)
     design = topology.build(parameter_set)
     if design.kind not in RUNS:
         raise CharacteriseError("%s: no characterisation for topology %s" % (cell, design.kind))
-    extracted = Path(build_root) / "extracted"
-    netlists = [extracted / (cell + ".spice")]
-    if design.kind in FED:
-        netlists.append(extracted / "fd_bias_mirror.spice")
-    folder = Path(build_root) / "char" / cell / corner.name
+    netlists = netlist_sources(cell, design, build_root, schematic)
+    folder = Path(build_root) / ("char_schematic" if schematic else "char") / cell / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -511,10 +521,10 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def characterise(cells, build_root="build", workers=None, kit=None):
-    """Measured tables of the cells, from their extracted netlists at every signed corner."""
+def characterise(cells, build_root="build", workers=None, kit=None, schematic=False):
+    """Measured tables of the cells at every signed corner, from their extracted netlists or their schematics."""
     kit = kit or kit_root()
-    jobs = [prepare(cell, corner, build_root, kit) for cell in cells for corner in corners()]
+    jobs = [prepare(cell, corner, build_root, kit, schematic) for cell in cells for corner in corners()]
     tasks = [(job, run) for job in jobs for run in RUNS[job.design.kind]]
 
     # the longest runs start first, so that the short ones fill the gaps at the end

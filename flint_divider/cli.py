@@ -82,10 +82,18 @@ def command_char(arguments):
     if arguments.confirm:
         return command_confirm(characterise, cells, arguments)
     try:
-        tables = characterise.characterise(cells, arguments.build, arguments.jobs)
+        tables = characterise.characterise(cells, arguments.build, arguments.jobs, schematic=arguments.schematic)
     except (characterise.CharacteriseError, ParamError) as error:
         print("failed: %s" % error, file=sys.stderr)
         return 1
+    if arguments.schematic:
+        # an upper bound beside the extracted table, never a committed view
+        for cell, rows in tables.items():
+            path = Path(arguments.build) / "schematic" / (cell + ".csv")
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(characterise.table_text(cell, rows, "cells/%s/%s.spice" % (cell, cell)))
+            print(path.read_text(), end="")
+        return 0
     publish(characterise.write_tables(tables, arguments.build), arguments.update)
     return 0
 
@@ -138,6 +146,8 @@ def main(argv=None):
     char.add_argument("--build", default="build", help="build folder, holding extracted/ from signoff extract")
     char.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: one per core)")
     char.add_argument("--update", action="store_true", help="copy the tables over the committed ones")
+    char.add_argument("--schematic", action="store_true",
+                      help="measure the committed schematic netlists instead, into build/schematic")
     char.add_argument("--confirm", action="store_true",
                       help="check each committed toggle rate with longer runs at it and one step above")
     char.set_defaults(handler=command_char)

@@ -311,3 +311,13 @@ def test_garbled_wiring_fails(tmp_path, text, words):
         characterise.wiring(netlist)
     with pytest.raises(characterise.CharacteriseError, match="cannot read"):
         characterise.wiring(tmp_path / "missing.spice")
+
+
+def test_schematic_netlists_hold_every_slice():
+    design = topology.build(params.load(ROOT / "cells/fd_ecl_chain4/fd_ecl_chain4.yaml"))
+    paths = characterise.netlist_sources("fd_ecl_chain4", design, "build", schematic=True)
+    assert [path.stem for path in paths] == ["fd_ecl_chain4", "fd_bias_mirror", "fd_ef_shift", "fd_ecl_div2"]
+    assert all(path.is_file() for path in paths)
+    latch = topology.build(params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
+    assert [path.parent.name for path in characterise.netlist_sources("fd_ecl_latch", latch, "build")] == \
+        ["extracted", "extracted"]
