@@ -984,7 +984,10 @@ and every search has a fixed count of steps. A failed run, a missing measure,
 a transient short of its stop time or a waveform line that cannot be read
 fails the characterisation, and no table is written. Signoff's rebuilt check
 compares the committed tables and datasheets with the ones that CI has just
-made.
+made. In the 2-core CI run of commit 1c0f858 (``.ci/run`` pinned to two
+cores with ``taskset``), ``make char`` took 8.5 minutes, the searches of
+fd_ecl_chain4 being the longest runs, and a run with six workers gave the
+same tables to the last digit.
 
 .. list-table::
    :header-rows: 1
