@@ -173,7 +173,7 @@ def judge(path, rate, vdd, settle=SETTLE, cycles=OUTPUT_CYCLES):
         count, _ = measure.divide_ratio(inputs, outputs, start, stop)
     except measure.NoOutput:
         return None, False
-    except measure.MeasureError:
+    except measure.RatioMismatch:
         # the count and the period disagree, so the output is not a clean divide-by-2
         return measure.ratio_by_count(inputs, outputs, start, stop), False
     return count, count == 2

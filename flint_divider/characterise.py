@@ -360,11 +360,7 @@ def confirm(job, rate, step=None):
         folder = job.folder / ("confirm_%.2fg" % (frequency / 1e9))
         try:
             ratio, _, _ = count_run(job, frequency, folder, 2 * SETTLE, 2 * OUTPUT_CYCLES[job.design.kind])
-        except measure.NoOutput:
-            ratio = None
-        except measure.MeasureError as error:
-            if "apart" not in str(error):
-                raise
+        except (measure.NoOutput, measure.RatioMismatch):
             ratio = None
         results.append((frequency, ratio))
     return results
@@ -378,13 +374,8 @@ def divides(job, frequency):
     """Whether the divider gives exactly its ratio at one input rate; a failed simulation is no answer."""
     try:
         ratio, _, _ = count_run(job, frequency, count_folder(job, frequency))
-    except measure.NoOutput:
+    except (measure.NoOutput, measure.RatioMismatch):
         return False
-    except measure.MeasureError as error:
-        # the edge count and the period disagree: the output skips or doubles edges
-        if "apart" in str(error):
-            return False
-        raise
     return ratio == RATIOS[job.design.kind]
 
 

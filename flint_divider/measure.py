@@ -24,6 +24,10 @@ class MeasureError(Exception):
     pass
 
 
+class RatioMismatch(MeasureError):
+    """The edge count and the period give different ratios: the output skips or doubles edges."""
+
+
 @dataclass
 class Crossing:
     time: float
@@ -155,9 +159,15 @@ def ratio_by_period(inputs, outputs, start, stop):
 def divide_ratio(inputs, outputs, start, stop, tolerance=0.01):
     """The ratio by counting and by period, which must agree within tolerance."""
     count = ratio_by_count(inputs, outputs, start, stop)
+
+    # three crossings can hold a single rising one, which gives the output no period
+    rising = [edge for edge in between(outputs, start, stop) if edge.rising]
+    if len(rising) < 2:
+        raise NoOutput(len(between(outputs, start, stop)), "%d rising output crossings from %g to %g s, at least 2 "
+                       "are needed" % (len(rising), start, stop))
     period = ratio_by_period(inputs, outputs, start, stop)
     if abs(count / period - 1) > tolerance:
-        raise MeasureError("the edge count gives %.4f and the period %.4f, more than %g %% apart"
+        raise RatioMismatch("the edge count gives %.4f and the period %.4f, more than %g %% apart"
                            % (count, period, tolerance * 100))
     return count, period
 

@@ -123,7 +123,7 @@ def divider_job():
 
 @pytest.mark.parametrize("outcome, expected", [
     (2.0, True), (3.0, False), (measure.NoOutput(2, "two crossings"), False),
-    (measure.MeasureError("the edge count gives 2.0 and the period 2.3, more than 1 % apart"), False)])
+    (measure.RatioMismatch("the edge count gives 2.0 and the period 2.3, more than 1 % apart"), False)])
 def test_divides(divider_job, monkeypatch, outcome, expected):
     def fake(job, frequency, folder):
         if isinstance(outcome, Exception):

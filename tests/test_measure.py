@@ -95,7 +95,7 @@ def test_count_and_period_that_disagree_fail():
     inputs = edges([index * 1e-10 for index in range(100)])
     # only the rising output edges were seen, so the count doubles
     outputs = edges([index * 4e-10 + 5e-12 for index in range(25)], rising=True)
-    with pytest.raises(measure.MeasureError, match="apart"):
+    with pytest.raises(measure.RatioMismatch, match="apart"):
         measure.divide_ratio(inputs, outputs, 0, 1e-8)
 
 
@@ -103,7 +103,7 @@ def test_period_above_count_fails():
     # every input crossing is taken as rising, so the input period halves
     inputs = edges([index * 1e-10 for index in range(100)], rising=True)
     outputs = edges([index * 2e-10 + 5e-12 for index in range(50)])
-    with pytest.raises(measure.MeasureError, match="apart"):
+    with pytest.raises(measure.RatioMismatch, match="apart"):
         measure.divide_ratio(inputs, outputs, 0, 1e-8)
 
 
@@ -345,3 +345,10 @@ def test_answer_that_is_not_a_verdict_fails():
 def test_empty_window_or_no_steps_fail(low, high, steps):
     with pytest.raises(measure.MeasureError):
         measure.search_rate(lambda rate: True, low, high, steps)
+
+
+def test_output_with_one_rising_crossing_has_no_ratio():
+    inputs = edges([index * 1e-10 for index in range(100)])
+    outputs = [measure.Crossing(2e-9, False), measure.Crossing(4e-9, True), measure.Crossing(6e-9, False)]
+    with pytest.raises(measure.NoOutput, match="1 rising"):
+        measure.divide_ratio(inputs, outputs, 0, 1e-8)
