@@ -1000,8 +1000,12 @@ same tables to the last digit.
        the count run at 1 GHz, the foot of the toggle-rate search. The swing
        is the settled level of the differential output in the 200 ps before
        the input crossing that moves it, and the delay is the median from
-       that input crossing to the output crossing. The tail current is V(NT)
-       over the extracted tail emitter resistor at the corner.
+       that input crossing to the output crossing. That crossing is the
+       rising clock of fd_ecl_latch, the falling input of a divider and
+       either edge of fd_ef_shift, and a delay within 10 % of the spacing
+       of those edges fails the run, because the edge that moved the output
+       could not be told. The tail current is V(NT) over the extracted tail
+       emitter resistor at the corner.
    * - maximum toggle rate
      - bisection from 1 GHz to 33 GHz in 7 steps (0.25 GHz). The input is a
        square wave with 20 ps edges (a quarter period above 12.5 GHz). A rate

@@ -236,14 +236,31 @@ def inverted(points, low, high):
     return [(time, high if level == low else low) for time, level in points]
 
 
+# the input edge that moves the output: the latch follows D when its clock rises, a divider toggles when
+# its clock (the array: its input) falls, and the shifter follows either edge
+MOVING_EDGE = {"ecl_latch": True, "ecl_div2": False, "ecl_chain4": False}
+
+
 def static_figures(job, time, waves, tails=()):
     """Swing, delay, supply current and tail currents between the first and last output crossing of a run."""
     inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
+    direction = MOVING_EDGE.get(job.design.kind) if job.design else None
+    if direction is not None:
+        inputs = [edge for edge in inputs if edge.rising == direction]
     outputs = measure.crossings(time, waves["output"], 0.0, HYSTERESIS)
-    if len(outputs) < 4:
-        raise measure.MeasureError("%d output crossings, at least 4 are needed" % len(outputs))
+    if len(outputs) < 4 or len(inputs) < 2:
+        raise measure.MeasureError("%d output and %d input crossings, at least 4 and 2 are needed"
+                                   % (len(outputs), len(inputs)))
     pairs = causes(inputs, outputs[1:])
     high, low = settled_levels(time, waves["output"], pairs)
+
+    # an output later than the spacing of the input edges would be laid on the wrong edge
+    spacing = (inputs[-1].time - inputs[0].time) / (len(inputs) - 1)
+    late = max(delays(pairs))
+    if late >= 0.9 * spacing:
+        raise measure.MeasureError("an output crossing comes %.0f ps after its input crossing, too close to the "
+                                   "%.0f ps between input edges to tell which edge moved it"
+                                   % (late * 1e12, spacing * 1e12))
 
     # the first crossing may still carry the start-up, and the window spans whole output cycles
     last = len(outputs) - 1 if (len(outputs) - 2) % 2 == 0 else len(outputs) - 2

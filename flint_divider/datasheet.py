@@ -221,6 +221,9 @@ def document(cell, table_path, build_root="build"):
     if design.kind in characterise.FED:
         lines += ["VB is fed from an extracted fd_bias_mirror on a supply of its own, so the supply current is the "
                   "cell's alone.", ""]
+    else:
+        lines += ["The testbench feeds VCC of the whole cell, so the supply current includes every bias branch "
+                  "that the cell holds.", ""]
     lines += table(["figure", "tt", "ss", "method"], measured_rows(design.kind, rows)) + [""]
     return "\n".join(lines)
 

@@ -88,7 +88,7 @@ def test_output_that_never_moves_fails():
     waves = {"drive": square(time, [0.5e-9, 1.5e-9, 2.5e-9], -0.15, 0.15, 20e-12),
              "output": [0.13] * len(time), "supply": [1e-3] * len(time)}
     job = characterise.Job("fd_test", TT, Path("h"), Path("n"), Path("f"))
-    with pytest.raises(measure.MeasureError, match="output crossings"):
+    with pytest.raises(measure.MeasureError, match="output and"):
         characterise.static_figures(job, time, waves)
 
 
@@ -321,3 +321,14 @@ def test_schematic_netlists_hold_every_slice():
     latch = topology.build(params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
     assert [path.parent.name for path in characterise.netlist_sources("fd_ecl_latch", latch, "build")] == \
         ["extracted", "extracted"]
+
+
+def test_output_later_than_half_an_input_period_fails():
+    time = [index * 1e-12 for index in range(6001)]
+    inputs = [0.5e-9 + index * 1e-9 for index in range(6)]
+    waves = {"drive": square(time, inputs, -0.15, 0.15, 20e-12),
+             "output": square(time, [edge + 930e-12 for edge in inputs], -0.13, 0.13, 20e-12),
+             "supply": [1.5e-3] * len(time)}
+    job = characterise.Job("fd_test", TT, Path("h"), Path("n"), Path("f"))
+    with pytest.raises(measure.MeasureError, match="between input edges"):
+        characterise.static_figures(job, time, waves)
