@@ -223,8 +223,8 @@ def div2_stimulus(rates=RATES):
     cycles, hold, stop = stepped([(rate, POSITIONS) for rate in rates])
     clock = square_points(cycles, hold)
     lines = SUPPLY + BIAS + driven(divider, divider, "clock_", clock, ("ck", "ckn"), "B")
-    # the master's data bases are the divider's own outputs, so the two levels agree by construction
-    data = (ecl_div2.MASTER["D"].lower(), ecl_div2.MASTER["DN"].lower())
+    # the slave's data pair is driven by the master's outputs, the one data pair not fed from Q itself
+    data = tuple("xdut." + ecl_div2.SLAVE[pin].lower() for pin in ("D", "DN"))
     return Stimulus("ck ckn q qn qb qbn vb vcc 0", stop, STEP, lines, data, ("q", "qn"), stop - LEVEL_WINDOW)
 
 

@@ -249,6 +249,8 @@ placement work.
        clock rate.
      - minor
      - One transient per signed point with the clock stepped through 10, 8, 6,
-       5, 4, 3 and 2 GHz, and arrays at one rate. The stage is timed in CI.
+       5, 4, 3 and 2 GHz. fd_ecl_chain4 runs at one rate (10 GHz) and ends
+       with four cycles at 2 GHz, which resolve its dividers before the level
+       check. The stage is timed in CI.
      - test_clock_steps_from_2_to_10_ghz_with_data_edges_in_both_phases, and
        the signoff stage time that the CI log prints.

@@ -785,9 +785,12 @@ overshoot, and a level that moves by more than 2 mV there fails the bench. The
 bench prints the data pair's high level as data_high_v, the output pair's as
 q_high_v and their difference as level_error_v, and it fails when the
 difference exceeds 10 mV. The data pair is D and DN in fd_ecl_latch and SP and
-SN in fd_ecl_chain4. The master's data bases in fd_ecl_div2 are the divider's
-own outputs, so its two levels agree by construction. fd_ef_shift and
-fd_bias_mirror have no data pair.
+SN in fd_ecl_chain4. In fd_ecl_div2 the master's data pair is fed from Q and
+QN, so the slave's data pair, fed from the master's outputs MQ and MQN, is
+compared with Q. ``signoff sim signoff/ecl.toml vce_div2 -j 6`` gave a level
+error of at most 4.6 mV (ss, 125 C, 3.135 V) over the eight signed points,
+with the same vce figures as before. fd_ef_shift and fd_bias_mirror have no
+data pair.
 
 The 2 ps step was checked on the decks that ``signoff sim`` wrote for
 fd_ecl_latch and fd_ecl_chain4 at ss, 3.465 V and 27 C, run again with ngspice

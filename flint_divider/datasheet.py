@@ -130,7 +130,10 @@ def method(name, kind):
                    characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9, characterise.OUTPUT_CYCLES[kind],
                    characterise.SETTLE * 1e9))
     if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
-        return "the div2 bench's sine run: 2 GHz, 150 mV each side at level B, 16 cycles after 2 ns, 0.5 ps step"
+        bench = characterise.bench("divider")
+        return ("the div2 bench's sine run: %g GHz, %g mV each side at level B, %d cycles after %g ns, %g ps step"
+                % (bench.RIPPLE_CLOCK / 1e9, bench.RIPPLE_AMPLITUDE * 1e3, bench.RIPPLE_CYCLES,
+                   bench.RIPPLE_SETTLE * 1e9, bench.RIPPLE_STEP * 1e12))
     if name == "itotal_ma" and kind == "bias_mirror":
         return "I(VCC) of the reference branch at the operating point"
     if name == "tail_ua" and kind == "bias_mirror":

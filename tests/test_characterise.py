@@ -323,7 +323,7 @@ def test_schematic_netlists_hold_every_slice():
         ["extracted", "extracted"]
 
 
-def test_output_later_than_half_an_input_period_fails():
+def test_output_too_late_for_its_input_edge_fails():
     time = [index * 1e-12 for index in range(6001)]
     inputs = [0.5e-9 + index * 1e-9 for index in range(6)]
     waves = {"drive": square(time, inputs, -0.15, 0.15, 20e-12),

@@ -22,8 +22,11 @@ def sizes(netlist):
 
 @pytest.mark.parametrize("committed, variant", [("fd_ecl_latch", "fd_ecl_latch_x2"), ("fd_ecl_div2", "fd_ecl_div2_x2")])
 def test_variant_under_a_new_name(committed, variant, tmp_path, monkeypatch):
+    from flint_divider import cli
+
     monkeypatch.chdir(tmp_path)
-    folder = build.build_cell(VARIANTS / (variant + ".yaml"), tmp_path / "build")
+    assert cli.main(["build", str(VARIANTS / (variant + ".yaml")), "--build", str(tmp_path / "build")]) == 0
+    folder = tmp_path / "build" / "cells" / variant
 
     for suffix in VIEWS:
         view = folder / (variant + suffix)
