@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from flint_divider import measure, spice  # noqa: E402
+from flint_divider import characterise, measure, spice  # noqa: E402
 
 CELL = "sg13g2_dfrbp_1"
 
@@ -36,10 +36,9 @@ class Corner:
     vdd: float
 
 
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 27, 1.2),
-    "ss": Corner("ss", "mos_ss", 125, 1.08),
-}
+# the signed corners of the CMOS cells
+CORNERS = {corner.name: Corner(corner.name, "mos_" + corner.mos, corner.temp, corner.vdd)
+           for corner in characterise.corners(characterise.PROJECT / "signoff" / "tspc.limits.toml")}
 
 
 @dataclass

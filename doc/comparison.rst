@@ -34,8 +34,10 @@ the fd_ecl_div2 supply figures below come from the extracted netlist that
      - 125 C
      - 1.08 V
 
-VDD is 1.2 V at tt. At ss it is the low end of the signed VDD range, 1.08 V,
-as fd_ecl_div2 runs at the low end of VCC, 3.135 V, in the same corner.
+The bench reads these corners from the TSPC configuration's locked limits,
+so they are the signed corners of the library's CMOS cells. VDD is 1.2 V at
+tt. At ss it is the low end of the signed VDD range, 1.08 V, as fd_ecl_div2
+runs at the low end of VCC, 3.135 V, in the same corner.
 
 Measurements
 ============
