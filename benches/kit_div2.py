@@ -12,20 +12,21 @@ from flint_divider import characterise, measure, spice  # noqa: E402
 
 CELL = "sg13g2_dfrbp_1"
 
-# toggle-rate runs
-EDGE = 20e-12
-SETTLE = 2e-9
-OUTPUT_CYCLES = 16
+# toggle-rate runs, as the characteriser's of fd_ecl_div2
+EDGE = characterise.EDGE
+SETTLE = characterise.SETTLE
+OUTPUT_CYCLES = characterise.OUTPUT_CYCLES["ecl_div2"]
 POINTS_PER_PERIOD = 100
 
 # a crossing counts once the signal is this fraction of VDD past VDD/2
 HYSTERESIS = 0.1
 
-# ripple run, as benches/divider.py
-RIPPLE_CLOCK = 2e9
-RIPPLE_SETTLE = 2e-9
-RIPPLE_CYCLES = 16
-RIPPLE_STEP = 0.5e-12
+# ripple run, the divider bench's own
+DIVIDER_BENCH = characterise.bench("divider")
+RIPPLE_CLOCK = DIVIDER_BENCH.RIPPLE_CLOCK
+RIPPLE_SETTLE = DIVIDER_BENCH.RIPPLE_SETTLE
+RIPPLE_CYCLES = DIVIDER_BENCH.RIPPLE_CYCLES
+RIPPLE_STEP = DIVIDER_BENCH.RIPPLE_STEP
 
 
 @dataclass

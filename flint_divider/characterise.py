@@ -111,9 +111,8 @@ def bench(name):
 
 # waveforms
 
-def waveform_deck(title, header, netlist, sources, instance, stop, step, vectors, extra=()):
-    lines = [title, ".include %s" % header, ".include %s" % netlist]
-    lines += list(sources) + [instance] + list(extra)
+def waveform_deck(title, header, netlist, sources, instance, stop, step, vectors):
+    lines = [title, ".include %s" % header, ".include %s" % netlist] + list(sources) + [instance]
     return "\n".join(lines + spice.transient_to_file(step, stop, vectors))
 
 
@@ -241,8 +240,11 @@ def inverted(points, low, high):
 MOVING_EDGE = {"ecl_latch": True, "ecl_div2": False, "ecl_chain4": False}
 
 
-def static_figures(job, time, waves, tails=()):
-    """Swing, delay, supply current and tail currents between the first and last output crossing of a run."""
+def static_figures(job, time, waves, tails=(), level=None):
+    """Swing, delay, supply current and tail currents between the first and last output crossing of a run.
+
+    level names a further wave whose settled high level is taken before the same crossings.
+    """
     inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
     direction = MOVING_EDGE.get(job.design.kind) if job.design else None
     if direction is not None:
@@ -273,6 +275,8 @@ def static_figures(job, time, waves, tails=()):
     if tails:
         currents = [measure.average(time, waves[name], start, stop) / ohms for name, ohms in tails]
         figures["tail_ua"] = sum(currents) / len(currents) * 1e6
+    if level:
+        figures["level_b_v"] = settled_levels(time, waves[level], pairs)[0]
     return figures
 
 
@@ -311,11 +315,7 @@ def shift_run(job):
     text = waveform_deck("%s: level B, delay and currents" % job.cell, job.header, job.netlist, sources,
                          "xdut a an b bn mp mn vb vcc 0 %s" % job.cell, stop, STEP, vectors)
     time, waves = run_waveform(text, job.folder / "clocked", stop, [name for name, _ in vectors])
-    figures = static_figures(job, time, waves)
-    inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
-    outputs = measure.crossings(time, waves["output"], 0.0, HYSTERESIS)
-    figures["level_b_v"] = settled_levels(time, waves["level"], causes(inputs, outputs[1:]))[0]
-    return figures
+    return static_figures(job, time, waves, level="level")
 
 
 def bias_run(job):
@@ -368,8 +368,8 @@ def count_run(job, frequency, folder, settle=SETTLE, output_cycles=None):
 def confirm(job, rate, step=None):
     """A second look at a found toggle rate: longer runs at the rate and one search step above it.
 
-    Each run counts twice the output cycles of the search after twice its settling time. Returns the ratio
-    of each run, or None where the output stopped.
+    Each run counts twice the output cycles of the search after twice its settling time. Returns the rate
+    and the ratio of each run, with None where the output gives no clean ratio.
     """
     step = step or (WINDOW[1] - WINDOW[0]) / 2 ** SEARCH_STEPS
     results = []
