@@ -206,13 +206,26 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
    * - side keep-out
      - 0.31 um at the left and right edges, for every layer that is not a rail,
        a pin or a feed-through
+   * - device rows
+     - four rows, the outer edges of their guard rings at y 4.08 to 13.95,
+       16.83 to 26.7, 30.54 to 42.12 and 46.4 to 56.27 um
    * - guard ring
-     - ptap1 on VEE, 0.78 um wide, top edge at y 30.72 um
-   * - device row
-     - bottom at y 6.24 um, inside the guard ring
-   * - routing channel
-     - y 32.16 to 57.6 um, tracks 0.24 um wide on a 0.48 um pitch, pin and VDD
-       heights left free
+     - ptap1 on VEE, 0.78 um wide, around every row that holds an npn13G2,
+       its Metal1 frame joined to the VEE rail by Metal1 straps along the
+       left and right bars
+   * - device placement
+     - 0.6 um inside the ring, resistors on the row's floor and npn13G2 as
+       high as the ring allows, 0.4 um between devices (0.6 um between two
+       resistors)
+   * - routing channels
+     - between adjacent rows, tracks 0.24 um wide on a 0.48 um pitch counted
+       down from the top track at y 17.91, 31.62 and 47.48 um. Metal2 tracks
+       start at y 13.17, 25.92 and 41.34 um and leave the pin heights of a
+       port's own edge and every feed-through free. Metal4 tracks start at
+       y 11.25, 24.0 and 39.42 um and cross no column to VCC
+   * - stubs and columns
+     - Metal3 from each terminal to its net's track or down to the VB rail,
+       Metal4 from each VCC terminal up to the VCC rail
    * - rail current density
      - Metal1 1.0 mA/um, Metal2 to Metal5 2.0 mA/um, TopMetal1 15.0 mA/um at
        105 C (SG13G2 Process Specification, section 2.15), derated to 125 C
@@ -223,7 +236,9 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
 layout writer, the LEF writer and the tests read them from there. The numbers
 were confirmed by DRC of fd_ecl_latch abutted to itself, plain and mirrored,
 with the kit's DRC deck (``tools/abut_drc.py``, run by ``make abut``). The run is
-recorded in the CI log of each build.
+recorded in the CI log of each build. ``tests/test_template.py`` checks the
+rails, bias rail, pins, keep-out and the guard ring of every row on the
+built GDS of fd_ecl_latch, fd_ecl_div2 and fd_bias_mirror.
 
 Rails
 -----
@@ -283,25 +298,41 @@ signal, clock and modulus pairs through. fd_ef_shift and fd_term50 must carry
 the modulus pair through as well, so that the modulus control can reach
 fd_div23 inside fd_prescaler.
 
-Channel routing
----------------
+Placement and routing
+---------------------
 
-Nets inside a slice are routed on channel tracks. Nets whose column spans do
-not overlap share a track (left-edge packing). Nets that the topology lists as
-balanced take the same span, so that their tracks are equally long. These are
-the complementary pairs on a latch's ports and, in fd_ecl_div2, each such pair
-of the master together with the matching pair of the slave.
+Each latch is placed as one group in four rows. The tail QT and the four
+sinks stand in the lowest row with their emitter resistors, their bases on
+the VB rail below. The clock pair QC1/QC2 stands in the second row. The data
+pair stands in the third row between the level-B followers QG1/QG2 and the
+shift resistors RF and RG. The hold pair stands in the fourth row with the
+level-A followers QF1/QF2, the loads RL1/RL2 between them on the collector
+nodes and the collector resistors RC at the ends. The two halves of every
+row are mirror images about the group's axis, so a device of side 2 stands
+left of the axis where its side-1 counterpart stands right of it.
+fd_ecl_div2 places the slave as a copy of the master translated by the
+group's width, so the two half periods see the same wiring. fd_ef_shift
+places its two level-B stages in the two lowest rows, and fd_bias_mirror
+stands QR and RE in the lowest row and RREF alone in the second, which has
+no npn13G2 and so no guard ring.
 
-fd_ecl_div2 needs more than equal lengths, because its supply current must be
-the same in both halves of the clock period. The slave is a translated copy
-of the master, so each inner net of the slave takes the track of its master
-counterpart. The pairs that span both latches (MQB/MQBN, MQ/MQN, CK/CKN, Q/QN,
-QB/QBN) lie at the bottom of the channel in that order, each pair on adjacent
-tracks with an empty track between pairs, and two empty tracks above the
-last pair. With the packing alone, the extracted divider drew 6.2 % more
-current in one half period than in the other (the run on commit 7c98b99 in
-"Results" below), because its long tracks coupled to whichever neighbours the
-packing gave them, up to 94 fF each.
+The collector and base bars and the emitter strip of an npn13G2 run its
+whole length, so each terminal is taken at the end of the device that faces
+the middle of its net's other devices. In the second and fourth rows the base
+column steps in by one emitter pitch, so that it never shares a column with
+the base of the device below. Every net but VCC, VEE and VB takes one track
+in the channel that its terminals reach with the least stub length. A
+resistor's upper head only rises and its lower head only drops. Where a stub
+rising from below and a stub dropping from above share a column, the lower
+net lies at least two pitches under the upper one, and the tracks are chosen
+in that order. Nets at least 20 um long choose first and take Metal4, each
+with no other net within two pitches of it along its length where the
+channel allows. A net whose complement already has a track takes the free
+track farthest from it. The others take Metal2 at the height with the least
+stub length. A port's track is joined to its pin stub by a Metal3 column near
+the edge. The layout writer checks every Metal2, Metal3 and Metal4 shape of
+one net against those of every other net for the kit's 0.21 um space, and
+refuses a layout that fails.
 
 Cells
 =====

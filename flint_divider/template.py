@@ -61,13 +61,30 @@ LEVEL_B = "B"
 # a pin or a feed-through
 SIDE_KEEPOUT = 0.31
 
-# guard ring and device row
+# device rows, bottom to top: the outer edges of each row's ptap1 guard ring;
+# devices stand on the ring's inner edge plus ROW_GAP, and the third row is
+# taller for the level-A shift resistors
 RING_WIDTH = 0.78
-RING_TOP = 30.72
-ROW_BOTTOM = 6.24
-CHANNEL = (32.16, 57.6)
+ROW_GAP = 0.6
+ROWS = ((4.08, 13.95), (16.83, 26.7), (30.54, 42.12), (46.4, 56.27))
+
+# routing: Metal2 and Metal4 tracks along the channels between rows, Metal3
+# stubs from the terminals to the tracks and to the VB rail, Metal4 columns
+# to VCC
+TRACK_LAYER = "Metal2"
+UPPER_TRACK_LAYER = "Metal4"
+STUB_LAYER = "Metal3"
+SUPPLY_LAYER = "Metal4"
 ROUTE_PITCH = 0.48
 ROUTE_WIDTH = 0.24
+METAL_SPACE = 0.21
+
+# a channel's track centres reach over the ring of the row below by this much
+# and into the row above by this much, short of every device's Metal2; the
+# upper layer reaches further down over the row below, which has no Metal4
+CHANNEL_BELOW = 0.78
+CHANNEL_ABOVE = 1.08
+UPPER_BELOW = 2.7
 
 # level plan constants of the current-mode cells: the drop across every tail
 # and sink emitter resistor, from a level-A follower's emitter to its sink, and
@@ -112,14 +129,28 @@ def slice_width(width):
     return round(columns(width) * COLUMN, 6)
 
 
-def reserved_channel_y():
-    """Channel heights that internal routing must leave free for pins and bands."""
-    bands = []
-    for track in TRACKS:
-        for y in (track.true_y, track.comp_y):
-            bands.append((y - PIN_WIDTH / 2, y + PIN_WIDTH / 2))
-    bands.append(VDD_BAND)
-    return bands
+def channels(layer=TRACK_LAYER):
+    """Lowest and highest track centre of each channel on a track layer, bottom to top."""
+    reach = UPPER_BELOW if layer == UPPER_TRACK_LAYER else CHANNEL_BELOW
+    spans = []
+    for below, above in zip(ROWS, ROWS[1:]):
+        spans.append((snap(below[1] - reach), snap(above[0] + CHANNEL_ABOVE)))
+    return spans
+
+
+def track_heights(channel, layer=TRACK_LAYER):
+    """Track centres of a channel on a layer, on the pitch counted down from the channel's top."""
+    low, high = channels(layer)[channel]
+    heights = []
+    y = high
+    while y >= low - 1e-9:
+        heights.append(snap(y))
+        y -= ROUTE_PITCH
+    return sorted(heights)
+
+
+def pin_heights():
+    return [y for track in TRACKS for y in (track.true_y, track.comp_y)]
 
 
 def rail_widths():

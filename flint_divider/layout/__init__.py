@@ -6,15 +6,27 @@ from . import geometry as geo
 from .geometry import Box, centred
 
 RING = template.RING_WIDTH
-DEVICE_GAP = 1.2
-RESISTOR_SLOT = 1.5
-JOG = 0.9
-STUB = template.ROUTE_WIDTH
+# outline to outline: the pSD of two devices keeps the kit's 0.31 um space,
+# and two resistors keep room for their head pads and VEE straps
+DEVICE_GAP = 0.4
+RESISTOR_GAP = 0.6
+GROUP_GAP = 1.2
+WIDTH = template.ROUTE_WIDTH
 ENDCAP = 0.05
-PIN_CLEARANCE = 0.45
-TRACK_GAP = 0.96
-STACK_GUARD = 2
+SPACE = template.METAL_SPACE
+PIN_PITCH = 0.96
+PIN_MARGIN = 0.6
+RING_MARGIN = 1.0
 SUPPLY_NETS = ("VCC", "VEE")
+ROUTING = ("Metal2", "Metal3", "Metal4")
+VIA_SPACE = 0.22
+MIN_AREA = 0.144
+GRID_STEP = template.GRID
+TRACK_VIA = {template.TRACK_LAYER: "Via2", template.UPPER_TRACK_LAYER: "Via3"}
+# nets at least this long take the upper track layer first
+LONG_NET = 20.0
+# height difference that counts the same as a change of track layer, for keeping complements apart
+LAYER_APART = 1.0
 
 
 class LayoutError(Exception):
@@ -38,13 +50,18 @@ class Drawing:
     shapes: dict = field(default_factory=lambda: defaultdict(list))
     labels: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    # net of every routing shape, for the spacing check
+    owners: dict = field(default_factory=lambda: defaultdict(list))
+    # channel and track height of each routed net
     tracks: dict = field(default_factory=dict)
 
-    def add(self, layer, box):
+    def add(self, layer, box, net=None):
         self.shapes[layer].append(box)
+        if net is not None:
+            self.owners[layer].append((box, net))
 
     def pin(self, name, layer, box, text=True):
-        self.add(layer, box)
+        self.add(layer, box, name)
         self.pins.append((name, layer, box))
         if text:
             self.labels.append((name, layer, template.snap((box.x1 + box.x2) / 2), template.snap((box.y1 + box.y2) / 2)))
@@ -58,42 +75,45 @@ class Terminal:
     x: float
     y: float
     kind: str
+    row: int
 
 
-def via(drawing, name, x, y):
+@dataclass
+class Placed:
+    device: object
+    row: int
+    x: float
+    y: float
+    mirrored: bool
+
+
+def via(drawing, name, x, y, net=None):
     size = geo.VIA_SIZE[name]
-    drawing.add(name, centred(x, y, size, size))
+    drawing.add(name, centred(x, y, size, size), net)
 
 
-def pad(drawing, layer, x, y):
-    drawing.add(layer, centred(x, y, geo.PAD_LONG, geo.PAD_SHORT))
+def pad(drawing, layer, x, y, net=None):
+    drawing.add(layer, centred(x, y, geo.PAD_LONG, geo.PAD_SHORT), net)
 
 
-def stack(drawing, x, y, bottom, top):
-    """Vias and landing pads from one metal up to another at a point."""
-    low = geo.METAL_ORDER.index(bottom)
-    high = geo.METAL_ORDER.index(top)
-    for level in range(low, high):
-        via(drawing, geo.VIA_ORDER[level], x, y)
-        upper = geo.METAL_ORDER[level + 1]
-        if level + 1 < high and upper in ("Metal2", "Metal3"):
-            pad(drawing, upper, x, y)
-
-
-def vertical(drawing, layer, x, y1, y2, width=STUB):
+def vertical(drawing, layer, x, y1, y2, net=None, width=WIDTH):
     low, high = sorted((y1, y2))
-    drawing.add(layer, Box(x - width / 2, low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP,
-                           x + width / 2, high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP))
+    low, high = low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP, high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP
+    # a short stub grows about its middle to the kit's minimum metal area
+    shortfall = MIN_AREA / width - (high - low)
+    if shortfall > 0:
+        low, high = low - shortfall / 2 - GRID_STEP, high + shortfall / 2 + GRID_STEP
+    drawing.add(layer, Box(x - width / 2, low, x + width / 2, high), net)
 
 
-def horizontal(drawing, layer, y, x1, x2, width=STUB):
+def horizontal(drawing, layer, y, x1, x2, net=None, width=WIDTH):
     low, high = sorted((x1, x2))
     drawing.add(layer, Box(low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP, y - width / 2,
-                           high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP, y + width / 2))
+                           high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP, y + width / 2), net)
 
 
 def order_devices(topology, devices):
-    """Netlist devices in the topology's placement order."""
+    """Netlist devices in the topology's order, each once."""
     by_name = {device.name: device for device in devices}
     ordered = []
     for device in topology.devices:
@@ -116,168 +136,408 @@ def track_y(port):
     raise LayoutError("port %s names no track %r" % (port.name, port.track))
 
 
-def place(drawing, devices, x_start):
-    """One row of devices from left to right; returns terminals and the row's right end."""
-    terminals = []
-    x = x_start
-    for device in devices:
-        if device.model == "npn13G2":
-            nx = int(device.params["Nx"])
-            x1, y1, x2, y2 = geo.npn_outline(nx)
-            origin_x = x - x1
-            origin_y = template.ROW_BOTTOM - y1
-            drawing.instances.append(Instance(device.name, "npn13G2", {"Nx": nx}, origin_x, origin_y))
-            for pin, net in zip(("C", "B", "E", "S"), device.nets):
-                if pin == "S":
-                    if net != "VEE":
-                        raise LayoutError("%s: substrate pin of %s is on %s, not VEE" % (drawing.cell, device.name, net))
-                    continue
-                dx, dy = geo.npn_terminal(nx, pin)
-                terminals.append(Terminal(device.name, pin, net, origin_x + dx, origin_y + dy, "npn"))
-            x = origin_x + x2 + DEVICE_GAP
-        elif device.model in ("rppd", "rsil"):
-            w = device.params["w"] * 1e6
-            l = device.params["l"] * 1e6
-            x1, y1, x2, y2 = geo.res_outline(w, l)
-            origin_x = x - x1
-            origin_y = template.ROW_BOTTOM - y1
-            drawing.instances.append(Instance(device.name, device.model,
-                                              {"w": "%gu" % w, "l": "%gu" % l, "b": 0}, origin_x, origin_y))
-            for pin, net in zip(("P", "M"), device.nets):
-                dx, dy = geo.res_terminal(w, l, pin)
-                terminals.append(Terminal(device.name, pin, net, origin_x + dx, origin_y + dy, "res"))
-            x = origin_x + x2 + RESISTOR_SLOT
-        elif device.model == "ptap1":
+# placement
+
+def outline(device):
+    if device.model == "npn13G2":
+        return geo.npn_outline(int(device.params["Nx"]))
+    if device.model in ("rppd", "rsil"):
+        return geo.res_outline(device.params["w"] * 1e6, device.params["l"] * 1e6)
+    raise LayoutError("no placement for model %s of %s" % (device.model, device.name))
+
+
+def gap(left, right):
+    resistors = ("rppd", "rsil")
+    return RESISTOR_GAP if left.model in resistors and right.model in resistors else DEVICE_GAP
+
+
+def row_width(devices):
+    width = sum(outline(device)[2] - outline(device)[0] for device in devices)
+    return width + sum(gap(left, right) for left, right in zip(devices, devices[1:]))
+
+
+def group_rows(cell, group, by_name):
+    rows = []
+    for index, names in enumerate(group.rows):
+        row = []
+        for name in names:
+            full = group.prefix + name
+            if full not in by_name:
+                raise LayoutError("%s: the floorplan places %s, which is not in the netlist" % (cell, full))
+            row.append(by_name[full])
+        rows.append(row)
+    return rows
+
+
+def ringed(rows):
+    """Indices of the rows that hold an npn13G2, each of which gets its own guard ring."""
+    return [index for index, row in enumerate(rows) if any(device.model == "npn13G2" for device in row)]
+
+
+def place_group(rows, left, core):
+    """Rows of one group, each centred on the group's axis; devices stand on their row's floor.
+
+    A row without an npn13G2 has no guard ring, so its resistors may stand as
+    high as the floor of the next ringed row.
+    """
+    axis = left + core / 2
+    rings = ringed(rows)
+    placed = []
+    for index, row in enumerate(rows):
+        if not row:
             continue
+        floor = template.ROWS[index][0] + RING + template.ROW_GAP
+        if index in rings:
+            ceiling = template.ROWS[index][1] - RING - 0.5
         else:
-            raise LayoutError("%s: no placement for model %s of %s" % (drawing.cell, device.model, device.name))
-        if origin_y + y2 > template.RING_TOP - RING - 0.5:
-            raise LayoutError("%s: %s reaches above the guard ring" % (drawing.cell, device.name))
-    return terminals, x
+            ceiling = min([template.ROWS[above][0] - 0.5 for above in rings if above > index],
+                          default=template.VDD_BAND[0] - 0.5)
+        x = axis - row_width(row) / 2
+        for device in row:
+            x1, y1, x2, y2 = outline(device)
+            # an npn13G2 in a ringed row stands as high as the ring allows,
+            # nearer the channel above, where most of its stubs go
+            base = template.ROWS[index][1] - RING - template.ROW_GAP - (y2 - y1) \
+                if device.model == "npn13G2" and index in rings else floor
+            base = max(base, floor)
+            top = base - y1 + y2
+            if top > ceiling + 1e-9:
+                raise LayoutError("%s reaches above %s of row %d" % (device.name, "the guard ring" if index in rings
+                                                                     else "the row above", index))
+            centre = x + (x2 - x1) / 2
+            placed.append(Placed(device, index, template.snap(x - x1), template.snap(base - y1), centre > axis + 0.01))
+            x += x2 - x1
+            if device is not row[-1]:
+                x += gap(device, row[row.index(device) + 1])
+    return placed
 
 
-def connect_terminal(drawing, terminal, tracks):
-    """Bring a terminal to its net: supplies and VB directly, other nets up to a channel track."""
-    x, y, net = terminal.x, terminal.y, terminal.net
-    is_res_low = terminal.kind == "res" and terminal.pin == "M"
-    first = "Metal2" if (terminal.kind == "npn" and terminal.pin == "E") else "Metal1"
+def centre_x(item):
+    x1, _, x2, _ = outline(item.device)
+    return item.x + (x1 + x2) / 2
 
-    if net == "VEE":
-        if not is_res_low:
-            raise LayoutError("%s: %s.%s on VEE must be a lower resistor head" % (drawing.cell, terminal.device, terminal.pin))
-        drawing.add("Metal1", Box(x - 0.2, template.VEE_RAIL[1] - 0.1, x + 0.2, y))
-        return None
 
-    if net == "VB":
-        if terminal.kind != "npn" and not is_res_low:
-            raise LayoutError("%s: %s.%s on VB must be an npn13G2 terminal or a lower resistor head"
-                              % (drawing.cell, terminal.device, terminal.pin))
-        stack(drawing, x, y, first, "Metal3")
-        if first == "Metal1":
-            pad(drawing, "Metal2", x, y)
-        pad(drawing, "Metal3", x, y)
-        vertical(drawing, "Metal3", x, template.VB_RAIL[0] + 0.2, y)
-        return None
+def npn_ends(placed, ports):
+    """End of each npn13G2 terminal, left or right: the end nearer the middle of its net's other devices.
 
-    # column of the Metal4 stub
-    column = terminal_column(terminal)
-    if is_res_low:
-        via(drawing, "Via1", x, y)
-        horizontal(drawing, "Metal2", y, x, column, width=geo.PAD_SHORT + 0.04)
-        stack(drawing, column, y, "Metal2", "Metal4")
-        pad(drawing, "Metal3", column, y)
+    ports maps a net to the x of its pin columns.
+    """
+    centres = defaultdict(list)
+    for item in placed:
+        for net in set(item.device.nets):
+            centres[net].append((item.device.name, centre_x(item)))
+    ends = {}
+    for item in placed:
+        if item.device.model != "npn13G2":
+            continue
+        here = centre_x(item)
+        for pin, net in zip(("C", "B", "E"), item.device.nets):
+            others = [x for name, x in centres[net] if name != item.device.name] + list(ports.get(net, ()))
+            if net in ("VCC", "VEE", "VB") or not others:
+                toward = here + (1.0 if item.mirrored else -1.0) * (1.0 if pin != "E" else -1.0)
+            else:
+                toward = sum(others) / len(others)
+            ends[(item.device.name, pin)] = "left" if toward < here - 1e-9 or \
+                (abs(toward - here) < 1e-9 and not item.mirrored) else "right"
+    return ends
+
+
+def terminals_of(cell, item, ends=None):
+    device = item.device
+    found = []
+    if device.model == "npn13G2":
+        nx = int(device.params["Nx"])
+        span = geo.npn_span(nx)
+        if nx < 2:
+            raise LayoutError("%s: %s has Nx %d, and the floorplan needs two stripes or more" % (cell, device.name, nx))
+        # the collector and base bars and the emitter strip run the device's
+        # whole length, so each terminal is taken at the end that faces its
+        # net, on a column of its own there; in odd rows the base steps in by
+        # a stripe, so that its stub never shares a column with the base stub
+        # of the device above or below
+        base = geo.NPN_TAP_X["B"] + (geo.NPN_PITCH if item.row % 2 else 0.0)
+        offsets = {"left": {"C": geo.NPN_TAP_X["C"], "E": 0.0, "B": base},
+                   "right": {"C": span - geo.NPN_TAP_X["C"], "E": span, "B": span - base}}
+        for pin, net in zip(("C", "B", "E", "S"), device.nets):
+            if pin == "S":
+                if net != "VEE":
+                    raise LayoutError("%s: substrate pin of %s is on %s, not VEE" % (cell, device.name, net))
+                continue
+            end = (ends or {}).get((device.name, pin), "right" if item.mirrored else "left")
+            _, dy = geo.npn_terminal(nx, pin)
+            found.append(Terminal(device.name, pin, net, template.snap(item.x + offsets[end][pin]),
+                                  template.snap(item.y + dy), "npn", item.row))
     else:
-        stack(drawing, x, y, first, "Metal4")
-        if first == "Metal1":
-            pad(drawing, "Metal2", x, y)
-        pad(drawing, "Metal3", x, y)
-
-    if net == "VCC":
-        vertical(drawing, "Metal4", column, y, template.VCC_RAIL[0] + 0.5)
-        return None
-
-    if net not in tracks:
-        raise LayoutError("%s: net %s has no channel track" % (drawing.cell, net))
-    top = tracks[net]
-    vertical(drawing, "Metal4", column, y, top)
-    via(drawing, "Via3", column, top)
-    return column
+        w = device.params["w"] * 1e6
+        l = device.params["l"] * 1e6
+        for pin, net in zip(("P", "M"), device.nets):
+            dx, dy = geo.res_terminal(w, l, pin)
+            found.append(Terminal(device.name, pin, net, template.snap(item.x + dx), template.snap(item.y + dy),
+                                  "res", item.row))
+    return found
 
 
-def allocate_tracks(spans, stack=(), images=None):
-    """Channel track of each net, nets whose spans do not overlap sharing a track (left-edge packing).
+# routing
 
-    spans maps a net to the lowest and highest column it reaches. The nets of
-    stack take the lowest tracks, one each, in their order ("" leaves a track
-    empty), and no other net shares those tracks. A net's image in images takes
-    the net's track; the caller must make sure that the two never overlap.
+def directions(terminal):
+    """Channels a terminal may reach: a resistor's upper head goes up, its lower head down."""
+    if terminal.kind == "res":
+        return ("up",) if terminal.pin == "P" else ("down",)
+    return ("up", "down")
+
+
+def channel_mid(index):
+    low, high = template.channels()[index]
+    return (low + high) / 2
+
+
+def choose_channel(net, terminals, forced):
+    """Channel of a net: the one that its terminals reach with the least stub length."""
+    count = len(template.channels())
+    if net in forced:
+        return forced[net]
+    best = None
+    for index in range(count):
+        cost = 0.0
+        for terminal in terminals:
+            if terminal.row is not None:
+                going = "up" if index >= terminal.row else "down"
+                if going not in directions(terminal):
+                    cost = None
+                    break
+            cost += abs(terminal.y - channel_mid(index))
+        if cost is not None and (best is None or cost < best[0] - 1e-9):
+            best = (cost, index)
+    if best is None:
+        raise LayoutError("net %s has terminals that reach no common channel" % net)
+    return best[1]
+
+
+def overlaps(first, second, margin=0.0):
+    return first[0] <= second[1] + margin and second[0] <= first[1] + margin
+
+
+def vertical_order(entries, images):
+    """Pairs (lower, upper) of nets in one channel whose stubs share a column from opposite sides.
+
+    entries maps a net to its stubs as (x, side), side "below" or "above" the
+    channel. A net whose stub rises from below at a column must lie under a
+    net whose stub drops from above at the same column.
+    """
+    unit = {image: net for net, image in images.items()}
+    rising = [(x, unit.get(net, net)) for net, stubs in entries.items() for x, side in stubs if side == "below"]
+    falling = [(x, unit.get(net, net)) for net, stubs in entries.items() for x, side in stubs if side == "above"]
+    pairs = set()
+    for x, lower in rising:
+        for other, upper in falling:
+            if lower != upper and abs(x - other) < WIDTH + SPACE - 1e-9:
+                pairs.add((lower, upper))
+    return pairs
+
+
+def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=None, columns=(), levels=None):
+    """Track of each net: its channel, height and layer.
+
+    requests maps a net to (channel, low x, high x), and stubs maps a net to
+    its stubs as (x, side). A channel has tracks on two layers at the same
+    heights. Nets take tracks in the order that their stubs allow, the longest
+    first, and the longest on the upper layer first. Each takes the lowest
+    height where no other net's span on its layer comes within a pitch;
+    failing that, the lowest free height with no complement beside it, and
+    failing that, the lowest free height. An image takes its net's track with
+    its own span. blocked maps a net to heights it must not take on the lower
+    layer, and columns lists (x, lowest y) of the upper layer's columns to
+    VCC, which its tracks must not cross. levels maps a net to the (x, y) of
+    its terminals; among the fitting heights a net takes the one with the
+    shortest stubs.
     """
     images = images or {}
-    reserved = []
-    for track in template.TRACKS:
-        reserved += [track.true_y, track.comp_y]
-    heights = []
-    y = template.CHANNEL[0]
-    while y <= template.CHANNEL[1]:
-        if not any(abs(y - pin) < PIN_CLEARANCE + STUB / 2 + 0.05 for pin in reserved):
-            heights.append(y)
-        y = template.snap(y + template.ROUTE_PITCH)
-
-    ends = {}
-    tracks = {}
-    for index, net in enumerate(stack):
-        if index >= len(heights):
-            raise LayoutError("channel is full at net %s" % (net or "an empty stack track"))
-        if not net:
-            continue
-        if net not in spans:
-            raise LayoutError("stacked net %s is not routed" % net)
-        tracks[net] = heights[index]
-    # empty tracks above a stack, so that its top net sees no closer neighbour
-    # than its bottom net does
-    heights = heights[len(stack) + (STACK_GUARD if stack else 0):]
-
+    levels = levels or {}
+    blocked = blocked or {}
+    stubs = stubs or {}
+    partners = defaultdict(set)
+    for first, second in complements:
+        partners[first].add(second)
+        partners[second].add(first)
     copies = set(images.values())
-    for net in sorted(set(spans) - set(stack) - copies, key=lambda name: (spans[name][0], spans[name][1], name)):
-        low, high = spans[net]
-        for height in heights:
-            if ends.get(height, -1e9) + TRACK_GAP <= low:
-                tracks[net] = height
-                ends[height] = high
+    taken = defaultdict(list)
+    tracks = {}
+
+    def spans_of(net):
+        spans = [(net, requests[net])]
+        if net in images and images[net] in requests:
+            spans.append((images[net], requests[images[net]]))
+        return spans
+
+    def fits(net, slot, rule, floor):
+        channel, height, layer = slot
+        # stubs that share a column end a via and its end cap past their
+        # tracks, so the nets keep a free height between them
+        if height <= floor + template.ROUTE_PITCH + 1e-9:
+            return False
+        for _, (_, low, high) in spans_of(net):
+            for other, (other_low, other_high) in taken[slot]:
+                if overlaps((low, high), (other_low, other_high), SPACE + WIDTH):
+                    return False
+            if layer == template.TRACK_LAYER and any(abs(height - y) < 0.49 for y in blocked.get(net, ())):
+                return False
+            if layer == template.UPPER_TRACK_LAYER and any(
+                    low - SPACE - WIDTH < x < high + SPACE + WIDTH and height > y - SPACE - WIDTH for x, y in columns):
+                return False
+            reach = 2 if rule == "clear" else 1
+            for step in range(-reach, reach + 1):
+                if step == 0:
+                    continue
+                for other, (other_low, other_high) in taken[(channel, template.snap(height + step * template.ROUTE_PITCH),
+                                                             layer)]:
+                    if not overlaps((low, high), (other_low, other_high)):
+                        continue
+                    if rule in ("clear", "alone") or (rule == "apart" and other in partners[net]):
+                        return False
+        return True
+
+    # the longest nets choose first, so that they find tracks with no neighbour
+    nets = sorted((net for net in requests if net not in copies),
+                  key=lambda net: (requests[net][0], requests[net][1] - requests[net][2], requests[net][1], net))
+    below = defaultdict(set)
+    for channel in sorted({request[0] for request in requests.values()}):
+        entries = {net: stubs.get(net, []) for net in requests if requests[net][0] == channel}
+        for lower, upper in vertical_order(entries, images):
+            below[upper].add(lower)
+
+    # nets that must lie lower go first
+    order = []
+    waiting = list(nets)
+    while waiting:
+        ready = [net for net in waiting if not (below[net] - set(order))]
+        if not ready:
+            raise LayoutError("the stubs of nets %s cross in a cycle" % ", ".join(sorted(waiting)))
+        order.append(ready[0])
+        waiting.remove(ready[0])
+
+    # a net leaves room above itself for every net that must lie above it
+    above = defaultdict(set)
+    for upper, lowers in below.items():
+        for lower in lowers:
+            above[lower].add(upper)
+    depth = {}
+    for net in reversed(order):
+        depth[net] = max([depth.get(upper, 0) + 1 for upper in above[net]], default=0)
+
+    for net in order:
+        channel, low, high = requests[net]
+        floor = max([tracks[other][1] for other in below[net] if other in tracks], default=-1.0)
+        ceiling = template.track_heights(channel)[-1] - 2 * template.ROUTE_PITCH * depth[net]
+        layers = (template.UPPER_TRACK_LAYER, template.TRACK_LAYER) if high - low >= LONG_NET else \
+            (template.TRACK_LAYER, template.UPPER_TRACK_LAYER)
+        # a net whose complement already has a track in the channel takes the
+        # fitting track farthest from it, so that the pair couples little
+        rivals = [tracks[other] for other in partners[net] if other in tracks and tracks[other][0] == channel
+                  and overlaps(requests[other][1:], (low, high))]
+
+        def stub_length(slot):
+            return (sum(abs(slot[1] - y) for _, y in levels.get(net, ())), slot[1])
+
+        def distance(slot):
+            return min(abs(slot[1] - other[1]) + (LAYER_APART if slot[2] != other[2] else 0.0) for other in rivals)
+
+        choice = None
+        rules = ("clear", "alone", "apart", "any") if high - low >= LONG_NET else ("alone", "apart", "any")
+        for rule in rules:
+            for layer in layers:
+                fitting = [(channel, height, layer) for height in template.track_heights(channel, layer)
+                           if height <= ceiling + 1e-9 and fits(net, (channel, height, layer), rule, floor)]
+                if fitting:
+                    choice = max(fitting, key=distance) if rivals else min(fitting, key=stub_length)
+                    break
+            if choice:
                 break
-        else:
-            raise LayoutError("channel is full at net %s" % net)
+        if choice is None:
+            raise LayoutError("channel %d is full at net %s, which must lie above %s" % (
+                channel, net, ", ".join("%s at %g" % (other, tracks[other][1]) for other in sorted(below[net])
+                                        if other in tracks) or "no other net"))
+        for name, (_, low, high) in spans_of(net):
+            taken[choice].append((name, (low, high)))
+            tracks[name] = choice
     for net, image in images.items():
-        if image in spans:
-            if net not in tracks:
-                raise LayoutError("net %s, whose image is %s, has no track" % (net, image))
-            tracks[image] = tracks[net]
+        if image in requests and image not in tracks:
+            raise LayoutError("net %s, whose image is %s, has no track" % (net, image))
     return tracks
 
 
-def balanced_spans(spans, classes):
-    """Every net of a balanced class takes the class's whole span, so that its track is as long as the others'."""
-    result = dict(spans)
-    for group in classes:
-        members = [net for net in group if net in spans]
-        if len(members) != len(group):
-            raise LayoutError("balanced nets %s are not all routed" % ", ".join(sorted(group - set(members))))
-        low = min(spans[net][0] for net in members)
-        high = max(spans[net][1] for net in members)
-        for net in members:
-            result[net] = (low, high)
-    return result
+def terminal_stack(drawing, terminal):
+    """Vias from a terminal up to Metal3, with a Metal2 landing where the terminal is on Metal1."""
+    x, y, net = terminal.x, terminal.y, terminal.net
+    if terminal.kind == "npn" and terminal.pin == "E":
+        via(drawing, "Via2", x, y)
+        return
+    via(drawing, "Via1", x, y)
+    pad(drawing, "Metal2", x, y, net)
+    via(drawing, "Via2", x, y)
 
 
-def terminal_column(terminal):
-    if terminal.kind == "res" and terminal.pin == "M":
-        return terminal.x + JOG
-    return terminal.x
+def connect(drawing, terminal, tracks):
+    x, y, net = terminal.x, terminal.y, terminal.net
+    if net == "VEE":
+        if not (terminal.kind == "res" and terminal.pin == "M"):
+            raise LayoutError("%s: %s.%s on VEE must be a lower resistor head" % (drawing.cell, terminal.device, terminal.pin))
+        floor = template.ROWS[terminal.row][0] + RING
+        drawing.add("Metal1", Box(x - 0.2, floor - 0.3, x + 0.2, y))
+        return
+    if net == "VB":
+        if "down" not in directions(terminal):
+            raise LayoutError("%s: %s.%s on VB must reach down to the VB rail" % (drawing.cell, terminal.device, terminal.pin))
+        terminal_stack(drawing, terminal)
+        vertical(drawing, template.STUB_LAYER, x, template.VB_RAIL[0] + 0.2, y, net)
+        return
+    if net == "VCC":
+        terminal_stack(drawing, terminal)
+        pad(drawing, "Metal3", x, y, net)
+        via(drawing, "Via3", x, y)
+        vertical(drawing, template.SUPPLY_LAYER, x, y, template.VCC_RAIL[0] + 0.5, net)
+        return
+    if net not in tracks:
+        raise LayoutError("%s: net %s has no track" % (drawing.cell, net))
+    _, height, layer = tracks[net]
+    terminal_stack(drawing, terminal)
+    vertical(drawing, template.STUB_LAYER, x, y, height, net)
+    via(drawing, TRACK_VIA[layer], x, height, net)
 
 
 def pin_column(index, edge, width):
-    offset = template.PIN_LENGTH - 0.3 + index * 0.96
-    return offset if edge == "left" else width - offset
+    offset = template.PIN_LENGTH - 0.3 + index * PIN_PITCH
+    return offset if edge == "left" else template.snap(width - offset)
+
+
+def edge_pins(drawing, ports, edge, width, tracks):
+    """Metal2 pin stubs on the edge, each joined to its net's track by a Metal3 column."""
+    for index, port in enumerate(ports):
+        y = track_y(port)
+        x = pin_column(index, edge, width)
+        reach = template.PIN_LENGTH + index * PIN_PITCH
+        box = Box(0, y - template.PIN_WIDTH / 2, reach, y + template.PIN_WIDTH / 2) if edge == "left" else \
+            Box(width - reach, y - template.PIN_WIDTH / 2, width, y + template.PIN_WIDTH / 2)
+        drawing.add("Metal2", box, port.name)
+        drawing.pins.append((port.name, "Metal2", Box(box.x1 if edge == "left" else width - template.PIN_LENGTH, box.y1,
+                                                      template.PIN_LENGTH if edge == "left" else width, box.y2)))
+        label_x = template.PIN_LENGTH / 2 if edge == "left" else width - template.PIN_LENGTH / 2
+        drawing.labels.append((port.name, "Metal2", template.snap(label_x), template.snap(y)))
+        _, height, layer = tracks[port.name]
+        via(drawing, "Via2", x, y)
+        vertical(drawing, template.STUB_LAYER, x, y, height, port.name)
+        via(drawing, TRACK_VIA[layer], x, height, port.name)
+
+
+def feed_throughs(drawing, topology, width):
+    for port in topology.ports:
+        if not port.feed:
+            continue
+        y = track_y(port)
+        box = Box(0, y - template.PIN_WIDTH / 2, width, y + template.PIN_WIDTH / 2)
+        drawing.add("Metal2", box, port.name)
+        for x1, x2 in ((0, template.PIN_LENGTH), (width - template.PIN_LENGTH, width)):
+            drawing.pins.append((port.name, "Metal2", Box(x1, box.y1, x2, box.y2)))
+        drawing.labels.append((port.name, "Metal2", template.snap(template.PIN_LENGTH / 2), template.snap(y)))
 
 
 def rails(drawing, width):
@@ -291,7 +551,7 @@ def rails(drawing, width):
             elif layer == template.STRAP_LAYER:
                 drawing.pin(name, layer, Box(0, straps[name][0], width, straps[name][1]), text=False)
             else:
-                drawing.add(layer, box)
+                drawing.add(layer, box, name)
         centre = (low + high) / 2
         x = template.STRAP_VIA_PITCH / 2
         while x < width - 1.0:
@@ -299,114 +559,196 @@ def rails(drawing, width):
                 via(drawing, name_via, x, centre)
             x += template.STRAP_VIA_PITCH
     drawing.pin("VB", template.VB_LAYER, Box(0, template.VB_RAIL[0], width, template.VB_RAIL[1]))
-    drawing.add(template.VDD_LAYER, Box(0, template.VDD_BAND[0], width, template.VDD_BAND[1]))
+    drawing.add(template.VDD_LAYER, Box(0, template.VDD_BAND[0], width, template.VDD_BAND[1]), "VDD")
 
 
-def guard_ring(drawing, width):
+def guard_rings(drawing, width, rows):
+    """A ptap1 ring around each used row, every ring's Metal1 frame joined to the VEE rail at both sides."""
     # ptap1 draws its pSD beyond the Activ, so the ring steps in by that much
     left = template.SIDE_KEEPOUT + geo.TAP_PSD_OVERHANG
     right = width - template.SIDE_KEEPOUT - geo.TAP_PSD_OVERHANG
-    bottom = template.VB_RAIL[1] + 0.48
-    top = template.RING_TOP
-    bars = [
-        ("ring_bottom", left, bottom, right, bottom + RING),
-        ("ring_top", left, top - RING, right, top),
-        ("ring_left", left, bottom + RING, left + RING, top - RING),
-        ("ring_right", right - RING, bottom + RING, right, top - RING),
-    ]
-    for name, x1, y1, x2, y2 in bars:
-        x1, y1, x2, y2 = (template.snap(v) for v in (x1, y1, x2, y2))
-        drawing.instances.append(Instance(name, "ptap1", {"w": "%gu" % (x2 - x1), "l": "%gu" % (y2 - y1)}, x1, y1))
-
-    # one Metal1 frame joins the bars, and two straps tie it to VEE
     inset = geo.TAP_INSET
-    frame = [
-        Box(left + inset, bottom + inset, right - inset, bottom + RING - inset),
-        Box(left + inset, top - RING + inset, right - inset, top - inset),
-        Box(left + inset, bottom + inset, left + RING - inset, top - inset),
-        Box(right - RING + inset, bottom + inset, right - inset, top - inset),
-    ]
-    for box in frame:
-        drawing.add("Metal1", box)
+    for index in rows:
+        bottom, top = template.ROWS[index]
+        bars = [
+            ("ring%d_bottom" % index, left, bottom, right, bottom + RING),
+            ("ring%d_top" % index, left, top - RING, right, top),
+            ("ring%d_left" % index, left, bottom + RING, left + RING, top - RING),
+            ("ring%d_right" % index, right - RING, bottom + RING, right, top - RING),
+        ]
+        for name, x1, y1, x2, y2 in bars:
+            x1, y1, x2, y2 = (template.snap(v) for v in (x1, y1, x2, y2))
+            drawing.instances.append(Instance(name, "ptap1", {"w": "%gu" % (x2 - x1), "l": "%gu" % (y2 - y1)}, x1, y1))
+        for box in (Box(left + inset, bottom + inset, right - inset, bottom + RING - inset),
+                    Box(left + inset, top - RING + inset, right - inset, top - inset),
+                    Box(left + inset, bottom + inset, left + RING - inset, top - inset),
+                    Box(right - RING + inset, bottom + inset, right - inset, top - inset)):
+            drawing.add("Metal1", box)
+    highest = template.ROWS[max(rows)][1]
     for x in (left, right - RING):
-        drawing.add("Metal1", Box(x + inset, template.VEE_RAIL[1] - 0.1, x + RING - inset, bottom + RING - inset))
-    return left + RING, right - RING
+        drawing.add("Metal1", Box(x + inset, template.VEE_RAIL[1] - 0.1, x + RING - inset, highest - inset))
 
 
-def edge_pins(drawing, ports, edge, width, tracks):
-    """Metal2 pin stubs on the edge, each lifted to its net's track by a Metal4 column."""
-    columns = []
-    for index, port in enumerate(ports):
-        y = track_y(port)
-        x = pin_column(index, edge, width)
-        if edge == "left":
-            box = Box(0, y - template.PIN_WIDTH / 2, template.PIN_LENGTH + index * 0.96, y + template.PIN_WIDTH / 2)
-        else:
-            box = Box(width - template.PIN_LENGTH - index * 0.96, y - template.PIN_WIDTH / 2, width, y + template.PIN_WIDTH / 2)
-        drawing.add("Metal2", box)
-        drawing.pins.append((port.name, "Metal2", Box(box.x1 if edge == "left" else width - template.PIN_LENGTH, box.y1,
-                                                      template.PIN_LENGTH if edge == "left" else width, box.y2)))
-        label_x = template.PIN_LENGTH / 2 if edge == "left" else width - template.PIN_LENGTH / 2
-        drawing.labels.append((port.name, "Metal2", template.snap(label_x), template.snap(y)))
-        stack(drawing, x, y, "Metal2", "Metal4")
-        drawing.add("Metal3", centred(x, y, geo.PAD_LONG, geo.PAD_SHORT))
-        top = tracks[port.name]
-        vertical(drawing, "Metal4", x, y, top)
-        via(drawing, "Via3", x, top)
-        columns.append((port.name, x))
-    return columns
-
-
-def feed_throughs(drawing, topology, width):
-    for port in topology.ports:
-        if not port.feed:
+def emitter_strips(drawing, placed):
+    """The Metal2 emitter strip of each npn13G2, for the spacing check."""
+    for item in placed:
+        if item.device.model != "npn13G2":
             continue
-        y = track_y(port)
-        box = Box(0, y - template.PIN_WIDTH / 2, width, y + template.PIN_WIDTH / 2)
-        drawing.add("Metal2", box)
-        for x1, x2 in ((0, template.PIN_LENGTH), (width - template.PIN_LENGTH, width)):
-            drawing.pins.append((port.name, "Metal2", Box(x1, box.y1, x2, box.y2)))
-        drawing.labels.append((port.name, "Metal2", template.snap(template.PIN_LENGTH / 2), template.snap(y)))
+        span = geo.npn_span(int(item.device.params["Nx"]))
+        low, high = geo.NPN_EMITTER_Y
+        net = item.device.nets[2]
+        drawing.owners["Metal2"].append((Box(item.x - 0.925, item.y + low, item.x + span + 0.925, item.y + high), net))
+
+
+def merge_close(drawing):
+    """Join stubs of one net that stand closer than the minimum space, and keep one via where two crowd a track.
+
+    Two stubs of a net that land on its track side by side overlap or leave a
+    notch; the notch is filled, and the second via goes, because the joined
+    stubs already reach the track through the first.
+    """
+    for name in TRACK_VIA.values():
+        space = geo.VIA_SIZE[name] + VIA_SPACE
+        kept = []
+        for box, net in sorted(drawing.owners[name], key=lambda item: (item[1], item[0].y1, item[0].x1)):
+            if kept and kept[-1][1] == net and kept[-1][0].y1 == box.y1 and box.x1 - kept[-1][0].x1 < space - 1e-9:
+                drawing.shapes[name].remove(box)
+                continue
+            kept.append((box, net))
+        drawing.owners[name] = kept
+
+    layer = template.STUB_LAYER
+    shapes = sorted(drawing.owners[layer], key=lambda item: item[0].x1)
+    fillers = []
+    for index, (box, net) in enumerate(shapes):
+        for other, other_net in shapes[index + 1:]:
+            if other.x1 >= box.x2 + SPACE - 1e-6:
+                break
+            if other_net != net or other.x1 <= box.x2 + 1e-9:
+                continue
+            low, high = max(box.y1, other.y1), min(box.y2, other.y2)
+            if high > low:
+                fillers.append((Box(box.x2, low, other.x1, high), net))
+    for box, net in fillers:
+        drawing.add(layer, box, net)
+
+
+def spacing_problems(drawing):
+    """Shapes of different nets on one routing layer closer than the kit's minimum space."""
+    problems = []
+    for layer in ROUTING:
+        shapes = sorted(drawing.owners[layer], key=lambda item: item[0].x1)
+        for index, (box, net) in enumerate(shapes):
+            for other, other_net in shapes[index + 1:]:
+                if other.x1 >= box.x2 + SPACE - 1e-6:
+                    break
+                if other_net == net:
+                    continue
+                if other.y1 < box.y2 + SPACE - 1e-6 and box.y1 < other.y2 + SPACE - 1e-6 and \
+                        other.x1 < box.x2 + SPACE - 1e-6 and box.x1 < other.x2 + SPACE - 1e-6:
+                    problems.append("%s: %s %r and %s %r are closer than %g um" % (layer, net, box, other_net, other, SPACE))
+    return problems
 
 
 def plan(topology, devices):
-    """Drawing of one slice from the netlist devices, in the topology's order."""
+    """Drawing of one slice from the netlist devices, in the rows of its floorplan."""
+    from . import floorplan
+
     drawing = Drawing(topology.cell)
     ordered = order_devices(topology, devices)
+    by_name = {device.name: device for device in ordered}
+    layout = floorplan.plan(topology)
     left_ports = edge_ports(topology, "left")
     right_ports = edge_ports(topology, "right")
 
-    left_columns = template.PIN_LENGTH + len(left_ports) * 0.96
-    start = max(left_columns + 0.6, template.SIDE_KEEPOUT + RING + 1.0)
-    terminals, end = place(drawing, ordered, start)
-    right_columns = template.PIN_LENGTH + len(right_ports) * 0.96
-    width = template.slice_width(end - DEVICE_GAP + max(right_columns + 0.6, template.SIDE_KEEPOUT + RING + 1.0))
+    # groups side by side between the pin columns, each as wide as its widest row
+    groups = [group_rows(topology.cell, group, by_name) for group in layout.groups]
+    used = [name for rows in groups for row in rows for name in (device.name for device in row)]
+    missing = sorted(set(by_name) - set(used))
+    if missing:
+        raise LayoutError("%s: the floorplan leaves out %s" % (topology.cell, ", ".join(missing)))
+    if len(used) != len(set(used)):
+        raise LayoutError("%s: the floorplan places a device twice" % topology.cell)
+    edge = template.SIDE_KEEPOUT + geo.TAP_PSD_OVERHANG + RING + RING_MARGIN
+    start = max(template.PIN_LENGTH + len(left_ports) * PIN_PITCH + PIN_MARGIN, edge)
+    end = max(template.PIN_LENGTH + len(right_ports) * PIN_PITCH + PIN_MARGIN, edge)
+    core = max(row_width(row) for rows in groups for row in rows)
+    placed = []
+    x = start
+    for rows in groups:
+        placed += place_group(rows, x, core)
+        x += core + GROUP_GAP
+    width = template.slice_width(x - GROUP_GAP + end)
     drawing.width = width
+    for item in placed:
+        params = {"Nx": int(item.device.params["Nx"])} if item.device.model == "npn13G2" else \
+            {"w": "%gu" % (item.device.params["w"] * 1e6), "l": "%gu" % (item.device.params["l"] * 1e6), "b": 0}
+        drawing.instances.append(Instance(item.device.name, item.device.model, params, item.x, item.y))
 
-    # channel tracks for every net that is not a supply or VB
+    # a channel for each net, then a track in it
+    pins = defaultdict(list)
+    for side, ports in (("left", left_ports), ("right", right_ports)):
+        for index, port in enumerate(ports):
+            pins[port.name].append(pin_column(index, side, width))
+    ends = npn_ends(placed, pins)
+    terminals = [terminal for item in placed for terminal in terminals_of(topology.cell, item, ends)]
     reach = defaultdict(list)
     for terminal in terminals:
         if terminal.net not in SUPPLY_NETS + ("VB",):
-            reach[terminal.net].append(terminal_column(terminal))
-    for edge, ports in (("left", left_ports), ("right", right_ports)):
+            reach[terminal.net].append(terminal)
+    edge_of = {}
+    for side, ports in (("left", left_ports), ("right", right_ports)):
         for index, port in enumerate(ports):
             if port.name not in reach:
                 raise LayoutError("%s: port %s reaches no device" % (topology.cell, port.name))
-            reach[port.name].append(pin_column(index, edge, width))
-    spans = balanced_spans({net: (min(columns), max(columns)) for net, columns in reach.items()}, topology.balanced)
-    tracks = allocate_tracks(spans, topology.stack, topology.images)
+            reach[port.name].append(Terminal("", "pin", port.name, pin_column(index, side, width), track_y(port),
+                                             "pin", None))
+            edge_of[port.name] = (side, index)
+    for net, found in reach.items():
+        if len(found) < 2:
+            raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
+
+    channels = {}
+    for net, found in reach.items():
+        if net in layout.images.values():
+            continue
+        channels[net] = choose_channel(net, found, layout.channels)
+        if net in layout.images:
+            channels[layout.images[net]] = channels[net]
+    requests = {net: (channels[net], min(t.x for t in found), max(t.x for t in found)) for net, found in reach.items()}
+
+    # a port's track keeps clear of the pin stubs beyond its own column, and
+    # every track keeps clear of the feed-throughs
+    feeds = [track_y(port) for port in topology.ports if port.feed]
+    blocked = {}
+    for net in requests:
+        heights = list(feeds)
+        if net in edge_of:
+            side, index = edge_of[net]
+            ports = left_ports if side == "left" else right_ports
+            heights += [track_y(port) for other, port in enumerate(ports) if other > index]
+        blocked[net] = heights
+    stubs = {net: [(t.x, "below" if t.y < channel_mid(channels[net]) else "above") for t in found if t.kind != "pin"]
+             for net, found in reach.items()}
+    columns = [(t.x, t.y) for t in terminals if t.net == "VCC"]
+    levels = {net: [(t.x, t.y) for t in found] for net, found in reach.items()}
+    tracks = allocate_tracks(requests, layout.images, layout.complements, blocked, stubs, columns, levels)
 
     rails(drawing, width)
-    guard_ring(drawing, width)
+    guard_rings(drawing, width, sorted({index for rows in groups for index in ringed(rows)}))
     feed_throughs(drawing, topology, width)
-
     for terminal in terminals:
-        connect_terminal(drawing, terminal, tracks)
+        connect(drawing, terminal, tracks)
     edge_pins(drawing, left_ports, "left", width, tracks)
     edge_pins(drawing, right_ports, "right", width, tracks)
-    for net, columns in reach.items():
-        if len(columns) < 2:
-            raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
-        horizontal(drawing, "Metal3", tracks[net], *spans[net])
+    for net, (channel, low, high) in requests.items():
+        _, height, layer = tracks[net]
+        horizontal(drawing, layer, height, low, high, net)
+    emitter_strips(drawing, placed)
+    merge_close(drawing)
+
+    problems = spacing_problems(drawing)
+    if problems:
+        raise LayoutError("%s: %d spacing problems, first %s" % (topology.cell, len(problems), "; ".join(problems[:6])))
     drawing.tracks = tracks
     return drawing

@@ -45,14 +45,6 @@ class Topology:
     devices: list
     groups: list = field(default_factory=list)
     derived: dict = field(default_factory=dict)
-    # nets that must carry equal wiring, for a balanced supply current
-    balanced: list = field(default_factory=list)
-    # nets laid on adjacent channel tracks from the bottom, in this order, so
-    # that each coupling between them has its symmetric counterpart
-    stack: list = field(default_factory=list)
-    # pairs of nets that are images of each other in a mirror-symmetric cell;
-    # an image takes the track of its net
-    images: dict = field(default_factory=dict)
     # the circuit, as the parameter set's topology key names it
     kind: str = ""
 

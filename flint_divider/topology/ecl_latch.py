@@ -21,16 +21,6 @@ def derived_values(params):
     return values
 
 
-def balanced_nets(nets=None):
-    """Pairs on the ports of one latch, whose wiring must match.
-
-    The pairs inside a latch are mirror images about its centre and match already;
-    giving them a common span would stretch each across the latch.
-    """
-    nets = dict({name: name for name in PORT_NAMES}, **(nets or {}))
-    return [{nets[first], nets[second]} for first, second in (("D", "DN"), ("CK", "CKN"), ("Q", "QN"), ("QB", "QBN"))]
-
-
 def latch_devices(params, prefix="", nets=None):
     """Devices of one latch; nets maps the latch's port names to the nets of the cell that holds it."""
     nets = dict({name: name for name in PORT_NAMES}, **(nets or {}))
@@ -75,4 +65,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=derived_values(params), balanced=balanced_nets())
+    return Topology(params.cell, ports, devices, derived=derived_values(params))

@@ -16,5 +16,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    balanced = [{"A", "AN"}, {"B", "BN"}]
-    return Topology(params.cell, ports, devices, derived=follower_values(params), balanced=balanced)
+    return Topology(params.cell, ports, devices, derived=follower_values(params))

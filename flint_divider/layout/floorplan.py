@@ -1,0 +1,68 @@
+from dataclasses import dataclass, field
+
+# rows of one latch, bottom to top, left to right: the tail and the sinks on
+# VB, the clock pair, the data pair with the level-B followers and the shift
+# resistors, the hold pair with the level-A followers and the loads between
+# them on the collector nodes; the halves are mirror images, so the side-2
+# devices stand on the left
+LATCH = (
+    ("QSG2", "REG2", "QSF2", "REF2", "QT", "RT", "REF1", "QSF1", "REG1", "QSG1"),
+    ("QC1", "QC2"),
+    ("RF2", "RG2", "QG2", "QD1", "QD2", "QG1", "RG1", "RF1"),
+    ("RC2", "QF2", "RL2", "QH1", "QH2", "RL1", "QF1", "RC1"),
+)
+
+LEVEL_B = (
+    ("QSG1", "REG1", "REG2", "QSG2"),
+    ("RC1", "RG1", "QG1", "QG2", "RG2", "RC2"),
+)
+
+BIAS = (("QR", "RE"), ("RREF",))
+
+
+@dataclass
+class Group:
+    """Devices placed as one block: a name prefix and the rows of the block."""
+    prefix: str
+    rows: tuple
+
+
+@dataclass
+class Floorplan:
+    groups: list
+    # nets held to one channel, by index from the bottom
+    channels: dict = field(default_factory=dict)
+    # nets whose tracks must not lie next to each other
+    complements: list = field(default_factory=list)
+    # a net of a later group that takes the track of a net of the first
+    images: dict = field(default_factory=dict)
+
+
+def latch_complements(prefix="", nets=None):
+    """Complementary nets of one latch; nets maps its port names to the nets of the cell that holds it."""
+    nets = nets or {}
+    pairs = [("D", "DN"), ("CK", "CKN"), ("Q", "QN"), ("QB", "QBN"), ("XP", "XN"), ("ED", "EH")]
+    return [tuple(sorted(nets.get(net, prefix + net) for net in pair)) for pair in pairs]
+
+
+def plan(topology):
+    from ..topology import ecl_div2
+
+    kind = topology.kind
+    if kind == "ecl_latch":
+        return Floorplan([Group("", LATCH)], channels={"D": 1, "DN": 1}, complements=latch_complements())
+    if kind == "ecl_div2":
+        images = {}
+        for device in topology.devices:
+            if device.name.startswith("M"):
+                for net in device.nets.values():
+                    if net.startswith("M") and net not in ecl_div2.MASTER.values():
+                        images[net] = "S" + net[1:]
+        complements = latch_complements("M", ecl_div2.MASTER) + latch_complements("S", ecl_div2.SLAVE)
+        return Floorplan([Group("M", LATCH), Group("S", LATCH)], complements=sorted(set(complements)),
+                         images=images)
+    if kind == "ef_shift":
+        return Floorplan([Group("", LEVEL_B)], complements=[("A", "AN"), ("B", "BN")])
+    if kind == "bias_mirror":
+        return Floorplan([Group("", BIAS)])
+    raise KeyError("no floorplan for topology %s of %s" % (kind, topology.cell))
