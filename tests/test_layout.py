@@ -1,6 +1,8 @@
 import copy
+import re
 import subprocess
 import textwrap
+from pathlib import Path
 
 import pytest
 
@@ -22,14 +24,88 @@ def netlist_devices(topology_):
     return devices
 
 
-@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_bias_mirror"])
-def test_plan_fits_the_template(cell):
+CELLS = ["fd_bias_mirror", "fd_ecl_latch", "fd_ef_shift", "fd_ecl_div2"]
+
+
+def drawn(cell):
     built = design(cell)
-    drawing = plan(built, netlist_devices(built))
+    return built, plan(built, netlist_devices(built))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_plan_fits_the_template(cell):
+    built, drawing = drawn(cell)
     assert drawing.width == template.slice_width(drawing.width)
-    assert all(template.CHANNEL[0] <= y <= template.CHANNEL[1] for y in drawing.tracks.values())
-    reserved = [y for track in template.TRACKS for y in (track.true_y, track.comp_y)]
-    assert all(abs(y - pin) > 0.4 for y in drawing.tracks.values() for pin in reserved)
+    pins = template.pin_heights()
+    for net, (channel, height, layer) in drawing.tracks.items():
+        assert layer in (template.TRACK_LAYER, template.UPPER_TRACK_LAYER)
+        assert height in template.track_heights(channel, layer), net
+        if layer == template.TRACK_LAYER and net not in built.port_names():
+            continue
+        if layer == template.TRACK_LAYER:
+            assert all(abs(height - pin) > 0.4 or pin == layout_pin(built, net) for pin in pins), net
+
+
+def layout_pin(built, net):
+    from flint_divider.layout import track_y
+    return track_y(next(port for port in built.ports if port.name == net))
+
+
+@pytest.mark.parametrize("cell, limit", [("fd_ecl_latch", 90.0), ("fd_ecl_div2", 170.0)])
+def test_width_limit(cell, limit):
+    _, drawing = drawn(cell)
+    assert drawing.width <= limit
+    lef = Path("cells/%s/%s.lef" % (cell, cell)).read_text()
+    size = float(re.search(r"SIZE (\S+) BY", lef).group(1))
+    assert size == drawing.width
+
+
+def centres(drawing):
+    found = {}
+    for instance in drawing.instances:
+        if instance.pcell in ("npn13G2", "rppd", "rsil"):
+            x1, _, x2, _ = geometry.npn_outline(instance.params["Nx"]) if instance.pcell == "npn13G2" else \
+                geometry.res_outline(float(instance.params["w"][:-1]), float(instance.params["l"][:-1]))
+            found[instance.name] = (instance.x + (x1 + x2) / 2, instance.y)
+    return found
+
+
+def test_latch_halves_are_mirror_images():
+    _, drawing = drawn("fd_ecl_latch")
+    found = centres(drawing)
+    axis = (found["QD1"][0] + found["QD2"][0]) / 2
+    for name, (x, y) in found.items():
+        if name[-1] == "1":
+            image = name[:-1] + "2"
+            assert found[image][0] == pytest.approx(2 * axis - x, abs=0.01), name
+            assert found[image][1] == pytest.approx(y, abs=0.001), name
+
+
+def test_div2_slave_is_the_master_translated():
+    _, drawing = drawn("fd_ecl_div2")
+    found = centres(drawing)
+    shift = found["SQT"][0] - found["MQT"][0]
+    assert shift > 0
+    for name, (x, y) in found.items():
+        if name.startswith("M"):
+            image = "S" + name[1:]
+            assert found[image][0] == pytest.approx(x + shift, abs=0.001), name
+            assert found[image][1] == y, name
+    for net, (channel, height, layer) in drawing.tracks.items():
+        if net.startswith("M") and "S" + net[1:] in drawing.tracks:
+            assert drawing.tracks["S" + net[1:]] == (channel, height, layer), net
+
+
+def test_latch_rows_follow_the_floorplan():
+    from flint_divider.layout import floorplan
+    _, drawing = drawn("fd_ecl_latch")
+    found = centres(drawing)
+    for index, row in enumerate(floorplan.LATCH):
+        low, high = template.ROWS[index]
+        for name in row:
+            assert low < found[name][1] < high, name
+        xs = [found[name][0] for name in row]
+        assert xs == sorted(xs)
 
 
 def test_missing_device_is_refused():
@@ -78,8 +154,17 @@ def test_tall_resistor_is_refused():
     built = design("fd_bias_mirror")
     devices = netlist_devices(built)
     reference = next(device for device in devices if device.name == "RREF")
-    reference.params = dict(reference.params, l=30e-6)
-    with pytest.raises(LayoutError, match="guard ring"):
+    reference.params = dict(reference.params, l=40e-6)
+    with pytest.raises(LayoutError, match="RREF reaches above"):
+        plan(built, devices)
+
+
+def test_resistor_too_tall_for_a_ringed_row_is_refused():
+    built = design("fd_bias_mirror")
+    devices = netlist_devices(built)
+    emitter = next(device for device in devices if device.name == "RE")
+    emitter.params = dict(emitter.params, l=9e-6)
+    with pytest.raises(LayoutError, match="RE reaches above the guard ring"):
         plan(built, devices)
 
 
@@ -93,17 +178,73 @@ def test_unknown_model_is_refused():
 
 def test_full_channel_is_refused():
     from flint_divider.layout import allocate_tracks
-    with pytest.raises(LayoutError, match="channel is full"):
-        allocate_tracks({"N%d" % index: (0.0, 10.0) for index in range(200)})
+    with pytest.raises(LayoutError, match="channel 0 is full"):
+        allocate_tracks({"N%d" % index: (0, 0.0, 10.0) for index in range(200)})
 
 
 def test_disjoint_nets_share_a_track_in_either_order():
     from flint_divider.layout import allocate_tracks
-    for spans in ({"A": (0.0, 10.0), "B": (12.0, 20.0)}, {"B": (12.0, 20.0), "A": (0.0, 10.0)}):
-        tracks = allocate_tracks(spans)
+    for requests in ({"A": (0, 0.0, 10.0), "B": (0, 12.0, 20.0)}, {"B": (0, 12.0, 20.0), "A": (0, 0.0, 10.0)}):
+        tracks = allocate_tracks(requests)
         assert tracks["A"] == tracks["B"]
-    tracks = allocate_tracks({"A": (0.0, 10.0), "B": (10.5, 20.0)})
+    tracks = allocate_tracks({"A": (0, 0.0, 10.0), "B": (0, 10.3, 20.0)})
     assert tracks["A"] != tracks["B"]
+
+
+def test_long_nets_take_the_upper_layer_apart():
+    from flint_divider.layout import LONG_NET, allocate_tracks
+    requests = {"A": (1, 0.0, LONG_NET + 1), "B": (1, 5.0, LONG_NET + 6), "C": (1, 0.0, LONG_NET - 1)}
+    tracks = allocate_tracks(requests)
+    assert tracks["A"][2] == tracks["B"][2] == template.UPPER_TRACK_LAYER
+    assert abs(tracks["A"][1] - tracks["B"][1]) > 2 * template.ROUTE_PITCH
+    assert tracks["C"][2] == template.TRACK_LAYER
+
+
+def test_complement_takes_the_farthest_track():
+    from flint_divider.layout import allocate_tracks
+    requests = {"A": (1, 0.0, 30.0), "AN": (1, 0.0, 29.0)}
+    tracks = allocate_tracks(requests, complements=[("A", "AN")])
+    heights = template.track_heights(1, tracks["A"][2])
+    assert {tracks["A"][1], tracks["AN"][1]} == {heights[0], heights[-1]}
+
+
+def test_stub_from_below_puts_its_net_under_the_stub_from_above_in_either_order():
+    from flint_divider.layout import allocate_tracks
+    requests = {"A": (1, 0.0, 5.0), "B": (1, 5.0, 10.0)}
+    for low, high in (("A", "B"), ("B", "A")):
+        stubs = {low: [(5.0, "below")], high: [(5.1, "above")]}
+        tracks = allocate_tracks(requests, stubs=stubs)
+        assert tracks[high][1] - tracks[low][1] > template.ROUTE_PITCH
+
+
+def test_stubs_in_a_cycle_are_refused():
+    from flint_divider.layout import allocate_tracks
+    requests = {"A": (1, 0.0, 10.0), "B": (1, 0.0, 10.0)}
+    stubs = {"A": [(2.0, "below"), (8.0, "above")], "B": [(2.0, "above"), (8.0, "below")]}
+    with pytest.raises(LayoutError, match="cycle"):
+        allocate_tracks(requests, stubs=stubs)
+
+
+def test_upper_track_keeps_clear_of_a_vcc_column():
+    from flint_divider.layout import allocate_tracks
+    top = template.track_heights(1, template.UPPER_TRACK_LAYER)[-1]
+    tracks = allocate_tracks({"A": (1, 0.0, 40.0)}, columns=[(20.0, 0.0)])
+    assert tracks["A"][2] == template.TRACK_LAYER
+    tracks = allocate_tracks({"A": (1, 0.0, 40.0)}, columns=[(20.0, top + 1.0)])
+    assert tracks["A"][2] == template.UPPER_TRACK_LAYER
+
+
+def test_shapes_of_two_nets_too_close_are_refused():
+    from flint_divider.layout import Drawing, spacing_problems
+    from flint_divider.layout.geometry import Box
+    for first, second in (("A", "B"), ("B", "A")):
+        drawing = Drawing("probe")
+        drawing.add("Metal3", Box(0, 0, 0.24, 5), first)
+        drawing.add("Metal3", Box(0.45, 0, 0.69, 5), second)
+        assert spacing_problems(drawing) == []
+        drawing.add("Metal3", Box(0.445, 6, 0.685, 8), first)
+        drawing.add("Metal3", Box(0.24 + 0.205, 6, 0.685, 7), second)
+        assert len(spacing_problems(drawing)) == 1
 
 
 PROBE = textwrap.dedent('''
@@ -174,32 +315,11 @@ def test_resistor_geometry_matches_the_pcell(pcell_report):
         assert head[0] < x < head[2] and head[1] < y < head[3]
 
 
-def test_stack_takes_the_lowest_tracks_in_order():
-    from flint_divider.layout import allocate_tracks
-    spans = {"A": (0.0, 50.0), "B": (0.0, 50.0), "C": (60.0, 70.0)}
-    tracks = allocate_tracks(spans, ["B", "", "A"])
-    assert tracks["B"] < tracks["A"]
-    # an empty track lies between B and A, and C sits above the stack and its guard
-    assert tracks["A"] - tracks["B"] > template.ROUTE_PITCH * 1.5
-    assert tracks["C"] > tracks["A"]
-
-
-def test_image_shares_the_track_of_its_net():
-    from flint_divider.layout import allocate_tracks
-    spans = {"MX": (0.0, 10.0), "SX": (100.0, 110.0), "MY": (2.0, 8.0), "SY": (102.0, 108.0)}
-    tracks = allocate_tracks(spans, images={"MX": "SX", "MY": "SY"})
-    assert tracks["MX"] == tracks["SX"] and tracks["MY"] == tracks["SY"]
-    assert tracks["MX"] != tracks["MY"]
-
-
-def test_stacked_net_that_is_not_routed_is_refused():
-    from flint_divider.layout import allocate_tracks
-    with pytest.raises(LayoutError, match="not routed"):
-        allocate_tracks({"A": (0.0, 1.0)}, ["A", "B"])
-
-
 def test_div2_layout_is_a_translated_pair():
+    from flint_divider.layout import floorplan
     built = design("fd_ecl_div2")
     drawing = plan(built, netlist_devices(built))
-    for net, image in built.images.items():
+    layout = floorplan.plan(built)
+    assert layout.images
+    for net, image in layout.images.items():
         assert drawing.tracks[net] == drawing.tracks[image], net

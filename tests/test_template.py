@@ -11,7 +11,7 @@ from flint_divider.layout import geometry as geo
 from flint_divider.topology import Port
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("fd_ecl_latch", "fd_bias_mirror")
+CELLS = ("fd_ecl_latch", "fd_ecl_div2", "fd_bias_mirror")
 
 
 def design(cell):
@@ -100,6 +100,7 @@ def test_guard_ring(slices, cell):
     emitters = sum(device.nx for device in design(cell).devices if device.model == "npn13G2")
     assert layers["EmWind"].count() == emitters
     assert checks.check_guard_ring(layers["Activ"], layers["pSD"], layers["Metal1"], layers["EmWind"], found.width) == []
+    assert checks.check_ring_rows(layers["Activ"], layers["pSD"]) == []
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -118,6 +119,7 @@ def test_side_keepout(slices, cell):
 # hand-built slice
 
 WIDTH = 20 * template.COLUMN
+RING = template.RING_WIDTH
 PORTS = [
     Port("D", "input", "signal", "left", template.LEVEL_A),
     Port("DN", "input", "signal", "left", template.LEVEL_A),
@@ -163,8 +165,9 @@ def hand_built():
     layers["Metal3"] += region(0, template.VB_RAIL[0], WIDTH, template.VB_RAIL[1])
     found.labels["Metal3"].append(label("VB", WIDTH / 2, sum(template.VB_RAIL) / 2))
 
-    # guard ring with its Metal1 frame and strap to VEE
-    ring = region(0.31, 4.08, WIDTH - 0.31, 30.72) - region(1.09, 4.86, WIDTH - 1.09, 29.94)
+    # guard ring of the lowest row with its Metal1 frame and strap to VEE
+    low, high = template.ROWS[0]
+    ring = region(0.31, low, WIDTH - 0.31, high) - region(1.09, low + RING, WIDTH - 1.09, high - RING)
     layers["Activ"] += ring
     layers["pSD"] += ring
     layers["Metal1"] += ring.sized(-checks.units(geo.TAP_INSET))
@@ -297,14 +300,37 @@ def test_emitter_outside_ring():
 
 def test_ring_open():
     found = hand_built()
-    found.layers["Activ"] -= region(3.0, 29.0, 3.5, 31.0)
+    found.layers["Activ"] -= region(3.0, 13.0, 3.5, 14.5)
     assert ring_check(found) == ["no closed Activ and pSD guard ring"]
 
 
 def test_ring_frame_not_on_vee():
     found = hand_built()
     found.layers["Metal1"] -= region(0, 2.5, 2.0, 4.2)
-    assert ring_check(found) == ["guard ring (0.31, 4.08; 9.29, 30.72): Metal1 frame is not joined to the VEE rail"]
+    assert ring_check(found) == ["guard ring (0.31, 4.08; 9.29, 13.95): Metal1 frame is not joined to the VEE rail"]
+
+
+def test_ring_off_its_row():
+    found = hand_built()
+    for name in ("Activ", "pSD"):
+        found.layers[name] = (found.layers[name] + region(0.31, 13.95, 1.09, 14.0)).merged()
+    assert checks.check_ring_rows(found.layers["Activ"], found.layers["pSD"]) == [
+        "guard ring (0.31, 4.08; 9.29, 14) is not on a device row of the template"]
+
+
+def test_two_rings_in_one_row():
+    low, high = template.ROWS[1]
+    first = region(0.31, low, 9.29, high) - region(1.09, low + RING, 8.51, high - RING)
+    assert checks.check_ring_rows(first, first) == []
+    both = first + region(20, low, 30, high) - region(20.78, low + RING, 29.22, high - RING)
+    problems = checks.check_ring_rows(both, both)
+    assert len(problems) == 1 and problems[0].startswith("device row 1 has a second guard ring")
+
+
+def test_every_row_of_the_latch_has_its_ring(slices):
+    layers = slices["fd_ecl_latch"].layers
+    boxes = sorted((polygon.bbox().bottom, polygon.bbox().top) for polygon in checks.guard_rings(layers["Activ"], layers["pSD"]))
+    assert boxes == [(checks.units(low), checks.units(high)) for low, high in template.ROWS]
 
 
 def test_device_ring_is_not_a_guard():

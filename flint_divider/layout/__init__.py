@@ -476,17 +476,22 @@ def terminal_stack(drawing, terminal):
     via(drawing, "Via2", x, y)
 
 
+def check_supplies(cell, terminals):
+    """Supply terminals that the layout can join: VEE only at a lower resistor head, VB only from below."""
+    for terminal in terminals:
+        if terminal.net == "VEE" and not (terminal.kind == "res" and terminal.pin == "M"):
+            raise LayoutError("%s: %s.%s on VEE must be a lower resistor head" % (cell, terminal.device, terminal.pin))
+        if terminal.net == "VB" and "down" not in directions(terminal):
+            raise LayoutError("%s: %s.%s on VB must reach down to the VB rail" % (cell, terminal.device, terminal.pin))
+
+
 def connect(drawing, terminal, tracks):
     x, y, net = terminal.x, terminal.y, terminal.net
     if net == "VEE":
-        if not (terminal.kind == "res" and terminal.pin == "M"):
-            raise LayoutError("%s: %s.%s on VEE must be a lower resistor head" % (drawing.cell, terminal.device, terminal.pin))
         floor = template.ROWS[terminal.row][0] + RING
         drawing.add("Metal1", Box(x - 0.2, floor - 0.3, x + 0.2, y))
         return
     if net == "VB":
-        if "down" not in directions(terminal):
-            raise LayoutError("%s: %s.%s on VB must reach down to the VB rail" % (drawing.cell, terminal.device, terminal.pin))
         terminal_stack(drawing, terminal)
         vertical(drawing, template.STUB_LAYER, x, template.VB_RAIL[0] + 0.2, y, net)
         return
@@ -692,6 +697,7 @@ def plan(topology, devices):
             pins[port.name].append(pin_column(index, side, width))
     ends = npn_ends(placed, pins)
     terminals = [terminal for item in placed for terminal in terminals_of(topology.cell, item, ends)]
+    check_supplies(topology.cell, terminals)
     reach = defaultdict(list)
     for terminal in terminals:
         if terminal.net not in SUPPLY_NETS + ("VB",):

@@ -290,19 +290,39 @@ def holes(polygon):
     return inner
 
 
-def check_guard_ring(activ, psd, metal1, emitters, width):
-    """Every emitter window inside an outermost ptap1 ring whose Metal1 frame is joined to VEE."""
+def guard_rings(activ, psd):
+    """The outermost closed Activ and pSD rings: every npn13G2 brings its own substrate ring inside one."""
     rings = [polygon for polygon in (activ & psd).merged().each() if polygon.holes()]
-    if not rings:
-        return ["no closed Activ and pSD guard ring"]
-
-    # every npn13G2 brings its own substrate ring, so the guard rings are the outermost ones
     guards = []
     for polygon in rings:
         outer = [other for other in rings if other is not polygon
                  and not db.Region(polygon).inside(holes(other)).is_empty()]
         if not outer:
             guards.append(polygon)
+    return guards
+
+
+def check_ring_rows(activ, psd):
+    """Every guard ring spans exactly one device row of the template, and no row has two."""
+    rows = {(units(low), units(high)): index for index, (low, high) in enumerate(template.ROWS)}
+    problems = []
+    seen = set()
+    for polygon in guard_rings(activ, psd):
+        box = polygon.bbox()
+        index = rows.get((box.bottom, box.top))
+        if index is None:
+            problems.append("guard ring %s is not on a device row of the template" % where(box))
+        elif index in seen:
+            problems.append("device row %d has a second guard ring %s" % (index, where(box)))
+        seen.add(index)
+    return problems
+
+
+def check_guard_ring(activ, psd, metal1, emitters, width):
+    """Every emitter window inside an outermost ptap1 ring whose Metal1 frame is joined to VEE."""
+    guards = guard_rings(activ, psd)
+    if not guards:
+        return ["no closed Activ and pSD guard ring"]
 
     problems = []
     enclosed = db.Region()
@@ -352,6 +372,7 @@ def check_slice(found, ports, cmos=False):
     problems += check_pins(ports, layers[template.PIN_LAYER], found.pins[template.PIN_LAYER],
                            found.labels[template.PIN_LAYER], width)
     problems += check_guard_ring(layers["Activ"], layers["pSD"], layers["Metal1"], layers["EmWind"], width)
+    problems += check_ring_rows(layers["Activ"], layers["pSD"])
     problems += check_nwell(layers["NWell"], cmos)
     problems += check_keepout(layers, width)
     return problems
