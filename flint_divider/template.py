@@ -66,7 +66,7 @@ SIDE_KEEPOUT = 0.31
 # taller for the level-A shift resistors
 RING_WIDTH = 0.78
 ROW_GAP = 0.6
-ROWS = ((4.08, 13.95), (16.83, 26.7), (30.54, 42.12), (46.4, 56.27))
+ROWS = ((4.08, 13.95), (16.83, 26.7), (30.54, 42.12), (44.52, 54.39))
 
 # routing: Metal2 and Metal4 tracks along the channels between rows, Metal3
 # stubs from the terminals to the tracks and to the VB rail, Metal4 columns
@@ -76,7 +76,7 @@ UPPER_TRACK_LAYER = "Metal4"
 STUB_LAYER = "Metal3"
 SUPPLY_LAYER = "Metal4"
 ROUTE_PITCH = 0.48
-ROUTE_WIDTH = 0.24
+ROUTE_WIDTH = 0.2
 METAL_SPACE = 0.21
 
 # a channel's track centres reach over the ring of the row below by this much
@@ -84,7 +84,7 @@ METAL_SPACE = 0.21
 # upper layer reaches further down over the row below, which has no Metal4
 CHANNEL_BELOW = 0.78
 CHANNEL_ABOVE = 1.08
-UPPER_BELOW = 2.7
+UPPER_BELOW = 4.5
 
 # level plan constants of the current-mode cells: the drop across every tail
 # and sink emitter resistor, from a level-A follower's emitter to its sink, and

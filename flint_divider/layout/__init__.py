@@ -178,7 +178,7 @@ def place_group(rows, left, core):
     """Rows of one group, each centred on the group's axis; devices stand on their row's floor.
 
     A row without an npn13G2 has no guard ring, so its resistors may stand as
-    high as the floor of the next ringed row.
+    high as the floor of the next ringed row, and never into the pin tracks.
     """
     axis = left + core / 2
     rings = ringed(rows)
@@ -191,7 +191,7 @@ def place_group(rows, left, core):
             ceiling = template.ROWS[index][1] - RING - 0.5
         else:
             ceiling = min([template.ROWS[above][0] - 0.5 for above in rings if above > index],
-                          default=template.VDD_BAND[0] - 0.5)
+                          default=min(template.pin_heights()) - template.PIN_WIDTH / 2 - 1.0)
         x = axis - row_width(row) / 2
         for device in row:
             x1, y1, x2, y2 = outline(device)
@@ -335,6 +335,13 @@ def vertical_order(entries, images):
     return pairs
 
 
+def under_strap(slot):
+    """Whether a track on the upper layer lies under the VCC strap, which adds to its capacitance."""
+    _, height, layer = slot
+    low = template.VCC_RAIL[1] - template.STRAP_WIDTH
+    return layer == template.UPPER_TRACK_LAYER and height + WIDTH / 2 > low
+
+
 def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=None, columns=(), levels=None):
     """Track of each net: its channel, height and layer.
 
@@ -349,7 +356,7 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
     layer, and columns lists (x, lowest y) of the upper layer's columns to
     VCC, which its tracks must not cross. levels maps a net to the (x, y) of
     its terminals; among the fitting heights a net takes the one with the
-    shortest stubs.
+    shortest stubs, out from under the VCC strap where it can.
     """
     images = images or {}
     levels = levels or {}
@@ -384,7 +391,7 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
             if layer == template.UPPER_TRACK_LAYER and any(
                     low - SPACE - WIDTH < x < high + SPACE + WIDTH and height > y - SPACE - WIDTH for x, y in columns):
                 return False
-            reach = 2 if rule == "clear" else 1
+            reach = 3 if rule == "clear" else 1
             for step in range(-reach, reach + 1):
                 if step == 0:
                     continue
@@ -436,10 +443,11 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
                   and overlaps(requests[other][1:], (low, high))]
 
         def stub_length(slot):
-            return (sum(abs(slot[1] - y) for _, y in levels.get(net, ())), slot[1])
+            return (under_strap(slot), sum(abs(slot[1] - y) for _, y in levels.get(net, ())), slot[1])
 
         def distance(slot):
-            return min(abs(slot[1] - other[1]) + (LAYER_APART if slot[2] != other[2] else 0.0) for other in rivals)
+            return (not under_strap(slot),
+                    min(abs(slot[1] - other[1]) + (LAYER_APART if slot[2] != other[2] else 0.0) for other in rivals))
 
         choice = None
         rules = ("clear", "alone", "apart", "any") if high - low >= LONG_NET else ("alone", "apart", "any")
@@ -509,6 +517,30 @@ def connect(drawing, terminal, tracks):
     via(drawing, TRACK_VIA[layer], x, height, net)
 
 
+def pin_slots(ports):
+    """Column slot of each edge port: the complements come after every true port, and never next to their own."""
+    trues = [port for port in ports if not is_complement(port, ports)]
+    apart = max(len(trues), 2)
+    slots = {}
+    for index, port in enumerate(trues):
+        slots[port.name] = index
+        complement = port.name + "N"
+        if any(other.name == complement for other in ports):
+            slots[complement] = index + apart
+    if len(slots) != len(ports):
+        raise LayoutError("edge ports %s do not come in true and complement pairs" % ", ".join(port.name for port in ports))
+    return slots
+
+
+def is_complement(port, ports):
+    return port.name.endswith("N") and any(other.name == port.name[:-1] for other in ports)
+
+
+def edge_pairs(ports):
+    names = {port.name for port in ports}
+    return sorted({(port.name, port.name + "N") for port in ports if port.name + "N" in names})
+
+
 def pin_column(index, edge, width):
     offset = template.PIN_LENGTH - 0.3 + index * PIN_PITCH
     return offset if edge == "left" else template.snap(width - offset)
@@ -516,7 +548,9 @@ def pin_column(index, edge, width):
 
 def edge_pins(drawing, ports, edge, width, tracks):
     """Metal2 pin stubs on the edge, each joined to its net's track by a Metal3 column."""
-    for index, port in enumerate(ports):
+    slots = pin_slots(ports)
+    for port in ports:
+        index = slots[port.name]
         y = track_y(port)
         x = pin_column(index, edge, width)
         reach = template.PIN_LENGTH + index * PIN_PITCH
@@ -665,6 +699,8 @@ def plan(topology, devices):
     layout = floorplan.plan(topology)
     left_ports = edge_ports(topology, "left")
     right_ports = edge_ports(topology, "right")
+    slots = {side: pin_slots(ports) for side, ports in (("left", left_ports), ("right", right_ports))}
+    columns_used = {side: max(found.values(), default=-1) + 1 for side, found in slots.items()}
 
     # groups side by side between the pin columns, each as wide as its widest row
     groups = [group_rows(topology.cell, group, by_name) for group in layout.groups]
@@ -675,8 +711,8 @@ def plan(topology, devices):
     if len(used) != len(set(used)):
         raise LayoutError("%s: the floorplan places a device twice" % topology.cell)
     edge = template.SIDE_KEEPOUT + geo.TAP_PSD_OVERHANG + RING + RING_MARGIN
-    start = max(template.PIN_LENGTH + len(left_ports) * PIN_PITCH + PIN_MARGIN, edge)
-    end = max(template.PIN_LENGTH + len(right_ports) * PIN_PITCH + PIN_MARGIN, edge)
+    start = max(template.PIN_LENGTH + columns_used["left"] * PIN_PITCH + PIN_MARGIN, edge)
+    end = max(template.PIN_LENGTH + columns_used["right"] * PIN_PITCH + PIN_MARGIN, edge)
     core = max(row_width(row) for rows in groups for row in rows)
     placed = []
     x = start
@@ -693,8 +729,8 @@ def plan(topology, devices):
     # a channel for each net, then a track in it
     pins = defaultdict(list)
     for side, ports in (("left", left_ports), ("right", right_ports)):
-        for index, port in enumerate(ports):
-            pins[port.name].append(pin_column(index, side, width))
+        for port in ports:
+            pins[port.name].append(pin_column(slots[side][port.name], side, width))
     ends = npn_ends(placed, pins)
     terminals = [terminal for item in placed for terminal in terminals_of(topology.cell, item, ends)]
     check_supplies(topology.cell, terminals)
@@ -702,14 +738,12 @@ def plan(topology, devices):
     for terminal in terminals:
         if terminal.net not in SUPPLY_NETS + ("VB",):
             reach[terminal.net].append(terminal)
-    edge_of = {}
     for side, ports in (("left", left_ports), ("right", right_ports)):
-        for index, port in enumerate(ports):
+        for port in ports:
             if port.name not in reach:
                 raise LayoutError("%s: port %s reaches no device" % (topology.cell, port.name))
-            reach[port.name].append(Terminal("", "pin", port.name, pin_column(index, side, width), track_y(port),
-                                             "pin", None))
-            edge_of[port.name] = (side, index)
+            reach[port.name].append(Terminal("", "pin", port.name, pin_column(slots[side][port.name], side, width),
+                                             track_y(port), "pin", None))
     for net, found in reach.items():
         if len(found) < 2:
             raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
@@ -721,18 +755,29 @@ def plan(topology, devices):
         channels[net] = choose_channel(net, found, layout.channels)
         if net in layout.images:
             channels[layout.images[net]] = channels[net]
-    requests = {net: (channels[net], min(t.x for t in found), max(t.x for t in found)) for net, found in reach.items()}
+    spans = {net: (min(t.x for t in found), max(t.x for t in found)) for net, found in reach.items()}
 
-    # a port's track keeps clear of the pin stubs beyond its own column, and
-    # every track keeps clear of the feed-throughs
-    feeds = [track_y(port) for port in topology.ports if port.feed]
+    # the two nets of a pair on a slice edge are not mirror images, because
+    # both leave at one edge, so each takes the span of the pair
+    for first, second in edge_pairs(left_ports + right_ports):
+        low = min(spans[first][0], spans[second][0])
+        high = max(spans[first][1], spans[second][1])
+        spans[first] = spans[second] = (low, high)
+    requests = {net: (channels[net],) + spans[net] for net in reach}
+
+    # the pin stubs of an edge reach in by their column slots, so a Metal2
+    # track that comes that near an edge keeps clear of every pin height of
+    # that edge but its own port's; away from the edges a pin height is
+    # channel space like any other
+    own = {port.name: track_y(port) for port in left_ports + right_ports}
+    zone = {side: template.PIN_LENGTH + columns_used[side] * PIN_PITCH + SPACE + WIDTH for side in columns_used}
     blocked = {}
-    for net in requests:
-        heights = list(feeds)
-        if net in edge_of:
-            side, index = edge_of[net]
-            ports = left_ports if side == "left" else right_ports
-            heights += [track_y(port) for other, port in enumerate(ports) if other > index]
+    for net, (_, low, high) in requests.items():
+        heights = [track_y(port) for port in topology.ports if port.feed]
+        for side, ports, near in (("left", left_ports, low < zone["left"]),
+                                  ("right", right_ports, high > width - zone["right"])):
+            if near:
+                heights += [track_y(port) for port in ports if port.name != net and track_y(port) != own.get(net)]
         blocked[net] = heights
     stubs = {net: [(t.x, "below" if t.y < channel_mid(channels[net]) else "above") for t in found if t.kind != "pin"]
              for net, found in reach.items()}

@@ -1,14 +1,14 @@
 from dataclasses import dataclass, field
 
 # rows of one latch, bottom to top, left to right: the tail and the sinks on
-# VB, the clock pair, the data pair with the level-B followers and the shift
-# resistors, the hold pair with the level-A followers and the loads between
-# them on the collector nodes; the halves are mirror images, so the side-2
-# devices stand on the left
+# VB, the clock pair, the data pair with the shift resistors and the level-B
+# followers, the hold pair with the level-A followers, the loads between them
+# on the collector nodes and the collector resistors; the halves are mirror
+# images, so the side-2 devices stand on the left
 LATCH = (
     ("QSG2", "REG2", "QSF2", "REF2", "QT", "RT", "REF1", "QSF1", "REG1", "QSG1"),
     ("QC1", "QC2"),
-    ("RF2", "RG2", "QG2", "QD1", "QD2", "QG1", "RG1", "RF1"),
+    ("QG2", "RG2", "RF2", "QD1", "QD2", "RF1", "RG1", "QG1"),
     ("RC2", "QF2", "RL2", "QH1", "QH2", "RL1", "QF1", "RC1"),
 )
 
