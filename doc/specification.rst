@@ -992,6 +992,26 @@ cores with ``taskset``), ``make char`` took 8.5 minutes, the searches of
 fd_ecl_chain4 being the longest runs, and a run with six workers gave the
 same tables to the last digit.
 
+Before any run, ``flint-divider char`` reads the wiring of every signal net of
+every cell that it characterises from build/extracted/CELL.spice. It fails
+when a net carries more than 30 fF (WIRING_LIMIT in
+flint_divider/characterise.py), and the message names every such net with its
+cell and wiring, each cell's worst net first. The layout of this tree fails the
+check, with nets of up to 161 fF in fd_ecl_div2 and 254 fF in fd_ecl_chain4,
+so ``make char`` stops there. The committed tables and datasheets were written
+by a run with the limit lifted.
+
+Each divider's maximum toggle rate is also searched on its committed
+schematic netlists, into build/char_schematic, and the table gives it as
+toggle_schematic_ghz beside the extracted toggle_max_ghz. Only the search is
+run there. Every transient runs with ngspice's KLU solver, which ran the
+extracted count run of fd_ecl_chain4 at 5 GHz (tt) in 8.3 s against 21.5 s
+with the default solver, on the same time points and within 10 pV, and the
+tables were the same to the last digit. On two cores of the development
+machine (``taskset -c 0,1``, ``--jobs 2``), with the schematic searches, the
+char stage took 309 s and 341 s in two runs, against 621 s before the solver
+was changed. Extraction and the datasheets took another 25 s.
+
 .. list-table::
    :header-rows: 1
 
@@ -1015,16 +1035,18 @@ same tables to the last digit.
        divides when the edge count over 16 output cycles after 2 ns (8 for
        fd_ecl_chain4) gives exactly the ratio and the period agrees within
        1 %. Both ends of the window are run, and the search fails when the
-       bottom does not divide or the top does.
+       bottom does not divide or the top does. The same search on the
+       schematic netlists gives toggle_schematic_ghz.
    * - ripple and imbalance
      - the sine run of the div2 bench (section "Supply ripple").
    * - VB and reference current
      - the operating point of the bias bench, VB loaded by vb_loads tails.
    * - wiring
-     - the datasheet's five largest signal nets, from the capacitors that
-       signoff's extraction writes into build/extracted/CELL.spice. Each
-       capacitor counts on both of its nets, and the signal nets are those
-       that reach a device, less VCC, VEE and VB. No bound is set on them yet.
+     - the capacitors that signoff's extraction writes into
+       build/extracted/CELL.spice. Each capacitor counts on both of its nets,
+       and the signal nets are those that reach a device, less VCC, VEE and
+       VB. The datasheet lists the five largest, and for a divider
+       ``flint-divider char`` writes them to cells/CELL/CELL_wiring.csv.
 
 Second looks
 ------------
@@ -1059,6 +1081,15 @@ second simulation.
        schematic netlists, its median delay from the waveform against
        ngspice's own trig and targ measures on the same deck.
      - within 0.5 ps.
+   * - wiring
+     - test_wiring_table_against_a_hand_sum: the wiring table of a small
+       netlist against the sum of the Cw capacitors on its net IN.
+     - 13 fF by hand (2 fF, 10 fF and 1 fF), 13.00 in the table.
+   * - schematic toggle rate
+     - ``flint-divider char fd_ecl_div2 --schematic``, the full measurement
+       on the schematic netlists, against toggle_schematic_ghz of
+       ``make char``.
+     - 12.75 GHz at tt and 8.00 GHz at ss from both.
    * - maximum toggle rate
      - ``flint-divider char fd_ecl_div2 fd_ecl_chain4 --confirm``: runs at the
        committed rate and one step above it, each with 32 output cycles (16
@@ -1136,4 +1167,5 @@ schematic beside the extracted layout as follows.
 
 The extracted divider reaches 39 % of its schematic's toggle rate at tt and
 44 % at ss, and the datasheet's wiring table shows why: its level-A nets carry
-about 155 fF to 161 fF of wiring each.
+about 155 fF to 161 fF of wiring each. fd_ecl_chain4 reaches 37 % of its
+schematic's 12.25 GHz at tt and 26 % of 6.75 GHz at ss.

@@ -70,7 +70,7 @@ def publish(paths, update):
     for path in paths:
         print("wrote %s" % path)
         if update:
-            target = Path("cells") / path.stem / path.name
+            target = Path("cells") / path.parent.name / path.name
             target.write_text(path.read_text())
             print("updated %s" % target)
 

@@ -50,8 +50,6 @@ MASTER_LEVEL_B = ("The master's level-B stage (the devices marked with a note) d
                   "image of the slave's, so that both half periods load VCC alike. Whether the imbalance row needs it "
                   "has not been measured yet.")
 
-WIRING_ROWS = 5
-
 FIGURES = {
     "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
     "tail_ua": ("tail current (uA)", "mean V(NT) over the extracted tail emitter resistor at the corner"),
@@ -123,12 +121,7 @@ def headroom_rows(report):
 
 def method(name, kind):
     if name == "toggle_max_ghz":
-        low, high = characterise.WINDOW
-        return ("bisection from %g to %g GHz in %d steps (%.2f GHz), square input of %g ps edges (a quarter "
-                "period above %g GHz), exact ratio over %d output cycles after %g ns"
-                % (low / 1e9, high / 1e9, characterise.SEARCH_STEPS, (high - low) / 2 ** characterise.SEARCH_STEPS / 1e9,
-                   characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9, characterise.OUTPUT_CYCLES[kind],
-                   characterise.SETTLE * 1e9))
+        return "highest input rate with the exact divide ratio (section Toggle rate)"
     if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
         bench = characterise.bench("divider")
         return ("the div2 bench's sine run: %g GHz, %g mV each side at level B, %d cycles after %g ns, %g ps step"
@@ -149,6 +142,8 @@ def measured_rows(kind, rows):
     by_corner = {row["corner"]: row for row in rows}
     lines = []
     for name in characterise.FIGURES[kind]:
+        if name == "toggle_schematic_ghz":
+            continue
         label = FIGURES[name][0]
         values = []
         for corner in ("tt", "ss"):
@@ -158,6 +153,32 @@ def measured_rows(kind, rows):
             values.append(characterise.FORMATS[name] % value)
         lines.append([label] + values + [method(name, kind)])
     return lines
+
+
+def toggle_lines(cell, design, rows):
+    """The search of the toggle rate and its result on the schematic and extracted netlists, side by side."""
+    low, high = characterise.WINDOW
+    steps = characterise.SEARCH_STEPS
+    sources = characterise.netlist_sources(cell, design, "build", schematic=True)
+    names = [str(path.relative_to(parameter_sets.PROJECT)) for path in sources]
+    listed = " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+    lines = heading("Toggle rate", "=")
+    lines += ["The maximum toggle rate is the highest input rate at which the output divides by exactly %d. It is "
+              "found by bisection from %g to %g GHz in %d steps, to %.2f GHz. The input is a square wave with %g ps "
+              "edges (a quarter period above %g GHz), and a rate divides when the edge count over %d output cycles "
+              "after %g ns gives exactly the ratio. The same search is run on build/extracted/%s.spice and on the "
+              "committed schematic netlists, which carry no wiring: %s."
+              % (characterise.RATIOS[design.kind], low / 1e9, high / 1e9, steps, (high - low) / 2 ** steps / 1e9,
+                 characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9, characterise.OUTPUT_CYCLES[design.kind],
+                 characterise.SETTLE * 1e9, cell, listed), ""]
+    table_rows = []
+    for row in rows:
+        schematic, extracted = row["toggle_schematic_ghz"], row["toggle_max_ghz"]
+        if schematic is None or extracted is None:
+            raise characterise.CharacteriseError("the table has no toggle rates at %s" % row["corner"])
+        table_rows.append([row["corner"], "%.2f" % schematic, "%.2f" % extracted, "%.2f" % (extracted / schematic)])
+    lines += table(["corner", "schematic (GHz)", "extracted (GHz)", "extracted / schematic"], table_rows)
+    return lines + [""]
 
 
 def document(cell, table_path, build_root="build"):
@@ -212,7 +233,8 @@ def document(cell, table_path, build_root="build"):
     nets = characterise.wiring(Path(build_root) / "extracted" / (cell + ".spice"))
     lines += ["Wiring capacitance of the five largest of the %d signal nets, from build/extracted/%s.spice. "
               "Each extracted capacitor counts on both of its nets." % (len(nets), cell), ""]
-    lines += table(["net", "wiring (fF)"], [[net, "%.1f" % (farads * 1e15)] for net, farads in nets[:WIRING_ROWS]])
+    largest = nets[:characterise.WIRING_ROWS]
+    lines += table(["net", "wiring (fF)"], [[net, "%.1f" % (farads * 1e15)] for net, farads in largest])
     lines += [""]
 
     lines += heading("Measured", "=")
@@ -228,6 +250,8 @@ def document(cell, table_path, build_root="build"):
         lines += ["The testbench feeds VCC of the whole cell, so the supply current includes every bias branch "
                   "that the cell holds.", ""]
     lines += table(["figure", "tt", "ss", "method"], measured_rows(design.kind, rows)) + [""]
+    if design.kind in characterise.RATIOS:
+        lines += toggle_lines(cell, design, rows)
     return "\n".join(lines)
 
 

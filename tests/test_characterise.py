@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from flint_divider import characterise, datasheet, headroom, measure, params, spice, topology
+from flint_divider import characterise, cli, datasheet, headroom, measure, params, spice, topology
 from flint_divider.headroom import Condition, DeviceReport, Report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,7 +23,7 @@ def test_table_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("garbled_value", "0.25S2"), ("short_row", "13 fields"), ("no_generator", "generator"),
+    ("garbled_value", "0.25S2"), ("short_row", "14 fields"), ("no_generator", "generator"),
     ("wrong_columns", "columns"), ("no_ss", "tt and ss"), ("empty", "generator"), ("missing", "cannot read")])
 def test_garbled_table_fails(case, words):
     with pytest.raises(characterise.CharacteriseError, match=words):
@@ -147,12 +147,15 @@ def test_divide_check_that_cannot_run_fails(divider_job, monkeypatch, error):
 
 # the whole run
 
+WIRING = ROOT / "tests" / "cases" / "wiring"
+
+
 @pytest.fixture
 def extracted(tmp_path):
     folder = tmp_path / "extracted"
     folder.mkdir()
-    for cell in ("fd_ecl_latch", "fd_bias_mirror"):
-        (folder / (cell + ".spice")).write_text("* %s\n" % cell)
+    for cell in ("fd_ecl_latch", "fd_bias_mirror", "fd_ecl_div2"):
+        (folder / (cell + ".spice")).write_text((WIRING / "extracted" / "under_limit.spice").read_text())
     return tmp_path
 
 
@@ -179,6 +182,47 @@ def test_missing_netlist_fails(tmp_path):
         characterise.characterise(["fd_ecl_latch"], tmp_path, 1)
 
 
+DIVIDER_FIGURES = {"swing_v": 0.25, "tail_ua": 260.0, "delay_ps": 120.0, "toggle_max_ghz": 5.0, "itotal_ma": 2.6,
+                   "power_mw": 8.6, "ripple_pct": 5.0, "ripple_ua": 150.0, "imbalance_pct": 0.4}
+
+
+def test_schematic_toggle_rate_lies_beside_the_extracted_one(extracted, monkeypatch):
+    searched = []
+
+    def search(job):
+        searched.append(job)
+        return 12.75 if job.corner.name == "tt" else 8.0
+
+    monkeypatch.setitem(characterise.RUNS, "ecl_div2", (lambda job: dict(DIVIDER_FIGURES),))
+    monkeypatch.setattr(characterise, "toggle_rate", search)
+    tables = characterise.characterise(["fd_ecl_div2"], extracted, 1)
+    assert [(row["toggle_max_ghz"], row["toggle_schematic_ghz"]) for row in tables["fd_ecl_div2"]] == \
+        [(5.0, 12.75), (5.0, 8.0)]
+
+    # the search runs on the committed schematic netlists, in a folder of its own
+    committed = (ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice").read_text()
+    assert all(job.folder.parent.parent.name == "char_schematic" for job in searched)
+    assert all(committed in job.netlist.read_text() for job in searched)
+
+
+def test_failed_schematic_search_fails_the_characterisation(extracted, monkeypatch):
+    def search(job):
+        raise measure.MeasureError("the divider does not divide at 1e+09 Hz, the bottom of the window")
+
+    monkeypatch.setitem(characterise.RUNS, "ecl_div2", (lambda job: dict(DIVIDER_FIGURES),))
+    monkeypatch.setattr(characterise, "toggle_rate", search)
+    with pytest.raises(characterise.CharacteriseError, match="at (tt|ss), schematic_toggle_run: the divider does not"):
+        characterise.characterise(["fd_ecl_div2"], extracted, 1)
+
+
+def test_schematic_run_needs_no_extraction(tmp_path, monkeypatch):
+    monkeypatch.setitem(characterise.RUNS, "ecl_div2", (lambda job: dict(DIVIDER_FIGURES),))
+    tables = characterise.characterise(["fd_ecl_div2"], tmp_path, 1, schematic=True)
+    assert all("toggle_schematic_ghz" not in row for row in tables["fd_ecl_div2"])
+    text = characterise.table_text("fd_ecl_div2", tables["fd_ecl_div2"], "cells/fd_ecl_div2/fd_ecl_div2.spice")
+    assert text.splitlines()[2].startswith("tt,3.300,27,0.2500,260.0,120.0,5.00,,2.600")
+
+
 # the datasheet
 
 def report_entry(name, role, vce_max, vce_min):
@@ -203,6 +247,22 @@ def test_every_committed_device_has_a_reason():
         design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
         rows = datasheet.device_rows(design)
         assert sum(len(row[0].split(", ")) for row in rows) == len(design.devices)
+
+
+def test_toggle_rates_side_by_side(monkeypatch):
+    design = topology.build(params.load(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.yaml"))
+    rows = [{"corner": "tt", "toggle_max_ghz": 5.0, "toggle_schematic_ghz": 12.75},
+            {"corner": "ss", "toggle_max_ghz": 3.5, "toggle_schematic_ghz": 8.0}]
+    monkeypatch.setattr(characterise, "EDGE", 15e-12)
+    monkeypatch.setattr(characterise, "SEARCH_STEPS", 6)
+    lines = datasheet.toggle_lines("fd_ecl_div2", design, rows)
+    assert "from 1 to 33 GHz in 6 steps, to 0.50 GHz" in lines[3] and "15 ps edges" in lines[3]
+    assert lines[3].endswith("cells/fd_ecl_div2/fd_ecl_div2.spice and cells/fd_bias_mirror/fd_bias_mirror.spice.")
+    assert [line.split() for line in lines[8:10]] == [["tt", "12.75", "5.00", "0.39"], ["ss", "8.00", "3.50", "0.44"]]
+
+    rows[1]["toggle_schematic_ghz"] = None
+    with pytest.raises(characterise.CharacteriseError, match="no toggle rates at ss"):
+        datasheet.toggle_lines("fd_ecl_div2", design, rows)
 
 
 def test_device_without_a_reason_fails():
@@ -311,6 +371,80 @@ def test_garbled_wiring_fails(tmp_path, text, words):
         characterise.wiring(netlist)
     with pytest.raises(characterise.CharacteriseError, match="cannot read"):
         characterise.wiring(tmp_path / "missing.spice")
+
+
+def test_wiring_table_against_a_hand_sum():
+    text = characterise.wiring_text("fd_test_pair", characterise.wiring(CASES / "wiring.spice"))
+
+    # in: Cw0 2 fF + Cw1 10 fF + Cw5 1 fF
+    assert text == ("# generated by flint-divider char from build/extracted/fd_test_pair.spice; do not edit\n"
+                    "net,wiring_ff\nin,13.00\nnc,3.50\nout,3.50\nne,0.00\n")
+
+
+def test_wiring_table_keeps_the_five_largest(tmp_path):
+    netlist = tmp_path / "six.spice"
+    nets = ["n%d" % index for index in range(6)]
+    lines = ["X%d %s VEE VEE npn13G2 Nx=1" % (index, net) for index, net in enumerate(nets)]
+    lines += ["Cw%d %s VEE %df" % (index, net, index + 1) for index, net in enumerate(nets)]
+    netlist.write_text("\n".join(lines) + "\n")
+    rows = characterise.wiring_text("six", characterise.wiring(netlist)).splitlines()[2:]
+    assert rows == ["n5,6.00", "n4,5.00", "n3,4.00", "n2,3.00", "n1,2.00"]
+
+
+def test_wiring_table_is_written_for_dividers_only(extracted):
+    rows = [dict(DIVIDER_FIGURES, corner=corner, vcc_v=3.3, temp_c=27.0, toggle_schematic_ghz=12.0)
+            for corner in ("tt", "ss")]
+    written = characterise.write_tables({"fd_ecl_div2": rows, "fd_ecl_latch": rows}, extracted)
+    assert [path.name for path in written] == ["fd_ecl_div2.csv", "fd_ecl_div2_wiring.csv", "fd_ecl_latch.csv"]
+    assert written[1].read_text().splitlines()[2:] == ["a,12.00", "b,4.50"]
+
+
+# the wiring limit
+
+def test_wiring_at_the_limit_passes():
+    characterise.check_wiring(["at_limit", "under_limit"], WIRING)
+    assert dict(characterise.wiring(WIRING / "extracted" / "at_limit.spice"))["a"] == \
+        pytest.approx(characterise.WIRING_LIMIT)
+
+
+def test_wiring_past_the_limit_fails():
+    with pytest.raises(characterise.CharacteriseError, match="past_limit: a 30.01 fF$"):
+        characterise.check_wiring(["under_limit", "past_limit"], WIRING)
+
+
+@pytest.mark.parametrize("cell", ["two_over", "two_over_swapped"])
+def test_wiring_names_every_net_over_the_limit_worst_first(cell):
+    with pytest.raises(characterise.CharacteriseError) as failure:
+        characterise.check_wiring([cell], WIRING)
+    assert str(failure.value).endswith("%s: a 45.00 fF, b 32.00 fF" % cell)
+
+
+def test_wiring_names_every_cell_over_the_limit():
+    with pytest.raises(characterise.CharacteriseError) as failure:
+        characterise.check_wiring(["two_over", "at_limit", "past_limit"], WIRING)
+    assert str(failure.value) == ("signal nets above the wiring limit of 30 fF, two_over: a 45.00 fF, b 32.00 fF; "
+                                  "past_limit: a 30.01 fF")
+
+
+@pytest.mark.parametrize("cell, words", [("garbled", "1O.5f is no capacitance"), ("absent", "signoff extract")])
+def test_wiring_that_cannot_be_read_fails(cell, words):
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.check_wiring(["under_limit", cell], WIRING)
+
+
+def test_heavy_wiring_fails_the_characterisation_before_any_run(extracted, monkeypatch, capsys):
+    heavy = (WIRING / "extracted" / "two_over.spice").read_text()
+    (extracted / "extracted" / "fd_ecl_latch.spice").write_text(heavy)
+    started = []
+    monkeypatch.setitem(characterise.RUNS, "ecl_latch", (started.append,))
+    with pytest.raises(characterise.CharacteriseError, match="fd_ecl_latch: a 45.00 fF, b 32.00 fF"):
+        characterise.characterise(["fd_ecl_latch"], extracted, 1)
+    assert not started
+
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["char", "--build", str(extracted), "--jobs", "1", "fd_ecl_latch"]) == 1
+    assert "fd_ecl_latch: a 45.00 fF, b 32.00 fF" in capsys.readouterr().err
+    assert not started
 
 
 def test_schematic_netlists_hold_every_slice():
