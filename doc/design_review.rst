@@ -254,3 +254,134 @@ placement work.
        check. The stage is timed in CI.
      - test_clock_steps_from_2_to_10_ghz_with_data_edges_in_both_phases, and
        the signoff stage time that the CI log prints.
+
+Round 3
+=======
+
+The third round was held on the four-row placement, by one reviewer with no
+part in it, who had the Specification and the layout writer at commit 2bdeb3c
+(whose layouts are geometrically the same as those of ce248b4). The reviewer
+built and extracted every cell, ran signoff's drc, lvs, pex and lef checks,
+``tools/abut_drc.py``, an abutment probe of every pair of the four slices in
+four orientations, ``flint-divider char fd_ecl_div2`` on the extracted and the
+schematic netlists, and probes of the wiring, rings, pin columns and a
+longer RREF. The fixes below were made after the review, and the figures in
+the fix column come from the layout of this change, with the wiring from
+``signoff extract``. The reviewer did not run the signoff spec benches,
+antenna or density rules, vertical abutment or a CMOS neighbour. Findings 18
+and 19 of round 2 are taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - Round 2: a toggle-rate rule of 80 % on a coarse grid of rates lets a
+       slow layout pass.
+     - serious
+     - Rates are found by bisection to 0.25 GHz on the stated window and edge
+       time, on the extracted and the schematic netlists, and the goal is
+       85 %.
+     - The search tests in tests/test_measure.py, the toggle_schematic_ghz
+       column of the measured table and the datasheet's ratio, and
+       test_extracted_divider_reaches_the_toggle_goal, a listed miss (21).
+   * - 19
+     - Round 2: a follower at 0.25 mA slews a 0.109 V edge into 160 fF in
+       about 70 ps.
+     - serious
+     - Every signal net of every slice carries at most 30 fF of extracted
+       wiring.
+     - The characteriser's wiring check (WIRING_LIMIT), which fails
+       ``make char`` past 30 fF, with its tests in tests/test_characterise.py.
+       The largest net of fd_ecl_div2 carries 20.6 fF.
+   * - 21
+     - The extracted fd_ecl_div2 reached 10.75 GHz at tt and 6.75 GHz at ss,
+       against 12.75 and 8.00 GHz on its schematic (84.3 % and 84.4 %). A
+       finer search of the reviewer gave 83.3 % and 84.5 %.
+     - serious
+     - Open. Stub lengths, track heights and layers were changed in several
+       steps after the review, and the level-A nets fell from 24.4 to 20.6
+       fF, without moving either rate by a search step. Halving the wiring of
+       the collector or emitter nets, or cutting the level-A nets by 30 %, in
+       a copy of the extracted netlist divided at the next step at both
+       corners. Much of what is left lies in the devices' own bars and
+       emitter strips.
+     - test_extracted_divider_reaches_the_toggle_goal (a listed miss) and the
+       reason of div2_count_10g on signoff/pending.
+   * - 22
+     - The complementary nets of a pair on a slice edge were not mirror
+       images, because both leave at one edge. In fd_ecl_latch QBN ran
+       71.2 um against 9.6 um for QB (11.0 against 8.1 fF).
+     - serious
+     - The two nets of an edge pair take the same span, and a complement
+       takes the track farthest from its net, out from under the VCC strap.
+       fd_ecl_latch now carries 14.3 and 14.7 fF on Q and QN, 10.5 and 12.4 fF
+       on QB and QBN, and fd_ecl_div2 20.6 and 20.5 fF on Q and QN.
+     - test_edge_pairs_have_equal_tracks.
+   * - 23
+     - No violation. The slave is the master shifted by one group width, and
+       each slave net was within 0.3 fF of its master net. Imbalance 0.09 % at
+       tt and 0.10 % at ss, ripple 5.5 %.
+     - none
+     - None needed.
+     - test_div2_slave_is_the_master_translated, and the div2_imbalance and
+       div2_ripple rows.
+   * - 24
+     - CK, QN, MQN, CKN and Q still ran 100 to 117 um of the 153.6 um slice,
+       as the feedback and the clock must. Every net of every slice stayed
+       under 30 fF, but in an array of fd_bias_mirror, fd_ecl_div2 and
+       fd_ecl_latch that the reviewer built, the net between two slices
+       reached 30.6 fF.
+     - minor
+     - The 30 fF bound is per slice, as the placement asks. The net at a
+       junction of two slices holds the wiring of both, and no bound is set
+       on it.
+     - The wiring check on every slice and on fd_ecl_chain4.
+   * - 25
+     - The CK and CKN pin columns ran 0.72 um apart for 11.9 um in
+       fd_ecl_div2 (1.60 fF between them), and D and DN for 9.0 um.
+     - minor
+     - The true ports of an edge take the first columns and each complement
+       stands two or more columns from its own.
+     - test_complement_pin_columns_are_apart.
+   * - 26
+     - No violation. ``tools/abut_drc.py`` found none, nor did every pair of
+       the four slices in four orientations (64 rows), except the kit's
+       chip-wide count of 4000 emitters, which the probe's 128 slices exceed.
+     - none
+     - None needed. The pairs other than fd_ecl_latch with itself are not in
+       ``make abut``.
+     - ``make abut`` (fd_ecl_latch only).
+   * - 27
+     - The Metal2 VDD band lay over the HBTs of the fourth row, coupling up
+       to 0.67 fF into nets.
+     - minor
+     - The fourth row moved down to 44.52 to 54.39 um, so the band lies over
+       its ring only.
+     - test_no_device_under_the_vdd_band.
+   * - 28
+     - A bias mirror at 0.15 mA built DRC-clean with RREF under all six
+       feed-throughs.
+     - minor
+     - A row without a ring stops 1 um below the lowest pin track, so a
+       longer RREF is refused. Folding it is not built.
+     - test_reference_resistor_stops_below_the_pin_tracks.
+   * - 29
+     - Inner nets of fd_ecl_div2 (MKC2, SKC2) lay on Metal2 0.04 um from the
+       height of the CK pin track, inside the slice.
+     - minor
+     - Within reach of the pin stubs of an edge no Metal2 track takes the pin
+       height of another port. Away from the edges a pin height is ordinary
+       channel space, because the pin tracks exist only at the edges.
+     - test_plan_fits_the_template.
+   * - 30
+     - The committed tables and datasheets were those of the single-row
+       layout.
+     - minor
+     - Made again with ``make char`` in this change.
+     - The rebuilt check.

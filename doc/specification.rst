@@ -208,21 +208,24 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
        a pin or a feed-through
    * - device rows
      - four rows, the outer edges of their guard rings at y 4.08 to 13.95,
-       16.83 to 26.7, 30.54 to 42.12 and 46.4 to 56.27 um
+       16.83 to 26.7, 30.54 to 42.12 and 44.52 to 54.39 um
    * - guard ring
      - ptap1 on VEE, 0.78 um wide, around every row that holds an npn13G2,
        its Metal1 frame joined to the VEE rail by Metal1 straps along the
        left and right bars
    * - device placement
      - 0.6 um inside the ring, resistors on the row's floor and npn13G2 as
-       high as the ring allows, 0.4 um between devices (0.6 um between two
-       resistors)
+       high as the ring allows, 0.4 um between devices and 0.6 um between
+       two resistors
    * - routing channels
-     - between adjacent rows, tracks 0.24 um wide on a 0.48 um pitch counted
-       down from the top track at y 17.91, 31.62 and 47.48 um. Metal2 tracks
-       start at y 13.17, 25.92 and 41.34 um and leave the pin heights of a
-       port's own edge and every feed-through free. Metal4 tracks start at
-       y 11.25, 24.0 and 39.42 um and cross no column to VCC
+     - between adjacent rows, wires 0.2 um wide on a 0.48 um pitch counted
+       down from the top track at y 17.91, 31.62 and 45.6 um. Metal2 tracks
+       start at y 13.17, 25.92 and 41.34 um. Metal4 tracks start at y 9.45,
+       22.2 and 37.62 um, over the row below, and cross no column to VCC
+   * - pin columns
+     - Metal3, 0.96 um apart from 1.14 um inside the edge, the true ports of
+       an edge first and each complement two or more columns from its own.
+       Near an edge no Metal2 track takes another port's pin height
    * - stubs and columns
      - Metal3 from each terminal to its net's track or down to the VB rail,
        Metal4 from each VCC terminal up to the VCC rail
@@ -238,7 +241,8 @@ were confirmed by DRC of fd_ecl_latch abutted to itself, plain and mirrored,
 with the kit's DRC deck (``tools/abut_drc.py``, run by ``make abut``). The run is
 recorded in the CI log of each build. ``tests/test_template.py`` checks the
 rails, bias rail, pins, keep-out and the guard ring of every row on the
-built GDS of fd_ecl_latch, fd_ecl_div2 and fd_bias_mirror.
+built GDS of fd_ecl_latch, fd_ecl_div2, fd_ef_shift and fd_bias_mirror, and
+that each guard ring spans exactly one device row.
 
 Rails
 -----
@@ -304,10 +308,11 @@ Placement and routing
 Each latch is placed as one group in four rows. The tail QT and the four
 sinks stand in the lowest row with their emitter resistors, their bases on
 the VB rail below. The clock pair QC1/QC2 stands in the second row. The data
-pair stands in the third row between the level-B followers QG1/QG2 and the
-shift resistors RF and RG. The hold pair stands in the fourth row with the
-level-A followers QF1/QF2, the loads RL1/RL2 between them on the collector
-nodes and the collector resistors RC at the ends. The two halves of every
+pair stands in the middle of the third row with the shift resistors RF and
+RG beside it and the level-B followers QG1/QG2 at its ends. The hold pair
+stands in the middle of the fourth row with the loads RL1/RL2 beside it on
+the collector nodes, then the level-A followers QF1/QF2 and the collector
+resistors RC at the ends. The two halves of every
 row are mirror images about the group's axis, so a device of side 2 stands
 left of the axis where its side-1 counterpart stands right of it.
 fd_ecl_div2 places the slave as a copy of the master translated by the
@@ -326,13 +331,15 @@ resistor's upper head only rises and its lower head only drops. Where a stub
 rising from below and a stub dropping from above share a column, the lower
 net lies at least two pitches under the upper one, and the tracks are chosen
 in that order. Nets at least 20 um long choose first and take Metal4, each
-with no other net within two pitches of it along its length where the
+with no other net within three pitches of it along its length where the
 channel allows. A net whose complement already has a track takes the free
-track farthest from it. The others take Metal2 at the height with the least
-stub length. A port's track is joined to its pin stub by a Metal3 column near
-the edge. The layout writer checks every Metal2, Metal3 and Metal4 shape of
-one net against those of every other net for the kit's 0.21 um space, and
-refuses a layout that fails.
+track farthest from it, and the others take the height with the least stub
+length, on Metal4 out from under the VCC strap where they can. The two nets
+of a pair on a slice edge take the same span, because both leave at one edge
+and so cannot be mirror images. A port's track is joined to its pin stub by
+a Metal3 column near the edge. The layout writer checks every Metal2, Metal3
+and Metal4 shape of one net against those of every other net for the kit's
+0.21 um space, and refuses a layout that fails.
 
 Cells
 =====
@@ -885,8 +892,8 @@ imbalance the same way.
 The same run with a square clock of 25 ps edges prints ripple_square_pct and
 imbalance_square_pct, which no row judges.
 
-The 0.5 ps step was checked on one extracted netlist of fd_ecl_div2 at tt, a
-layout of the same topology before the routing described in "Channel routing". ``benches/divider.py
+The 0.5 ps step was checked on one extracted netlist of fd_ecl_div2 at tt, from
+an early single-row layout of the same topology. ``benches/divider.py
 fd_ecl_div2 --ripple-only --ripple-step 0.25e-12``, run on a copy of signoff's
 tt files, gave ripple_pct 14.6000 % against 14.6012 % at 0.5 ps.
 

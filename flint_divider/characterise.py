@@ -173,6 +173,8 @@ def resistor_ohms(netlist, name, corner):
 
 SUPPLY_NETS = ("vcc", "vee", "vb", "0")
 WIRING_LIMIT = 30e-15
+# the placement's goal for the extracted toggle rate, as a share of the schematic's
+TOGGLE_GOAL = 0.85
 WIRING_ROWS = 5
 WIRING_COLUMNS = ("net", "wiring_ff")
 

@@ -167,10 +167,11 @@ def toggle_lines(cell, design, rows):
               "found by bisection from %g to %g GHz in %d steps, to %.2f GHz. The input is a square wave with %g ps "
               "edges (a quarter period above %g GHz), and a rate divides when the edge count over %d output cycles "
               "after %g ns gives exactly the ratio. The same search is run on build/extracted/%s.spice and on the "
-              "committed schematic netlists, which carry no wiring: %s."
+              "committed schematic netlists, which carry no wiring: %s. The placement's goal is an extracted rate "
+              "of at least %d %% of the schematic's."
               % (characterise.RATIOS[design.kind], low / 1e9, high / 1e9, steps, (high - low) / 2 ** steps / 1e9,
                  characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9, characterise.OUTPUT_CYCLES[design.kind],
-                 characterise.SETTLE * 1e9, cell, listed), ""]
+                 characterise.SETTLE * 1e9, cell, listed, round(characterise.TOGGLE_GOAL * 100)), ""]
     table_rows = []
     for row in rows:
         schematic, extracted = row["toggle_schematic_ghz"], row["toggle_max_ghz"]

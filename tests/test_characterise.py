@@ -466,3 +466,14 @@ def test_output_too_late_for_its_input_edge_fails():
     job = characterise.Job("fd_test", TT, Path("h"), Path("n"), Path("f"))
     with pytest.raises(measure.MeasureError, match="between input edges"):
         characterise.static_figures(job, time, waves)
+
+
+# a listed miss: the four-row placement brings the extracted divider to 84 % of
+# its schematic's toggle rate at both corners, one search step short of the goal
+@pytest.mark.xfail(strict=True, reason="listed miss: fd_ecl_div2 reaches 10.75 of 12.75 GHz at tt and 6.75 of "
+                                       "8.00 GHz at ss (Specification, section Schematic bound)")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_extracted_divider_reaches_the_toggle_goal(corner):
+    rows = {row["corner"]: row for row in characterise.read_table(ROOT / "cells" / "fd_ecl_div2" / "fd_ecl_div2.csv")}
+    assert rows[corner]["toggle_max_ghz"] >= characterise.TOGGLE_GOAL * rows[corner]["toggle_schematic_ghz"]
+

@@ -323,3 +323,50 @@ def test_div2_layout_is_a_translated_pair():
     assert layout.images
     for net, image in layout.images.items():
         assert drawing.tracks[net] == drawing.tracks[image], net
+
+
+def test_complement_pin_columns_are_apart():
+    from flint_divider.layout import pin_slots
+    from flint_divider.topology import Port
+    pairs = [Port("D", "input", "signal", "left"), Port("DN", "input", "signal", "left"),
+             Port("CK", "input", "clock", "left"), Port("CKN", "input", "clock", "left")]
+    assert pin_slots(pairs) == {"D": 0, "CK": 1, "DN": 2, "CKN": 3}
+    assert pin_slots(pairs[2:]) == {"CK": 0, "CKN": 2}
+    assert pin_slots(list(reversed(pairs[2:]))) == {"CK": 0, "CKN": 2}
+    with pytest.raises(LayoutError, match="pairs"):
+        pin_slots(pairs[:1] + pairs[2:])
+
+
+@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift"])
+def test_edge_pairs_have_equal_tracks(cell):
+    built, drawing = drawn(cell)
+    names = built.port_names()
+    for net in names:
+        if net + "N" not in names or net not in drawing.tracks:
+            continue
+        spans = []
+        for name in (net, net + "N"):
+            _, height, layer = drawing.tracks[name]
+            spans.append([(box.x1, box.x2) for box, owner in drawing.owners[layer]
+                          if owner == name and abs((box.y1 + box.y2) / 2 - height) < 1e-6 and box.y2 - box.y1 < 0.3])
+        assert len(spans[0]) == len(spans[1]) == 1, net
+        assert spans[0][0] == pytest.approx(spans[1][0], abs=1e-6), net
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_device_under_the_vdd_band(cell):
+    _, drawing = drawn(cell)
+    for instance in drawing.instances:
+        if instance.pcell == "npn13G2":
+            top = instance.y + geometry.npn_outline(instance.params["Nx"])[3]
+            assert top < template.VDD_BAND[0], instance.name
+
+
+def test_reference_resistor_stops_below_the_pin_tracks():
+    built = design("fd_bias_mirror")
+    devices = netlist_devices(built)
+    reference = next(device for device in devices if device.name == "RREF")
+    plan(built, devices)
+    reference.params = dict(reference.params, l=22e-6)
+    with pytest.raises(LayoutError, match="RREF reaches above the row above"):
+        plan(built, devices)

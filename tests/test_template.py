@@ -11,7 +11,7 @@ from flint_divider.layout import geometry as geo
 from flint_divider.topology import Port
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("fd_ecl_latch", "fd_ecl_div2", "fd_bias_mirror")
+CELLS = ("fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift", "fd_bias_mirror")
 
 
 def design(cell):

@@ -527,7 +527,7 @@ def pin_slots(ports):
         complement = port.name + "N"
         if any(other.name == complement for other in ports):
             slots[complement] = index + apart
-    if len(slots) != len(ports):
+    if len(slots) != len(ports) or len(trues) * 2 != len(ports):
         raise LayoutError("edge ports %s do not come in true and complement pairs" % ", ".join(port.name for port in ports))
     return slots
 
