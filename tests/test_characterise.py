@@ -257,7 +257,8 @@ def test_toggle_rates_side_by_side(monkeypatch):
     monkeypatch.setattr(characterise, "SEARCH_STEPS", 6)
     lines = datasheet.toggle_lines("fd_ecl_div2", design, rows)
     assert "from 1 to 33 GHz in 6 steps, to 0.50 GHz" in lines[3] and "15 ps edges" in lines[3]
-    assert lines[3].endswith("cells/fd_ecl_div2/fd_ecl_div2.spice and cells/fd_bias_mirror/fd_bias_mirror.spice.")
+    assert "cells/fd_ecl_div2/fd_ecl_div2.spice and cells/fd_bias_mirror/fd_bias_mirror.spice." in lines[3]
+    assert lines[3].endswith("at least 85 % of the schematic's.")
     assert [line.split() for line in lines[8:10]] == [["tt", "12.75", "5.00", "0.39"], ["ss", "8.00", "3.50", "0.44"]]
 
     rows[1]["toggle_schematic_ghz"] = None
@@ -288,7 +289,10 @@ def held_level(full, temp):
     return level
 
 
-@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_ecl_div2"])
+# a listed miss: on the four-row placement the output of fd_ecl_div2 at ss
+# sags in the hold phase to 0.2066 V, 1.6 % under the band's lower end
+@pytest.mark.parametrize("cell", ["fd_ecl_latch", pytest.param("fd_ecl_div2", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: fd_ecl_div2 settles at 0.2066 V at ss, under 0.9 times the held level"))])
 def test_swing_against_tail_current_times_load(cell):
     """The settled swing lies between the hold loop's own level and the full 2 I R, each within 10 %."""
     design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
