@@ -1025,30 +1025,29 @@ and every search has a fixed count of steps. A failed run, a missing measure,
 a transient short of its stop time or a waveform line that cannot be read
 fails the characterisation, and no table is written. Signoff's rebuilt check
 compares the committed tables and datasheets with the ones that CI has just
-made. In the 2-core CI run of commit 1c0f858 (``.ci/run`` pinned to two
-cores with ``taskset``), ``make char`` took 8.5 minutes, the searches of
-fd_ecl_chain4 being the longest runs, and a run with six workers gave the
-same tables to the last digit.
+made. ``taskset -c 0,1 make char`` on the four-row layout of this change took
+4.1 minutes (extraction 8 s, char 229 s, datasheets 8 s).
 
 Before any run, ``flint-divider char`` reads the wiring of every signal net of
 every cell that it characterises from build/extracted/CELL.spice. It fails
 when a net carries more than 30 fF (WIRING_LIMIT in
 flint_divider/characterise.py), and the message names every such net with its
-cell and wiring, each cell's worst net first. The layout of this tree fails the
-check, with nets of up to 161 fF in fd_ecl_div2 and 254 fF in fd_ecl_chain4,
-so ``make char`` stops there. The committed tables and datasheets were written
-by a run with the limit lifted.
+cell and wiring, each cell's worst net first. The single-row layout before
+this change failed the check, with nets of up to 161 fF in fd_ecl_div2. On
+the four-row layout the largest nets carry 20.6 fF in fd_ecl_div2, 14.7 fF in
+fd_ecl_latch, 9.5 fF in fd_ef_shift and 3.7 fF in fd_bias_mirror. The largest
+net of fd_ecl_chain4, 25.5 fF, joins the level-B output of its third slice to
+the clock pair of the next.
 
 Each divider's maximum toggle rate is also searched on its committed
 schematic netlists, into build/char_schematic, and the table gives it as
 toggle_schematic_ghz beside the extracted toggle_max_ghz. Only the search is
 run there. Every transient runs with ngspice's KLU solver, which ran the
-extracted count run of fd_ecl_chain4 at 5 GHz (tt) in 8.3 s against 21.5 s
-with the default solver, on the same time points and within 10 pV, and the
-tables were the same to the last digit. On two cores of the development
-machine (``taskset -c 0,1``, ``--jobs 2``), with the schematic searches, the
-char stage took 309 s and 341 s in two runs, against 621 s before the solver
-was changed. Extraction and the datasheets took another 25 s.
+extracted count run of fd_ecl_chain4 at 5 GHz (tt) on the single-row layout in
+8.3 s against 21.5 s with the default solver, on the same time points and
+within 10 pV, and the tables were the same to the last digit. The goal of the
+placement is an extracted toggle rate of at least 85 % of the schematic's
+(TOGGLE_GOAL), which the datasheet states beside the ratio.
 
 .. list-table::
    :header-rows: 1
@@ -1104,11 +1103,14 @@ second simulation.
        lie between the level that a hold pair fed from its own outputs keeps,
        x = I R tanh(x / 2 VT), less 10 %, and the full 2 I R plus 10 %, with I
        the measured tail current and R the load at the corner.
-     - fd_ecl_latch reads 0.2815 V at tt against 2 I R = 0.269 V. The load
+     - fd_ecl_latch reads 0.2796 V at tt against 2 I R = 0.269 V. The load
        current in that run is 2 % above the tail current, and the followers
-       add the rest. fd_ecl_div2 reads 0.2494 V at tt and 0.2125 V at ss,
+       add the rest. fd_ecl_div2 reads 0.2561 V at tt and 0.2066 V at ss,
        below 2 I R (0.267 V and 0.249 V), because each latch of the loop is
-       driven by the other's own swing.
+       driven by the other's own swing. At ss that is 1.6 % under the
+       band's lower end (0.2100 V): the output reaches the held level and
+       then sags through the hold phase, more than on the single-row layout
+       (0.2125 V). The test holds that case as a listed miss.
    * - tail current
      - the same test file (test_tail_current_against_mirror_equation): the
        measured tail current of fd_bias_mirror against VB = VBE(I / Nx) +
@@ -1143,23 +1145,27 @@ second simulation.
      - one step above
    * - fd_ecl_div2
      - tt
-     - 5.00 GHz, ratio 2
-     - 5.25 GHz, ratio 2.72
+     - 10.75 GHz, ratio 2
+     - 11.00 GHz, ratio 2.48
    * - fd_ecl_div2
      - ss
-     - 3.50 GHz, ratio 2
-     - 3.75 GHz, output stopped
+     - 6.75 GHz, ratio 2
+     - 7.00 GHz, output stopped
    * - fd_ecl_chain4
      - tt
-     - 4.50 GHz, ratio 4
-     - 4.75 GHz, ratio 5.45
+     - 10.25 GHz, ratio 4
+     - 10.50 GHz, ratio 5.08
    * - fd_ecl_chain4
      - ss
-     - 1.75 GHz, ratio 4
-     - 2.00 GHz, ratio 3.97
+     - 6.00 GHz, ratio 4
+     - 6.25 GHz, ratio 4
 
-At ss the output of fd_ecl_chain4 sags in each hold phase of its second
-divider (0.145 V settled swing against 0.2125 V for fd_ecl_div2). Its own
+The table comes from the four-row layout of this change. At ss the longer
+run of fd_ecl_chain4 divides at 6.25 GHz, one step above the committed rate,
+where the search's run of 8 output cycles after 2 ns did not give exactly the
+ratio. The committed rate of fd_ecl_chain4 at ss is therefore a lower bound
+within one step. Its output sags in each hold phase of its second divider
+(0.148 V settled swing at ss against 0.207 V for fd_ecl_div2). Its own
 fd_bias_mirror carries the full load of 22 tails, for which the table of
 fd_bias_mirror gives 218.4 uA per tail at ss, against 228.2 uA in the
 fd_ecl_div2 testbench. At 125 C the hold pair, driven by the latch's own
@@ -1168,42 +1174,92 @@ outputs, keeps only part of that swing.
 Schematic bound
 ---------------
 
-``flint-divider char CELL --schematic`` runs the same measurements on the
-committed xschem netlists, into build/schematic. The figures are an upper
-bound and no committed view. The run made with this section
-(``flint-divider char fd_ecl_div2 fd_ecl_latch --schematic``) set the
-schematic beside the extracted layout as follows.
+The schematic netlists carry no wiring, so their figures are an upper bound
+on the drawn cells. The measured table of each divider gives its schematic
+toggle rate beside the extracted one, and ``flint-divider char CELL
+--schematic`` runs every other measurement on the committed xschem netlists,
+into build/schematic. The table below sets the single-row layout (the
+committed tables of commit 273aab8, made by ``make char``) beside the
+four-row layout of this change (``make char`` on this tree). The schematic
+delays come from ``flint-divider char fd_ecl_div2 fd_ecl_latch --schematic``
+on commit 273aab8, whose schematics are those of this tree.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - schematic tt
-     - extracted tt
-     - schematic ss
-     - extracted ss
+     - corner
+     - schematic
+     - single row
+     - four rows
    * - fd_ecl_div2 maximum toggle rate (GHz)
+     - tt
      - 12.75
      - 5.00
+     - 10.75
+   * - fd_ecl_div2 maximum toggle rate (GHz)
+     - ss
      - 8.00
      - 3.50
+     - 6.75
+   * - fd_ecl_chain4 maximum toggle rate (GHz)
+     - tt
+     - 12.25
+     - 4.50
+     - 10.25
+   * - fd_ecl_chain4 maximum toggle rate (GHz)
+     - ss
+     - 6.75
+     - 1.75
+     - 6.00
    * - fd_ecl_div2 delay (ps)
+     - tt
      - 43.8
      - 121.7
+     - 53.8
+   * - fd_ecl_div2 delay (ps)
+     - ss
      - 65.9
      - 161.7
+     - 79.3
    * - fd_ecl_latch delay (ps)
+     - tt
      - 38.5
      - 102.0
+     - 46.6
+   * - fd_ecl_latch delay (ps)
+     - ss
      - 55.2
      - 134.9
+     - 65.7
    * - fd_ecl_div2 imbalance (%)
+     - tt
      - 0.017
      - 0.360
-     - 0.014
-     - 0.408
+     - 0.169
+   * - fd_ecl_div2 largest net wiring (fF)
+     -
+     -
+     - 160.8 (QN)
+     - 20.6 (Q)
+   * - fd_ecl_div2 width (um)
+     -
+     -
+     - 510.24
+     - 154.56
 
-The extracted divider reaches 39 % of its schematic's toggle rate at tt and
-44 % at ss, and the datasheet's wiring table shows why: its level-A nets carry
-about 155 fF to 161 fF of wiring each. fd_ecl_chain4 reaches 37 % of its
-schematic's 12.25 GHz at tt and 26 % of 6.75 GHz at ss.
+The four-row fd_ecl_div2 reaches 84.3 % of its schematic's toggle rate at tt
+and 84.4 % at ss, one search step short of the placement's goal of 85 % at
+both corners (11.00 GHz at tt and 7.00 GHz at ss would meet it). The shortfall
+stays on signoff/pending in the reason of div2_count_10g, and
+test_extracted_divider_reaches_the_toggle_goal holds it as a listed miss. Runs
+on copies of an earlier extracted netlist of the four-row layout (before
+the wires went from 0.24 to 0.2 um and the edge pairs took equal spans, at
+the same toggle rates), with the wiring capacitors of some nets scaled,
+showed where the rest lies. One count run at the next step (11.00 GHz
+at tt, 7.00 GHz at ss) divided at both corners with the collector nets
+(XP/XN) at half their wiring, with the emitter nets (ED/EH) at half, or with
+the level-A nets (Q, QN, MQ, MQN) at 70 %, and did not with the clock or the
+level-B nets at half. A good part of the wiring of these nets lies in the
+devices' own collector and base bars and emitter strips, which an Nx 6
+npn13G2 brings with it. fd_ecl_chain4 reaches 84 % at tt and 89 % at ss.
