@@ -98,11 +98,11 @@ Results
    * - maximum toggle rate
      - tt
      - 3.5 GHz
-     - 5.00 GHz
+     - 10.75 GHz
    * - maximum toggle rate
      - ss
      - 2.25 GHz
-     - 3.50 GHz
+     - 6.75 GHz
    * - supply current (itotal_ma)
      - tt
      - 0.0844 mA
@@ -122,55 +122,55 @@ Results
    * - toggle rate per mW
      - tt
      - 34.6 GHz/mW
-     - 0.567 GHz/mW
+     - 1.22 GHz/mW
    * - toggle rate per mW
      - ss
      - 28.2 GHz/mW
-     - 0.491 GHz/mW
+     - 0.947 GHz/mW
    * - ripple_pct
      - tt
      - 290.8 %
-     - 5.57 %
+     - 5.69 %
    * - ripple_pct
      - ss
      - 223.4 %
-     - 7.09 %
+     - 5.69 %
    * - ripple_ua
      - tt
      - 245.4 uA
-     - 148.8 uA
+     - 152.2 uA
    * - ripple_ua
      - ss
      - 164.9 uA
-     - 161.3 uA
+     - 129.4 uA
    * - imbalance_pct
      - tt
      - 85.05 %
-     - 0.360 %
+     - 0.169 %
    * - imbalance_pct
      - ss
      - 65.65 %
-     - 0.408 %
+     - 0.166 %
    * - area
      -
      - 52.62 um\ :sup:`2` (13.92 um by 3.78 um)
-     - 30 859 um\ :sup:`2` (510.24 um by 60.48 um)
+     - 9 348 um\ :sup:`2` (154.56 um by 60.48 um)
 
 The kit divider runs from VDD and fd_ecl_div2 from VCC (3.3 V at tt, 3.135 V
 at ss). The fd_ecl_div2 current excludes fd_bias_mirror, which its bench feeds
 from a separate supply, and its outputs drive no load in that bench.
 
 The kit divider toggles up to 3.5 GHz at tt and 2.25 GHz at ss, and the
-extracted fd_ecl_div2 up to 5.00 GHz and 3.50 GHz, 1.4 and 1.6 times as fast,
-at about 90 times the power. A prescaler cell has a reason to exist only if it
-is several times faster than the kit's CMOS after extraction at ss (flint-divider
-architecture, section "Speed"), so today's layout of fd_ecl_div2 does not
-meet that aim. The schematic of the same divider reaches 12.75 GHz at tt and
-8.00 GHz at ss with the same search (Specification, section "Schematic
-bound"), so the layout sets the gap. The estimate
-from the Liberty of the PDK in the flint-divider architecture (section "Speed") was
-about 3 GHz and 2 GHz. Its Q and Q_N switch after the rising clock edge only,
-so its two half periods draw unequal charge, which shows in its imbalance.
+extracted fd_ecl_div2 of the four-row placement up to 10.75 GHz and 6.75 GHz,
+3.1 and 3.0 times as fast, at about 90 times the power. The single-row layout
+before it reached 5.00 GHz and 3.50 GHz, only 1.4 and 1.6 times the kit's
+rates. The schematic of the same divider reaches 12.75 GHz at tt and 8.00 GHz
+at ss with the same search (Specification, section "Schematic bound").
+
+For the kit divider, the flint-divider architecture (section "Speed") had
+estimated about 3 GHz and 2 GHz from the Liberty of the PDK. Its Q and Q_N
+switch after the rising clock edge only, so its two half periods draw unequal
+charge, which shows in its imbalance.
 
 Commands
 ========

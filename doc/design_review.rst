@@ -165,8 +165,8 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - A VCO-like sine clock, a 20 % ripple row with a 10 % stretch, and a
        0.5 % row on the half-period-average imbalance.
      - The div2_ripple and div2_imbalance rows, which both pass
-       (Specification, section "Results"). On the routing described in the
-       Specification, section "Channel routing", the div2 bench at tt gave
+       (Specification, section "Results"). On the single-row layout of commit
+       273aab8, the div2 bench at tt gave
        ripple_pct 5.57 % and imbalance_pct 0.36 % with the sine, and
        ripple_square_pct 12.99 % and imbalance_square_pct 0.37 % with a
        square clock of 25 ps edges (``signoff sim signoff/ecl.toml div2

@@ -926,22 +926,15 @@ reported the same rows as the clean tree.
 Results
 -------
 
-The last whole run (``taskset -c 0,1 signoff run signoff/ecl.toml`` on commit
-36c23ae, two cores, 16.6 minutes, 12.0 of them in spec) passed drc, lvs, pex,
-lef, original, logic (30 items), rebuilt and faults (2 of 2), and failed spec
-on vce_chain4. Its rows for the built cells are listed below, with the worst
-value over the corners and points that each row runs, and for the vce rows the
-device that reached it. Open rows are on ``signoff/pending`` with their
-reasons. The same command on an export of the commit before it (d87afc7),
-whose vce bench drove fixed logic levels, took 11.6 minutes, 7.2 of them in
-spec.
-
-The vce figures were also made alone with ``taskset -c 0,1 signoff sim
-signoff/ecl.toml vce_latch vce_div2 vce_shift vce_chain4 vce_bias -j 2 --out
-build/signoff/vce_all`` on the same commit, which gave the same values in 6.3
-minutes. One run at ss, 3.465 V and 27 C took 14.7 s for fd_ecl_latch, 26.8 s
-for fd_ecl_div2, 4.5 s for fd_ef_shift, 44.3 s for fd_ecl_chain4 and 0.9 s for
-fd_bias_mirror, with one ngspice thread.
+The last whole run (``signoff run signoff/ecl.toml`` on commit ed29597, the
+four-row layout, eight cores, 4.9 minutes, 2.2 of them in spec) passed drc,
+lvs, pex, lef, original, logic (30 items), rebuilt (43 items) and faults (2
+of 2), and left spec open on rows of signoff/pending. Its rows for the built
+cells are listed below, with the worst value over the corners and points
+that each row runs, and for the vce rows the device that reached it. The
+last whole run on the single-row layout (``taskset -c 0,1 signoff run
+signoff/ecl.toml`` on commit 36c23ae, two cores, 16.6 minutes) gave the
+figures in the third column where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -949,68 +942,89 @@ fd_bias_mirror, with one ngspice thread.
    * - row
      - result
      - figure
+     - single-row layout
    * - vce_latch
      - pass
-     - 1.5626 V at ss, 3.465 V, 27 C (QH1)
+     - 1.5963 V at ss, 3.465 V, 27 C (QD1)
+     - 1.5626 V (QH1)
    * - vce_div2
      - pass
-     - 1.5751 V at ss, 3.465 V, 27 C (QD1 of the master)
+     - 1.5798 V at ss, 3.465 V, 27 C (QD2 of the slave)
+     - 1.5751 V (QD1 of the master)
    * - vce_chain4
      - fail
-     - 1.5839 V at ss, 3.465 V, 27 C (QG1 of fd_ef_shift), no figure at
-       125 C and 3.135 V
+     - 1.5853 V at ss, 3.465 V, 27 C (QD1 of the second divider's master),
+       no figure at 125 C and 3.135 V
+     - 1.5839 V
    * - vce_shift
      - pass
-     - 1.3738 V at ss, 3.135 V, 27 C (QG1)
+     - 1.3284 V at tt, 3.465 V, 125 C (QSG2)
+     - 1.3738 V
    * - vce_bias
      - pass
      - 0.7825 V at tt, 3.465 V, 27 C (QR)
+     -
    * - bias_current, bias_current_range
      - pass
      - -12.64 % at ss
+     -
    * - latch_swing, latch_swing_range
      - pass
      - 13.5 % (latch_swing_range)
+     -
    * - div2_count_1g, chain4_count_1g
      - pass
      -
+     -
    * - div2_ripple, div2_ripple_tight (stretch)
      - pass
-     - 7.09 % at ss, 5.57 % at tt
+     - 5.69 % at tt and ss
+     - 7.09 % at ss
    * - div2_imbalance
      - pass
-     - 0.41 % at ss, 0.36 % at tt
+     - 0.17 % at tt
+     - 0.41 % at ss
    * - div2_count_10g
      - open
+     - 2 at tt, no output at ss
      - 6.0 at tt, 8.75 at ss
    * - chain4_count_10g
      - open
+     - 4 at tt, no output at ss
      - 12.7 at tt, 9.25 at ss
    * - vce_div2_cold (stretch)
      - missed
-     - 1.7022 V at ss, -40 C (QD1 of the master)
+     - 1.7113 V at ss, -40 C (QD2 of the master)
+     - 1.7022 V
    * - bias_current_tight (stretch)
      - missed
      - -12.64 % at ss
+     -
 
-The 10 GHz counts are open because the VCE ceiling holds the level-1 pairs and
-followers to about 42 uA per stripe, and no size inside it divided at 10 GHz
-at ss on the schematic. vce_div2_cold lies below the signed temperature range,
-where the headroom plan already puts the off level-1 pair past 1.6 V (Headroom,
-section "Below the signed range").
+The four-row layout raises the worst transient VCE of fd_ecl_latch by 34 mV
+to 1.5963 V, 3.7 mV under the limit, and the device that reaches it moves
+from QH1 to QD1. The cause was not studied here.
+
+The 10 GHz counts divide at tt and give no output at ss, where the dividers
+toggle up to 6.75 GHz (fd_ecl_div2) and 6.00 GHz (fd_ecl_chain4). The VCE
+ceiling holds the level-1 pairs and followers to about 42 uA per stripe, and
+no size inside it divided at 10 GHz at ss on the schematic. vce_div2_cold
+lies below the signed temperature range, where the headroom plan already
+puts the off level-1 pair past 1.6 V (Headroom, section "Below the signed
+range").
 
 vce_chain4 has no figure at 125 C and 3.135 V because its bench failed the
-level check there. The data pair's high base sat 14.5 mV above the array's own
-Q high at tt and 10.3 mV at ss. The largest VCE of those two runs was 1.3193 V
-and 1.3293 V. The deck of the tt run, run again with the levels at its end
-printed, gave a swing of 130 mV at SP and at the output of fd_ef_shift, 104 mV
-at the output of the first divider and 94 mV at Q, whose high level was 5 mV
-below that of the first divider.
-The row stays on ``signoff/pending`` with these figures, and the check is not
-eased. A replica fed from the array's own VB in place of its own
-fd_bias_mirror was tried with ``signoff sim signoff/ecl.toml vce_chain4 --at
-temp=125 --at vdd=3.135`` and did not help: 16.4 mV at tt, and at ss v(q)
-moved by 7.0 mV in the level window. It was not kept.
+level check there. The data pair's high base sat 13.1 mV above the array's own
+Q high at tt and 16.0 mV at ss, and the largest VCE of those two runs was
+1.3233 V and 1.3359 V. On the single-row layout the same check read 14.5 mV
+and 10.3 mV. There, the deck of the tt run, run again with the levels at its
+end printed, gave a swing of 130 mV at SP and at the output of fd_ef_shift,
+104 mV at the output of the first divider and 94 mV at Q, whose high level
+was 5 mV below that of the first divider. The row stays on
+``signoff/pending`` with these figures, and the check is not eased. A
+replica fed from the array's own VB in place of its own fd_bias_mirror was
+tried on the single-row layout with ``signoff sim signoff/ecl.toml vce_chain4
+--at temp=125 --at vdd=3.135`` and did not help. It was not kept.
 
 Characterisation
 ================

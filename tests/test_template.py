@@ -104,6 +104,26 @@ def test_guard_ring(slices, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_upper_tracks(slices, cell):
+    found = slices[cell]
+    assert checks.check_upper_tracks(found.layers["Metal4"], found.width) == []
+
+
+def test_upper_wire_off_its_track():
+    height = template.track_heights(1, template.UPPER_TRACK_LAYER)[0]
+    half = template.ROUTE_WIDTH / 2
+    width = checks.units(WIDTH * 3)
+    assert checks.check_upper_tracks(region(5, height - half, 15, height + half), width) == []
+    moved = region(5, height - half + 0.24, 15, height + half + 0.24)
+    assert checks.check_upper_tracks(moved, width) == [
+        "Metal4 wire (5, %g; 15, %g) lies on no track of the upper layer" % (height - half + 0.24, height + half + 0.24)]
+    column = region(5, 20, 5 + 2 * half, template.VCC_RAIL[0] + 0.5)
+    assert checks.check_upper_tracks(column, width) == []
+    short = region(5, 20, 5 + 2 * half, template.VCC_RAIL[0] - 1.0)
+    assert len(checks.check_upper_tracks(short, width)) == 1
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_no_nwell(slices, cell):
     found = slices[cell]
     assert found.layers["NWell"].is_empty()

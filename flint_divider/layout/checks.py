@@ -318,6 +318,25 @@ def check_ring_rows(activ, psd):
     return problems
 
 
+def check_upper_tracks(metal4, width):
+    """Every Metal4 wire between the rails runs up to VCC or lies on a track of the upper layer, of the routing width."""
+    rails = db.Region()
+    for low, high in (template.VEE_RAIL, template.VCC_RAIL):
+        rails += band(low, high, width)
+    heights = {units(height) for channel in range(len(template.ROWS) - 1)
+               for height in template.track_heights(channel, template.UPPER_TRACK_LAYER)}
+    wire = units(template.ROUTE_WIDTH)
+    problems = []
+    for polygon in (metal4 - rails).each():
+        box = polygon.bbox()
+        if box.height() > box.width():
+            if box.width() != wire or box.top != units(template.VCC_RAIL[0]):
+                problems.append("Metal4 column %s is not a %g um column up to VCC" % (where(box), template.ROUTE_WIDTH))
+        elif box.height() != wire or box.center().y not in heights:
+            problems.append("Metal4 wire %s lies on no track of the upper layer" % where(box))
+    return problems
+
+
 def check_guard_ring(activ, psd, metal1, emitters, width):
     """Every emitter window inside an outermost ptap1 ring whose Metal1 frame is joined to VEE."""
     guards = guard_rings(activ, psd)
