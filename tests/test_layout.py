@@ -295,6 +295,8 @@ def test_npn_geometry_matches_the_pcell(pcell_report, nx):
     assert numbers(outline[0]) == pytest.approx(geometry.npn_outline(nx), abs=1e-3)
     metal2 = numbers([line for line in pcell_report if line.startswith("npn %d metal2" % nx)][0])
     assert (metal2[1], metal2[3]) == pytest.approx(geometry.NPN_EMITTER_Y, abs=1e-3)
+    assert (metal2[0], metal2[2]) == pytest.approx((-geometry.NPN_STRIP_END,
+                                                    geometry.npn_span(nx) + geometry.NPN_STRIP_END), abs=1e-3)
 
     pins = sorted(numbers(line) for line in pcell_report if line.startswith("npn %d pin" % nx))
     base, collector = pins

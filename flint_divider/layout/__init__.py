@@ -52,7 +52,7 @@ class Drawing:
     pins: list = field(default_factory=list)
     # net of every routing shape, for the spacing check
     owners: dict = field(default_factory=lambda: defaultdict(list))
-    # channel and track height of each routed net
+    # channel, track height and layer of each routed net
     tracks: dict = field(default_factory=dict)
 
     def add(self, layer, box, net=None):
@@ -348,15 +348,17 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
     requests maps a net to (channel, low x, high x), and stubs maps a net to
     its stubs as (x, side). A channel has tracks on two layers at the same
     heights. Nets take tracks in the order that their stubs allow, the longest
-    first, and the longest on the upper layer first. Each takes the lowest
-    height where no other net's span on its layer comes within a pitch;
-    failing that, the lowest free height with no complement beside it, and
-    failing that, the lowest free height. An image takes its net's track with
-    its own span. blocked maps a net to heights it must not take on the lower
-    layer, and columns lists (x, lowest y) of the upper layer's columns to
-    VCC, which its tracks must not cross. levels maps a net to the (x, y) of
-    its terminals; among the fitting heights a net takes the one with the
-    shortest stubs, out from under the VCC strap where it can.
+    first, and nets of LONG_NET or more on the upper layer first. A long net
+    looks first for a track with no other net along its span within three
+    pitches on its layer; then every net for one with none within a pitch;
+    failing that, for one with no complement beside it, and failing that, for
+    any free track. Among the tracks that a rule allows, a net whose
+    complement has a track takes the one farthest from it, and any other net
+    the one with the shortest stubs; both keep out from under the VCC strap
+    where they can. An image takes its net's track with its own span. blocked
+    maps a net to heights it must not take on the lower layer, columns lists
+    (x, lowest y) of the upper layer's columns to VCC, which its tracks must
+    not cross, and levels maps a net to the (x, y) of its terminals.
     """
     images = images or {}
     levels = levels or {}
@@ -636,7 +638,8 @@ def emitter_strips(drawing, placed):
         span = geo.npn_span(int(item.device.params["Nx"]))
         low, high = geo.NPN_EMITTER_Y
         net = item.device.nets[2]
-        drawing.owners["Metal2"].append((Box(item.x - 0.925, item.y + low, item.x + span + 0.925, item.y + high), net))
+        drawing.owners["Metal2"].append((Box(item.x - geo.NPN_STRIP_END, item.y + low, item.x + span + geo.NPN_STRIP_END,
+                                             item.y + high), net))
 
 
 def merge_close(drawing):

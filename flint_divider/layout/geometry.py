@@ -58,6 +58,8 @@ NPN_OUTLINE = (-3.35, -3.33, 3.35, 3.78)
 NPN_COLLECTOR_Y = {1: (1.01, 1.25), 2: (1.02, 1.46)}
 NPN_BASE_Y = (-1.26, -1.02)
 NPN_EMITTER_Y = (-0.785, 0.77)
+# the Metal2 emitter strip reaches this far past the first and last stripe
+NPN_STRIP_END = 0.925
 NPN_TAP_X = {"C": -0.70, "E": 0.0, "B": 0.70}
 
 # rppd and rsil PCells: contact heads on Metal1 beyond each end of the body
