@@ -132,37 +132,29 @@ def test_substrate_off_vee_is_refused():
         plan(built, devices)
 
 
-def test_vee_on_an_upper_head_is_refused():
+def bias_device(name):
+    """The bias mirror's design, its netlist devices and one of them, to be changed by a test."""
     built = design("fd_bias_mirror")
     devices = netlist_devices(built)
-    emitter = next(device for device in devices if device.name == "RE")
+    return built, devices, next(device for device in devices if device.name == name)
+
+
+def test_vee_on_an_upper_head_is_refused():
+    built, devices, emitter = bias_device("RE")
     emitter.nets = ["VEE", "NE"]
     with pytest.raises(LayoutError, match="lower resistor head"):
         plan(built, devices)
 
 
 def test_upper_head_on_vb_is_refused():
-    built = design("fd_bias_mirror")
-    devices = netlist_devices(built)
-    reference = next(device for device in devices if device.name == "RREF")
+    built, devices, reference = bias_device("RREF")
     reference.nets = ["VB", "VCC"]
     with pytest.raises(LayoutError, match="VB"):
         plan(built, devices)
 
 
-def test_tall_resistor_is_refused():
-    built = design("fd_bias_mirror")
-    devices = netlist_devices(built)
-    reference = next(device for device in devices if device.name == "RREF")
-    reference.params = dict(reference.params, l=40e-6)
-    with pytest.raises(LayoutError, match="RREF reaches above"):
-        plan(built, devices)
-
-
 def test_resistor_too_tall_for_a_ringed_row_is_refused():
-    built = design("fd_bias_mirror")
-    devices = netlist_devices(built)
-    emitter = next(device for device in devices if device.name == "RE")
+    built, devices, emitter = bias_device("RE")
     emitter.params = dict(emitter.params, l=9e-6)
     with pytest.raises(LayoutError, match="RE reaches above the guard ring"):
         plan(built, devices)
@@ -365,9 +357,7 @@ def test_no_device_under_the_vdd_band(cell):
 
 
 def test_reference_resistor_stops_below_the_pin_tracks():
-    built = design("fd_bias_mirror")
-    devices = netlist_devices(built)
-    reference = next(device for device in devices if device.name == "RREF")
+    built, devices, reference = bias_device("RREF")
     plan(built, devices)
     reference.params = dict(reference.params, l=22e-6)
     with pytest.raises(LayoutError, match="RREF reaches above the row above"):
