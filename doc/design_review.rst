@@ -354,9 +354,9 @@ and 19 of round 2 are taken up here.
        the four slices in four orientations (64 rows), except the kit's
        chip-wide count of 4000 emitters, which the probe's 128 slices exceed.
      - none
-     - None needed. The pairs other than fd_ecl_latch with itself are not in
-       ``make abut``.
-     - ``make abut`` (fd_ecl_latch only).
+     - ``make abut`` now abuts every slice to itself, plain and mirrored, and
+       every ordered pair of two different slices, 24 pairs in one GDS.
+     - ``make abut`` and test_every_slice_meets_itself_and_every_other.
    * - 27
      - The Metal2 VDD band lay over the HBTs of the fourth row, coupling up
        to 0.67 fF into nets.

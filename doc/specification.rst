@@ -237,8 +237,9 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
 
 ``flint_divider/template.py`` is the one place these numbers are defined. The
 layout writer, the LEF writer and the tests read them from there. The numbers
-were confirmed by DRC of fd_ecl_latch abutted to itself, plain and mirrored,
-with the kit's DRC deck (``tools/abut_drc.py``, run by ``make abut``). The run is
+were confirmed by DRC of every slice abutted to itself, plain and mirrored,
+and to every other slice, with the kit's DRC deck (``tools/abut_drc.py``, run
+by ``make abut``). The run is
 recorded in the CI log of each build. ``tests/test_template.py`` checks the
 rails, bias rail, pins, keep-out and the guard ring of every row on the
 built GDS of fd_ecl_latch, fd_ecl_div2, fd_ef_shift and fd_bias_mirror, and

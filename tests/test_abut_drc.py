@@ -76,5 +76,13 @@ def test_no_items_section_fails(tmp_path):
 def test_missing_gds_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert abut_drc.main() == 1
-    assert "build/gds/fd_ecl_latch.gds is missing" in capsys.readouterr().err
+    assert "build/gds/fd_ecl_latch.gds, build/gds/fd_ecl_div2.gds" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
+
+
+def test_every_slice_meets_itself_and_every_other():
+    rows = abut_drc.pairs(("A", "B", "C"))
+    assert len(rows) == 3 * 3 + 3 * 2
+    for cell in "ABC":
+        assert {(cell, False, cell, False), (cell, False, cell, True), (cell, True, cell, False)} <= set(rows)
+    assert ("A", False, "B", False) in rows and ("B", False, "A", False) in rows

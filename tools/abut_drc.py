@@ -1,4 +1,4 @@
-"""DRC of fd_ecl_latch abutted to itself and to its mirror image.
+"""DRC of the slices abutted to themselves and to each other, plain and mirrored.
 
 Run from the project root with the kit's Python, after `flint-divider build`:
     $PYTHON_EXE tools/abut_drc.py
@@ -11,15 +11,18 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-CELL = "fd_ecl_latch"
-SOURCE = Path("build/gds") / (CELL + ".gds")
+CELLS = ("fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift", "fd_bias_mirror")
 FOLDER = Path("build/abut")
-TARGET = FOLDER / (CELL + "_abut.gds")
+TARGET = FOLDER / "slices_abut.gds"
 RUN_DIR = FOLDER / "drc"
 DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
 
 # rows sit this far apart so that only the side junctions meet
 ROW_GAP = 10.0
+
+
+def source(cell):
+    return Path("build/gds") / (cell + ".gds")
 
 
 class AbutError(Exception):
@@ -66,37 +69,52 @@ def count_items(path):
     return counts
 
 
-def compose(source, target):
-    """Three rows: A|A, A|mirror(A) and mirror(A)|A, each pair abutted at the slice width."""
+def pairs(cells=CELLS):
+    """Rows of two slices: each slice beside itself plain, beside its mirror image and after it, and every
+    ordered pair of two different slices plain."""
+    rows = []
+    for cell in cells:
+        rows += [(cell, False, cell, False), (cell, False, cell, True), (cell, True, cell, False)]
+    rows += [(left, False, right, False) for left in cells for right in cells if left != right]
+    return rows
+
+
+def compose(target, cells=CELLS):
+    """One row per pair of pairs(), each pair abutted at the left slice's width."""
     import klayout.db as db
 
     layout = db.Layout()
-    layout.read(str(source))
-    cell = layout.cell(CELL)
-    if cell is None:
-        raise AbutError("%s holds no cell %s" % (source, CELL))
-    box = cell.bbox()
-    if box.left != 0 or box.bottom != 0:
-        raise AbutError("%s: outline starts at %s, not at the origin" % (CELL, box.p1))
-    width = box.width()
-    pitch = box.height() + round(ROW_GAP / layout.dbu)
+    slices = {}
+    for cell in cells:
+        path = source(cell)
+        other = db.Layout()
+        other.read(str(path))
+        if not other.has_cell(cell):
+            raise AbutError("%s holds no cell %s" % (path, cell))
+        box = other.cell(cell).bbox()
+        if box.left != 0 or box.bottom != 0:
+            raise AbutError("%s: outline starts at %s, not at the origin" % (cell, box.p1))
+        copy = layout.create_cell(cell)
+        copy.copy_tree(other.cell(cell))
+        slices[cell] = (copy, box.width(), box.height())
 
-    top = layout.create_cell(CELL + "_abut")
-    plain = lambda x, y: db.Trans(db.Trans.R0, x, y)
-    mirrored = lambda x, y: db.Trans(db.Trans.M90, x + width, y)
-    rows = [
-        (plain, plain),
-        (plain, mirrored),
-        (mirrored, plain),
-    ]
-    for index, (left, right) in enumerate(rows):
+    top = layout.create_cell("slices_abut")
+    pitch = max(height for _, _, height in slices.values()) + round(ROW_GAP / layout.dbu)
+
+    def place(cell, mirrored, x, y):
+        copy, width, _ = slices[cell]
+        trans = db.Trans(db.Trans.M90, x + width, y) if mirrored else db.Trans(db.Trans.R0, x, y)
+        top.insert(db.CellInstArray(copy.cell_index(), trans))
+
+    rows = pairs(cells)
+    for index, (left, left_mirrored, right, right_mirrored) in enumerate(rows):
         y = index * pitch
-        top.insert(db.CellInstArray(cell.cell_index(), left(0, y)))
-        top.insert(db.CellInstArray(cell.cell_index(), right(width, y)))
+        place(left, left_mirrored, 0, y)
+        place(right, right_mirrored, slices[left][1], y)
 
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
-    return width * layout.dbu
+    return len(rows)
 
 
 def run_drc(gds, run_dir):
@@ -154,12 +172,13 @@ def run_drc(gds, run_dir):
 
 
 def main():
-    if not SOURCE.is_file():
-        print("abut_drc: %s is missing; run `flint-divider build %s` first" % (SOURCE, CELL), file=sys.stderr)
+    missing = [str(source(cell)) for cell in CELLS if not source(cell).is_file()]
+    if missing:
+        print("abut_drc: %s missing; run `flint-divider build` first" % ", ".join(missing), file=sys.stderr)
         return 1
     try:
-        width = compose(SOURCE, TARGET)
-        print("wrote %s (slice width %g um)" % (TARGET, width))
+        count = compose(TARGET)
+        print("wrote %s (%d abutted pairs of %s)" % (TARGET, count, ", ".join(CELLS)))
         totals = run_drc(TARGET, RUN_DIR)
     except AbutError as error:
         print("abut_drc: %s" % error, file=sys.stderr)
