@@ -199,12 +199,13 @@ def stepped(segments):
     return cycles, hold, hold + HOLD
 
 
-def latch_stimulus(rates=RATES, data_offset=0.0):
-    """fd_ecl_latch with the clock stepped through rates and the data edges through both phases.
+def latch_stimulus(rates=RATES, data_offset=0.0, latch=None):
+    """fd_ecl_latch, or a variant's parameter set, with the clock stepped through rates and the data edges
+    through both phases.
 
     data_offset moves the data pair off the replica's level, for the bench's own test.
     """
-    latch = own_set("fd_ecl_latch")
+    latch = latch or own_set("fd_ecl_latch")
     cycles, hold, stop = stepped([(rate, POSITIONS) for rate in rates])
     clock, data = square_points(cycles, hold), data_points(cycles, hold)
     followers = ("d", "dn")
@@ -218,8 +219,8 @@ def latch_stimulus(rates=RATES, data_offset=0.0):
                     stop - LEVEL_WINDOW)
 
 
-def div2_stimulus(rates=RATES):
-    divider = own_set("fd_ecl_div2")
+def div2_stimulus(rates=RATES, divider=None):
+    divider = divider or own_set("fd_ecl_div2")
     cycles, hold, stop = stepped([(rate, POSITIONS) for rate in rates])
     clock = square_points(cycles, hold)
     lines = SUPPLY + BIAS + driven(divider, divider, "clock_", clock, ("ck", "ckn"), "B")

@@ -195,8 +195,8 @@ def companion(cell):
     return parameter_sets.load(PROJECT / "cells" / cell / (cell + ".yaml"))
 
 
-def latch_study(latch_params, latch_design, bias_design, bias_params, conditions_=None):
-    conditions_ = conditions_ or conditions()
+def latch_plan(latch_params, latch_design, bias_design, bias_params, conditions_):
+    """The static level plan of a latch set, before it is judged."""
     figures = {}
     plans = {}
 
@@ -212,7 +212,12 @@ def latch_study(latch_params, latch_design, bias_design, bias_params, conditions
             plans[condition] = phases
         return plans[condition]
 
-    report = evaluate(latch_design, phases_at, conditions_)
+    return evaluate(latch_design, phases_at, conditions_), phases_at, figures
+
+
+def latch_study(latch_params, latch_design, bias_design, bias_params, conditions_=None):
+    conditions_ = conditions_ or conditions()
+    report, phases_at, figures = latch_plan(latch_params, latch_design, bias_design, bias_params, conditions_)
     report.problems = judge(report)
 
     # window between the tail at the low supply and the sinks at the high one
