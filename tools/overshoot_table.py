@@ -14,11 +14,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import yaml
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from flint_divider import headroom, overshoot, params, spice, topology, xschem  # noqa: E402
+from flint_divider import variant as variant_sets  # noqa: E402
 from flint_divider.operating import Condition  # noqa: E402
 from flint_divider.topology import ecl_latch  # noqa: E402
 
@@ -69,24 +68,11 @@ def header(folder):
 
 def variant(cell, swing, nx, folder):
     """A parameter set of the committed cell with another swing and data and hold Nx, and its schematic netlist."""
-    data = yaml.safe_load(params.slice_source(cell).read_text())
     name = "%s_s%03d_n%d" % (cell, round(swing * 1000), nx)
-    data.update(cell=name, swing="%g V" % swing)
-    data["nx"] = dict(data["nx"], data=nx, hold=nx)
-    source = Path(folder) / name / (name + ".yaml")
-    source.parent.mkdir(parents=True)
-    source.write_text(yaml.safe_dump(data, sort_keys=False))
+    source = variant_sets.write_set(cell, Path(folder) / name, name, swing="%g V" % swing, nx={"data": nx, "hold": nx})
 
     # the headroom check reads this table, so it cannot gate the sets that make it
-    parameter_set = params.load(source)
-    design = topology.build(parameter_set)
-    xschem.write_schematic(design, source.parent)
-    netlist = xschem.netlist(source.parent, name, source="a set of tools/overshoot_table.py")
-    xschem.compare(design, xschem.parse_netlist(netlist)[1])
-
-    # the replica stages take their bias from a committed fd_bias_mirror of their own
-    bench_netlist = source.parent / "cells.spice"
-    bench_netlist.write_text(netlist.read_text() + params.slice_source("fd_bias_mirror").with_suffix(".spice").read_text())
+    parameter_set, _, bench_netlist = variant_sets.schematic(source, "a set of tools/overshoot_table.py")
     return parameter_set, bench_netlist
 
 
@@ -97,22 +83,11 @@ def static_plan(parameter_set):
     return max(entry.vce_max for entry in report.devices.values())
 
 
-def transient(cell, parameter_set, header_path, netlist, folder):
-    if cell == "fd_ecl_latch":
-        stimulus = vce.latch_stimulus(latch=parameter_set)
-    else:
-        stimulus = vce.div2_stimulus(divider=parameter_set)
-    results, pair_levels = vce.measure(header_path, netlist, parameter_set.cell, folder, stimulus)
-    vce.level_error(*pair_levels)
-    device, value = vce.largest(results)
-    return device.name, value
-
-
 def point(cell, swing, nx, header_path, sets):
     parameter_set, netlist = variant(cell, swing, nx, sets)
     folder = FOLDER / parameter_set.cell
     folder.mkdir(parents=True, exist_ok=True)
-    device, value = transient(cell, parameter_set, header_path, netlist, folder)
+    device, value = variant_sets.worst_vce(vce, parameter_set, header_path, netlist, folder)
     static = round(static_plan(parameter_set), 4)
     value = round(value, 4)
     return {"swing_v": swing, "pair_nx": nx, "cell": cell, "device": device, "static_v": static,
