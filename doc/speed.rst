@@ -149,3 +149,42 @@ run took 367 s on a shared machine. Each ngspice run has its own folder under
 build/speed_study. The tool fails when any run fails or a built point lacks a
 figure, and ``tests/test_speed_study.py`` covers its choice of the point
 without simulating.
+
+Overshoot table
+---------------
+
+``flint_divider/data/overshoot.csv`` holds the switching overshoot of the
+level-1 pairs: the worst transient VCE of the schematic vce bench at ss, 27 C
+and VCC 3.465 V less the largest VCE of the static plan, over swing 0.20,
+0.25 and 0.30 V and pair Nx 2, 4, 6, 8 and 10, for fd_ecl_latch and
+fd_ecl_div2, the larger of the two at each point (the latch at every point).
+``python3 tools/overshoot_table.py`` made it on commit 0ec295a in 170 s, three
+runs at a time, and made it again unchanged on commit 314a8fc.
+``flint_divider/overshoot.py`` reads it, and a set between grid points takes
+the larger neighbour.
+
+=========  =====  =====  =====  =====  =====
+swing (V)  Nx 2   Nx 4   Nx 6   Nx 8   Nx 10
+=========  =====  =====  =====  =====  =====
+0.20       36.3   41.9   44.1   44.6   45.9
+0.25       56.7   58.7   60.9   62.4   62.3
+0.30       74.2   77.5   77.3   79.7   73.1
+=========  =====  =====  =====  =====  =====
+
+The figures are in mV. The latch's bench steps its data edges through both
+clock phases, and the self-clocked divider's overshoot was smaller at every
+point, 11 to 47 mV. For the committed latch (swing 0.25 V, pairs Nx 6) the
+bench reads 1.6079 V on the schematic, 1.547 V of static plan and 60.9 mV of
+overshoot, and ``signoff sim signoff/ecl.toml vce_latch --schematic`` gives
+the same figure. The vce_latch row, which runs on the extracted layout, reads
+1.5963 V. A refusal rule of static plan plus table overshoot above 1.6 V
+therefore refuses the committed fd_ecl_latch and fd_ecl_div2, so the generator
+still refuses by the fixed 1.55 V ceiling, and the rule is not switched on.
+On the schematic, only a swing of 0.20 V with pairs of Nx 6 or more stays
+under 1.6 V.
+
+The table was compared once with a hand estimate of the emitter-node dip at a
+data crossing in the transparent phase: 0.25 mA over half the 20 ps edge
+(2.5 fC) into the 38.7 fF of the zero-bias wcs capacitances of the emitter
+node gives 65 mV, against a dip of 53.6 mV in the bench and the 60.9 mV of the
+table. Taking half the edge is an assumption of the estimate.
