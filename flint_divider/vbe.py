@@ -2,6 +2,8 @@ import bisect
 import math
 from pathlib import Path
 
+from . import datatable
+
 TABLE = Path(__file__).resolve().parent / "data" / "vbe_npn13g2.csv"
 HEADER = "hbt,temp_c,ic_per_stripe_a,vbe_v,beta"
 COLUMNS = HEADER.split(",")
@@ -67,21 +69,8 @@ class Table:
         return values[index - 1] + (values[index] - values[index - 1]) * fraction
 
 
-def _number(text, column, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise VbeError("%s: %r in column %s is not a number" % (where, text, column))
-    if not math.isfinite(value):
-        raise VbeError("%s: %s in column %s is not finite" % (where, text, column))
-    return value
-
-
 def _parse(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise VbeError("%s: cannot be read: %s" % (path, error))
+    lines = datatable.read_lines(path, VbeError)
 
     # comment lines may precede the header only
     number = 0
@@ -101,7 +90,7 @@ def _parse(path):
         hbt = fields[0]
         if hbt not in HBTS:
             raise VbeError("%s: hbt %r is not one of %s" % (where, hbt, ", ".join(HBTS)))
-        temperature, current, vbe, beta = (_number(text, column, where)
+        temperature, current, vbe, beta = (datatable.number(text, column, where, VbeError)
                                            for text, column in zip(fields[1:], COLUMNS[1:]))
         if temperature not in TEMPERATURES:
             known = ", ".join("%g" % value for value in TEMPERATURES)
