@@ -1139,7 +1139,7 @@ second simulation.
    * - wiring
      - test_wiring_table_against_a_hand_sum: the wiring table of a small
        netlist against the sum of the Cw capacitors on its net IN.
-     - 13 fF by hand (2 fF, 10 fF and 1 fF), 13.00 in the table.
+     - 13 fF, the sum of 2 fF, 10 fF and 1 fF, against 13.00 in the table.
    * - schematic toggle rate
      - ``flint-divider char fd_ecl_div2 --schematic``, the full measurement
        on the schematic netlists, against toggle_schematic_ghz of

@@ -1,6 +1,6 @@
 """Switching overshoot of the level-1 pairs over a grid of swing and pair Nx, from the schematic vce bench.
 
-Run from the project root, by hand (about three minutes with three runs at a time):
+Run from the project root, outside CI (about three minutes with three runs at a time):
     python3 tools/overshoot_table.py
 """
 

@@ -1,6 +1,6 @@
 """Toggle rate, transient VCE and power of fd_ecl_div2 over a fixed grid of sizes, on the schematic.
 
-Run from the project root, by hand (about eight minutes with four runs at a time):
+Run from the project root, outside CI (about eight minutes with four runs at a time):
     python3 tools/speed_study.py
 """
 
