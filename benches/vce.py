@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from flint_divider import levels, spice, topology  # noqa: E402
+from flint_divider import levels, spice, template, topology  # noqa: E402
 from flint_divider import params as parameters  # noqa: E402
 from flint_divider.topology import ecl_div2, ecl_latch, stages  # noqa: E402
 
@@ -161,7 +161,8 @@ def replica(switch_set, stage_set, prefix, bases, outputs, level):
     if level == "B":
         for side, base, output in zip("12", followers, outputs):
             devices += stages.level_b_stage(stage_set, prefix, side, base, output)
-    return devices
+    # npn13G2 devices in parallel and resistors in series, as the cell draws them
+    return topology.drawn(devices, template.TALL_ROW_RESISTOR)
 
 
 def instance(device):

@@ -123,10 +123,11 @@ Specification (sections "Circuits chosen before the template was frozen" and
        signed corner ran.
      - serious
      - VCE rows run 27 C and 125 C at both corners and supply ends, with a
-       50 mV static margin.
+       50 mV static margin. Finding 16 of the second round replaced the
+       margin with the overshoot of a committed table.
      - The vce rows of every built cell, at every combination of 3.135 V and
-       3.465 V with 27 C and 125 C in both corners, and the 50 mV margin test
-       of tests/test_headroom.py.
+       3.465 V with 27 C and 125 C in both corners, and the refusal tests of
+       tests/test_headroom.py named under finding 16.
    * - 11
      - The xschem netlist comments out .subckt and starts with an absolute
        path, so it is no LVS reference and differs between build folders.
@@ -211,9 +212,9 @@ Round 2
 =======
 
 The second round was held on the Speed section of the plan, after the central
-cells had been built. The findings below are those that the repairs of the
-central cells took up. The others (16, 18 and 19) belong to the speed and
-placement work.
+cells had been built. Findings 17 and 20 were taken up by the repairs of the
+central cells, and finding 16 by the speed work. Findings 18 and 19 belong to
+the placement work and are in the third round's table.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +225,31 @@ placement work.
      - severity
      - fix
      - covered by
+   * - 16
+     - The margin rule "static plan margin = measured overshoot + 10 mV"
+       comes down to a transient VCE of 1.590 V or less for every set. It
+       refused the sizes then chosen (1.565 V static, 27 mV overshoot,
+       ceiling 1.563 V) and the committed sets of that time (1.547 V static,
+       49 mV overshoot with data edges in the transparent phase, ceiling
+       1.541 V). It was also circular: the overshoot came from a bench on the
+       very set that had to be refused before anything was built.
+     - serious
+     - One number. A set is refused when its static plan plus the overshoot
+       read from a committed table exceeds 1.6 V, and the transient vce bench
+       at 1.6 V is the gate. tools/overshoot_table.py makes the table from
+       the schematic vce bench at ss, 27 C and VCC 3.465 V over swing and
+       pair Nx. A set between grid points takes the larger neighbour, and a
+       set outside the grid is refused. fd_ef_shift and fd_bias_mirror, which
+       hold no switching pair, are judged with the overshoot of the committed
+       fd_ecl_latch.
+     - tests/test_headroom.py: test_a_set_between_table_points_takes_the_larger_neighbour,
+       test_a_set_outside_the_table_is_refused (swing above and below, pair
+       Nx below), test_a_set_one_millivolt_past_the_limit_is_refused (a
+       table that puts the committed latch 1 mV under and 1 mV over),
+       test_one_millivolt_past_the_limit_is_refused,
+       test_a_missing_or_garbled_table_fails_the_check and
+       test_committed_sets_take_the_overshoot_of_their_table_point;
+       tests/test_overshoot.py for the table's reader; the vce rows.
    * - 17
      - The vce bench drove its inputs at logic levels built from the corner
        parameter vbe, which is meant for 125 C. With wcs models at 27 C the

@@ -315,9 +315,12 @@ stands in the middle of the fourth row with the loads RL1/RL2 beside it on
 the collector nodes, then the level-A followers QF1/QF2 and the collector
 resistors RC at the ends. The two halves of every
 row are mirror images about the group's axis, so a device of side 2 stands
-left of the axis where its side-1 counterpart stands right of it.
-fd_ecl_div2 places the slave as a copy of the master translated by the
-group's width, so the two half periods see the same wiring. fd_ef_shift
+left of the axis where its side-1 counterpart stands right of it. Each group
+is as wide as its own widest row. The master of fd_ecl_div2 has no level-B
+stage and stands in the same rows with those devices left out, and the slave
+stands to its right; every slave net whose master net exists takes that net's
+track. A resistor split in series or an npn13G2 split in parallel (see
+"fd_ecl_latch") stands beside its first part, on the outer side. fd_ef_shift
 places its two level-B stages in the two lowest rows, and fd_bias_mirror
 stands QR and RE in the lowest row and RREF alone in the second, which has
 no npn13G2 and so no guard ring.
@@ -325,8 +328,10 @@ no npn13G2 and so no guard ring.
 The collector and base bars and the emitter strip of an npn13G2 run its
 whole length, so each terminal is taken at the end of the device that faces
 the middle of its net's other devices. In the second and fourth rows the base
-column steps in by one emitter pitch, so that it never shares a column with
-the base of the device below. Every net but VCC, VEE and VB takes one track
+column of a device of Nx 3 or more steps in by one emitter pitch, so that it
+never shares a column with the base of the device below; at Nx 2 that step
+would put the base on the collector column of the other end, so it is not
+taken. Every net but VCC, VEE and VB takes one track
 in the channel that its terminals reach with the least stub length. A
 resistor's upper head only rises and its lower head only drops. Where a stub
 rising from below and a stub dropping from above share a column, the lower
@@ -409,13 +414,13 @@ REG.
    * - tail_current
      - 0.25 mA
    * - follower_current
-     - 0.25 mA
+     - 0.15 mA
    * - swing
      - 0.25 V
    * - resistor
      - rppd
    * - nx
-     - data 6, hold 6, clock 3, tail 3, follower 6, sink 3
+     - data 6, hold 6, clock 3, tail 3, follower 6, sink 2
 
 The loads are swing / (2 tail_current) and RT is EMITTER_DROP / tail_current.
 The sink emitter resistors REF and REG are EMITTER_DROP over follower_current,
@@ -423,10 +428,27 @@ and RF, RC and RG are FOLLOWER_SINK_DROP, LEVEL_B_COLLECTOR_DROP and
 LEVEL_B_SINK_DROP over follower_current. The loads are 1.0 um wide and the
 other resistors 0.5 um.
 
-The sizes were chosen by a schematic sweep of the divider. Swing 0.25 V and
-Nx 6 for the data, hold and follower devices keep the off level-1 VCE at
-1.547 V in the headroom plan, and the schematic divider divides at 12 GHz at
-tt and 8 GHz at ss. No size inside the VCE ceiling divided at 10 GHz at ss.
+The sizes come from the speed study of fd_ecl_div2 (Speed study, "Chosen
+point"): among the sizes whose worst transient VCE stays at or under 1.6 V at
+every signed point and whose divider keeps 80 % of its swing at ss, the highest
+ss toggle rate per milliwatt whose layout also passes the width and wiring
+limits of the placement. The sinks scale with the follower current, Nx 2 at
+0.15 mA, so that their current density stays near the tail's. The off level-1
+device reads 1.533 V in the headroom plan at ss, 27 C and VCC 3.465 V, and the
+overshoot table adds 55.2 mV at a swing of 0.25 V and pairs of Nx 6, 1.588 V
+in all. No size of the study that keeps its swing at ss divides at 10 GHz at
+ss on the schematic.
+
+RF is 6.67 kOhm at 0.15 mA, longer than the third row holds
+(template.TALL_ROW_RESISTOR, 7.5 um of body), so each RF is drawn as three
+equal resistors in series: RF1 from Q down to RF1_N1, RF1_2 turned over from
+RF1_N2 down to RF1_N1, and RF1_3 from RF1_N2 down to KF1. An odd count keeps Q
+at an upper head and KF1 at a lower one, as on a single resistor, so the
+stub from the sink in the first row to KF1 never crosses the third row. With
+two parts KF1 sat at an upper head, and in the x2 variants of
+tests/cases/variants that stub passed 0.05 um from the stub of the parts'
+lower heads, which the layout writer refused. An npn13G2 of more than Nx 10
+is drawn as equal devices in parallel (NAME and NAME_2).
 
 fd_bias_mirror
 --------------
@@ -446,9 +468,11 @@ on VB, gave -12.4 % to +12.3 % over both corners, both supply ends, 27 C and
 125 C.
 
 The base currents of the tails and sinks on VB load the reference. The key
-vb_loads states their count, which is 22 for fd_ecl_chain4: four latches with
-five current sources each (the tail and four sinks) and the two sinks of
-fd_ef_shift. The generator centres RREF so that the middle of the tail
+vb_loads states their load in tails of the latch's size, which is 12 for
+fd_ecl_chain4: its four latches hold four tails and twelve sinks (four in
+each slave, two in each master, which has no level-B stage), and fd_ef_shift
+two sinks. A sink carries 0.15 mA against the tail's 0.25 mA, so it draws 0.6
+of a tail's base current, and 4 + 14 x 0.6 = 12.4 rounds to 12. The generator centres RREF so that the middle of the tail
 current's spread over those eight points is the parameter set's tail_current
 (centred_reference in ``flint_divider/topology/bias_mirror.py``). An array with
 more tails on VB than vb_loads draws less tail current, so a parameter set must
@@ -498,7 +522,7 @@ state the load of the array that it biases.
    * - resistor
      - rppd
    * - vb_loads
-     - 22
+     - 12
    * - nx.reference
      - 3
 
@@ -553,11 +577,15 @@ modulus pair passes through.
    * - supply
      - 3.3 V
    * - follower_current
-     - 0.25 mA
+     - 0.15 mA
    * - resistor
      - rppd
    * - nx
-     - follower 6, sink 3
+     - follower 10, sink 2
+
+RG of fd_ef_shift is 3.33 kOhm, longer than the second row holds
+(template.ROW_RESISTOR, 6.0 um of body), so each RG is drawn as three equal
+resistors in series, as RF in fd_ecl_latch.
 
 fd_ecl_div2
 -----------
@@ -567,7 +595,9 @@ fd_ecl_div2 holds two copies of the latch circuit in one slice, the master
 slave's QN and the slave's D is the master's Q. The slave is clocked by the
 crossed clock. The feedback and the clock crossover therefore stay inside the
 slice. The slave's outputs are the cell's outputs, and QB and QBN carry the
-divided output to the next slice's clock pair.
+divided output to the next slice's clock pair. The master has no level-B
+stage: its QB and QBN would drive nothing, and the imbalance row does not need
+the stage (datasheet of fd_ecl_div2, "Devices").
 
 .. list-table::
    :header-rows: 1

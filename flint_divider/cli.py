@@ -99,18 +99,23 @@ def command_char(arguments):
 
 
 def command_confirm(characterise, cells, arguments):
-    """Longer count runs at each divider's committed toggle rate and one step above, at every corner."""
+    """Longer count runs at each divider's committed toggle rate and one step above, at every corner.
+
+    With --schematic, the committed schematic netlists at the committed schematic toggle rate.
+    """
+    column = "toggle_schematic_ghz" if arguments.schematic else "toggle_max_ghz"
     failed = 0
     for cell in cells:
         table = characterise.read_table(Path("cells") / cell / (cell + ".csv"))
         for corner, row in zip(characterise.corners(), table):
-            if row["toggle_max_ghz"] is None:
+            if row.get(column) is None:
                 continue
-            job = characterise.prepare(cell, corner, arguments.build, characterise.kit_root())
-            for frequency, ratio in characterise.confirm(job, row["toggle_max_ghz"] * 1e9):
+            job = characterise.prepare(cell, corner, arguments.build, characterise.kit_root(),
+                                       schematic=arguments.schematic)
+            for frequency, ratio in characterise.confirm(job, row[column] * 1e9):
                 expected = characterise.RATIOS[job.design.kind]
                 verdict = "divides" if ratio == expected else "does not divide"
-                failed += (frequency == row["toggle_max_ghz"] * 1e9) != (ratio == expected)
+                failed += (frequency == row[column] * 1e9) != (ratio == expected)
                 print("%s %s %.2f GHz: ratio %s, %s" % (cell, corner.name, frequency / 1e9,
                                                        "none" if ratio is None else "%g" % ratio, verdict))
     return 1 if failed else 0

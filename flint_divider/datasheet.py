@@ -45,12 +45,14 @@ REASONS = {
     ("reference", "reference"): "reference branch: resistor from VCC and diode-connected npn13G2 that set VB",
 }
 
-# the master's level-B stage drives no port and is kept only as the slave's image
-MASTER_LEVEL_B = ("The master's level-B stage (the devices marked with a note) drives no port. It is kept as the "
-                  "image of the slave's, so that both half periods load VCC alike. The imbalance row does not need "
-                  "it: the ripple run on a copy of the extracted netlist with the stage's ten devices and their "
-                  "wiring taken out gave 0.104 % at tt and 0.122 % at ss, against 0.169 % and 0.166 % with it. "
-                  "Whether to drop it is left to the sizing of the level-1 pairs.")
+# why the master of fd_ecl_div2 has no level-B stage
+MASTER_LEVEL_B = ("The master has no level-B stage. Its QB and QBN would drive no port, and the stage would draw "
+                  "0.3 mA of DC current through two followers and their sinks. The imbalance row does not need it: "
+                  "signoff sim of the div2 bench on the extracted layout gave 0.132 % at tt and 0.217 % at ss "
+                  "without the stage, and 0.244 % and 0.243 % on a copy of the tree with the stage drawn back in, "
+                  "against the 0.5 % limit. The ripple is 151.8 and 139.1 uA peak to peak at tt and ss without the "
+                  "stage and 151.3 and 135.4 uA with it; as a share of the mean it is 10.23 % and 10.96 % without "
+                  "and 8.40 % and 8.82 % with, because the stage adds only DC current to the mean.")
 
 FIGURES = {
     "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
@@ -81,15 +83,11 @@ def stage(device):
     return ""
 
 
-def master_level_b(design, device):
-    return design.kind == "ecl_div2" and device.name.startswith("M") and stage(device) == "levelb"
-
-
 def reason(design, device):
     kind = stage(device)
     for key in ((device.role, kind), (device.role, "")):
         if key in REASONS:
-            return REASONS[key] + (" (note)" if master_level_b(design, device) else "")
+            return REASONS[key]
     raise KeyError("%s: no reason is written for device %s (role %s)" % (design.cell, device.name, device.role))
 
 
@@ -222,7 +220,7 @@ def document(cell, table_path, build_root="build"):
         lines += heading("Devices", "=")
         lines += ["Every device that the cell draws, with its size and the reason it is there.", ""]
         lines += table(["devices", "model", "size", "reason"], device_rows(design)) + [""]
-        if any(master_level_b(design, device) for device in design.devices):
+        if design.kind == "ecl_div2":
             lines += [MASTER_LEVEL_B, ""]
         lines += heading("Headroom", "=")
         lines += ["Largest and smallest VCE of each role from the level plan (Headroom document), over both corners, "

@@ -6,11 +6,11 @@ from . import params as parameter_sets
 from . import resistors
 from .operating import (SUPPLIES, Condition, bias_point, conditions, degenerated_current,  # noqa: F401
                         device_beta, device_vbe, resistance, tail_spread)
+from .topology import merged
 
 PROJECT = Path(__file__).resolve().parents[1]
 
 VCE_LIMIT = 1.6
-VCE_MARGIN = 0.05
 VCE_FLOOR = 0.35
 VBC_CEILING = 0.3
 WINDOW_FLOOR = 0.05
@@ -56,6 +56,7 @@ class Report:
     swings: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    overshoot: float = None
 
 
 # level plans: node voltages of every phase of a cell
@@ -70,7 +71,7 @@ def level_b_nodes(devices, condition, vb, prefix, side, level_a, sink):
 
 
 def latch_phases(design, condition, vb):
-    devices = {device.name: device for device in design.devices}
+    devices = merged(design.devices)
     tail = degenerated_current(condition, vb, devices["QT"].nx, resistance(devices["RT"], condition))
     sink = degenerated_current(condition, vb, devices["QSF1"].nx, resistance(devices["REF1"], condition))
     load = resistance(devices["RL1"], condition)
@@ -163,14 +164,31 @@ def evaluate(design, phases_at, conditions_):
     return report
 
 
-def judge(report):
+def switching_overshoot(params):
+    """The overshoot of the committed table for a set: its own swing and pairs, or those of the latch that drives it.
+
+    fd_ef_shift and fd_bias_mirror hold no switching pair; they sit beside the
+    committed fd_ecl_latch and are judged with its overshoot.
+    """
+    from . import overshoot
+
+    source = params if params.topology in ("ecl_latch", "ecl_div2") else companion("fd_ecl_latch")
+    pairs = {"nx.%s" % role: source.nx[role] for role in ("data", "hold")}
+    try:
+        return overshoot.load().lookup(source.swing, pairs)
+    except overshoot.OutsideTable as error:
+        key = error.key if source is params else "%s %s" % (source.cell, error.key)
+        raise HeadroomError(params.path, key, str(error))
+
+
+def judge(report, overshoot_v):
+    """Every device past the limit less the overshoot, and every level-2 or level-3 device near saturation."""
     problems = []
-    ceiling = VCE_LIMIT - VCE_MARGIN
     for entry in report.devices.values():
-        if entry.vce_max > ceiling:
+        if entry.vce_max + overshoot_v > VCE_LIMIT:
             condition, phase = entry.vce_max_at
-            problems.append((entry.name, "VCE %.3f V at %s (%s) exceeds %.2f V, the %.1f V limit less the %.0f mV margin"
-                             % (entry.vce_max, condition, phase, ceiling, VCE_LIMIT, VCE_MARGIN * 1e3)))
+            problems.append((entry.name, "VCE %.4f V at %s (%s) and %.1f mV of switching overshoot exceed the %.1f V limit"
+                             % (entry.vce_max, condition, phase, overshoot_v * 1e3, VCE_LIMIT)))
         if entry.role in SATURATION_ROLES:
             if entry.vce_min < VCE_FLOOR:
                 condition, phase = entry.vce_min_at
@@ -183,9 +201,9 @@ def judge(report):
     return problems
 
 
-def window(tail_low, sink_high):
-    """Slack of the tail above saturation at the low supply and of the sinks under the VCE ceiling at the high one."""
-    ceiling = VCE_LIMIT - VCE_MARGIN
+def window(tail_low, sink_high, overshoot_v):
+    """Slack of the tail above saturation at the low supply and of the sinks under the limit less the overshoot at the high one."""
+    ceiling = VCE_LIMIT - overshoot_v
     tail_slack = min(tail_low) - VCE_FLOOR
     sink_slack = ceiling - max(sink_high)
     return {"tail_slack": tail_slack, "sink_slack": sink_slack, "width": tail_slack + sink_slack}
@@ -218,7 +236,8 @@ def latch_plan(latch_params, latch_design, bias_design, bias_params, conditions_
 def latch_study(latch_params, latch_design, bias_design, bias_params, conditions_=None):
     conditions_ = conditions_ or conditions()
     report, phases_at, figures = latch_plan(latch_params, latch_design, bias_design, bias_params, conditions_)
-    report.problems = judge(report)
+    report.overshoot = switching_overshoot(latch_params)
+    report.problems = judge(report, report.overshoot)
 
     # window between the tail at the low supply and the sinks at the high one
     tail_low, sink_high = [], []
@@ -230,7 +249,7 @@ def latch_study(latch_params, latch_design, bias_design, bias_params, conditions
                 sink_high += [nodes["K%s%s" % (kind, side)] - nodes["N%s%s" % (kind, side)]
                               for kind in "FG" for side in "12"]
     if tail_low and sink_high:
-        report.window = window(tail_low, sink_high)
+        report.window = window(tail_low, sink_high, report.overshoot)
         report.problems += judge_window(report.window)
 
     # the resistors at every corner, temperature and supply end
@@ -269,7 +288,8 @@ def bias_study(bias_params, bias_design, latch_design, conditions_=None):
         return phases
 
     report = evaluate(bias_design, phases_at, conditions_)
-    report.problems = judge(report)
+    report.overshoot = switching_overshoot(bias_params)
+    report.problems = judge(report, report.overshoot)
     return current_spread(report, figures, conditions_, "tail", bias_params.tail_current,
                           "the %s reference gives a tail current" % bias_params.resistor)
 
@@ -334,7 +354,7 @@ def copies_study(params, design):
     bias_params = companion("fd_bias_mirror")
     single = latch_study(params, latch_design, topology.build(bias_params), bias_params)
     report = Report(design.cell, currents=single.currents, swings=single.swings, window=single.window,
-                    problems=list(single.problems))
+                    problems=list(single.problems), overshoot=single.overshoot)
     report.figures = single.figures
     for device in design.devices:
         if device.model != "npn13G2":
@@ -349,7 +369,7 @@ def copies_study(params, design):
 
 
 def shift_phases(design, condition, vb, level_a, swing):
-    devices = {device.name: device for device in design.devices}
+    devices = merged(design.devices)
     sink = degenerated_current(condition, vb, devices["QSG1"].nx, resistance(devices["REG1"], condition))
     phases = []
     for state in (1, 0):
@@ -380,7 +400,8 @@ def shift_study(params, design, latch_params, latch_design, bias_design, bias_pa
         return plans[condition]
 
     report = evaluate(design, phases_at, conditions_)
-    report.problems = judge(report)
+    report.overshoot = switching_overshoot(params)
+    report.problems = judge(report, report.overshoot)
     return current_spread(report, figures, conditions_, "sink", params.follower_current,
                           "%s emitter resistors give a sink current" % params.resistor)
 
@@ -457,20 +478,25 @@ its range, one on-current VBE and 0.4 V below the higher base.
 
 Each cell is evaluated at the tt corner (typical models) and the ss corner
 (wcs models), at 27 C and 125 C, and at VCC = 3.135 V and 3.465 V. A parameter
-set is refused when any VCE exceeds 1.55 V (the 1.6 V limit less a 50 mV
-margin for switching overshoot), when a clock, tail or sink device has VCE
-under 0.35 V or forward VBC of 0.3 V or more, when the window between tail
-saturation at 3.135 V and sink VCE at 3.465 V is under 50 mV, or when the tail
-current leaves 15 % or the swing 20 % of the parameter set at any of these
-points.
+set is refused when any VCE and the switching overshoot of its swing and pair
+Nx exceed the 1.6 V limit, when a clock, tail or sink device has VCE under
+0.35 V or forward VBC of 0.3 V or more, when the window between tail
+saturation at 3.135 V and sink VCE at 3.465 V (under the same limit less the
+overshoot) is under 50 mV, or when the tail current leaves 15 % or the swing
+20 % of the parameter set at any of these points. The overshoot comes from
+``flint_divider/data/overshoot.csv``, which ``tools/overshoot_table.py``
+measures with the schematic vce bench at ss, 27 C and VCC 3.465 V; a set
+between its grid points takes the larger neighbour, and a set outside it is
+refused. fd_ef_shift and fd_bias_mirror hold no switching pair and are judged
+with the overshoot of the committed fd_ecl_latch.
 
 The plan was compared with an ngspice operating point of the schematic
 netlists by ``tests/test_headroom.py`` (test_plan_against_operating_point) at
 tt, 27 C, 3.135 V, at ss, 125 C, 3.465 V and at ss, 27 C, 3.465 V, where the
 off level-1 pair peaks. The test bounds the difference at 20 mV on seven
 devices of fd_ecl_latch. In the run that accompanied this document the largest
-difference was 11 mV (QSF1 at ss, 125 C), and the off data device QD2 at ss,
-27 C, 3.465 V read 1.547 V in the plan and 1.545 V in ngspice.
+difference was 19.8 mV (QSF1 at ss, 125 C, 3.465 V), and the off data device
+QD2 at ss, 27 C, 3.465 V read 1.551 V in the plan and 1.547 V in ngspice.
 
 The tables below were written by ``flint-divider headroom`` from the committed
 parameter sets.

@@ -10,5 +10,5 @@ DRIVE = {
 # highest zero and lowest one of an output
 THRESHOLD = {
     "A": ("vdd - vbe - 0.045", "vdd - vbe - 0.005"),
-    "B": ("vdd - 2 * vbe - 0.01", "vdd - 2 * vbe + 0.02"),
+    "B": ("vdd - 2 * vbe + 0.01", "vdd - 2 * vbe + 0.06"),
 }

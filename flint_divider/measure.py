@@ -24,6 +24,10 @@ class MeasureError(Exception):
     pass
 
 
+class NoDivision(MeasureError):
+    """The divider does not divide at the bottom of the search window."""
+
+
 class RatioMismatch(MeasureError):
     """The edge count and the period give different ratios: the output skips or doubles edges."""
 
@@ -259,7 +263,7 @@ def search_rate(divides, low=RATE_LOW, high=RATE_HIGH, steps=RATE_STEPS):
         return result
 
     if not attempt(low):
-        raise MeasureError("the divider does not divide at %g Hz, the bottom of the window" % low)
+        raise NoDivision("the divider does not divide at %g Hz, the bottom of the window" % low)
     if attempt(high):
         raise MeasureError("the divider still divides at %g Hz, the top of the window" % high)
 

@@ -8,7 +8,9 @@ PROJECT = Path(__file__).resolve().parents[1]
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 RESISTORS = ("rppd", "rsil")
+# Nx of one npn13G2; a role of more is drawn as equal devices in parallel, two at most
 NX_RANGE = (1, 10)
+PARALLEL_MAX = 2
 CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 # signed supplies: the only values a parameter set may state
@@ -123,8 +125,11 @@ def parse_nx(value, roles, path):
         count = value[role]
         if isinstance(count, bool) or not isinstance(count, int):
             raise ParamError(path, key, "Nx must be a whole number, got %r" % (count,))
-        if not NX_RANGE[0] <= count <= NX_RANGE[1]:
-            raise ParamError(path, key, "Nx %d is outside %d to %d" % (count, NX_RANGE[0], NX_RANGE[1]))
+        if not NX_RANGE[0] <= count <= NX_RANGE[1] * PARALLEL_MAX:
+            raise ParamError(path, key, "Nx %d is outside %d to %d" % (count, NX_RANGE[0], NX_RANGE[1] * PARALLEL_MAX))
+        if count > NX_RANGE[1] and count % -(-count // NX_RANGE[1]):
+            raise ParamError(path, key, "Nx %d is above %d and does not split into equal devices in parallel"
+                             % (count, NX_RANGE[1]))
         result[role] = count
     return result
 

@@ -68,6 +68,11 @@ RING_WIDTH = 0.78
 ROW_GAP = 0.6
 ROWS = ((4.08, 13.95), (16.83, 26.7), (30.54, 42.12), (44.52, 54.39))
 
+# the longest resistor body that stands in the third row and in the others; a
+# longer one is drawn as equal resistors in series
+TALL_ROW_RESISTOR = 7.5
+ROW_RESISTOR = 6.0
+
 # routing: Metal2 and Metal4 tracks along the channels between rows, Metal3
 # stubs from the terminals to the tracks and to the VB rail, Metal4 columns
 # to VCC

@@ -86,3 +86,47 @@ def test_every_slice_meets_itself_and_every_other():
     for cell in "ABC":
         assert {(cell, False, cell, False), (cell, False, cell, True), (cell, True, cell, False)} <= set(rows)
     assert ("A", False, "B", False) in rows and ("B", False, "A", False) in rows
+
+
+def test_layouts_keep_within_the_emitter_limit():
+    rows = abut_drc.pairs(("A", "B"))
+    count = {"A": 1000, "B": 1500}
+    groups = abut_drc.batches(rows, count, limit=4000)
+    assert [row for group in groups for row in group] == rows
+    sums = [sum(count[row[0]] + count[row[2]] for row in group) for group in groups]
+    assert all(total <= 4000 for total in sums)
+    # a layout fills to the limit itself and not one emitter past it
+    assert abut_drc.batches([("A", False, "A", False)] * 2, {"A": 1000}, limit=4000) == [[("A", False, "A", False)] * 2]
+    assert len(abut_drc.batches([("A", False, "A", False)] * 2, {"A": 1000}, limit=3999)) == 2
+
+
+def test_pair_past_the_emitter_limit_fails():
+    with pytest.raises(abut_drc.AbutError, match="more than 4000"):
+        abut_drc.batches([("A", False, "B", False)], {"A": 2000, "B": 2001}, limit=4000)
+
+
+def write_netlist(root, text):
+    folder = root / "build" / "cells" / "fd_x"
+    folder.mkdir(parents=True)
+    (folder / "fd_x.spice").write_text(text)
+
+
+def test_emitters_sum_the_nx_of_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_netlist(tmp_path, ".subckt fd_x a b\nxq1 a b c 0 npn13G2 Nx=10\nxq2 a b c 0 npn13G2 Nx=3\n"
+                            "xr1 a b 0 rppd w=0.5e-6 l=1e-6\n.ends\n")
+    assert abut_drc.emitters("fd_x") == 13
+
+
+@pytest.mark.parametrize("text", ["xq1 a b c 0 npn13G2\n", "xq1 a b c 0 npn13G2 Nx=2.5\n", "xr1 a b 0 rppd w=1 l=1\n"])
+def test_garbled_or_empty_netlist_fails(tmp_path, monkeypatch, text):
+    monkeypatch.chdir(tmp_path)
+    write_netlist(tmp_path, text)
+    with pytest.raises(abut_drc.AbutError):
+        abut_drc.emitters("fd_x")
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(abut_drc.AbutError, match="missing"):
+        abut_drc.emitters("fd_x")

@@ -289,10 +289,10 @@ def held_level(full, temp):
     return level
 
 
-# a listed miss: on the four-row placement the output of fd_ecl_div2 at ss
-# sags in the hold phase to 0.2066 V, 1.6 % under the band's lower end
+# a listed miss: the output of fd_ecl_div2 at ss sags in the hold phase to
+# 0.2042 V, under the band's lower end
 @pytest.mark.parametrize("cell", ["fd_ecl_latch", pytest.param("fd_ecl_div2", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: fd_ecl_div2 settles at 0.2066 V at ss, under 0.9 times the held level"))])
+    strict=True, reason="listed miss: fd_ecl_div2 settles at 0.2042 V at ss, under 0.9 times the held level"))])
 def test_swing_against_tail_current_times_load(cell):
     """The settled swing lies between the hold loop's own level and the full 2 I R, each within 10 %."""
     design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
@@ -474,8 +474,8 @@ def test_output_too_late_for_its_input_edge_fails():
 
 # a listed miss: the four-row placement brings the extracted divider to 84 % of
 # its schematic's toggle rate at both corners, one search step short of the goal
-@pytest.mark.xfail(strict=True, reason="listed miss: fd_ecl_div2 reaches 10.75 of 12.75 GHz at tt and 6.75 of "
-                                       "8.00 GHz at ss (Specification, section Schematic bound)")
+@pytest.mark.xfail(strict=True, reason="listed miss: fd_ecl_div2 reaches 9.50 of 11.75 GHz at tt and 5.75 of "
+                                       "7.00 GHz at ss (Specification, section Schematic bound)")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_divider_reaches_the_toggle_goal(corner):
     rows = {row["corner"]: row for row in characterise.read_table(ROOT / "cells" / "fd_ecl_div2" / "fd_ecl_div2.csv")}

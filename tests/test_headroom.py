@@ -6,14 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from flint_divider import headroom, params, spice, topology
+from flint_divider import headroom, overshoot, params, spice, topology
 from flint_divider.headroom import Condition, DeviceReport, Report
 from flint_divider.topology import Device, Topology
 from flint_divider.topology.ecl_latch import load_resistance
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "headroom"
-CEILING = headroom.VCE_LIMIT - headroom.VCE_MARGIN
+# a made-up overshoot for the cases of the judge itself; the committed table's come later
+OVERSHOOT = 0.05
+CEILING = headroom.VCE_LIMIT - OVERSHOOT
 TT = Condition("tt", "typ", "typ", 27.0, 3.3)
 
 
@@ -52,18 +54,26 @@ def entry(name, role, vce_max=1.0, vce_min=1.0, vbc_max=-0.5):
     return device
 
 
-def judged(*devices):
+def judged(*devices, overshoot=OVERSHOOT):
     report = Report("cell")
     report.devices = {device.name: device for device in devices}
-    return headroom.judge(report)
+    return headroom.judge(report, overshoot)
 
 
 @pytest.mark.parametrize("role", ["data", "clock", "tail", "sink", "follower"])
 def test_vce_ceiling(role):
     assert judged(entry("Q1", role, vce_max=CEILING - 0.01)) == []
     problems = judged(entry("Q1", role, vce_max=CEILING + 0.01))
-    assert problems and problems[0][0] == "Q1" and "VCE 1.560 V" in problems[0][1]
-    assert "tt, 27 C, VCC 3.300 V" in problems[0][1]
+    assert problems and problems[0][0] == "Q1" and "VCE 1.5600 V" in problems[0][1]
+    assert "tt, 27 C, VCC 3.300 V" in problems[0][1] and "50.0 mV of switching overshoot" in problems[0][1]
+
+
+@pytest.mark.parametrize("overshoot", [0.0363, 0.0623])
+def test_one_millivolt_past_the_limit_is_refused(overshoot):
+    ceiling = headroom.VCE_LIMIT - overshoot
+    assert judged(entry("Q1", "data", vce_max=ceiling - 0.001), overshoot=overshoot) == []
+    assert judged(entry("Q1", "data", vce_max=ceiling), overshoot=overshoot) == []
+    assert judged(entry("Q1", "data", vce_max=ceiling + 0.001), overshoot=overshoot)
 
 
 @pytest.mark.parametrize("role", ["clock", "tail", "sink"])
@@ -87,8 +97,8 @@ def test_window_floor():
 
 def test_window_takes_the_worst_in_either_order():
     tails, sinks = [0.40, 0.60], [1.2, 1.5]
-    forward = headroom.window(tails, sinks)
-    backward = headroom.window(tails[::-1], sinks[::-1])
+    forward = headroom.window(tails, sinks, OVERSHOOT)
+    backward = headroom.window(tails[::-1], sinks[::-1], OVERSHOOT)
     assert forward == backward
     assert forward["tail_slack"] == pytest.approx(0.40 - headroom.VCE_FLOOR)
     assert forward["sink_slack"] == pytest.approx(CEILING - 1.5)
@@ -242,3 +252,77 @@ def test_bias_bench_against_mirror_equation(defaults, tmp_path):
     fed = hand * (1 + 1 / beta) + bias_params.vb_loads * hand / beta
     assert reference == pytest.approx(fed, rel=0.02)
     assert not math.isnan(current)
+
+
+# the refusal rule: the static plan plus the committed table's overshoot against the limit
+
+def latch_variant(tmp_path, **changes):
+    from flint_divider import variant
+    source = variant.write_set("fd_ecl_latch", tmp_path, **changes)
+    latch_params = params.load(source)
+    return latch_params, topology.build(latch_params)
+
+
+def test_committed_sets_take_the_overshoot_of_their_table_point():
+    table = overshoot.load()
+    for cell in ("fd_ecl_latch", "fd_ecl_div2"):
+        cell_params = params.load(ROOT / "cells" / cell / (cell + ".yaml"))
+        report = headroom.check(cell_params, topology.build(cell_params))
+        expected = table.rows[(cell_params.swing, cell_params.nx["data"])]["overshoot_v"]
+        assert report.overshoot == expected
+        assert max(device.vce_max for device in report.devices.values()) + expected <= headroom.VCE_LIMIT
+
+
+def test_a_set_between_table_points_takes_the_larger_neighbour(tmp_path):
+    latch_params, design = latch_variant(tmp_path, swing="0.22 V")
+    report = headroom.study(latch_params, design)
+    table = overshoot.load()
+    nx = latch_params.nx["data"]
+    assert report.overshoot == max(table.rows[(0.20, nx)]["overshoot_v"], table.rows[(0.25, nx)]["overshoot_v"])
+
+
+@pytest.mark.parametrize("changes, key", [({"swing": "0.35 V"}, "swing"), ({"swing": "0.15 V"}, "swing"),
+                                          ({"nx": {"data": 1, "hold": 1}}, "nx.data"),
+                                          ({"nx": {"hold": 1}}, "nx.hold")])
+def test_a_set_outside_the_table_is_refused(tmp_path, changes, key):
+    latch_params, design = latch_variant(tmp_path, **changes)
+    with pytest.raises(headroom.HeadroomError) as caught:
+        headroom.check(latch_params, design)
+    assert caught.value.key == key and "outside the overshoot table" in caught.value.message
+
+
+def flat_table(path, value):
+    """A table that gives one overshoot at every grid point."""
+    lines = [overshoot.TITLE, overshoot.HEADER]
+    for swing in ("0.20", "0.25", "0.30"):
+        for nx in (2, 4, 6, 8, 10):
+            lines.append("%s,%d,fd_ecl_latch,xqd1,1.5000,%.4f,%.4f" % (swing, nx, 1.5 + value, value))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("past, refused", [(-0.001, False), (0.001, True)])
+def test_a_set_one_millivolt_past_the_limit_is_refused(monkeypatch, tmp_path, past, refused):
+    latch_params = params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml")
+    design = topology.build(latch_params)
+    static = max(device.vce_max for device in headroom.study(latch_params, design).devices.values())
+    # the table's figures carry 0.1 mV, so the overshoot is rounded away from the limit under test
+    value = headroom.VCE_LIMIT - static + past
+    value = math.ceil(value * 1e4) / 1e4 if refused else math.floor(value * 1e4) / 1e4
+    monkeypatch.setattr(overshoot, "TABLE", flat_table(tmp_path / "overshoot.csv", value))
+    if refused:
+        with pytest.raises(headroom.HeadroomError, match="switching overshoot exceed the 1.6 V limit"):
+            headroom.check(latch_params, design)
+    else:
+        assert headroom.check(latch_params, design).overshoot == value
+
+
+@pytest.mark.parametrize("text", [None, "", "# generated by tools/overshoot_table.py; do not edit\nswing_v\n"])
+def test_a_missing_or_garbled_table_fails_the_check(monkeypatch, tmp_path, text):
+    path = tmp_path / "overshoot.csv"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(overshoot, "TABLE", path)
+    latch_params = params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml")
+    with pytest.raises(overshoot.OvershootError):
+        headroom.check(latch_params, topology.build(latch_params))

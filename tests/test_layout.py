@@ -362,3 +362,44 @@ def test_reference_resistor_stops_below_the_pin_tracks():
     reference.params = dict(reference.params, l=22e-6)
     with pytest.raises(LayoutError, match="RREF reaches above the row above"):
         plan(built, devices)
+
+
+@pytest.mark.parametrize("draw", ["vertical", "horizontal"])
+@pytest.mark.parametrize("length", [0.0, 0.2, 2.0])
+def test_short_wires_grow_to_the_minimum_area(draw, length):
+    from flint_divider import layout
+
+    drawing = layout.Drawing("cell")
+    if draw == "vertical":
+        layout.vertical(drawing, "Metal3", 10.0, 20.0, 20.0 + length)
+    else:
+        layout.horizontal(drawing, "Metal2", 20.0, 10.0, 10.0 + length)
+    layer = "Metal3" if draw == "vertical" else "Metal2"
+    (box,) = drawing.shapes[layer]
+    area = (box.x2 - box.x1) * (box.y2 - box.y1)
+    assert area >= layout.MIN_AREA - 1e-9
+    # the wire grows about its middle
+    middle = ((box.x1 + box.x2) / 2, (box.y1 + box.y2) / 2)
+    expected = (10.0, 20.0 + length / 2) if draw == "vertical" else (10.0 + length / 2, 20.0)
+    assert middle == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("gap, filled", [(0.05, True), (0.2, True), (0.21, False)])
+def test_notch_between_columns_of_one_net_is_filled(gap, filled):
+    from flint_divider import layout
+
+    drawing = layout.Drawing("cell")
+    left = layout.Box(10.0, 0.0, 10.2, 20.0)
+    right = layout.Box(10.2 + gap, 5.0, 10.4 + gap, 30.0)
+    drawing.add("Metal4", left, "VCC")
+    drawing.add("Metal4", right, "VCC")
+    drawing.add("Metal4", layout.Box(11.0, 0.0, 11.2, 20.0), "Q")
+    layout.fill_notches(drawing, "Metal4")
+    added = [box for box, net in drawing.owners["Metal4"] if box not in (left, right) and net == "VCC"]
+    if filled:
+        (box,) = added
+        assert (box.x1, box.y1, box.x2, box.y2) == pytest.approx((10.2, 5.0, 10.2 + gap, 20.0))
+    else:
+        assert added == []
+    # a shape of another net is never joined
+    assert not [box for box, net in drawing.owners["Metal4"] if net == "Q" and box.x1 < 11.0]

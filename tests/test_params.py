@@ -16,6 +16,8 @@ REFUSED = [
     ("no_unit/fd_ecl_latch.yaml", "tail_current"),
     ("nx_zero/fd_ecl_latch.yaml", "nx.clock"),
     ("nx_eleven/fd_ecl_latch.yaml", "nx.follower"),
+    ("nx_thirteen/fd_ecl_latch.yaml", "nx.follower"),
+    ("nx_twenty_one/fd_ecl_latch.yaml", "nx.follower"),
     ("nx_fraction/fd_ecl_latch.yaml", "nx.hold"),
     ("nx_unknown_role/fd_ecl_latch.yaml", "nx.cascode"),
     ("resistor_rhigh/fd_ecl_latch.yaml", "resistor"),
@@ -54,7 +56,8 @@ def test_missing_file_is_refused(tmp_path):
     assert str(path) in str(caught.value)
 
 
-@pytest.mark.parametrize("case, role, count", [("nx_ten", "data", 10), ("nx_one", "tail", 1)])
+@pytest.mark.parametrize("case, role, count", [("nx_ten", "data", 10), ("nx_one", "tail", 1),
+                                               ("nx_twelve", "follower", 12), ("nx_twenty", "follower", 20)])
 def test_nx_bounds_accepted(case, role, count):
     loaded = params.load(CASES / case / "fd_ecl_latch.yaml")
     assert loaded.nx[role] == count
@@ -96,3 +99,11 @@ def test_variant_states_its_own_name():
     loaded = params.load(ROOT / "tests" / "cases" / "variants" / "fd_ecl_div2_x2.yaml")
     assert (loaded.cell, loaded.topology) == ("fd_ecl_div2_x2", "ecl_div2")
     assert loaded.tail_current == pytest.approx(0.4e-3)
+
+
+@pytest.mark.parametrize("case, message", [("nx_eleven", "does not split into equal devices"),
+                                           ("nx_thirteen", "does not split into equal devices"),
+                                           ("nx_twenty_one", "Nx 21 is outside 1 to 20")])
+def test_nx_past_one_device_must_split_evenly(case, message):
+    with pytest.raises(ParamError, match=message):
+        params.load(CASES / case / "fd_ecl_latch.yaml")

@@ -13,9 +13,11 @@ from pathlib import Path
 
 CELLS = ("fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift", "fd_bias_mirror")
 FOLDER = Path("build/abut")
-TARGET = FOLDER / "slices_abut.gds"
-RUN_DIR = FOLDER / "drc"
 DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+
+# the kit recommends at most 4000 npn13G2 emitters per chip (rule npn13G2.bR),
+# so the pairs are split over test layouts that each stay within it
+EMITTERS_PER_LAYOUT = 4000
 
 # rows sit this far apart so that only the side junctions meet
 ROW_GAP = 10.0
@@ -79,8 +81,46 @@ def pairs(cells=CELLS):
     return rows
 
 
-def compose(target, cells=CELLS):
-    """One row per pair of pairs(), each pair abutted at the left slice's width."""
+def emitters(cell):
+    """npn13G2 emitters of a built slice: the sum of Nx over its schematic netlist."""
+    path = Path("build/cells") / cell / (cell + ".spice")
+    if not path.is_file():
+        raise AbutError("%s is missing; run `flint-divider build` first" % path)
+    total = 0
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words and words[0][:1].lower() == "x" and "npn13G2" in words:
+            counts = [word.split("=", 1)[1] for word in words if word.startswith("Nx=")]
+            if len(counts) != 1 or not counts[0].isdigit():
+                raise AbutError("%s, line %d: an npn13G2 without one whole Nx" % (path, number))
+            total += int(counts[0])
+    if not total:
+        raise AbutError("%s holds no npn13G2" % path)
+    return total
+
+
+def batches(rows, count, limit=EMITTERS_PER_LAYOUT):
+    """Rows of pairs() in order, cut into layouts whose emitters stay within limit.
+
+    count maps a slice to its emitters.
+    """
+    groups, current, used = [], [], 0
+    for row in rows:
+        need = count[row[0]] + count[row[2]]
+        if need > limit:
+            raise AbutError("%s beside %s holds %d emitters, more than %d" % (row[0], row[2], need, limit))
+        if used + need > limit:
+            groups.append(current)
+            current, used = [], 0
+        current.append(row)
+        used += need
+    if current:
+        groups.append(current)
+    return groups
+
+
+def compose(target, rows, cells=CELLS):
+    """One row per pair of rows, each pair abutted at the left slice's width."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -106,7 +146,6 @@ def compose(target, cells=CELLS):
         trans = db.Trans(db.Trans.M90, x + width, y) if mirrored else db.Trans(db.Trans.R0, x, y)
         top.insert(db.CellInstArray(copy.cell_index(), trans))
 
-    rows = pairs(cells)
     for index, (left, left_mirrored, right, right_mirrored) in enumerate(rows):
         y = index * pitch
         place(left, left_mirrored, 0, y)
@@ -144,8 +183,8 @@ def run_drc(gds, run_dir):
         log += text
         if not path.name.startswith("drc_run_"):
             decks[path.name] = text
-    (FOLDER / "drc.log").write_text(log)
-    where = FOLDER / "drc.log"
+    where = run_dir.parent / (run_dir.name + ".log")
+    where.write_text(log)
 
     # the runner exits with 1 for violations as well as for its own failures
     ran = "Total DRC Run time" in log and ("DRC Check Passed" in log or "DRC Check Failed" in log)
@@ -176,10 +215,15 @@ def main():
     if missing:
         print("abut_drc: %s missing; run `flint-divider build` first" % ", ".join(missing), file=sys.stderr)
         return 1
+    totals = {}
     try:
-        count = compose(TARGET)
-        print("wrote %s (%d abutted pairs of %s)" % (TARGET, count, ", ".join(CELLS)))
-        totals = run_drc(TARGET, RUN_DIR)
+        groups = batches(pairs(CELLS), {cell: emitters(cell) for cell in CELLS})
+        for index, rows in enumerate(groups, 1):
+            target = FOLDER / ("slices_abut_%d.gds" % index)
+            count = compose(target, rows)
+            print("wrote %s (%d abutted pairs of %s)" % (target, count, ", ".join(CELLS)))
+            for name, found in run_drc(target, FOLDER / ("drc_%d" % index)).items():
+                totals[name] = totals.get(name, 0) + found
     except AbutError as error:
         print("abut_drc: %s" % error, file=sys.stderr)
         return 1

@@ -28,15 +28,22 @@ SPEC = "vce_div2"
 VCE_LIMIT = headroom.VCE_LIMIT
 
 # tail and follower current (mA), swing (V), pair Nx (data and hold), follower Nx
-GRID = [(0.25, 0.25, swing, pairs, followers)
+GRID = [(0.25, follower_ma, swing, pairs, followers) for follower_ma in (0.15, 0.25)
         for swing in (0.20, 0.25) for pairs in (2, 4, 6) for followers in (6, 10)]
 
 # twice the tail current on twice the clock and tail Nx, so that their current density is kept
 GRID += [(0.5, 0.25, swing, pairs, followers) for swing in (0.20, 0.25) for pairs in (4, 6) for followers in (6, 10)]
+
+# the clock and tail devices take Nx 3 at 0.25 mA and the sinks Nx 3 at 0.25 mA of follower current, and
+# each scales with its current, so that its current density stays near that of the committed sizes
 BASE_TAIL = 0.25
 BASE_NX = 3
 
-FIGURES = ("vce_v", "tt_ghz", "ss_ghz", "itotal_ma", "power_mw")
+FIGURES = ("vce_v", "tt_ghz", "ss_ghz", "itotal_ma", "power_mw", "ss_swing_v")
+
+# a divider whose settled output swing at ss falls further under its set's swing than the swing band of the
+# headroom check allows cannot be relied on to clock the next divider of an array
+SWING_FLOOR = 1 - headroom.SWING_TOLERANCE
 
 
 class StudyError(Exception):
@@ -58,6 +65,10 @@ class Row:
     ss_ghz: float = None
     itotal_ma: float = None
     power_mw: float = None
+    # settled differential swing of the divider's output at ss, from the run at the foot of the window
+    ss_swing_v: float = None
+    # corners at which the divider does not divide at the bottom of the window
+    no_division: list = field(default_factory=list)
     failures: list = field(default_factory=list)
 
     @property
@@ -84,25 +95,34 @@ def missing(row):
     return [name for name in FIGURES if getattr(row, name) is None or not math.isfinite(getattr(row, name))]
 
 
+def holds_its_swing(row):
+    return row.ss_swing_v >= SWING_FLOOR * row.swing_v - 1e-12
+
+
 def choose(rows, limit=VCE_LIMIT):
-    """The highest ss toggle rate per milliwatt among the built points whose worst transient VCE is within limit.
+    """The highest ss toggle rate per milliwatt among the built points whose worst transient VCE is within limit
+    and whose settled output swing at ss is at least SWING_FLOOR of the set's swing.
+
+    A point that does not divide at the bottom of the window at a corner has no toggle rate there and is
+    not a candidate.
 
     Equal rates per milliwatt go to the higher ss toggle rate, then to the smaller sizes, so that the
     choice never depends on the order of the rows.
     """
     candidates = []
     for row in rows:
-        if row.refused:
+        if row.refused or row.no_division:
             continue
         gaps = missing(row)
         if gaps:
             raise StudyError("%s: no %s" % (row.label, ", ".join(gaps)))
         if not row.power_mw > 0:
             raise StudyError("%s: a power of %g mW" % (row.label, row.power_mw))
-        if row.vce_v <= limit:
+        if row.vce_v <= limit and holds_its_swing(row):
             candidates.append(row)
     if not candidates:
-        raise StudyError("no built point keeps its worst transient VCE at or under %.1f V" % limit)
+        raise StudyError("no built point keeps its worst transient VCE at or under %.1f V and its ss swing at "
+                         "%.0f %% of its set's or more" % (limit, SWING_FLOOR * 100))
     return max(candidates, key=lambda row: (row.speed, row.ss_ghz, tuple(-size for size in row.sizes)))
 
 
@@ -141,10 +161,9 @@ def largest_static(report):
 
 def prepare(row, sets):
     """The variant's set and schematic, its static plan, and the reason when the generator refuses it."""
-    nx = {"data": row.pair_nx, "hold": row.pair_nx, "follower": row.follower_nx}
-    if row.tail_ma != BASE_TAIL:
-        scaled = BASE_NX * row.tail_ma / BASE_TAIL
-        nx.update(clock=round(scaled), tail=round(scaled))
+    nx = {"data": row.pair_nx, "hold": row.pair_nx, "follower": row.follower_nx,
+          "clock": round(BASE_NX * row.tail_ma / BASE_TAIL), "tail": round(BASE_NX * row.tail_ma / BASE_TAIL),
+          "sink": round(BASE_NX * row.follower_ma / BASE_TAIL)}
     # the variant keeps the cell name, so that the divider testbench takes it as it is
     source = variant_sets.write_set(CELL, sets / row.name, tail_current="%g mA" % row.tail_ma,
                                     follower_current="%g mA" % row.follower_ma, swing="%g V" % row.swing_v, nx=nx)
@@ -189,6 +208,8 @@ def collect(row, kind, result):
             row.vce_v, row.vce_at = value, where
         return
     setattr(row, kind + "_ghz", result["toggle_max_ghz"])
+    if kind == "ss":
+        row.ss_swing_v = round(result["swing_v"], 4)
     if kind == "tt":
         row.itotal_ma = round(result["itotal_ma"], 3)
         row.power_mw = round(result["power_mw"], 2)
@@ -203,21 +224,23 @@ def table_rows(rows):
                  str(row.follower_nx)]
         static = "%.3f" % row.static_v if row.static_v is not None else "-"
         if row.refused:
-            lines.append(sizes + [static, "refused", "", "", "", "", "", ""])
+            lines.append(sizes + [static, "refused", "", "", "", "", "", "", ""])
             continue
-        figures = [row.vce_v, row.tt_ghz, row.ss_ghz, row.itotal_ma, row.power_mw]
+        figures = [row.vce_v, row.tt_ghz, row.ss_ghz, row.ss_swing_v, row.itotal_ma, row.power_mw]
         texts = ["-" if value is None else format % value
-                 for value, format in zip(figures, ("%.4f", "%.2f", "%.2f", "%.3f", "%.2f"))]
+                 for value, format in zip(figures, ("%.4f", "%.2f", "%.2f", "%.4f", "%.3f", "%.2f"))]
+        for corner in row.no_division:
+            texts[("tt", "ss").index(corner) + 1] = "none"
         speed = "%.4f" % row.speed if not missing(row) else "-"
         lines.append(sizes + [static, texts[0], row.vce_at or "-"] + texts[1:] + [speed])
     return headroom.table(["tail (mA)", "follower (mA)", "swing (V)", "pair Nx", "follower Nx", "static (V)",
-                           "VCE (V)", "worst at", "tt (GHz)", "ss (GHz)", "supply (mA)", "tt power (mW)",
+                           "VCE (V)", "worst at", "tt (GHz)", "ss (GHz)", "ss swing (V)", "supply (mA)", "tt power (mW)",
                            "ss GHz per mW"], lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=4, choices=(1, 2, 3, 4), help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=4, choices=range(1, 7), help="ngspice runs at a time")
     arguments = parser.parse_args()
     start = time.monotonic()
     kit = characterise.kit_root()
@@ -247,10 +270,14 @@ def main():
 
     with ThreadPoolExecutor(arguments.jobs) as pool:
         futures = {pool.submit(task, *task_arguments): row for row, task, task_arguments in tasks}
+        corner_of = {future: arguments[2].name for future, (_, task, arguments) in zip(futures, tasks)
+                     if task is toggle_task}
         for future in as_completed(futures):
             row = futures[future]
             try:
                 collect(row, *future.result())
+            except measure.NoDivision:
+                row.no_division.append(corner_of[future])
             except (spice.SimulationError, measure.MeasureError, characterise.CharacteriseError, vce.NetlistError,
                     vce.LevelError, KeyError, OSError) as error:
                 row.failures.append(str(error))
@@ -259,6 +286,8 @@ def main():
     for row in rows:
         if row.refused:
             print("refused: %s: %s" % (row.label, row.refused))
+        for corner in sorted(row.no_division):
+            print("no division: %s: does not divide at %g GHz at %s" % (row.label, measure.RATE_LOW / 1e9, corner))
     failures = ["%s: %s" % (row.label, failure) for row in rows for failure in row.failures]
     if failures:
         raise StudyError("; ".join(failures))

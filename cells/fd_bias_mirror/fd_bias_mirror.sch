@@ -18,7 +18,7 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RREF
 model=rppd
 spiceprefix=X
 w=5e-07
-l=1.6455e-05
+l=1.6845e-05
 body=VEE
 b=0
 m=1

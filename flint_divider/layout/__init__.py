@@ -108,8 +108,12 @@ def vertical(drawing, layer, x, y1, y2, net=None, width=WIDTH):
 
 def horizontal(drawing, layer, y, x1, x2, net=None, width=WIDTH):
     low, high = sorted((x1, x2))
-    drawing.add(layer, Box(low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP, y - width / 2,
-                           high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP, y + width / 2), net)
+    low, high = low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP, high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP
+    # a short track grows about its middle to the kit's minimum metal area, as a stub does
+    shortfall = MIN_AREA / width - (high - low)
+    if shortfall > 0:
+        low, high = low - shortfall / 2 - GRID_STEP, high + shortfall / 2 + GRID_STEP
+    drawing.add(layer, Box(low, y - width / 2, high, y + width / 2), net)
 
 
 def order_devices(topology, devices):
@@ -254,8 +258,10 @@ def terminals_of(cell, item, ends=None):
         # whole length, so each terminal is taken at the end that faces its
         # net, on a column of its own there; in odd rows the base steps in by
         # a stripe, so that its stub never shares a column with the base stub
-        # of the device above or below
-        base = geo.NPN_TAP_X["B"] + (geo.NPN_PITCH if item.row % 2 else 0.0)
+        # of the device above or below; a device of two stripes has no stripe
+        # to step to, since one step would put its base on the collector
+        # column of the other end
+        base = geo.NPN_TAP_X["B"] + (geo.NPN_PITCH if item.row % 2 and nx > 2 else 0.0)
         offsets = {"left": {"C": geo.NPN_TAP_X["C"], "E": 0.0, "B": base},
                    "right": {"C": span - geo.NPN_TAP_X["C"], "E": span, "B": span - base}}
         for pin, net in zip(("C", "B", "E", "S"), device.nets):
@@ -659,7 +665,13 @@ def merge_close(drawing):
             kept.append((box, net))
         drawing.owners[name] = kept
 
-    layer = template.STUB_LAYER
+    # stubs on Metal3 and the columns to VCC on Metal4 run side by side
+    for layer in (template.STUB_LAYER, template.SUPPLY_LAYER):
+        fill_notches(drawing, layer)
+
+
+def fill_notches(drawing, layer):
+    """Fill the gap between two shapes of one net that stand side by side closer than the minimum space."""
     shapes = sorted(drawing.owners[layer], key=lambda item: item[0].x1)
     fillers = []
     for index, (box, net) in enumerate(shapes):
@@ -716,10 +728,11 @@ def plan(topology, devices):
     edge = template.SIDE_KEEPOUT + geo.TAP_PSD_OVERHANG + RING + RING_MARGIN
     start = max(template.PIN_LENGTH + columns_used["left"] * PIN_PITCH + PIN_MARGIN, edge)
     end = max(template.PIN_LENGTH + columns_used["right"] * PIN_PITCH + PIN_MARGIN, edge)
-    core = max(row_width(row) for rows in groups for row in rows)
+    # each group is as wide as its widest row
     placed = []
     x = start
     for rows in groups:
+        core = max(row_width(row) for row in rows)
         placed += place_group(rows, x, core)
         x += core + GROUP_GAP
     width = template.slice_width(x - GROUP_GAP + end)

@@ -12,6 +12,10 @@ LATCH = (
     ("RC2", "QF2", "RL2", "QH1", "QH2", "RL1", "QF1", "RC1"),
 )
 
+# a latch without level-B stages, the master of fd_ecl_div2
+LEVEL_B_DEVICES = ("QSG1", "REG1", "QSG2", "REG2", "QG1", "RG1", "RC1", "QG2", "RG2", "RC2")
+LATCH_A = tuple(tuple(name for name in row if name not in LEVEL_B_DEVICES) for row in LATCH)
+
 LEVEL_B = (
     ("QSG1", "REG1", "REG2", "QSG2"),
     ("RC1", "RG1", "QG1", "QG2", "RG2", "RC2"),
@@ -45,7 +49,33 @@ def latch_complements(prefix="", nets=None):
     return [tuple(sorted(nets.get(net, prefix + net) for net in pair)) for pair in pairs]
 
 
+def with_copies(floorplan, topology):
+    """Each part that a topology draws in parallel or in series stands beside its first device, on the outer side.
+
+    The halves of a row are mirror images, so a copy goes left of a device in
+    the left half of its row and right of one in the right half.
+    """
+    copies = {}
+    for device in topology.devices:
+        if device.part_of:
+            copies.setdefault(device.part_of, []).append(device.name)
+    for group in floorplan.groups:
+        rows = []
+        for row in group.rows:
+            names = []
+            for index, name in enumerate(row):
+                extra = [copy[len(group.prefix):] for copy in copies.get(group.prefix + name, [])]
+                names += list(reversed(extra)) + [name] if 2 * index + 1 < len(row) else [name] + extra
+            rows.append(tuple(names))
+        group.rows = tuple(rows)
+    return floorplan
+
+
 def plan(topology):
+    return with_copies(rows_of(topology), topology)
+
+
+def rows_of(topology):
     from ..topology import ecl_div2
 
     kind = topology.kind
@@ -59,7 +89,7 @@ def plan(topology):
                     if net.startswith("M") and net not in ecl_div2.MASTER.values():
                         images[net] = "S" + net[1:]
         complements = latch_complements("M", ecl_div2.MASTER) + latch_complements("S", ecl_div2.SLAVE)
-        return Floorplan([Group("M", LATCH), Group("S", LATCH)], complements=sorted(set(complements)),
+        return Floorplan([Group("M", LATCH_A), Group("S", LATCH)], complements=sorted(set(complements)),
                          images=images)
     if kind == "ef_shift":
         return Floorplan([Group("", LEVEL_B)], complements=[("A", "AN"), ("B", "BN")])

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 # symbol pin order of the kit's sg13g2_pr symbols
 PINS = {
@@ -23,9 +23,76 @@ class Device:
     # resistors: the value asked for and the parameter-set key that sets it
     ohms: float = 0.0
     key: str = ""
+    # a part of the device of this name: a copy in parallel, or a resistor in series
+    part_of: str = ""
+    # equal resistors in series that a folded device stands for
+    segments: int = 1
 
     def pin_nets(self):
         return [self.nets[pin] for pin in PINS[self.model]]
+
+
+def split_nx(nx):
+    """The count and Nx of the equal npn13G2 devices in parallel that draw a total Nx."""
+    from ..params import NX_RANGE
+
+    count = -(-nx // NX_RANGE[1])
+    return count, nx // count
+
+
+def drawn(devices, longest):
+    """Devices as the layout draws them.
+
+    An npn13G2 past the kit's largest Nx becomes equal devices in parallel,
+    and a resistor whose body is longer than longest (um) becomes an odd
+    number of equal resistors in series, each turned against the one before,
+    so that each pair of neighbours meets at the heads on one side and the
+    ends of the chain sit on the sides of the whole resistor's. The first part
+    keeps the name, and the others are named NAME_2, NAME_3 and on; the nets
+    between resistor parts are named NAME_N1, NAME_N2 and on.
+    """
+    from .. import resistors
+
+    result = []
+    for device in devices:
+        if device.model == "npn13G2":
+            count, nx = split_nx(device.nx)
+            result.append(replace(device, nx=nx))
+            result += [replace(device, name="%s_%d" % (device.name, index), nx=nx, part_of=device.name)
+                       for index in range(2, count + 1)]
+        elif device.l > longest * 1e-6:
+            # an odd count keeps the ends where the whole resistor has them, P at the upper head of the first
+            # part and M at the lower head of the last
+            count = int(-(-device.l // (longest * 1e-6)))
+            count += 1 - count % 2
+            ohms = device.ohms / count
+            length = resistors.body_length(device.model, ohms, device.w)
+            ends = [device.nets["P"]] + ["%s_N%d" % (device.name, index) for index in range(1, count)] + \
+                [device.nets["M"]]
+            for index in range(count):
+                upper, lower = ends[index], ends[index + 1]
+                nets = {"P": upper, "M": lower} if index % 2 == 0 else {"P": lower, "M": upper}
+                name = device.name if index == 0 else "%s_%d" % (device.name, index + 1)
+                result.append(replace(device, name=name, nets=nets, ohms=ohms, l=length,
+                                      part_of=device.name if index else ""))
+        else:
+            result.append(device)
+    return result
+
+
+def merged(devices):
+    """Devices by name, each part folded into its first device: Nx summed in parallel, segments counted in series."""
+    result = {}
+    for device in devices:
+        if device.part_of:
+            first = result[device.part_of]
+            if device.model == "npn13G2":
+                result[device.part_of] = replace(first, nx=first.nx + device.nx)
+            else:
+                result[device.part_of] = replace(first, segments=first.segments + 1)
+        else:
+            result[device.name] = device
+    return result
 
 
 @dataclass

@@ -3,13 +3,14 @@ from . import Port, Topology
 from .ecl_latch import derived_values, latch_devices
 
 # the master takes the slave's inverted output and the clock; the slave takes
-# the master's output and the crossed clock
-MASTER = {"D": "QN", "DN": "Q", "CK": "CK", "CKN": "CKN", "Q": "MQ", "QN": "MQN", "QB": "MQB", "QBN": "MQBN"}
+# the master's output and the crossed clock; the master's level-B outputs
+# would drive nothing, so it has no level-B stage
+MASTER = {"D": "QN", "DN": "Q", "CK": "CK", "CKN": "CKN", "Q": "MQ", "QN": "MQN"}
 SLAVE = {"D": "MQ", "DN": "MQN", "CK": "CKN", "CKN": "CK", "Q": "Q", "QN": "QN", "QB": "QB", "QBN": "QBN"}
 
 
 def build(params):
-    devices = latch_devices(params, "M", MASTER) + latch_devices(params, "S", SLAVE)
+    devices = latch_devices(params, "M", MASTER, level_b=False) + latch_devices(params, "S", SLAVE)
     ports = [
         Port("CK", "input", "clock", "left", template.LEVEL_B),
         Port("CKN", "input", "clock", "left", template.LEVEL_B),

@@ -1,5 +1,5 @@
 from .. import template
-from . import Port, Topology
+from . import Port, Topology, drawn
 from .stages import follower_values, level_a_follower, level_b_stage, npn, res
 
 LOAD_WIDTH = 1.0e-6
@@ -21,8 +21,11 @@ def derived_values(params):
     return values
 
 
-def latch_devices(params, prefix="", nets=None):
-    """Devices of one latch; nets maps the latch's port names to the nets of the cell that holds it."""
+def latch_devices(params, prefix="", nets=None, level_b=True):
+    """Devices of one latch; nets maps the latch's port names to the nets of the cell that holds it.
+
+    Without level_b the latch has no level-B stages, and QB and QBN are not driven.
+    """
     nets = dict({name: name for name in PORT_NAMES}, **(nets or {}))
     values = derived_values(params)
     nx = params.nx
@@ -31,7 +34,8 @@ def latch_devices(params, prefix="", nets=None):
         return prefix + name
 
     def half(side, xp, xn, din, q, qb):
-        return level_b_stage(params, prefix, side, q, qb) + level_a_follower(params, prefix, side, inner(xp), q) + [
+        stage = level_b_stage(params, prefix, side, q, qb) if level_b else []
+        return stage + level_a_follower(params, prefix, side, inner(xp), q) + [
             res(params, prefix + "RL" + side, "VCC", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side,
                 key="swing"),
             npn(prefix + "QD" + side, inner(xn), din, inner("ED"), "data", nx["data"], prefix + "data" + side),
@@ -47,7 +51,8 @@ def latch_devices(params, prefix="", nets=None):
             key="tail_current"),
         npn(prefix + "QC2", inner("EH"), nets["CKN"], inner("ET"), "clock", nx["clock"], prefix + "clock"),
     ]
-    return left + centre + list(reversed(right))
+    # the shift resistors stand in the third row, the tallest
+    return drawn(left + centre + list(reversed(right)), template.TALL_ROW_RESISTOR)
 
 
 def build(params):

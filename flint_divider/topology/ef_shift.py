@@ -1,10 +1,11 @@
 from .. import template
-from . import Port, Topology
+from . import Port, Topology, drawn
 from .stages import follower_values, level_b_stage
 
 
 def build(params):
-    devices = level_b_stage(params, "", "1", "A", "B") + list(reversed(level_b_stage(params, "", "2", "AN", "BN")))
+    devices = drawn(level_b_stage(params, "", "1", "A", "B") + list(reversed(level_b_stage(params, "", "2", "AN", "BN"))),
+                    template.ROW_RESISTOR)
     ports = [
         Port("A", "input", "signal", "left", template.LEVEL_A),
         Port("AN", "input", "signal", "left", template.LEVEL_A),

@@ -2,13 +2,13 @@ cell: fd_ecl_latch_x2
 topology: ecl_latch
 supply: 3.3 V
 tail_current: 0.4 mA
-follower_current: 0.4 mA
-swing: 0.25 V
+follower_current: 0.24 mA
+swing: 0.2 V
 resistor: rppd
 nx:
-  data: 10
-  hold: 10
+  data: 6
+  hold: 6
   clock: 5
   tail: 5
   follower: 10
-  sink: 5
+  sink: 3

@@ -2,13 +2,13 @@ cell: fd_ecl_latch
 topology: ecl_latch
 supply: 3.3 V
 tail_current: 0.25 mA
-follower_current: 0.25 mA
-swing: 0.3 V
+follower_current: 0.15 mA
+swing: 0.2 V
 resistor: rsil
 nx:
-  data: 8
-  hold: 8
+  data: 2
+  hold: 2
   clock: 3
   tail: 3
-  follower: 8
-  sink: 3
+  follower: 10
+  sink: 2

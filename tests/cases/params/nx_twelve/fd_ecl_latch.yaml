@@ -1,0 +1,14 @@
+cell: fd_ecl_latch
+topology: ecl_latch
+supply: 3.3 V
+tail_current: 0.25 mA
+follower_current: 0.25 mA
+swing: 0.3 V
+resistor: rppd
+nx:
+  data: 8
+  hold: 8
+  clock: 3
+  tail: 3
+  follower: 12
+  sink: 3
