@@ -98,74 +98,77 @@ Results
    * - maximum toggle rate
      - tt
      - 3.5 GHz
-     - 10.75 GHz
+     - 9.50 GHz
    * - maximum toggle rate
      - ss
      - 2.25 GHz
-     - 6.75 GHz
+     - 5.75 GHz
    * - supply current (itotal_ma)
      - tt
      - 0.0844 mA
-     - 2.672 mA
+     - 1.484 mA
    * - supply current (itotal_ma)
      - ss
      - 0.0738 mA
-     - 2.274 mA
+     - 1.268 mA
    * - power
      - tt
      - 0.101 mW
-     - 8.82 mW
+     - 4.90 mW
    * - power
      - ss
      - 0.0798 mW
-     - 7.13 mW
+     - 3.98 mW
    * - toggle rate per mW
      - tt
      - 34.6 GHz/mW
-     - 1.22 GHz/mW
+     - 1.94 GHz/mW
    * - toggle rate per mW
      - ss
      - 28.2 GHz/mW
-     - 0.947 GHz/mW
+     - 1.44 GHz/mW
    * - ripple_pct
      - tt
      - 290.8 %
-     - 5.69 %
+     - 10.23 %
    * - ripple_pct
      - ss
      - 223.4 %
-     - 5.69 %
+     - 10.96 %
    * - ripple_ua
      - tt
      - 245.4 uA
-     - 152.2 uA
+     - 151.8 uA
    * - ripple_ua
      - ss
      - 164.9 uA
-     - 129.4 uA
+     - 139.1 uA
    * - imbalance_pct
      - tt
      - 85.05 %
-     - 0.169 %
+     - 0.132 %
    * - imbalance_pct
      - ss
      - 65.65 %
-     - 0.166 %
+     - 0.217 %
    * - area
      -
      - 52.62 um\ :sup:`2` (13.92 um by 3.78 um)
-     - 9 348 um\ :sup:`2` (154.56 um by 60.48 um)
+     - 9 522 um\ :sup:`2` (157.44 um by 60.48 um)
 
 The kit divider runs from VDD and fd_ecl_div2 from VCC (3.3 V at tt, 3.135 V
 at ss). The fd_ecl_div2 current excludes fd_bias_mirror, which its bench feeds
 from a separate supply, and its outputs drive no load in that bench.
 
 The kit divider toggles up to 3.5 GHz at tt and 2.25 GHz at ss, and the
-extracted fd_ecl_div2 of the four-row placement up to 10.75 GHz and 6.75 GHz,
-3.1 and 3.0 times as fast, at about 90 times the power. The single-row layout
-before it reached 5.00 GHz and 3.50 GHz, only 1.4 and 1.6 times the kit's
-rates. The schematic of the same divider reaches 12.75 GHz at tt and 8.00 GHz
-at ss with the same search (Specification, section "Schematic bound").
+extracted fd_ecl_div2 of the speed study's sizes (Speed study, "Chosen point")
+up to 9.50 GHz and 5.75 GHz, 2.7 and 2.6 times as fast, at about 49 times the
+power. The four-row placement at the sizes before the speed study reached
+10.75 GHz and 6.75 GHz at 8.82 mW at tt, and the single-row layout before it
+5.00 GHz and 3.50 GHz. The schematic of the committed divider reaches
+11.75 GHz at tt and 7.00 GHz at ss with the same search. The fd_ecl_div2
+figures are those of cells/fd_ecl_div2/fd_ecl_div2.csv, from ``make char`` on
+the commit that added the speed study.
 
 For the kit divider, the flint-divider architecture (section "Speed") had
 estimated about 3 GHz and 2 GHz from the Liberty of the PDK. Its Q and Q_N

@@ -957,15 +957,15 @@ reported the same rows as the clean tree.
 Results
 -------
 
-The last whole run (``signoff run signoff/ecl.toml`` on commit ed29597, the
-four-row layout, eight cores, 4.9 minutes, 2.2 of them in spec) passed drc,
-lvs, pex, lef, original, logic (30 items), rebuilt (43 items) and faults (2
-of 2), and left spec open on rows of signoff/pending. Its rows for the built
-cells are listed below, with the worst value over the corners and points
-that each row runs, and for the vce rows the device that reached it. The
-last whole run on the single-row layout (``taskset -c 0,1 signoff run
-signoff/ecl.toml`` on commit 36c23ae, two cores, 16.6 minutes) gave the
-figures in the third column where they differ.
+The last whole run (``signoff run signoff/ecl.toml -v`` on commit ad0dc7d, the
+sizes of the speed study, eight cores shared with an abutment DRC, 4.4
+minutes, 3.0 of them in spec) passed lock, original, lef, rebuilt (43 items),
+pex, lvs, drc, logic (30 items) and faults (2 of 2), and left spec open on
+rows of signoff/pending. Its rows for the built cells are listed below, with
+the worst value over the corners and points that each row runs, and for the
+vce rows the device that reached it. The last whole run of the four-row
+layout at the sizes before the speed study (commit ed29597) gave the figures
+in the fourth column where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -973,89 +973,87 @@ figures in the third column where they differ.
    * - row
      - result
      - figure
-     - single-row layout
+     - before the speed study
    * - vce_latch
      - pass
-     - 1.5963 V at ss, 3.465 V, 27 C (QD1)
-     - 1.5626 V (QH1)
+     - 1.5763 V at ss, 3.465 V, 27 C (QD1)
+     - 1.5963 V (QD1)
    * - vce_div2
      - pass
-     - 1.5798 V at ss, 3.465 V, 27 C (QD2 of the slave)
-     - 1.5751 V (QD1 of the master)
+     - 1.5672 V at ss, 3.465 V, 27 C (QD2 of the slave)
+     - 1.5798 V (QD2 of the slave)
    * - vce_chain4
      - fail
-     - 1.5853 V at ss, 3.465 V, 27 C (QD1 of the second divider's master),
-       no figure at 125 C and 3.135 V
-     - 1.5839 V
+     - 1.5677 V at ss, 3.465 V, 27 C (QD1 of the first divider's master),
+       no figure at ss, 125 C and 3.135 V
+     - 1.5853 V, no figure at 125 C and 3.135 V at either corner
    * - vce_shift
      - pass
-     - 1.3284 V at tt, 3.465 V, 125 C (QSG2)
-     - 1.3738 V
+     - 1.3746 V at ss, 3.465 V, 125 C (QSG2)
+     - 1.3284 V
    * - vce_bias
      - pass
-     - 0.7825 V at tt, 3.465 V, 27 C (QR)
-     -
+     - 0.7938 V at ss, 3.465 V, 27 C (QR)
+     - 0.7825 V
    * - bias_current, bias_current_range
      - pass
+     - -12.37 % at ss, 27 C, 3.135 V (bias_current_range)
      - -12.64 % at ss
-     -
    * - latch_swing, latch_swing_range
      - pass
-     - 13.5 % (latch_swing_range)
-     -
+     - 11.4 % at tt, 27 C, 3.465 V (latch_swing_range)
+     - 13.5 %
    * - div2_count_1g, chain4_count_1g
      - pass
      -
      -
-   * - div2_ripple, div2_ripple_tight (stretch)
+   * - div2_ripple
      - pass
+     - 10.96 % at ss, 10.23 % at tt
      - 5.69 % at tt and ss
-     - 7.09 % at ss
    * - div2_imbalance
      - pass
+     - 0.217 % at ss
      - 0.17 % at tt
-     - 0.41 % at ss
    * - div2_count_10g
      - open
+     - 2.71 at tt, no output at ss
      - 2 at tt, no output at ss
-     - 6.0 at tt, 8.75 at ss
    * - chain4_count_10g
      - open
+     - 6.25 at tt, no output at ss
      - 4 at tt, no output at ss
-     - 12.7 at tt, 9.25 at ss
+   * - div2_ripple_tight (stretch)
+     - missed
+     - 10.96 % at ss, 10.23 % at tt
+     - 5.69 %, met
    * - vce_div2_cold (stretch)
      - missed
-     - 1.7113 V at ss, -40 C (QD2 of the master)
-     - 1.7022 V
+     - 1.7041 V at ss, -40 C (QD2 of the slave)
+     - 1.7113 V
    * - bias_current_tight (stretch)
      - missed
+     - -11.7 % at ss
      - -12.64 % at ss
-     -
 
-The four-row layout raises the worst transient VCE of fd_ecl_latch by 34 mV
-to 1.5963 V, 3.7 mV under the limit, and the device that reaches it moves
-from QH1 to QD1. The cause was not studied here.
+The speed study's sizes draw 44 % less supply current for the same ripple
+current (Speed study, "Extracted"), so the ripple as a share of the mean
+nearly doubles, passes div2_ripple and misses the 10 % stretch row. The
+worst transient VCE of fd_ecl_latch falls by 20 mV to 1.5763 V.
 
-The 10 GHz counts divide at tt and give no output at ss, where the dividers
-toggle up to 6.75 GHz (fd_ecl_div2) and 6.00 GHz (fd_ecl_chain4). The VCE
-ceiling holds the level-1 pairs and followers to about 42 uA per stripe, and
-no size inside it divided at 10 GHz at ss on the schematic. vce_div2_cold
-lies below the signed temperature range, where the headroom plan already
-puts the off level-1 pair past 1.6 V (Headroom, section "Below the signed
-range").
+The 10 GHz counts no longer divide at tt either: the dividers toggle up to
+9.50 GHz (fd_ecl_div2) and 8.75 GHz (fd_ecl_chain4) at tt and 5.75 GHz and
+5.00 GHz at ss. No size of the speed study that keeps the VCE gate and its
+swing at ss divided at 10 GHz at ss on the schematic. vce_div2_cold lies
+below the signed temperature range, where the headroom plan already puts the
+off level-1 pair past 1.6 V (Headroom, section "Below the signed range").
 
-vce_chain4 has no figure at 125 C and 3.135 V because its bench failed the
-level check there. The data pair's high base sat 13.1 mV above the array's own
-Q high at tt and 16.0 mV at ss, and the largest VCE of those two runs was
-1.3233 V and 1.3359 V. On the single-row layout the same check read 14.5 mV
-and 10.3 mV. There, the deck of the tt run, run again with the levels at its
-end printed, gave a swing of 130 mV at SP and at the output of fd_ef_shift,
-104 mV at the output of the first divider and 94 mV at Q, whose high level
-was 5 mV below that of the first divider. The row stays on
-``signoff/pending`` with these figures, and the check is not eased. A
-replica fed from the array's own VB in place of its own fd_bias_mirror was
-tried on the single-row layout with ``signoff sim signoff/ecl.toml vce_chain4
---at temp=125 --at vdd=3.135`` and did not help. It was not kept.
+vce_chain4 has no figure at ss, 125 C and 3.135 V, because its bench's level
+check found v(q) still moving by 2.3 mV in its level window; at tt, 125 C and
+3.135 V the check now passes (1.3038 V). Before the speed study the check
+failed at 125 C and 3.135 V at both corners, with the data pair's high base
+13.1 mV (tt) and 16.0 mV (ss) above the array's own Q high. The row stays on
+``signoff/pending`` and the check is not eased.
 
 Characterisation
 ================
@@ -1070,8 +1068,10 @@ and every search has a fixed count of steps. A failed run, a missing measure,
 a transient short of its stop time or a waveform line that cannot be read
 fails the characterisation, and no table is written. Signoff's rebuilt check
 compares the committed tables and datasheets with the ones that CI has just
-made. ``taskset -c 0,1 make char`` on the four-row layout of this change took
-4.1 minutes (extraction 8 s, char 229 s, datasheets 8 s).
+made. ``taskset -c 0,1 make char`` on the four-row layout took 4.1 minutes
+(extraction 8 s, char 229 s, datasheets 8 s); ``make char`` on eight cores at
+the speed study's sizes took 2.2 minutes (extraction 10 s, char 112 s,
+datasheets 8 s).
 
 Before any run, ``flint-divider char`` reads the wiring of every signal net of
 every cell that it characterises from build/extracted/CELL.spice. It fails
@@ -1079,10 +1079,13 @@ when a net carries more than 30 fF (WIRING_LIMIT in
 flint_divider/characterise.py), and the message names every such net with its
 cell and wiring, each cell's worst net first. The single-row layout before
 this change failed the check, with nets of up to 161 fF in fd_ecl_div2. On
-the four-row layout the largest nets carry 20.6 fF in fd_ecl_div2, 14.7 fF in
-fd_ecl_latch, 9.5 fF in fd_ef_shift and 3.7 fF in fd_bias_mirror. The largest
-net of fd_ecl_chain4, 25.5 fF, joins the level-B output of its third slice to
-the clock pair of the next.
+the four-row layout at the sizes before the speed study the largest nets
+carried 20.6 fF in fd_ecl_div2 and 14.7 fF in fd_ecl_latch. At the speed
+study's sizes they carry 27.8 fF (QN) in fd_ecl_div2, 19.8 fF in
+fd_ecl_latch, 9.5 fF in fd_ef_shift and 3.7 fF in fd_bias_mirror, and the
+largest of fd_ecl_chain4 is the QN of each divider, 27.8 fF. The sizes that the
+speed study's rule picked first, followers of Nx 10, gave fd_ecl_div2 33.4 fF
+on QN and were not committed (Speed study, "Chosen point").
 
 Each divider's maximum toggle rate is also searched on its committed
 schematic netlists, into build/char_schematic, and the table gives it as
@@ -1148,14 +1151,15 @@ second simulation.
        lie between the level that a hold pair fed from its own outputs keeps,
        x = I R tanh(x / 2 VT), less 10 %, and the full 2 I R plus 10 %, with I
        the measured tail current and R the load at the corner.
-     - fd_ecl_latch reads 0.2796 V at tt against 2 I R = 0.269 V. The load
-       current in that run is 2 % above the tail current, and the followers
-       add the rest. fd_ecl_div2 reads 0.2561 V at tt and 0.2066 V at ss,
-       below 2 I R (0.267 V and 0.249 V), because each latch of the loop is
-       driven by the other's own swing. At ss that is 1.6 % under the
-       band's lower end (0.2100 V): the output reaches the held level and
-       then sags through the hold phase, more than on the single-row layout
-       (0.2125 V). The test holds that case as a listed miss.
+     - At the speed study's sizes fd_ecl_latch reads 0.2745 V at tt against
+       2 I R = 0.2639 V; before them it read 0.2796 V against 0.269 V, the
+       load current 2 % above the tail current and the followers adding the
+       rest. fd_ecl_div2 reads 0.2515 V at tt and 0.2042 V at ss, below 2 I R
+       (0.2633 V and 0.2478 V), because each latch of the loop is driven by
+       the other's own swing. At ss that is 1.9 % under the band's lower end
+       (0.2082 V): the output reaches the held level and then sags through
+       the hold phase (0.2066 V against 0.2100 V before the speed study). The
+       test holds that case as a listed miss.
    * - tail current
      - the same test file (test_tail_current_against_mirror_equation): the
        measured tail current of fd_bias_mirror against VB = VBE(I / Nx) +
@@ -1173,8 +1177,13 @@ second simulation.
    * - schematic toggle rate
      - ``flint-divider char fd_ecl_div2 --schematic``, the full measurement
        on the schematic netlists, against toggle_schematic_ghz of
-       ``make char``.
-     - 12.75 GHz at tt and 8.00 GHz at ss from both.
+       ``make char``, before the speed study; at its sizes,
+       ``flint-divider char fd_ecl_div2 --schematic --confirm``: runs on the
+       schematic netlists at toggle_schematic_ghz and one step above it.
+     - 12.75 GHz at tt and 8.00 GHz at ss from both, before the speed study.
+       At its sizes the schematic divides at 11.75 GHz at tt (12.00 GHz
+       gives a ratio of 2.67) and at 7.00 GHz at ss (7.25 GHz gives no
+       output), the rates of the speed study's table.
    * - maximum toggle rate
      - ``flint-divider char fd_ecl_div2 fd_ecl_chain4 --confirm``: runs at the
        committed rate and one step above it, each with 32 output cycles (16
@@ -1190,31 +1199,30 @@ second simulation.
      - one step above
    * - fd_ecl_div2
      - tt
-     - 10.75 GHz, ratio 2
-     - 11.00 GHz, ratio 2.48
+     - 9.50 GHz, ratio 2
+     - 9.75 GHz, ratio 2.48
    * - fd_ecl_div2
      - ss
-     - 6.75 GHz, ratio 2
-     - 7.00 GHz, output stopped
+     - 5.75 GHz, ratio 2
+     - 6.00 GHz, output stopped
    * - fd_ecl_chain4
      - tt
-     - 10.25 GHz, ratio 4
-     - 10.50 GHz, ratio 5.08
+     - 8.75 GHz, ratio 4
+     - 9.00 GHz, ratio 5
    * - fd_ecl_chain4
      - ss
-     - 6.00 GHz, ratio 4
-     - 6.25 GHz, ratio 4
+     - 5.00 GHz, ratio 4
+     - 5.25 GHz, ratio 4
 
-The table comes from the four-row layout of this change. At ss the longer
-run of fd_ecl_chain4 divides at 6.25 GHz, one step above the committed rate,
-where the search's run of 8 output cycles after 2 ns did not give exactly the
-ratio. The committed rate of fd_ecl_chain4 at ss is therefore a lower bound
-within one step. Its output sags in each hold phase of its second divider
-(0.148 V settled swing at ss against 0.207 V for fd_ecl_div2). Its own
-fd_bias_mirror carries the full load of 22 tails, for which the table of
-fd_bias_mirror gives 218.4 uA per tail at ss, against 228.2 uA in the
-fd_ecl_div2 testbench. At 125 C the hold pair, driven by the latch's own
-outputs, keeps only part of that swing.
+The table comes from the speed study's sizes (commit ad0dc7d). At ss the
+longer run of fd_ecl_chain4 divides at 5.25 GHz, one step above the
+committed rate, where the search's run of 8 output cycles after 2 ns did not
+give exactly the ratio; the same held on the four-row layout before the speed
+study (6.00 GHz committed, 6.25 GHz dividing in the longer run). The
+committed rate of fd_ecl_chain4 at ss is therefore a lower bound within one
+step. Its output sags in each hold phase of its second divider (0.149 V
+settled swing at ss against 0.204 V for fd_ecl_div2). At 125 C the hold pair,
+driven by the latch's own outputs, keeps only part of that swing.
 
 Schematic bound
 ---------------
@@ -1225,9 +1233,11 @@ toggle rate beside the extracted one, and ``flint-divider char CELL
 --schematic`` runs every other measurement on the committed xschem netlists,
 into build/schematic. The table below sets the single-row layout (the
 committed tables of commit 273aab8, made by ``make char``) beside the
-four-row layout of this change (``make char`` on this tree). The schematic
-delays come from ``flint-divider char fd_ecl_div2 fd_ecl_latch --schematic``
-on commit 273aab8, whose schematics are those of this tree.
+four-row layout at the sizes before the speed study (the committed tables of
+commit 8703686). The schematic delays come from ``flint-divider char
+fd_ecl_div2 fd_ecl_latch --schematic`` on commit 273aab8, whose schematics
+are those of commit 8703686. The speed study's sizes have their own table
+(Speed study, "Extracted").
 
 .. list-table::
    :header-rows: 1
@@ -1293,9 +1303,12 @@ on commit 273aab8, whose schematics are those of this tree.
      - 510.24
      - 154.56
 
-The four-row fd_ecl_div2 reaches 84.3 % of its schematic's toggle rate at tt
-and 84.4 % at ss, one search step short of the placement's goal of 85 % at
-both corners (11.00 GHz at tt and 7.00 GHz at ss would meet it). The shortfall
+At the speed study's sizes fd_ecl_div2 reaches 80.9 % of its schematic's
+toggle rate at tt (9.50 of 11.75 GHz) and 82.1 % at ss (5.75 of 7.00 GHz),
+and test_extracted_divider_reaches_the_toggle_goal holds that miss. Before the
+speed study the four-row fd_ecl_div2 reached 84.3 % of its schematic's toggle
+rate at tt and 84.4 % at ss, one search step short of the placement's goal of
+85 % at both corners (11.00 GHz at tt and 7.00 GHz at ss would meet it). The shortfall
 stays on signoff/pending in the reason of div2_count_10g, and
 test_extracted_divider_reaches_the_toggle_goal holds it as a listed miss. Runs
 on copies of an earlier extracted netlist of the four-row layout (before

@@ -8,9 +8,10 @@ most: at 0.15 mA of follower current, a swing of 0.2 V and followers of
 Nx 10, pairs of Nx 2, 4 and 6 toggle at 21.00, 14.50 and 11.25 GHz at tt and
 10.00, 7.25 and 5.75 GHz at ss. A larger follower adds its own load to that
 node: beside the same pairs of Nx 4 or Nx 6, follower Nx 10 is slower than
-follower Nx 6 at ss on every such pair of rows, and at tt on all but one. The follower current trades speed at ss for
-power: 0.25 mA followers are 1.00 to 1.75 GHz faster at ss than 0.15 mA ones
-beside the same pairs and swing, for 41 % more supply current.
+follower Nx 6 at ss on every such pair of rows, and at tt on all but one. The
+follower current trades speed at ss for power: 0.25 mA followers are 1.00 to
+1.75 GHz faster at ss than 0.15 mA ones beside the same pairs and swing, for
+41 % more supply current.
 
 The supply current is set by the tail and follower currents through the
 emitter resistors, not by any Nx. Every point at a tail current of 0.25 mA
@@ -278,6 +279,16 @@ stretch row (10 %) is missed at both corners; the div2_ripple row (20 %)
 passes. The extracted layout reaches 81 % of the schematic's toggle rate at
 tt and 82 % at ss. fd_ecl_div2 no longer divides at 10 GHz at tt, and the
 10 GHz count rows stay on signoff/pending.
+
+Second look
+-----------
+
+The toggle rates of the committed point were confirmed once by direct
+transients: ``flint-divider char fd_ecl_div2 --schematic --confirm`` runs the
+committed schematic netlists at toggle_schematic_ghz and one search step
+above, with 32 output cycles after 4 ns. It divides by 2 at 11.75 GHz at tt
+and at 7.00 GHz at ss, and gives a ratio of 2.67 at 12.00 GHz (tt) and no
+output at 7.25 GHz (ss), as the study's bisection found.
 
 Run
 ---
