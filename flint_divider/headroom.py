@@ -276,7 +276,8 @@ def judge_spread(rows, tolerance, what, key="resistor"):
 
 def bias_study(bias_params, bias_design, latch_design, conditions_=None):
     conditions_ = conditions_ or conditions()
-    tail = latch_design.device("QT")
+    # a tail past Nx 10 is drawn in parallel, and the plan takes its whole Nx
+    tail = merged(latch_design.devices)["QT"]
     tail_emitter = latch_design.device("RT")
     figures = {}
 
@@ -385,7 +386,8 @@ def shift_phases(design, condition, vb, level_a, swing):
 
 def shift_study(params, design, latch_params, latch_design, bias_design, bias_params, conditions_=None):
     conditions_ = conditions_ or conditions()
-    tail = latch_design.device("QT")
+    # a tail past Nx 10 is drawn in parallel, and the plan takes its whole Nx
+    tail = merged(latch_design.devices)["QT"]
     tail_emitter = latch_design.device("RT")
     figures = {}
     plans = {}

@@ -104,7 +104,9 @@ def bias_point(bias, tail, tail_emitter, loads, condition):
 def tail_spread(bias_design, latch_design, loads, conditions_=None):
     """Tail current of fd_ecl_latch at every condition for a given bias cell."""
     conditions_ = conditions_ or conditions()
-    tail = latch_design.device("QT")
+    from .topology import merged
+
+    tail = merged(latch_design.devices)["QT"]
     tail_emitter = latch_design.device("RT")
     currents = []
     for condition in conditions_:
