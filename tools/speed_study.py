@@ -1,7 +1,7 @@
 """Toggle rate, transient VCE and power of fd_ecl_div2 over a fixed grid of sizes, on the schematic.
 
-Run from the project root, outside CI (about eight minutes with four runs at a time):
-    python3 tools/speed_study.py
+Run from the project root, outside CI (32 points; 568 s with six runs at a time on eight cores):
+    python3 tools/speed_study.py --jobs 6
 """
 
 import argparse
