@@ -84,8 +84,9 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - The reference is centred in the tt to ss spread, the helper collector
        is fed through two diode-connected devices, and the reference is sized
        against the array's VB load.
-     - The bias bench with VB loaded by vb_loads (22) tails at both corners,
-       and through bias_current_range at both supply ends and temperatures,
+     - The bias bench with VB loaded by vb_loads tails (22, and 12 since the
+       speed study) at both corners, and through bias_current_range at both
+       supply ends and temperatures,
        and test_bias_bench_against_mirror_equation (within 2 %). The circuit
        has since changed. The beta helper and its diodes are gone, and the
        reference is a diode-connected device (Specification, section
@@ -324,7 +325,8 @@ and 19 of round 2 are taken up here.
        wiring.
      - The characteriser's wiring check (WIRING_LIMIT), which fails
        ``make char`` past 30 fF, with its tests in tests/test_characterise.py.
-       The largest net of fd_ecl_div2 carries 20.6 fF.
+       The largest net of fd_ecl_div2 carried 20.6 fF before the speed study
+       and carries 27.8 fF (QN) at its sizes.
    * - 21
      - The extracted fd_ecl_div2 reached 10.75 GHz at tt and 6.75 GHz at ss,
        against 12.75 and 8.00 GHz on its schematic (84.3 % and 84.4 %). A
@@ -336,7 +338,8 @@ and 19 of round 2 are taken up here.
        the collector or emitter nets, or cutting the level-A nets by 30 %, in
        a copy of the extracted netlist divided at the next step at both
        corners. Much of what is left lies in the devices' own bars and
-       emitter strips.
+       emitter strips. At the speed study's sizes the ratio is 80.9 % at tt
+       and 82.1 % at ss (Speed study, "Extracted").
      - test_extracted_divider_reaches_the_toggle_goal (a listed miss) and the
        reason of div2_count_10g on signoff/pending.
    * - 22
