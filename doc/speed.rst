@@ -33,14 +33,18 @@ the latch's bench, whose data edges step through both clock phases, and is 34
 to 58 mV at these points, so the refusal binds before the divider's transient
 reaches 1.6 V.
 
-Two built points do not divide at the bottom of the search window, 1 GHz, at
-ss: pairs of Nx 2 with followers of Nx 6 at 0.15 mA, and the tail of 0.5 mA
-with pairs of Nx 6 and followers of Nx 10. Their ss toggle rates read "none"
-and neither point is a candidate. In the ss run at 1 GHz of the second (an
-earlier run of this study, with the same sizes), the output changed sign
-while the clock was held, as a latch that does not hold would; why is not
-known. A run of the study before the master lost its level-B stage found the
-same for pairs of Nx 4 with followers of Nx 6 at 0.15 mA, which now divides.
+Two built points fail the search at the bottom of its window, 1 GHz, at ss:
+pairs of Nx 2 with followers of Nx 6 at 0.15 mA, and the tail of 0.5 mA with
+pairs of Nx 6 and followers of Nx 10. Their ss toggle rates read "none" and
+neither point is a candidate. Read from the waveforms of their 1 GHz runs,
+both divide by 2 once they have locked: their outputs cross every 1 ns from
+3.5 ns on, but cross twice more between 2.3 and 2.6 ns, inside the count,
+which starts 2 ns after the first edge, so the search sees a wrong ratio. The
+search's fixed settling time is too short for these two points at ss; both
+have a swing of 0.2 V and would fail the swing condition below as well. A run
+of the study before the master lost its level-B stage also failed the search
+at 1 GHz at ss for pairs of Nx 4 with followers of Nx 6 at 0.15 mA, which now
+passes; the waveform of that run was not read.
 
 A swing of 0.2 V does not hold at ss. The settled output swing of the divider
 at ss (125 C, 3.135 V, at 1 GHz) is 0.119 to 0.132 V on every built point of
