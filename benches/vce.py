@@ -34,9 +34,10 @@ EDGE = 20e-12
 STEP = 2e-12
 
 # the inputs are held still at the end, and the levels are read in the last
-# 0.3 ns, where no edge is left to overshoot. The extracted dividers take
-# about 0.8 ns to settle to within 2 mV at 125 C.
-HOLD = 1.2e-9
+# 0.3 ns, where no edge is left to overshoot. With 0.15 mA followers the
+# extracted fd_ecl_chain4 at ss, 125 C and 3.135 V still moved by 2.3 mV in
+# that window after a hold of 1.2 ns, and settled within 2 mV after 2 ns.
+HOLD = 2.0e-9
 HOLD_EDGE = 0.1e-9
 LEVEL_WINDOW = 0.3e-9
 

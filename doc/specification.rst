@@ -848,7 +848,11 @@ dividers of fd_ecl_chain4 near their metastable point, and the four slow
 cycles resolve them.
 
 Every run except that of fd_bias_mirror ends with its clock, data or input
-held high for 1.2 ns. The high levels of the data pair and of the cell's own
+held high for 2 ns. The hold was 1.2 ns until the speed study's sizes, whose
+0.15 mA followers left the extracted fd_ecl_chain4 at ss, 125 C and 3.135 V
+still moving by 2.3 mV in the level window; with 2 ns it settles, and every
+vce row gave the same figures as with 1.2 ns (``signoff sim`` of each vce
+bench). The high levels of the data pair and of the cell's own
 output pair are their averages over the last 0.3 ns, where no edge is left to
 overshoot, and a level that moves by more than 2 mV there fails the bench. The
 bench prints the data pair's high level as data_high_v, the output pair's as
@@ -983,9 +987,8 @@ in the fourth column where they differ.
      - 1.5672 V at ss, 3.465 V, 27 C (QD2 of the slave)
      - 1.5798 V (QD2 of the slave)
    * - vce_chain4
-     - fail
-     - 1.5677 V at ss, 3.465 V, 27 C (QD1 of the first divider's master),
-       no figure at ss, 125 C and 3.135 V
+     - pass
+     - 1.5677 V at ss, 3.465 V, 27 C (QD1 of the first divider's master)
      - 1.5853 V, no figure at 125 C and 3.135 V at either corner
    * - vce_shift
      - pass
@@ -1048,12 +1051,15 @@ swing at ss divided at 10 GHz at ss on the schematic. vce_div2_cold lies
 below the signed temperature range, where the headroom plan already puts the
 off level-1 pair past 1.6 V (Headroom, section "Below the signed range").
 
-vce_chain4 has no figure at ss, 125 C and 3.135 V, because its bench's level
-check found v(q) still moving by 2.3 mV in its level window; at tt, 125 C and
-3.135 V the check now passes (1.3038 V). Before the speed study the check
-failed at 125 C and 3.135 V at both corners, with the data pair's high base
-13.1 mV (tt) and 16.0 mV (ss) above the array's own Q high. The row stays on
-``signoff/pending`` and the check is not eased.
+In the run of commit ad0dc7d vce_chain4 had no figure at ss, 125 C and
+3.135 V, because its bench's level check found v(q) still moving by 2.3 mV in
+its level window after the 1.2 ns hold. With the 2 ns hold of the vce bench
+(section "VCE") ``signoff sim signoff/ecl.toml vce_chain4`` passes at all
+eight points: 1.5677 V at worst, and a level error of at most 9.1 mV (ss,
+125 C, 3.135 V) against the 10 mV bound. The row has left
+``signoff/pending``. Before the speed study the check failed at 125 C and
+3.135 V at both corners, with the data pair's high base 13.1 mV (tt) and
+16.0 mV (ss) above the array's own Q high.
 
 Characterisation
 ================
