@@ -249,8 +249,8 @@ the placement work and are in the third round's table.
        table that puts the committed latch 1 mV under and 1 mV over),
        test_one_millivolt_past_the_limit_is_refused,
        test_a_missing_or_garbled_table_fails_the_check and
-       test_committed_sets_take_the_overshoot_of_their_table_point;
-       tests/test_overshoot.py for the table's reader; the vce rows.
+       test_committed_sets_take_the_overshoot_of_their_table_point, then
+       tests/test_overshoot.py for the table's reader, and the vce rows.
    * - 17
      - The vce bench drove its inputs at logic levels built from the corner
        parameter vbe, which is meant for 125 C. With wcs models at 27 C the

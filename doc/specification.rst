@@ -318,7 +318,7 @@ row are mirror images about the group's axis, so a device of side 2 stands
 left of the axis where its side-1 counterpart stands right of it. Each group
 is as wide as its own widest row. The master of fd_ecl_div2 has no level-B
 stage and stands in the same rows with those devices left out, and the slave
-stands to its right; every slave net whose master net exists takes that net's
+stands to its right. Every slave net whose master net exists takes that net's
 track. A resistor split in series or an npn13G2 split in parallel (see
 "fd_ecl_latch") stands beside its first part, on the outer side. fd_ef_shift
 places its two level-B stages in the two lowest rows, and fd_bias_mirror
@@ -329,7 +329,7 @@ The collector and base bars and the emitter strip of an npn13G2 run its
 whole length, so each terminal is taken at the end of the device that faces
 the middle of its net's other devices. In the second and fourth rows the base
 column of a device of Nx 3 or more steps in by one emitter pitch, so that it
-never shares a column with the base of the device below; at Nx 2 that step
+never shares a column with the base of the device below. At Nx 2 that step
 would put the base on the collector column of the other end, so it is not
 taken. Every net but VCC, VEE and VB takes one track
 in the channel that its terminals reach with the least stub length. A
@@ -850,7 +850,7 @@ cycles resolve them.
 Every run except that of fd_bias_mirror ends with its clock, data or input
 held high for 2 ns. The hold was 1.2 ns until the speed study's sizes, whose
 0.15 mA followers left the extracted fd_ecl_chain4 at ss, 125 C and 3.135 V
-still moving by 2.3 mV in the level window; with 2 ns it settles, and every
+still moving by 2.3 mV in the level window. With 2 ns it settles, and every
 vce row gave the same figures as with 1.2 ns (``signoff sim`` of each vce
 bench). The high levels of the data pair and of the cell's own
 output pair are their averages over the last 0.3 ns, where no edge is left to
@@ -1075,7 +1075,7 @@ a transient short of its stop time or a waveform line that cannot be read
 fails the characterisation, and no table is written. Signoff's rebuilt check
 compares the committed tables and datasheets with the ones that CI has just
 made. ``taskset -c 0,1 make char`` on the four-row layout took 4.1 minutes
-(extraction 8 s, char 229 s, datasheets 8 s); ``make char`` on eight cores at
+(extraction 8 s, char 229 s, datasheets 8 s), and ``make char`` on eight cores at
 the speed study's sizes took 2.2 minutes (extraction 10 s, char 112 s,
 datasheets 8 s).
 
@@ -1158,7 +1158,7 @@ second simulation.
        x = I R tanh(x / 2 VT), less 10 %, and the full 2 I R plus 10 %, with I
        the measured tail current and R the load at the corner.
      - At the speed study's sizes fd_ecl_latch reads 0.2745 V at tt against
-       2 I R = 0.2639 V; before them it read 0.2796 V against 0.269 V, the
+       2 I R = 0.2639 V. Before them it read 0.2796 V against 0.269 V, the
        load current 2 % above the tail current and the followers adding the
        rest. fd_ecl_div2 reads 0.2515 V at tt and 0.2042 V at ss, below 2 I R
        (0.2633 V and 0.2478 V), because each latch of the loop is driven by
@@ -1183,7 +1183,7 @@ second simulation.
    * - schematic toggle rate
      - ``flint-divider char fd_ecl_div2 --schematic``, the full measurement
        on the schematic netlists, against toggle_schematic_ghz of
-       ``make char``, before the speed study; at its sizes,
+       ``make char``, before the speed study. At its sizes,
        ``flint-divider char fd_ecl_div2 --schematic --confirm``: runs on the
        schematic netlists at toggle_schematic_ghz and one step above it.
      - 12.75 GHz at tt and 8.00 GHz at ss from both, before the speed study.
@@ -1223,7 +1223,7 @@ second simulation.
 The table comes from the speed study's sizes (commit ad0dc7d). At ss the
 longer run of fd_ecl_chain4 divides at 5.25 GHz, one step above the
 committed rate, where the search's run of 8 output cycles after 2 ns did not
-give exactly the ratio; the same held on the four-row layout before the speed
+give exactly the ratio. The same held on the four-row layout before the speed
 study (6.00 GHz committed, 6.25 GHz dividing in the longer run). The
 committed rate of fd_ecl_chain4 at ss is therefore a lower bound within one
 step. Its output sags in each hold phase of its second divider (0.149 V

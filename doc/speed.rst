@@ -40,11 +40,11 @@ neither point is a candidate. Read from the waveforms of their 1 GHz runs,
 both divide by 2 once they have locked: their outputs cross every 1 ns from
 3.5 ns on, but cross twice more between 2.3 and 2.6 ns, inside the count,
 which starts 2 ns after the first edge, so the search sees a wrong ratio. The
-search's fixed settling time is too short for these two points at ss; both
+search's fixed settling time is too short for these two points at ss. Both
 have a swing of 0.2 V and would fail the swing condition below as well. A run
 of the study before the master lost its level-B stage also failed the search
 at 1 GHz at ss for pairs of Nx 4 with followers of Nx 6 at 0.15 mA, which now
-passes; the waveform of that run was not read.
+passes. The waveform of that run was not read.
 
 A swing of 0.2 V does not hold at ss. The settled output swing of the divider
 at ss (125 C, 3.135 V, at 1 GHz) is 0.119 to 0.132 V on every built point of
@@ -170,7 +170,7 @@ and followers of Nx 10, 8.25 GHz at ss for 4.90 mW (1.6837 GHz per mW).
 Its layout does not pass the placement's gates. Built as fd_ecl_latch and
 fd_ecl_div2 and extracted with ``signoff extract``, fd_ecl_div2 was 172.32 um
 wide, over the 170 um of test_width_limit, and its QN carried 33.4 fF of
-wiring, over the characteriser's 30 fF limit; the emitter strips and base bars
+wiring, over the characteriser's 30 fF limit. The emitter strips and base bars
 of the Nx 10 followers lie on Q and QN. The committed sizes are therefore the
 next point by the same order that passes them, followers of Nx 6 beside pairs
 of Nx 6:
@@ -279,7 +279,7 @@ milliwatt is the extracted ss toggle rate over the tt power.
 
 The new sizes keep the ripple current and draw 44 % less supply current, so
 the ripple as a share of the mean nearly doubles and the div2_ripple_tight
-stretch row (10 %) is missed at both corners; the div2_ripple row (20 %)
+stretch row (10 %) is missed at both corners, while the div2_ripple row (20 %)
 passes. The extracted layout reaches 81 % of the schematic's toggle rate at
 tt and 82 % at ss. fd_ecl_div2 no longer divides at 10 GHz at tt, and the
 10 GHz count rows stay on signoff/pending.
@@ -302,7 +302,7 @@ of the commit that added it, with PDK_ROOT=/opt/pdk and four ngspice runs at a
 time, one thread each, on a machine shared with a signoff run. The run took
 952 s. Each ngspice run has its own folder
 under build/speed_study. The tool fails when any run fails or a built point
-lacks a figure; a point that does not divide at the bottom of the window is
+lacks a figure. A point that does not divide at the bottom of the window is
 listed and is not a candidate. ``tests/test_speed_study.py`` covers its
 choice of the point without simulating.
 
@@ -343,5 +343,5 @@ committed sizes of that time, swing 0.25 V and pairs of Nx 6, 60.9 mV):
 wcs capacitances of the emitter node gives 65 mV, against a dip of 53.6 mV in
 the bench and the 60.9 mV of the table. Taking half the edge is an assumption
 of the estimate. The present table reads 55.2 mV at the same swing and pair
-Nx, with 0.15 mA followers and sinks of Nx 2; the estimate was not repeated
+Nx, with 0.15 mA followers and sinks of Nx 2. The estimate was not repeated
 for it.

@@ -51,7 +51,7 @@ MASTER_LEVEL_B = ("The master has no level-B stage. Its QB and QBN would drive n
                   "signoff sim of the div2 bench on the extracted layout gave 0.132 % at tt and 0.217 % at ss "
                   "without the stage, and 0.244 % and 0.243 % on a copy of the tree with the stage drawn back in, "
                   "against the 0.5 % limit. The ripple is 151.8 and 139.1 uA peak to peak at tt and ss without the "
-                  "stage and 151.3 and 135.4 uA with it; as a share of the mean it is 10.23 % and 10.96 % without "
+                  "stage and 151.3 and 135.4 uA with it. As a share of the mean it is 10.23 % and 10.96 % without "
                   "and 8.40 % and 8.82 % with, because the stage adds only DC current to the mean.")
 
 FIGURES = {

@@ -487,7 +487,7 @@ saturation at 3.135 V and sink VCE at 3.465 V (under the same limit less the
 overshoot) is under 50 mV, or when the tail current leaves 15 % or the swing
 20 % of the parameter set at any of these points. The overshoot comes from
 ``flint_divider/data/overshoot.csv``, which ``tools/overshoot_table.py``
-measures with the schematic vce bench at ss, 27 C and VCC 3.465 V; a set
+measures with the schematic vce bench at ss, 27 C and VCC 3.465 V. A set
 between its grid points takes the larger neighbour, and a set outside it is
 refused. fd_ef_shift and fd_bias_mirror hold no switching pair and are judged
 with the overshoot of the committed fd_ecl_latch.
