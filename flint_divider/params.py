@@ -111,6 +111,12 @@ def parse_quantity(text, unit, path, key):
     return value
 
 
+def split_nx(nx):
+    """The count and Nx of the fewest npn13G2 devices in parallel that draw a total Nx."""
+    count = -(-nx // NX_RANGE[1])
+    return count, nx // count
+
+
 def parse_nx(value, roles, path):
     if not isinstance(value, dict):
         raise ParamError(path, "nx", "expected a map of role to Nx")
@@ -127,7 +133,8 @@ def parse_nx(value, roles, path):
             raise ParamError(path, key, "Nx must be a whole number, got %r" % (count,))
         if not NX_RANGE[0] <= count <= NX_RANGE[1] * PARALLEL_MAX:
             raise ParamError(path, key, "Nx %d is outside %d to %d" % (count, NX_RANGE[0], NX_RANGE[1] * PARALLEL_MAX))
-        if count > NX_RANGE[1] and count % -(-count // NX_RANGE[1]):
+        devices, each = split_nx(count)
+        if devices * each != count:
             raise ParamError(path, key, "Nx %d is above %d and does not split into equal devices in parallel"
                              % (count, NX_RANGE[1]))
         result[role] = count

@@ -105,3 +105,9 @@ def test_a_divider_that_loses_its_swing_at_ss_is_not_chosen(reverse):
     assert study.choose([kept, level][::-1] if reverse else [kept, level]) is level
     with pytest.raises(study.StudyError, match="80 %"):
         study.choose([sagging])
+
+
+def test_a_corner_without_division_is_collected_as_such():
+    stalled = row(pairs=4, ss=None)
+    study.collect(stalled, "ss", None)
+    assert stalled.no_division == ["ss"] and stalled.ss_ghz is None

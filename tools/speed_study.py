@@ -198,7 +198,10 @@ def toggle_task(row, build, corner, kit):
     header = folder / "header.spice"
     header.write_text(characterise.header_text(corner, kit))
     job = characterise.Job(CELL, corner, header.resolve(), netlist.resolve(), folder.resolve(), parameter_set, design)
-    return corner.name, characterise.divider_run(job)
+    try:
+        return corner.name, characterise.divider_run(job)
+    except measure.NoDivision:
+        return corner.name, None
 
 
 def collect(row, kind, result):
@@ -206,6 +209,9 @@ def collect(row, kind, result):
         value, where = result
         if row.vce_v is None or value > row.vce_v:
             row.vce_v, row.vce_at = value, where
+        return
+    if result is None:
+        row.no_division.append(kind)
         return
     setattr(row, kind + "_ghz", result["toggle_max_ghz"])
     if kind == "ss":
@@ -270,14 +276,10 @@ def main():
 
     with ThreadPoolExecutor(arguments.jobs) as pool:
         futures = {pool.submit(task, *task_arguments): row for row, task, task_arguments in tasks}
-        corner_of = {future: arguments[2].name for future, (_, task, arguments) in zip(futures, tasks)
-                     if task is toggle_task}
         for future in as_completed(futures):
             row = futures[future]
             try:
                 collect(row, *future.result())
-            except measure.NoDivision:
-                row.no_division.append(corner_of[future])
             except (spice.SimulationError, measure.MeasureError, characterise.CharacteriseError, vce.NetlistError,
                     vce.LevelError, KeyError, OSError) as error:
                 row.failures.append(str(error))

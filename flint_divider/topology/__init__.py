@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field, replace
 
+from ..params import split_nx  # noqa: F401
+
 # symbol pin order of the kit's sg13g2_pr symbols
 PINS = {
     "npn13G2": ("C", "B", "E", "S"),
@@ -30,14 +32,6 @@ class Device:
 
     def pin_nets(self):
         return [self.nets[pin] for pin in PINS[self.model]]
-
-
-def split_nx(nx):
-    """The count and Nx of the equal npn13G2 devices in parallel that draw a total Nx."""
-    from ..params import NX_RANGE
-
-    count = -(-nx // NX_RANGE[1])
-    return count, nx // count
 
 
 def drawn(devices, longest):
