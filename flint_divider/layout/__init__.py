@@ -96,23 +96,23 @@ def pad(drawing, layer, x, y, net=None):
     drawing.add(layer, centred(x, y, geo.PAD_LONG, geo.PAD_SHORT), net)
 
 
-def vertical(drawing, layer, x, y1, y2, net=None, width=WIDTH):
-    low, high = sorted((y1, y2))
+def wire_ends(first, second, width):
+    """Ends of a straight wire past its end vias; a short wire grows about its middle to the kit's minimum area."""
+    low, high = sorted((first, second))
     low, high = low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP, high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP
-    # a short stub grows about its middle to the kit's minimum metal area
     shortfall = MIN_AREA / width - (high - low)
     if shortfall > 0:
         low, high = low - shortfall / 2 - GRID_STEP, high + shortfall / 2 + GRID_STEP
+    return low, high
+
+
+def vertical(drawing, layer, x, y1, y2, net=None, width=WIDTH):
+    low, high = wire_ends(y1, y2, width)
     drawing.add(layer, Box(x - width / 2, low, x + width / 2, high), net)
 
 
 def horizontal(drawing, layer, y, x1, x2, net=None, width=WIDTH):
-    low, high = sorted((x1, x2))
-    low, high = low - geo.VIA_SIZE["Via1"] / 2 - ENDCAP, high + geo.VIA_SIZE["Via1"] / 2 + ENDCAP
-    # a short track grows about its middle to the kit's minimum metal area, as a stub does
-    shortfall = MIN_AREA / width - (high - low)
-    if shortfall > 0:
-        low, high = low - shortfall / 2 - GRID_STEP, high + shortfall / 2 + GRID_STEP
+    low, high = wire_ends(x1, x2, width)
     drawing.add(layer, Box(low, y - width / 2, high, y + width / 2), net)
 
 
