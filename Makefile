@@ -3,10 +3,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
 
+# every target runs in the project's own virtual environment, made by install
+# from $(PYTHON); a Debian python3 refuses a pip install outside one (PEP 668)
+PYTHON ?= python3
+VENV := $(CURDIR)/.venv
+export VIRTUAL_ENV := $(VENV)
+export PATH := $(VENV)/bin:$(PATH)
+
 # the generator of this tree, also in a copy where signoff plants a fault
 FLINT := python3 -m flint_divider.cli
 
-APT_PACKAGES := make patch python3 python3-pip
+APT_PACKAGES := make patch python3 python3-pip python3-venv
 CELL_SETS := $(sort $(wildcard cells/*/*.yaml))
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
@@ -33,6 +40,7 @@ endef
 all:
 	@$(MAKE) install
 	$(MAKE) build
+	$(MAKE) char
 
 install:
 	@$(timed)
@@ -43,10 +51,10 @@ install:
 		timed apt-update $(SUDO) apt-get update -qq
 		timed apt-install $(SUDO) apt-get install -y -qq --no-install-recommends $$missing
 	fi
-	if ! python3 -m pytest --version >/dev/null 2>&1; then
-		timed pytest-install python3 -m pip install -q pytest
+	if [ ! -x "$(VENV)/bin/python3" ]; then
+		timed venv $(PYTHON) -m venv "$(VENV)"
 	fi
-	timed pip-install python3 -m pip install -q -e .
+	timed pip-install "$(VENV)/bin/python3" -m pip install -q pytest -e .
 
 build:
 	@$(timed)
@@ -68,6 +76,7 @@ char:
 test:
 	@$(timed)
 	timed pytest python3 -m pytest -q tests
+	timed abut $(PYTHON_EXE) tools/abut_drc.py
 	status=0
 	timed signoff signoff run signoff/ecl.toml || status=$$?
 	cat signoff/pending

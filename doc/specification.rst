@@ -83,8 +83,10 @@ committed cell. The file must be named after the cell.
 
 A set is refused, with nothing written, for an unknown or missing key, a key
 written twice (at any depth, both lines named), YAML that cannot be read (its
-line and column named), a value without its unit, an Nx outside 1 to 10 and a
-supply other than the signed one. Every derived resistor must be at least the
+line and column named), a value without its unit, an Nx that is not a whole
+number from 1 to 20, an Nx above 10 that does not split into two equal
+devices, and a supply other than the signed one. The kit's npn13G2 takes Nx 1
+to 10, so an Nx from 11 to 20 is drawn as two equal devices in parallel. Every derived resistor must be at least the
 kit's minimum length. A shorter one is refused with the key that sets its
 value (``swing`` for a load, ``tail_current`` for a tail emitter or the
 reference, ``follower_current`` for the follower and level-B resistors), its

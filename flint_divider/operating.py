@@ -101,13 +101,12 @@ def bias_point(bias, tail, tail_emitter, loads, condition):
     return vb
 
 
-def tail_spread(bias_design, latch_design, loads, conditions_=None):
-    """Tail current of fd_ecl_latch at every condition for a given bias cell."""
-    conditions_ = conditions_ or conditions()
-    from .topology import merged
+def tail_spread(bias_design, tail, tail_emitter, loads, conditions_=None):
+    """Tail current of a latch at every condition for a given bias cell.
 
-    tail = merged(latch_design.devices)["QT"]
-    tail_emitter = latch_design.device("RT")
+    tail is the latch's whole tail device, its parallel parts folded into one Nx.
+    """
+    conditions_ = conditions_ or conditions()
     currents = []
     for condition in conditions_:
         vb = bias_point(bias_design, tail, tail_emitter, loads, condition)

@@ -8,7 +8,7 @@ import pytest
 
 from flint_divider import headroom, overshoot, params, spice, topology
 from flint_divider.headroom import Condition, DeviceReport, Report
-from flint_divider.topology import Device, Topology
+from flint_divider.topology import Device, Topology, merged
 from flint_divider.topology.ecl_latch import load_resistance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,7 +41,7 @@ def test_default_sets_pass(defaults):
 
 def test_reference_is_centred(defaults):
     _, latch, bias_params, bias = defaults
-    currents = headroom.tail_spread(bias, latch, bias_params.vb_loads)
+    currents = headroom.tail_spread(bias, merged(latch.devices)["QT"], latch.device("RT"), bias_params.vb_loads)
     middle = (max(currents) + min(currents)) / 2
     assert middle == pytest.approx(bias_params.tail_current, rel=0.005)
 

@@ -1,3 +1,4 @@
+import ast
 import subprocess
 import sys
 from pathlib import Path
@@ -60,3 +61,33 @@ def test_topology_does_not_import_the_headroom_module():
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "False"
+
+
+def imported_modules(path):
+    """Every module that a source file imports, at its top or inside a function, as absolute names."""
+    modules = set()
+    for node in ast.walk(ast.parse(Path(path).read_text())):
+        if isinstance(node, ast.Import):
+            modules.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            base = "flint_divider" if node.level else ""
+            module = ".".join(part for part in (base, node.module or "") if part)
+            modules.add(module)
+            modules.update("%s.%s" % (module, alias.name) for alias in node.names)
+    return modules
+
+
+def test_operating_does_not_import_the_topology_package():
+    # topology's bias mirror uses operating, so the arrow may only run that way
+    found = imported_modules(ROOT / "flint_divider" / "operating.py")
+    assert not [name for name in found if name.startswith("flint_divider.topology")]
+    script = "import sys; import flint_divider.operating; print('flint_divider.topology' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"
+
+
+def test_import_check_sees_an_import_inside_a_function(tmp_path):
+    source = tmp_path / "circle.py"
+    source.write_text("def spread():\n    from .topology import merged\n    return merged\n")
+    assert "flint_divider.topology" in imported_modules(source)

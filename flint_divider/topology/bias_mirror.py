@@ -1,6 +1,6 @@
 from .. import params as parameter_sets
 from .. import operating, resistors, template
-from . import Device, Port, Topology
+from . import Device, Port, Topology, merged
 
 WIDTH = 0.5e-6
 CENTRING_STEPS = 6
@@ -31,9 +31,10 @@ def centred_reference(params, latch_design):
         raise parameter_sets.ParamError(params.path, "nx.reference",
                                         "must equal the tail's Nx (%d), so that the mirror copies 1:1" % tail.nx)
     ohms = (params.supply - 1.0) / params.tail_current
+    whole_tail = merged(latch_design.devices)["QT"]
     for _ in range(CENTRING_STEPS):
         trial = Topology(params.cell, [], devices(params, ohms, emitter))
-        currents = operating.tail_spread(trial, latch_design, params.vb_loads)
+        currents = operating.tail_spread(trial, whole_tail, emitter, params.vb_loads)
         middle = (max(currents) + min(currents)) / 2
         ohms *= middle / params.tail_current
     return ohms, emitter

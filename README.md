@@ -11,15 +11,17 @@ make
 make test
 ```
 
-`make` installs what the project uses and builds every cell. `make test` runs pytest, then `signoff run signoff/ecl.toml`, then prints signoff/pending. It fails when pytest or signoff fails.
+`make` installs what the project uses, builds every cell and measures it on its extracted layout. `make test` runs pytest, the DRC of abutted slices and `signoff run signoff/ecl.toml`, then prints signoff/pending. It fails when pytest, the abutment DRC or signoff fails.
+
+The project runs in its own virtual environment, .venv in the repository root, which `make install` makes from the `python3` on PATH (Python 3.11 or later, or another interpreter given as `make install PYTHON=/usr/bin/python3`). Every make target puts .venv/bin first on PATH, so a Debian python3 that refuses a pip install outside a virtual environment (PEP 668) works as well.
 
 | target | action |
 |---|---|
-| all | install, then build (the default target) |
-| install | missing Debian packages, pytest if missing, and this package with `pip install -e .` |
+| all | install, build, then char (the default target) |
+| install | missing Debian packages, the virtual environment .venv, pytest and this package with `pip install -e .` into it |
 | build | `python3 -m flint_divider.cli build` for every cells/*/*.yaml, then `headroom` |
-| test | pytest, signoff, then the pending list |
 | char | `signoff extract`, then the measured tables (`flint-divider char`) and the datasheets (`flint-divider datasheet`) |
+| test | pytest, the abutment DRC, signoff, then the pending list |
 | abut | DRC of abutted slices with tools/abut_drc.py, run by `$PYTHON_EXE` |
 
 The Makefile runs the generator as `python3 -m flint_divider.cli` rather than the installed command, so that a copy of the tree, where signoff plants a fault, builds with its own code. `flint-divider` stays the command for users.
@@ -28,13 +30,13 @@ The build writes every view under build/ (build/cells/CELL and build/gds/CELL.gd
 
 `make char` measures every cell on the netlist that `signoff extract` writes from its layout, at the tt and ss corners of the locked limits file. `flint-divider char` first refuses every cell with a signal net above the wiring limit (Specification, section Characterisation), and then writes the measured table build/cells/CELL/CELL.csv. A divider's table also holds the toggle rate of its schematic netlists, and the five largest nets of its wiring go to build/cells/CELL/CELL_wiring.csv. `flint-divider datasheet` writes the datasheet build/cells/CELL/CELL.rst, and `--update` copies each of these over the committed one. The rebuilt check compares them. `flint-divider char --confirm` runs each divider again at its committed toggle rate and one search step above it, and with `--schematic` does the same on the committed schematic netlists at the committed schematic toggle rate. The Kit comparison document comes from `python3 benches/kit_div2.py`. The speed study of fd_ecl_div2 (doc/speed.rst) comes from `python3 tools/speed_study.py`, and the overshoot table that the headroom check reads (flint_divider/data/overshoot.csv) from `python3 tools/overshoot_table.py`. CI runs neither.
 
-The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs the same packages, gives itself a fresh HOME when none is writable, and then runs `make build`, `make abut`, `make char` and `make test`.
+The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs make and git, gives itself a fresh HOME when none is writable, runs `make install` with Debian's /usr/bin/python3 in a clone of its own, and then runs `make` and `make test` exactly as above.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 or later | the generator and its tests (PyYAML, pytest) |
+| Python 3.11 or later | the generator and its tests, in .venv (PyYAML, klayout, pytest) |
 | xschem | schematics, symbols and netlists in batch mode |
 | ngspice | simulation of the benches |
 | KLayout | layout with the kit's PCells, GDS |
