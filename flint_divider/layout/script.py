@@ -5,7 +5,10 @@ from pathlib import Path
 
 from . import geometry as geo
 
-PROLOGUE = '''import pya
+PROLOGUE = '''import contextlib
+import io
+
+import pya
 
 gds = globals().get("gds", "build/gds/{cell}.gds")
 
@@ -20,10 +23,20 @@ def layer(number, datatype):
     return layout.layer(number, datatype)
 
 
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
+# a PCell that clamps a parameter prints a line and draws on, so every line it
+# prints stops the script before the GDS is written
+messages = []
+
+
+def pcell(name, params, x, y, device):
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
+        cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise RuntimeError("SG13_dev has no PCell " + name)
+    said = " ".join(printed.getvalue().replace("\\a", " ").split())
+    if said:
+        messages.append("%s %s: %s" % (name, device, said))
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(round(x * um), round(y * um))))
 
 
@@ -39,6 +52,9 @@ def label(number, datatype, text, x, y):
 '''
 
 EPILOGUE = '''
+if messages:
+    raise RuntimeError("PCell messages in %s: %s" % (top.name, "; ".join(messages)))
+
 # merge each drawn layer so that abutting pieces become one shape
 for index in layout.layer_indexes():
     region = pya.Region(top.shapes(index))
@@ -61,7 +77,7 @@ def script_text(drawing, source):
     lines.append("# devices")
     for instance in drawing.instances:
         params = ", ".join("%r: %r" % (key, value) for key, value in instance.params.items())
-        lines.append("pcell(%r, {%s}, %g, %g)  # %s" % (instance.pcell, params, instance.x, instance.y, instance.name))
+        lines.append("pcell(%r, {%s}, %g, %g, %r)" % (instance.pcell, params, instance.x, instance.y, instance.name))
     lines.append("")
 
     lines.append("# wiring")
@@ -112,10 +128,14 @@ def run(script, gds):
         environment["TMPDIR"] = private
         result = subprocess.run(["klayout", "-zz", "-rd", "gds=%s" % gds, "-r", str(script)],
                                 capture_output=True, text=True, env=environment, timeout=300)
+    output = (result.stdout + result.stderr).splitlines()
+    heard = [line[line.index("PCell messages in "):] for line in output if "PCell messages in " in line]
+    if heard:
+        raise RuntimeError("klayout stopped on %s: %s" % (script, heard[0]))
     if result.returncode != 0 or not Path(gds).exists():
         raise RuntimeError("klayout failed on %s (exit %d): %s" % (script, result.returncode,
                                                                   (result.stderr or result.stdout).strip()[-2000:]))
-    problems = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    problems = [line for line in output if "error" in line.lower()]
     if problems:
         raise RuntimeError("klayout reported errors on %s: %s" % (script, "; ".join(problems[:5])))
     return gds
