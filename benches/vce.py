@@ -162,7 +162,7 @@ def replica(switch_set, stage_set, prefix, bases, outputs, level):
     if level == "B":
         for side, base, output in zip("12", followers, outputs):
             devices += stages.level_b_stage(stage_set, prefix, side, base, output)
-    # npn13G2 devices in parallel and resistors in series, as the cell draws them
+    # npn13G2 devices in parallel and bent resistors, as the cell draws them
     return topology.drawn(devices, template.TALL_ROW_RESISTOR)
 
 
@@ -171,7 +171,7 @@ def instance(device):
     pins = " ".join(nets.get(net, net).lower() for net in device.pin_nets())
     if device.model == "npn13G2":
         return "x%s %s npn13G2 Nx=%d" % (device.name.lower(), pins, device.nx)
-    return "x%s %s 0 %s w=%g l=%g" % (device.name.lower(), pins, device.model, device.w, device.l)
+    return "x%s %s 0 %s w=%g l=%g b=%d" % (device.name.lower(), pins, device.model, device.w, device.l, device.b)
 
 
 def driven(switch_set, stage_set, prefix, points, outputs, level):

@@ -319,8 +319,9 @@ left of the axis where its side-1 counterpart stands right of it. Each group
 is as wide as its own widest row. The master of fd_ecl_div2 has no level-B
 stage and stands in the same rows with those devices left out, and the slave
 stands to its right. Every slave net whose master net exists takes that net's
-track. A resistor split in series or an npn13G2 split in parallel (see
-"fd_ecl_latch") stands beside its first part, on the outer side. fd_ef_shift
+track. An npn13G2 split in parallel (see "fd_ecl_latch") stands beside its
+first part, on the outer side. A bent resistor right of the axis is turned
+over, so that its lower head is on the outer leg in both halves. fd_ef_shift
 places its two level-B stages in the two lowest rows, and fd_bias_mirror
 stands QR and RE in the lowest row and RREF alone in the second, which has
 no npn13G2 and so no guard ring.
@@ -440,14 +441,17 @@ in all. No size of the study that keeps its swing at ss divides at 10 GHz at
 ss on the schematic.
 
 RF is 6.67 kOhm at 0.15 mA, longer than the third row holds
-(template.TALL_ROW_RESISTOR, 7.5 um of body), so each RF is drawn as three
-equal resistors in series: RF1 from Q down to RF1_N1, RF1_2 turned over from
-RF1_N2 down to RF1_N1, and RF1_3 from RF1_N2 down to KF1. An odd count keeps Q
-at an upper head and KF1 at a lower one, as on a single resistor, so the
-stub from the sink in the first row to KF1 never crosses the third row. With
-two parts KF1 sat at an upper head, and in the x2 variants of
-tests/cases/variants that stub passed 0.05 um from the stub of the parts'
-lower heads, which the layout writer refused. An npn13G2 of more than Nx 10
+(template.TALL_ROW_RESISTOR, 7.5 um of body), so each RF is drawn as one rppd
+bent into three legs of 3.8 um (b = 2). A resistor is bent with the fewest
+even b whose body fits the row. An even b keeps Q at the upper head and KF1 at
+the lower one, as on a straight resistor, so the stub from the sink in the
+first row to KF1 never crosses the third row. The legs stand 0.18 um apart
+(ps), the model's default, which the kit's symbol does not override. Below
+0.4 um the PCell moves each head out past its leg and shortens the legs, so
+the body of RF stands 4.74 um high and 1.86 um wide. At 0.4 um or more the
+PCell draws a broken device for an even b. LVS compares a bent resistor's
+length within 1 %, while a chain of resistors in series is compared only as
+a sum, where one part 2 % short of three passes. An npn13G2 of more than Nx 10
 is drawn as equal devices in parallel (NAME and NAME_2).
 
 fd_bias_mirror
@@ -584,8 +588,8 @@ modulus pair passes through.
      - follower 10, sink 2
 
 RG of fd_ef_shift is 3.33 kOhm, longer than the second row holds
-(template.ROW_RESISTOR, 6.0 um of body), so each RG is drawn as three equal
-resistors in series, as RF in fd_ecl_latch.
+(template.ROW_RESISTOR, 6.0 um of body), so each RG is bent into three legs
+of 1.61 um, as RF in fd_ecl_latch.
 
 fd_ecl_div2
 -----------

@@ -163,9 +163,11 @@ def resistor_ohms(netlist, name, corner):
             values = dict(word.split("=", 1) for word in words if "=" in word)
             try:
                 w, l = xschem.spice_number(values["w"]), xschem.spice_number(values["l"])
+                bends = int(xschem.spice_number(values.get("b", "0")))
+                space = xschem.spice_number(values["ps"]) if "ps" in values else None
             except (KeyError, ValueError):
                 raise CharacteriseError("%s: cannot read the size of the resistor on %s" % (netlist, name))
-            return resistors.resistance(models[0], w, l, corner.res, corner.temp)
+            return resistors.resistance(models[0], w, l, corner.res, corner.temp, bends, space)
     raise CharacteriseError("%s holds no resistor from net %s" % (netlist, name))
 
 

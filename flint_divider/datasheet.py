@@ -94,7 +94,8 @@ def reason(design, device):
 def size(device):
     if device.model == "npn13G2":
         return "Nx = %d" % device.nx
-    return "w = %.2f um, l = %.3f um" % (device.w * 1e6, device.l * 1e6)
+    text = "w = %.2f um, l = %.3f um" % (device.w * 1e6, device.l * 1e6)
+    return text + (", b = %d" % device.b if device.b else "")
 
 
 def device_rows(design):

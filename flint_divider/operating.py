@@ -28,9 +28,8 @@ def conditions(temperatures=TEMPERATURES, supplies=SUPPLIES):
 # device currents
 
 def resistance(device, condition):
-    """A resistor's value, or that of the equal resistors in series that a folded device stands for."""
-    segments = getattr(device, "segments", 1)
-    return segments * resistors.resistance(device.model, device.w, device.l, condition.res, condition.temp)
+    """A resistor's value, its legs and bends counted as the kit's model counts them."""
+    return resistors.resistance(device.model, device.w, device.l, condition.res, condition.temp, device.b)
 
 
 def device_vbe(condition, current, nx):

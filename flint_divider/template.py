@@ -69,7 +69,7 @@ ROW_GAP = 0.6
 ROWS = ((4.08, 13.95), (16.83, 26.7), (30.54, 42.12), (44.52, 54.39))
 
 # the longest resistor body that stands in the third row and in the others; a
-# longer one is drawn as equal resistors in series
+# longer one is bent into legs that fit
 TALL_ROW_RESISTOR = 7.5
 ROW_RESISTOR = 6.0
 

@@ -84,7 +84,7 @@ def instance_attributes(device):
     else:
         lines += ["w=" + number(device.w), "l=" + number(device.l)]
         if device.model in RESISTORS:
-            lines += ["body=VEE", "b=0", "m=1"]
+            lines += ["body=VEE", "b=%d" % device.b, "m=1"]
     return "\n".join(lines) + "\n"
 
 
@@ -420,8 +420,7 @@ def device_differences(expected, found):
         if expected.model in RESISTORS:
             if found.body != "VEE":
                 problems.append("%s: body %s, expected VEE" % (name, found.body or "missing"))
-            for key in ("m", "b"):
-                expected_value = 1.0 if key == "m" else 0.0
+            for key, expected_value in (("m", 1), ("b", expected.b)):
                 if params.get(key, expected_value) != expected_value:
                     problems.append("%s: %s %g, expected %g" % (name, key, params[key], expected_value))
     return problems

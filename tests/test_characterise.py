@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from flint_divider import characterise, cli, datasheet, headroom, measure, params, spice, topology
+from flint_divider import characterise, cli, datasheet, headroom, measure, params, resistors, spice, topology
 from flint_divider.headroom import Condition, DeviceReport, Report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,6 +111,25 @@ def test_resistor_is_read_from_the_netlist(tmp_path):
     netlist.write_text("X1 nt VEE VEE rppd l=x1.3 w=0.5u b=0\n")
     with pytest.raises(characterise.CharacteriseError, match="size"):
         characterise.resistor_ohms(netlist, "nt", TT)
+
+
+@pytest.mark.parametrize("line, ohms", [
+    ("X0 q kf1 VEE rppd l=3.8u w=0.5u b=2 ps=0.18u", resistors.resistance("rppd", 0.5e-6, 3.8e-6, bends=2)),
+    ("X0 q kf1 VEE rppd l=3.8u w=0.5u b=2 ps=0.3u", resistors.resistance("rppd", 0.5e-6, 3.8e-6, bends=2, space=0.3e-6)),
+    ("X0 q kf1 VEE rppd l=3.8u w=0.5u b=2", resistors.resistance("rppd", 0.5e-6, 3.8e-6, bends=2)),
+])
+def test_bent_resistor_is_read_with_its_bends(tmp_path, line, ohms):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell Q\n%s\n.ends\n" % line)
+    assert characterise.resistor_ohms(netlist, "q", TT) == pytest.approx(ohms, rel=1e-9)
+    assert ohms > resistors.resistance("rppd", 0.5e-6, 3 * 3.8e-6)
+
+
+def test_garbled_bends_fail(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("X0 q kf1 VEE rppd l=3.8u w=0.5u b=two\n")
+    with pytest.raises(characterise.CharacteriseError, match="size"):
+        characterise.resistor_ohms(netlist, "q", TT)
 
 
 # the divide check under the search
@@ -247,6 +266,13 @@ def test_every_committed_device_has_a_reason():
         design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
         rows = datasheet.device_rows(design)
         assert sum(len(row[0].split(", ")) for row in rows) == len(design.devices)
+
+
+def test_bent_resistors_show_their_bends():
+    design = topology.build(params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml"))
+    sizes = {row[0]: row[2] for row in datasheet.device_rows(design)}
+    assert sizes["RF1, RF2"] == "w = 0.50 um, l = 3.800 um, b = 2"
+    assert sizes["RL1, RL2"] == "w = 1.00 um, l = 1.675 um"
 
 
 def test_toggle_rates_side_by_side(monkeypatch):

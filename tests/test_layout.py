@@ -19,7 +19,7 @@ def design(cell):
 def netlist_devices(topology_):
     devices = []
     for device in topology_.devices:
-        values = {"Nx": device.nx} if device.model == "npn13G2" else {"w": device.w, "l": device.l}
+        values = {"Nx": device.nx} if device.model == "npn13G2" else {"w": device.w, "l": device.l, "b": device.b}
         devices.append(NetlistDevice(device.name, device.model, device.pin_nets(), params=values))
     return devices
 
@@ -65,8 +65,10 @@ def centres(drawing):
     for instance in drawing.instances:
         if instance.pcell in ("npn13G2", "rppd", "rsil"):
             x1, _, x2, _ = geometry.npn_outline(instance.params["Nx"]) if instance.pcell == "npn13G2" else \
-                geometry.res_outline(float(instance.params["w"][:-1]), float(instance.params["l"][:-1]))
-            found[instance.name] = (instance.x + (x1 + x2) / 2, instance.y)
+                geometry.res_outline(float(instance.params["w"][:-1]), float(instance.params["l"][:-1]),
+                                     instance.params["b"])
+            turn = -1 if instance.mirrored else 1
+            found[instance.name] = (instance.x + turn * (x1 + x2) / 2, instance.y)
     return found
 
 
@@ -307,6 +309,53 @@ def test_resistor_geometry_matches_the_pcell(pcell_report):
     for pin, head in zip(("M", "P"), heads):
         x, y = geometry.res_terminal(0.5, 2.0, pin)
         assert head[0] < x < head[2] and head[1] < y < head[3]
+
+
+# a straight resistor and bent ones as the layout writer places them, one of
+# them turned over as in the right half of a row, each 20 um from the last
+BENT = [("RA", 0, False), ("RB", 2, False), ("RC", 2, True), ("RD", 4, True)]
+
+
+def test_bent_resistors_have_their_heads_where_the_router_takes_them(tmp_path):
+    import klayout.db as db
+    from flint_divider.layout import Drawing, Placed, instance_of, script, terminals_of
+
+    placed = [Placed(NetlistDevice(name, "rppd", [name + "P", name + "M"],
+                                   params={"w": 0.5e-6, "l": 3.0e-6, "b": float(bends)}), 2, 20.0 * index, 10.0, turned)
+              for index, (name, bends, turned) in enumerate(BENT)]
+    drawing = Drawing("fd_probe")
+    drawing.instances = [instance_of(item) for item in placed]
+    assert [instance.mirrored for instance in drawing.instances] == [False, False, True, True]
+    gds = script.run(script.write(drawing, tmp_path / "fd_probe.py", "tests"), tmp_path / "fd_probe.gds")
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(number, datatype, item):
+        window = db.Box(round((item.x - 5) * 1000), 0, round((item.x + 15) * 1000), 30000)
+        return db.Region(top.begin_shapes_rec(layout.layer(number, datatype))) & db.Region(window)
+
+    for item in placed:
+        x1, y1, x2, y2 = geometry.res_outline(0.5, 3.0, int(item.device.params["b"]))
+        box = region(111, 0, item).bbox()
+        assert (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) == \
+            pytest.approx((item.x + x1, item.y + y1, item.x + x2, item.y + y2), abs=1e-3), item.device.name
+        heads = region(8, 0, item)
+        for terminal in terminals_of("fd_probe", item):
+            spot = db.Box(round((terminal.x - 0.1) * 1000), round((terminal.y - 0.1) * 1000),
+                          round((terminal.x + 0.1) * 1000), round((terminal.y + 0.1) * 1000))
+            assert (db.Region(spot) - heads).is_empty(), (item.device.name, terminal.pin)
+        upper = next(terminal for terminal in terminals_of("fd_probe", item) if terminal.pin == "P")
+        lower = next(terminal for terminal in terminals_of("fd_probe", item) if terminal.pin == "M")
+        assert upper.y > lower.y
+        if item.device.params["b"]:
+            assert (upper.x < lower.x) == item.mirrored, item.device.name
+
+
+def test_odd_bends_are_refused():
+    with pytest.raises(ValueError, match="odd b"):
+        geometry.res_height(0.5, 3.0, 1)
 
 
 def test_div2_layout_is_a_translated_pair():

@@ -60,30 +60,56 @@ def test_copies_stand_beside_their_device_on_the_outer_side():
     assert rows[2][:2] == ("QG2_2", "QG2") and rows[2][-2:] == ("QG1", "QG1_2")
 
 
-def test_long_resistor_is_drawn_as_an_odd_chain_that_keeps_its_ends():
+def test_long_resistor_is_drawn_as_one_bent_device_that_keeps_its_ends():
     from flint_divider import resistors, template
-    from flint_divider.operating import resistance
     from flint_divider.headroom import Condition
+    from flint_divider.layout import geometry
+    from flint_divider.operating import resistance
 
     whole = topology.Device("RF1", "rppd", {"P": "Q", "M": "KF1"}, "shift", w=0.5e-6,
                             l=resistors.body_length("rppd", 6666.7, 0.5e-6), ohms=6666.7)
-    parts = topology.drawn([whole], template.TALL_ROW_RESISTOR)
-    assert [part.name for part in parts] == ["RF1", "RF1_2", "RF1_3"]
-    assert [part.nets for part in parts] == [{"P": "Q", "M": "RF1_N1"}, {"P": "RF1_N2", "M": "RF1_N1"},
-                                             {"P": "RF1_N2", "M": "KF1"}]
-    assert all(part.l <= template.TALL_ROW_RESISTOR * 1e-6 for part in parts)
-    # folded back into one device for the level plan, the chain is the sum of its parts; at tt and 27 C it
-    # has the value of the whole, and elsewhere its six heads, whose temperature coefficient is not the
-    # body's, move it off the whole by under 1 %
-    folded = topology.merged(parts)["RF1"]
-    typical = Condition("tt", "typ", "typ", 27.0, 3.3)
-    assert resistance(folded, typical) == pytest.approx(resistance(whole, typical), rel=2e-3)
-    for condition in (typical, Condition("ss", "wcs", "wcs", 125.0, 3.135)):
-        assert resistance(folded, condition) == pytest.approx(sum(resistance(part, condition) for part in parts))
-        assert resistance(folded, condition) == pytest.approx(resistance(whole, condition), rel=0.01)
+    assert whole.l > template.TALL_ROW_RESISTOR * 1e-6
+    [bent] = topology.drawn([whole], template.TALL_ROW_RESISTOR)
+    assert (bent.name, bent.nets, bent.b, bent.part_of) == ("RF1", whole.nets, 2, "")
+    assert geometry.res_height(0.5, bent.l * 1e6, bent.b) <= template.TALL_ROW_RESISTOR
+    # the bent body has the heads of the whole and a body of the same
+    # temperature coefficient, so it keeps the value at every corner
+    for condition in (Condition("tt", "typ", "typ", 27.0, 3.3), Condition("ss", "wcs", "wcs", 125.0, 3.135)):
+        assert resistance(bent, condition) == pytest.approx(resistance(whole, condition), rel=2e-3)
+    assert topology.merged([bent])["RF1"] == bent
 
 
-@pytest.mark.parametrize("length, count", [(7.5, 1), (7.505, 3), (15.0, 3), (22.6, 5)])
-def test_split_counts_are_odd(length, count):
-    whole = topology.Device("R", "rppd", {"P": "A", "M": "B"}, "shift", w=0.5e-6, l=length * 1e-6, ohms=1000.0)
-    assert len(topology.drawn([whole], 7.5)) == count
+def ohms_of_legs(leg, bends):
+    from flint_divider import resistors
+    return resistors.resistance("rppd", 0.5e-6, leg * 1e-6, bends=bends)
+
+
+# a leg of 6.56 um and its two bends stand 7.5 um high, the row's longest body
+@pytest.mark.parametrize("ohms, bends, leg", [
+    (ohms_of_legs(7.5, 0), 0, 7.5),
+    (ohms_of_legs(7.505, 0), 2, None),
+    (ohms_of_legs(6.56, 2), 2, 6.56),
+    (ohms_of_legs(6.565, 2), 4, None),
+])
+def test_fewest_even_bends_that_fit(ohms, bends, leg):
+    from flint_divider import resistors
+    from flint_divider.layout import geometry
+
+    whole = topology.Device("R", "rppd", {"P": "A", "M": "B"}, "shift", w=0.5e-6,
+                            l=resistors.body_length("rppd", ohms, 0.5e-6), ohms=ohms)
+    [drawn] = topology.drawn([whole], 7.5)
+    assert drawn.b == bends
+    if leg is not None:
+        assert drawn.l == pytest.approx(leg * 1e-6, abs=1e-12)
+    assert geometry.res_height(0.5, drawn.l * 1e6, drawn.b) <= 7.5
+
+
+def test_resistor_too_long_for_any_bend_is_refused():
+    whole = topology.Device("R", "rppd", {"P": "A", "M": "B"}, "shift", w=0.5e-6, l=7.6e-6, ohms=ohms_of_legs(7.6, 0))
+    with pytest.raises(ValueError, match="R: no bent rppd fits 1 um"):
+        topology.drawn([whole], 1.0)
+
+
+def test_resistor_without_bends_stays_straight():
+    whole = topology.Device("R", "rsil", {"P": "A", "M": "B"}, "shift", w=0.5e-6, l=9e-6, ohms=140.0)
+    assert topology.drawn([whole], 7.5) == [whole]

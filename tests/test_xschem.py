@@ -149,6 +149,23 @@ def test_length_within_tolerance_passes(latch):
     xschem.compare(design, devices)
 
 
+def test_bent_resistor_is_netlisted_with_its_bends(latch):
+    design, devices = latch
+    resistor = design.device("RF1")
+    assert resistor.b == 2
+    found = next(device for device in devices if device.name == "RF1")
+    assert found.params["b"] == 2 and found.params["l"] == pytest.approx(resistor.l)
+
+
+@pytest.mark.parametrize("name, bends", [("RF1", 0.0), ("RF1", 4.0), ("RL1", 2.0)])
+def test_changed_bends_fail(latch, name, bends):
+    design, devices = latch
+    resistor = design.device(name)
+    devices = changed(devices, name, params={"w": resistor.w, "l": resistor.l, "m": 1.0, "b": bends})
+    with pytest.raises(xschem.XschemError, match="%s: b %g, expected %d" % (name, bends, resistor.b)):
+        xschem.compare(design, devices)
+
+
 def test_npn_m_on_latch_fails(latch):
     design, devices = latch
     devices = changed(devices, "QT", params={"Nx": 3.0, "m": 2.0})

@@ -22,7 +22,7 @@ def layer(number, datatype):
 messages = []
 
 
-def pcell(name, params, x, y, device):
+def pcell(name, params, x, y, device, mirrored=False):
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
         cell = layout.create_cell(name, "SG13_dev", params)
@@ -31,7 +31,8 @@ def pcell(name, params, x, y, device):
     said = " ".join(printed.getvalue().replace("\a", " ").split())
     if said:
         messages.append("%s %s: %s" % (name, device, said))
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(round(x * um), round(y * um))))
+    turn = pya.Trans.M90 if mirrored else pya.Trans.R0
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(turn, round(x * um), round(y * um))))
 
 
 def boxes(number, datatype, rows):

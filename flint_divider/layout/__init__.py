@@ -40,6 +40,8 @@ class Instance:
     params: dict
     x: float
     y: float
+    # turned over about the y axis, so that x is the origin after the turn
+    mirrored: bool = False
 
 
 @dataclass
@@ -146,8 +148,17 @@ def outline(device):
     if device.model == "npn13G2":
         return geo.npn_outline(int(device.params["Nx"]))
     if device.model in ("rppd", "rsil"):
-        return geo.res_outline(device.params["w"] * 1e6, device.params["l"] * 1e6)
+        return geo.res_outline(device.params["w"] * 1e6, device.params["l"] * 1e6, bends(device))
     raise LayoutError("no placement for model %s of %s" % (device.model, device.name))
+
+
+def bends(device):
+    return int(device.params.get("b", 0))
+
+
+def turned(item):
+    """A bent resistor in the right half of its row is turned over, so that the halves are mirror images."""
+    return item.device.model in ("rppd", "rsil") and bends(item.device) > 0 and item.mirrored
 
 
 def gap(left, right):
@@ -216,6 +227,19 @@ def place_group(rows, left, core):
     return placed
 
 
+def instance_of(item):
+    """The PCell instance of a placed device; a turned one has its origin at the right edge of its legs."""
+    device = item.device
+    if device.model == "npn13G2":
+        return Instance(device.name, device.model, {"Nx": int(device.params["Nx"])}, item.x, item.y)
+    w = device.params["w"] * 1e6
+    params = {"w": "%gu" % w, "l": "%gu" % (device.params["l"] * 1e6), "b": bends(device)}
+    if bends(device):
+        params["ps"] = "%gu" % geo.RES_SPACE
+    x = item.x + geo.res_width(w, bends(device)) if turned(item) else item.x
+    return Instance(device.name, device.model, params, template.snap(x), item.y, turned(item))
+
+
 def centre_x(item):
     x1, _, x2, _ = outline(item.device)
     return item.x + (x1 + x2) / 2
@@ -277,7 +301,9 @@ def terminals_of(cell, item, ends=None):
         w = device.params["w"] * 1e6
         l = device.params["l"] * 1e6
         for pin, net in zip(("P", "M"), device.nets):
-            dx, dy = geo.res_terminal(w, l, pin)
+            dx, dy = geo.res_terminal(w, l, pin, bends(device))
+            if turned(item):
+                dx = geo.res_width(w, bends(device)) - dx
             found.append(Terminal(device.name, pin, net, template.snap(item.x + dx), template.snap(item.y + dy),
                                   "res", item.row))
     return found
@@ -737,10 +763,7 @@ def plan(topology, devices):
         x += core + GROUP_GAP
     width = template.slice_width(x - GROUP_GAP + end)
     drawing.width = width
-    for item in placed:
-        params = {"Nx": int(item.device.params["Nx"])} if item.device.model == "npn13G2" else \
-            {"w": "%gu" % (item.device.params["w"] * 1e6), "l": "%gu" % (item.device.params["l"] * 1e6), "b": 0}
-        drawing.instances.append(Instance(item.device.name, item.device.model, params, item.x, item.y))
+    drawing.instances += [instance_of(item) for item in placed]
 
     # a channel for each net, then a track in it
     pins = defaultdict(list)

@@ -50,7 +50,7 @@ def latch_complements(prefix="", nets=None):
 
 
 def with_copies(floorplan, topology):
-    """Each part that a topology draws in parallel or in series stands beside its first device, on the outer side.
+    """Each copy that a topology draws in parallel stands beside its first device, on the outer side.
 
     The halves of a row are mirror images, so a copy goes left of a device in
     the left half of its row and right of one in the right half.

@@ -1,4 +1,6 @@
-from .. import template
+import math
+
+from .. import resistors, template
 
 # GDS layer numbers of the kit's layer map
 LAYERS = {
@@ -68,6 +70,14 @@ RES_EDGE = 0.02
 RES_OUTLINE_X = 0.2
 RES_OUTLINE_Y = 0.61
 
+# a bent rppd: legs at the model's poly space, which the kit's symbol leaves
+# at its default; below a space of Sal.c + Sal.d (0.4 um), which an even b
+# needs, the PCell moves each head out past its leg by w + Sal.c and shortens
+# every leg by the grid step at or below an equal share of both moves, plus
+# one step
+RES_SPACE = resistors.MODELS["rppd"]["ps"] * 1e6
+RES_HEAD_PUSH = 0.2
+
 # ptap1: Metal1 inset from the Activ edge, pSD beyond it
 TAP_INSET = 0.16
 TAP_PSD_OVERHANG = 0.03
@@ -94,15 +104,30 @@ def npn_terminal(nx, pin):
     raise KeyError(pin)
 
 
-def res_outline(w, l):
-    return (-RES_OUTLINE_X, -RES_OUTLINE_Y, w + RES_OUTLINE_X, l + RES_OUTLINE_Y)
+def res_height(w, l, bends=0):
+    """Body height between the heads, of a resistor with bends + 1 legs of length l."""
+    if bends % 2:
+        raise ValueError("an odd b puts both heads of a resistor at one end")
+    if not bends:
+        return l
+    legs = bends + 1
+    share = math.floor(2 * (w + RES_HEAD_PUSH) / legs / template.GRID + 1e-3) * template.GRID
+    return round(l + bends * (share + template.GRID), 6)
 
 
-def res_terminal(w, l, pin):
-    """Centre of a contact head: P is the upper head, M the lower one."""
+def res_width(w, bends=0):
+    return (bends + 1) * w + bends * RES_SPACE
+
+
+def res_outline(w, l, bends=0):
+    return (-RES_OUTLINE_X, -RES_OUTLINE_Y, res_width(w, bends) + RES_OUTLINE_X, res_height(w, l, bends) + RES_OUTLINE_Y)
+
+
+def res_terminal(w, l, pin, bends=0):
+    """Centre of a contact head: P is the upper head, at the last leg, and M the lower one, at the first."""
     low, high = RES_HEAD
     if pin == "P":
-        return w / 2, l + (low + high) / 2
+        return res_width(w, bends) - w / 2, res_height(w, l, bends) + (low + high) / 2
     if pin == "M":
         return w / 2, -(low + high) / 2
     raise KeyError(pin)

@@ -28,7 +28,7 @@ def layer(number, datatype):
 messages = []
 
 
-def pcell(name, params, x, y, device):
+def pcell(name, params, x, y, device, mirrored=False):
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
         cell = layout.create_cell(name, "SG13_dev", params)
@@ -37,7 +37,8 @@ def pcell(name, params, x, y, device):
     said = " ".join(printed.getvalue().replace("\\a", " ").split())
     if said:
         messages.append("%s %s: %s" % (name, device, said))
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(round(x * um), round(y * um))))
+    turn = pya.Trans.M90 if mirrored else pya.Trans.R0
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(turn, round(x * um), round(y * um))))
 
 
 def boxes(number, datatype, rows):
@@ -77,7 +78,8 @@ def script_text(drawing, source):
     lines.append("# devices")
     for instance in drawing.instances:
         params = ", ".join("%r: %r" % (key, value) for key, value in instance.params.items())
-        lines.append("pcell(%r, {%s}, %g, %g, %r)" % (instance.pcell, params, instance.x, instance.y, instance.name))
+        turn = ", mirrored=True" if instance.mirrored else ""
+        lines.append("pcell(%r, {%s}, %g, %g, %r%s)" % (instance.pcell, params, instance.x, instance.y, instance.name, turn))
     lines.append("")
 
     lines.append("# wiring")

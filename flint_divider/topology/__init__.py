@@ -2,6 +2,9 @@ from dataclasses import dataclass, field, replace
 
 from ..params import split_nx  # noqa: F401
 
+# resistors whose PCell draws bends
+BENT = ("rppd",)
+
 # symbol pin order of the kit's sg13g2_pr symbols
 PINS = {
     "npn13G2": ("C", "B", "E", "S"),
@@ -20,15 +23,15 @@ class Device:
     nx: int = 1
     w: float = 0.0
     l: float = 0.0
+    # resistors: bends of the PCell, whose b + 1 legs are each l long
+    b: int = 0
     group: str = ""
     side: str = ""
     # resistors: the value asked for and the parameter-set key that sets it
     ohms: float = 0.0
     key: str = ""
-    # a part of the device of this name: a copy in parallel, or a resistor in series
+    # a copy in parallel of the device of this name
     part_of: str = ""
-    # equal resistors in series that a folded device stands for
-    segments: int = 1
 
     def pin_nets(self):
         return [self.nets[pin] for pin in PINS[self.model]]
@@ -37,16 +40,12 @@ class Device:
 def drawn(devices, longest):
     """Devices as the layout draws them.
 
-    An npn13G2 past the kit's largest Nx becomes equal devices in parallel,
-    and a resistor whose body is longer than longest (um) becomes an odd
-    number of equal resistors in series, each turned against the one before,
-    so that each pair of neighbours meets at the heads on one side and the
-    ends of the chain sit on the sides of the whole resistor's. The first part
-    keeps the name, and the others are named NAME_2, NAME_3 and on; the nets
-    between resistor parts are named NAME_N1, NAME_N2 and on.
+    An npn13G2 past the kit's largest Nx becomes equal devices in parallel.
+    The first keeps the name, and the others are named NAME_2, NAME_3 and on.
+    A resistor whose body is longer than longest (um) is drawn as one PCell
+    bent into an odd number of legs, the fewest that fit, so that its heads
+    stay at the lower and the upper end as on a straight resistor.
     """
-    from .. import resistors
-
     result = []
     for device in devices:
         if device.model == "npn13G2":
@@ -54,36 +53,36 @@ def drawn(devices, longest):
             result.append(replace(device, nx=nx))
             result += [replace(device, name="%s_%d" % (device.name, index), nx=nx, part_of=device.name)
                        for index in range(2, count + 1)]
-        elif device.l > longest * 1e-6:
-            # an odd count keeps the ends where the whole resistor has them, P at the upper head of the first
-            # part and M at the lower head of the last
-            count = int(-(-device.l // (longest * 1e-6)))
-            count += 1 - count % 2
-            ohms = device.ohms / count
-            length = resistors.body_length(device.model, ohms, device.w)
-            ends = [device.nets["P"]] + ["%s_N%d" % (device.name, index) for index in range(1, count)] + \
-                [device.nets["M"]]
-            for index in range(count):
-                upper, lower = ends[index], ends[index + 1]
-                nets = {"P": upper, "M": lower} if index % 2 == 0 else {"P": lower, "M": upper}
-                name = device.name if index == 0 else "%s_%d" % (device.name, index + 1)
-                result.append(replace(device, name=name, nets=nets, ohms=ohms, l=length,
-                                      part_of=device.name if index else ""))
+        elif device.model in BENT and device.l * 1e6 > longest + 1e-9:
+            result.append(bent(device, longest))
         else:
             result.append(device)
     return result
 
 
+def bent(device, longest):
+    """A resistor bent with the fewest even b whose legs and bends stand no higher than longest (um)."""
+    from .. import resistors
+    from ..layout import geometry
+
+    bends = 2
+    while True:
+        leg = resistors.body_length(device.model, device.ohms, device.w, bends)
+        problem = resistors.short_of_minimum(device.model, device.ohms, device.w, leg)
+        if problem:
+            raise ValueError("%s: no bent %s fits %g um: %s" % (device.name, device.model, longest, problem))
+        if geometry.res_height(device.w * 1e6, leg * 1e6, bends) <= longest + 1e-9:
+            return replace(device, l=leg, b=bends)
+        bends += 2
+
+
 def merged(devices):
-    """Devices by name, each part folded into its first device: Nx summed in parallel, segments counted in series."""
+    """Devices by name, each copy in parallel folded into its first device with the Nx summed."""
     result = {}
     for device in devices:
         if device.part_of:
             first = result[device.part_of]
-            if device.model == "npn13G2":
-                result[device.part_of] = replace(first, nx=first.nx + device.nx)
-            else:
-                result[device.part_of] = replace(first, segments=first.segments + 1)
+            result[device.part_of] = replace(first, nx=first.nx + device.nx)
         else:
             result[device.name] = device
     return result
