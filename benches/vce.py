@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from flint_divider import levels, spice, template, topology  # noqa: E402
 from flint_divider import params as parameters  # noqa: E402
-from flint_divider.topology import ecl_div2, ecl_latch, stages  # noqa: E402
+from flint_divider.topology import ecl_div2, ecl_latch, stages, supply_filter  # noqa: E402
 
 MODEL = "npn13g2"
 SETTLE = 0.2e-9
@@ -143,7 +143,7 @@ def switch(params, prefix, bases, collectors):
     emitter, tail = prefix + "E", prefix + "NT"
     devices = []
     for side, base, collector, other in zip("12", bases, collectors, reversed(collectors)):
-        devices += [stages.res(params, prefix + "RL" + side, "VCC", collector, "load", values["load_ohm"],
+        devices += [stages.res(params, prefix + "RL" + side, "VCCF", collector, "load", values["load_ohm"],
                                ecl_latch.LOAD_WIDTH, prefix),
                     stages.npn(prefix + "QP" + side, other, base, emitter, "data", params.nx["data"], prefix)]
     return devices + [
@@ -163,7 +163,25 @@ def replica(switch_set, stage_set, prefix, bases, outputs, level):
         for side, base, output in zip("12", followers, outputs):
             devices += stages.level_b_stage(stage_set, prefix, side, base, output)
     # npn13G2 devices in parallel and resistors in series, as the cell draws them
-    return topology.drawn(devices, template.TALL_ROW_RESISTOR)
+    return filtered(switch_set, prefix, topology.drawn(devices, template.TALL_ROW_RESISTOR))
+
+
+def filtered(switch_set, prefix, devices):
+    """A replica behind a supply filter of its own.
+
+    Its resistor drops the set's filter_drop with the replica's own current,
+    and its capacitor is that of the set's own cell, so that the replica's
+    levels are those of a filtered slice.
+    """
+    capacitor = topology.build(switch_set).device(supply_filter.CAPACITOR_NAME)
+    result = []
+    for device in devices + supply_filter.filter_devices(switch_set, devices):
+        nets = {pin: prefix + net if net == "VCCF" else net for pin, net in device.nets.items()}
+        name = prefix + device.name if device.name in supply_filter.NAMES else device.name
+        result.append(replace(device, name=name, nets=nets))
+        if device.model == supply_filter.CAPACITOR:
+            result[-1] = replace(result[-1], w=capacitor.w, l=capacitor.l)
+    return result
 
 
 def instance(device):
@@ -171,6 +189,8 @@ def instance(device):
     pins = " ".join(nets.get(net, net).lower() for net in device.pin_nets())
     if device.model == "npn13G2":
         return "x%s %s npn13G2 Nx=%d" % (device.name.lower(), pins, device.nx)
+    if device.model == supply_filter.CAPACITOR:
+        return "x%s %s %s w=%g l=%g m=1" % (device.name.lower(), pins, device.model, device.w, device.l)
     return "x%s %s 0 %s w=%g l=%g" % (device.name.lower(), pins, device.model, device.w, device.l)
 
 

@@ -1,9 +1,10 @@
 import shutil
 from pathlib import Path
 
-from . import headroom, lef, params, rails, topology, verilog, xschem
+from . import headroom, lef, params, rails, template, topology, verilog, xschem
+from .layout import LayoutError, plan, script
 from .layout import array as array_layout
-from .layout import plan, script
+from .topology.supply_filter import CAPACITOR
 
 VIEWS = (".sch", ".sym", ".spice", ".py", ".lef", ".v")
 
@@ -35,12 +36,25 @@ def build_cell(source, build_root="build"):
     ports, devices = xschem.parse_netlist(netlist)
     xschem.compare(design, devices)
     drawing = plan(design, devices)
+    check_capacitor(design, drawing.width)
     layout_script = script.write(drawing, folder / (cell + ".py"), origin)
     gds = script.run(layout_script, Path(build_root) / "gds" / (cell + ".gds"))
 
     lef.write(drawing, design, gds, folder / (cell + ".lef"), origin)
     verilog.write(design, folder / (cell + ".v"), origin)
     return folder
+
+
+def check_capacitor(design, width):
+    """The filter capacitor, sized from the placement of the topology's devices, against the slice that is drawn."""
+    for device in design.devices:
+        if device.model != CAPACITOR:
+            continue
+        expected = template.mim_size(width)
+        found = (round(device.w * 1e6, 6), round(device.l * 1e6, 6))
+        if any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
+            raise LayoutError("%s: %s is %g um by %g um, but a slice of %g um takes %g um by %g um"
+                              % (design.cell, device.name, found[0], found[1], width, expected[0], expected[1]))
 
 
 def slice_views(cell, build_root):

@@ -171,7 +171,7 @@ def resistor_ohms(netlist, name, corner):
 
 # wiring of the extracted layout
 
-SUPPLY_NETS = ("vcc", "vee", "vb", "0")
+SUPPLY_NETS = ("vcc", "vccf", "vee", "vb", "0")
 WIRING_LIMIT = 30e-15
 # the placement's goal for the extracted toggle rate, as a share of the schematic's
 TOGGLE_GOAL = 0.85

@@ -43,6 +43,8 @@ REASONS = {
     ("shift", "levelb"): "level-shift resistor under the level-B follower, keeps its sink under the VCE limit",
     ("collector", "levelb"): "collector resistor of the level-B follower, keeps it under the VCE limit",
     ("reference", "reference"): "reference branch: resistor from VCC and diode-connected npn13G2 that set VB",
+    ("filter", ""): "supply filter resistor from VCC to VCCF, drops filter_drop at tt",
+    ("decoupling", ""): "supply filter MIM capacitor from VCCF to VEE, supplies the switching current's pulses",
 }
 
 # why the master of fd_ecl_div2 has no level-B stage

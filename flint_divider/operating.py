@@ -75,6 +75,11 @@ def degenerated_current(condition, base, nx, emitter_ohms):
     return bisect(excess, low, high)
 
 
+def supply_current(condition, vb, sources):
+    """Sum of the collector currents of current sources on VB, each given as (device, emitter resistor)."""
+    return sum(degenerated_current(condition, vb, device.nx, resistance(emitter, condition)) for device, emitter in sources)
+
+
 def bias_point(bias, tail, tail_emitter, loads, condition):
     """VB and the reference current of fd_bias_mirror with its rail loaded by identical tails."""
     reference = bias.device("RREF")

@@ -27,6 +27,7 @@ LATCH_KEYS = {
     "resistor": None,
     "follower_current": "A",
     "supply": "V",
+    "filter_drop": "V",
 }
 
 # keyed by topology, so that a cell of a new name can reuse a circuit
@@ -40,6 +41,7 @@ SCHEMA = {
             "nx": ("follower", "sink"),
             "resistor": None,
             "supply": "V",
+            "filter_drop": "V",
         },
     },
     "bias_mirror": {
@@ -84,6 +86,7 @@ class Params:
     tail_current: float = 0.0
     follower_current: float = 0.0
     swing: float = 0.0
+    filter_drop: float = 0.0
     nx: dict = field(default_factory=dict)
     vb_loads: int = 0
     kind: str = "slice"
@@ -160,7 +163,29 @@ def parse_slices(value, domain, path):
         if schema["domain"] != domain:
             raise ParamError(path, "slices", "slice %d: %s is a %s cell in an %s array"
                              % (position, name, schema["domain"], domain))
+    common_drop(value, path)
     return list(value)
+
+
+def common_drop(slices, path):
+    """The supply filter drop that every filtered slice of an array states, refused where two differ."""
+    drops = []
+    for position, name in enumerate(slices, start=1):
+        source = slice_source(name)
+        inner = read_mapping(source)
+        if "filter_drop" not in SCHEMA[inner["topology"]]["keys"]:
+            continue
+        if "filter_drop" not in inner:
+            raise ParamError(path, "filter_drop", "slice %d: %s states no filter_drop" % (position, name))
+        try:
+            drop = parse_quantity(inner["filter_drop"], "V", source, "filter_drop")
+        except ParamError as error:
+            raise ParamError(path, "filter_drop", "slice %d: %s" % (position, error))
+        drops.append((position, name, drop))
+    if any(abs(drop - drops[0][2]) > 1e-12 for _, _, drop in drops):
+        stated = ", ".join("slice %d (%s) %g mV" % (position, name, drop * 1e3) for position, name, drop in drops)
+        raise ParamError(path, "filter_drop", "every filtered slice of an array must drop the same, but %s" % stated)
+    return drops[0][2] if drops else None
 
 
 def slice_source(cell):

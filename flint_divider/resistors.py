@@ -2,10 +2,13 @@ from . import template
 
 # sheet resistance per corner, end resistance, width offset (subcircuit and
 # model offsets added) and temperature
-# coefficients of the kit's resistor models (body tc1, tc2; end tc1rc, tc2rc)
+# coefficients of the kit's resistor models (body tc1, tc2; end tc1rc, tc2rc);
+# rppd carries at most 1.2 mA per um of width for 11 years at 105 C (SG13G2
+# Process Specification, section 2.8)
 MODELS = {
     "rppd": {"rsh": {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}, "rz": 35e-6, "dw": 0.012e-6,
-             "tc": (170e-6, 0.4e-6), "tcrc": (-950e-6, 0.0), "wmin": 0.5e-6, "lmin": 0.5e-6},
+             "tc": (170e-6, 0.4e-6), "tcrc": (-950e-6, 0.0), "wmin": 0.5e-6, "lmin": 0.5e-6,
+             "amps_per_um": 1.2e-3},
     "rsil": {"rsh": {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}, "rz": 4.5e-6, "dw": 0.02e-6,
              "tc": (3100e-6, 0.3e-6), "tcrc": (3100e-6, 0.3e-6), "wmin": 0.5e-6, "lmin": 0.5e-6},
 }

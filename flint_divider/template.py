@@ -91,6 +91,17 @@ CHANNEL_BELOW = 0.78
 CHANNEL_ABOVE = 1.08
 UPPER_BELOW = 4.5
 
+# supply filter capacitor: the MIM of each filtered slice spans its width less
+# a margin at each side and the band between the two TopMetal1 straps. The
+# kit's cmim PCell draws its TopMetal1 plate up to 0.06 um past the MIM edge,
+# so the MIM keeps TM1.b (1.64 um) and that overhang from the VEE strap, and
+# its Metal5 plate (0.6 um past the MIM, MIM.c) ends under the signal pin track
+MIM_BAND = (19.7, 39.5)
+MIM_SIDE = 0.96
+MIM_MIN_WIDTH = 1.14
+MIM_MIN_AREA = 1.3
+MIM_MAX_AREA = 5625.0
+
 # level plan constants of the current-mode cells: the drop across every tail
 # and sink emitter resistor, from a level-A follower's emitter to its sink, and
 # in a level-B stage from its output to its sink and from VCC to its collector
@@ -132,6 +143,21 @@ def columns(width):
 
 def slice_width(width):
     return round(columns(width) * COLUMN, 6)
+
+
+def mim_size(width):
+    """Width and length in um of the MIM that fills the band of a slice of a given width.
+
+    A slice too wide for one MIM device (MIM.g) gets the widest one that the
+    rule allows.
+    """
+    length = round(MIM_BAND[1] - MIM_BAND[0], 6)
+    across = snap(width - 2 * MIM_SIDE)
+    if across < MIM_MIN_WIDTH:
+        raise ValueError("a slice of %g um leaves %g um for the MIM, under the kit's minimum width of %g um"
+                         % (width, across, MIM_MIN_WIDTH))
+    widest = int(MIM_MAX_AREA / length / GRID) * GRID
+    return min(across, round(widest, 6)), length
 
 
 def channels(layer=TRACK_LAYER):

@@ -3,6 +3,8 @@ from pathlib import Path
 import yaml
 
 from . import params, topology, xschem
+from .layout import placed_width
+from .topology.supply_filter import CAPACITOR
 
 
 def write_set(cell, folder, name=None, **changes):
@@ -25,6 +27,9 @@ def schematic(source, note):
     """The set, its design and a testbench netlist of its schematic with the committed fd_bias_mirror after it."""
     parameter_set = params.load(source)
     design = topology.build(parameter_set)
+    # a set whose devices the floorplan cannot place has no size for its filter capacitor
+    if not design.width and any(device.model == CAPACITOR for device in design.devices):
+        placed_width(design)
     folder = Path(source).parent
     xschem.write_schematic(design, folder)
     netlist = xschem.netlist(folder, parameter_set.cell, source=note)

@@ -15,6 +15,7 @@ COMMAND = ["xschem", "-n", "-s", "-q", "-x"]
 HEADER = "v {xschem version=3.4.7 file_version=1.2\n}\n"
 
 RESISTORS = ("rppd", "rsil")
+CAPACITORS = ("cap_cmim",)
 NUMERIC = ("Nx", "w", "l", "m", "b")
 TOLERANCE = 1e-6
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -85,6 +86,8 @@ def instance_attributes(device):
         lines += ["w=" + number(device.w), "l=" + number(device.l)]
         if device.model in RESISTORS:
             lines += ["body=VEE", "b=0", "m=1"]
+        elif device.model in CAPACITORS:
+            lines.append("m=1")
     return "\n".join(lines) + "\n"
 
 
@@ -424,6 +427,8 @@ def device_differences(expected, found):
                 expected_value = 1.0 if key == "m" else 0.0
                 if params.get(key, expected_value) != expected_value:
                     problems.append("%s: %s %g, expected %g" % (name, key, params[key], expected_value))
+        elif params.get("m", 1.0) != 1.0:
+            problems.append("%s: m %g, expected 1" % (name, params["m"]))
     return problems
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from flint_divider import headroom, overshoot, params, spice, topology
+from flint_divider import headroom, overshoot, params, resistors, spice, template, topology
 from flint_divider.headroom import Condition, DeviceReport, Report
 from flint_divider.topology import Device, Topology, merged
 from flint_divider.topology.ecl_latch import load_resistance
@@ -177,6 +177,7 @@ def operating_point(folder, condition, plan, loads):
     lines = ["headroom against the operating point",
              ".lib %s hbt_%s" % (models / "cornerHBT.lib", condition.hbt),
              ".lib %s res_%s" % (models / "cornerRES.lib", condition.res),
+             ".lib %s cap_%s" % (models / "cornerCAP.lib", condition.res),
              ".temp %g" % condition.temp]
     lines += [".include %s" % path for path in netlists]
     lines += ["vcc vcc 0 %g" % condition.vcc,
@@ -190,7 +191,7 @@ def operating_point(folder, condition, plan, loads):
         lines += ["xq%d tail vb e%d 0 npn13G2 Nx=%d" % (index, index, tail.nx),
                   "xr%d e%d 0 0 %s w=%g l=%g" % (index, index, emitter.model, emitter.w, emitter.l)]
     nodes = ["xdut.xn", "xdut.xp", "xdut.ed", "xdut.et", "xdut.nt", "xdut.kf1", "xdut.nf1", "xdut.kg1", "xdut.ng1",
-             "q", "qn", "qb", "vb"]
+             "xdut.vccf", "q", "qn", "qb", "vb"]
     lines += [".control", "set num_threads=1", "op"]
     lines += ['echo "%s = $&v(%s)"' % (node.replace(".", "_"), node) for node in nodes]
     lines += [".endc", ".end", ""]
@@ -213,16 +214,16 @@ def test_plan_against_operating_point(defaults, condition, tmp_path):
 
     pairs = {"QD1": ("xdut.xn", "xdut.ed", "XN", "ED"), "QD2": (None, "xdut.ed", "XP", "ED"),
              "QC1": ("xdut.ed", "xdut.et", "ED", "ET"), "QT": ("xdut.et", "xdut.nt", "ET", "NT"),
-             "QF1": (None, "q", "VCC", "Q"), "QSF1": ("xdut.kf1", "xdut.nf1", "KF1", "NF1"),
+             "QF1": ("xdut.vccf", "q", "VCCF", "Q"), "QSF1": ("xdut.kf1", "xdut.nf1", "KF1", "NF1"),
              "QSG1": ("xdut.kg1", "xdut.ng1", "KG1", "NG1")}
     for device, (collector, emitter, plan_c, plan_e) in pairs.items():
-        c = condition.vcc if collector is None and plan_c == "VCC" else simulated.get(collector, None)
-        if c is None:
-            c = simulated["xdut.xp"]
+        c = simulated["xdut.xp"] if collector is None else simulated[collector]
         measured = c - simulated[emitter]
         planned = nodes[plan_c] - nodes[plan_e]
         print("%s %s planned %.4f measured %.4f" % (condition, device, planned, measured))
         assert measured == pytest.approx(planned, abs=0.020), device
+    print("%s VCCF planned %.4f measured %.4f" % (condition, nodes["VCCF"], simulated["xdut.vccf"]))
+    assert simulated["xdut.vccf"] == pytest.approx(nodes["VCCF"], abs=0.002)
 
 
 def test_bias_bench_against_mirror_equation(defaults, tmp_path):
@@ -326,3 +327,137 @@ def test_a_missing_or_garbled_table_fails_the_check(monkeypatch, tmp_path, text)
     latch_params = params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml")
     with pytest.raises(overshoot.OvershootError):
         headroom.check(latch_params, topology.build(latch_params))
+
+
+# the supply filter
+
+def test_vccf_at_tt_is_vcc_less_the_drop(defaults):
+    latch_params, latch, bias_params, bias = defaults
+    figures = headroom.latch_study(latch_params, latch, bias, bias_params, [TT]).figures[TT]
+
+    # by hand: the tail and the four follower sinks through RFIL at tt and 27 C
+    filter_resistor = latch.device("RFIL")
+    ohms = resistors.resistance("rppd", filter_resistor.w, filter_resistor.l, "typ", 27.0)
+    current = figures["tail"] + 4 * figures["sink"]
+    assert figures["filter_current"] == pytest.approx(current, rel=1e-9)
+    assert TT.vcc - current * ohms == pytest.approx(TT.vcc - latch_params.filter_drop, abs=1e-3)
+    assert figures["vccf"] == pytest.approx(TT.vcc - latch_params.filter_drop, abs=1e-3)
+
+
+def test_every_filtered_cell_drops_its_own_current_at_tt():
+    from flint_divider.topology import supply_filter
+
+    bias_params = params.load(ROOT / "cells/fd_bias_mirror/fd_bias_mirror.yaml")
+    bias = topology.build(bias_params)
+    latch_params = params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml")
+    latch = topology.build(latch_params)
+    div2_params = params.load(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.yaml")
+    div2 = topology.build(div2_params)
+    shift_params = params.load(ROOT / "cells/fd_ef_shift/fd_ef_shift.yaml")
+    shift = topology.build(shift_params)
+
+    divider = headroom.copies_study(div2_params, div2, [TT]).figures[TT]
+    shifter = headroom.shift_study(shift_params, shift, latch_params, latch, bias, bias_params, [TT]).figures[TT]
+    # two tails and six sinks in the divider, whose master has no level-B stage, and two sinks in the shifter
+    assert divider["filter_current"] == pytest.approx(2 * divider["tail"] + 6 * divider["sink"], rel=1e-9)
+    assert shifter["filter_current"] == pytest.approx(2 * shifter["sink"], rel=1e-9)
+    for cell_params, figures in ((div2_params, divider), (shift_params, shifter)):
+        assert figures["vccf"] == pytest.approx(TT.vcc - cell_params.filter_drop, abs=1e-3)
+    assert supply_filter.TYPICAL == TT
+
+
+@pytest.mark.parametrize("case, refused", [("drop_under", False), ("drop_past", True)])
+def test_a_drop_past_the_bound_is_refused(case, refused):
+    # the committed latch passes up to a drop of 169.3 mV at tt, where the tail's
+    # forward VBC reaches 0.3 V at ss, 27 C and 3.135 V; the cases sit at 168 mV
+    # and 10 mV past the bound
+    latch_params = params.load(CASES / case / "fd_ecl_latch.yaml")
+    design = topology.build(latch_params)
+    if not refused:
+        assert headroom.check(latch_params, design).problems == []
+        return
+    with pytest.raises(headroom.HeadroomError) as caught:
+        headroom.check(latch_params, design)
+    assert caught.value.key == "filter_drop"
+    assert re.match(r"QT: forward VBC 0\.3\d\d V at ss, 27 C, VCC 3\.135 V \(.*\) is not under 0\.30 V, with VCCF at "
+                    r"2\.9\d\d V behind the filter's drop of 179 mV at tt$", caught.value.message)
+    assert str(CASES / case) in str(caught.value)
+
+
+def test_the_committed_latch_without_its_filter_has_no_problem(defaults):
+    latch_params, latch, bias_params, bias = defaults
+    report = headroom.latch_plan(latch_params, latch, bias, bias_params, headroom.conditions(), filtered=False)[0]
+    report.overshoot = headroom.switching_overshoot(latch_params)
+    assert headroom.breaches(report) == []
+
+
+def filtered_pair(filtered_floor, bare_floor):
+    reports = []
+    for value in (filtered_floor, bare_floor):
+        report = Report("cell", overshoot=OVERSHOOT)
+        report.devices = {"QT": entry("QT", "tail", vce_min=value)}
+        report.figures = {TT: {"vccf": 3.25}}
+        reports.append(report)
+    return reports
+
+
+def test_a_problem_that_the_filter_causes_names_filter_drop():
+    filtered, bare = filtered_pair(headroom.VCE_FLOOR - 0.01, headroom.VCE_FLOOR + 0.01)
+    problems = headroom.level_problems(filtered, lambda: bare, 0.05)
+    assert problems == [("filter_drop", "QT: VCE 0.340 V at tt, 27 C, VCC 3.300 V (phase) is under 0.35 V, with VCCF at "
+                                        "3.250 V behind the filter's drop of 50 mV at tt")]
+
+
+def test_a_problem_without_the_filter_keeps_its_device():
+    filtered, bare = filtered_pair(headroom.VCE_FLOOR - 0.02, headroom.VCE_FLOOR - 0.01)
+    problems = headroom.level_problems(filtered, lambda: bare, 0.05)
+    assert problems == [("QT", "VCE 0.330 V at tt, 27 C, VCC 3.300 V (phase) is under 0.35 V")]
+
+
+def test_a_clean_plan_is_not_solved_again():
+    filtered, _ = filtered_pair(headroom.VCE_FLOOR + 0.1, None)
+
+    def bare():
+        raise AssertionError("the plan without the filter was solved")
+
+    assert headroom.level_problems(filtered, bare, 0.05) == []
+
+
+def test_a_latch_without_a_filter_has_no_level_plan(defaults):
+    from flint_divider.topology import ecl_latch
+
+    latch_params, _, _, _ = defaults
+    with pytest.raises(headroom.HeadroomError, match="RFIL: the slice has no supply filter"):
+        headroom.latch_phases(ecl_latch.core(latch_params), TT, 0.95)
+
+
+def density_case(currents):
+    design = Topology("toy", [], [Device("RFIL", "rppd", {"P": "VCC", "M": "VCCF"}, "filter", w=2e-6, l=1e-6)])
+    conditions = [TT, Condition("ss", "wcs", "wcs", 125.0, 3.465)]
+    return design, {condition: {"filter_current": current} for condition, current in zip(conditions, currents)}
+
+
+def test_filter_current_density_limit():
+    # 1.2 mA per um at 105 C, derated to 125 C, over the 2 um of the toy resistor
+    limit = 1.2e-3 * template.density_derating(125.0) * 2
+    assert headroom.density_problems(*density_case([0.5 * limit, 0.999 * limit])) == []
+    for currents in ([0.5 * limit, 1.001 * limit], [1.001 * limit, 0.5 * limit]):
+        problems = headroom.density_problems(*density_case(currents))
+        assert len(problems) == 1 and problems[0][0] == "RFIL"
+        assert "mA per um of its 2.00 um width" in problems[0][1]
+    worst = headroom.density_problems(*density_case([0.5 * limit, 1.001 * limit]))[0][1]
+    assert "ss, 125 C, VCC 3.465 V" in worst
+
+
+def test_filter_current_density_needs_the_plan():
+    design, _ = density_case([])
+    with pytest.raises(headroom.HeadroomError, match="no filter current"):
+        headroom.density_problems(design, {})
+
+
+def test_committed_filters_are_inside_the_density_limit():
+    for cell in ("fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift"):
+        cell_params = params.load(ROOT / "cells" / cell / (cell + ".yaml"))
+        design = topology.build(cell_params)
+        report = headroom.check(cell_params, design)
+        assert headroom.density_problems(design, report.figures) == []

@@ -32,6 +32,11 @@ REFUSED = [
     ("duplicate_key/fd_ecl_latch.yaml", "swing"),
     ("duplicate_nx/fd_ecl_latch.yaml", "nx.data"),
     ("tab_indent/fd_ecl_latch.yaml", "file"),
+    ("filter_drop_missing/fd_ecl_latch.yaml", "filter_drop"),
+    ("filter_drop_no_unit/fd_ecl_latch.yaml", "filter_drop"),
+    ("filter_drop_wrong_unit/fd_ecl_latch.yaml", "filter_drop"),
+    ("filter_drop_negative/fd_ecl_latch.yaml", "filter_drop"),
+    ("filter_drop_garbled/fd_ecl_latch.yaml", "filter_drop"),
 ]
 
 
@@ -107,3 +112,51 @@ def test_variant_states_its_own_name():
 def test_nx_past_one_device_must_split_evenly(case, message):
     with pytest.raises(ParamError, match=message):
         params.load(CASES / case / "fd_ecl_latch.yaml")
+
+
+def test_filter_drop_is_read_in_volts():
+    assert params.load(ROOT / "cells/fd_ecl_latch/fd_ecl_latch.yaml").filter_drop == pytest.approx(0.05)
+    assert params.load(ROOT / "cells/fd_ef_shift/fd_ef_shift.yaml").filter_drop == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("case, message", [("filter_drop_missing", "missing"),
+                                           ("filter_drop_no_unit", "a unit is required"),
+                                           ("filter_drop_wrong_unit", "wrong unit 'A', expected V"),
+                                           ("filter_drop_negative", "must be positive"),
+                                           ("filter_drop_garbled", "cannot read 'fifty mV'")])
+def test_filter_drop_refusals_say_why(case, message):
+    with pytest.raises(ParamError, match=message):
+        params.load(CASES / case / "fd_ecl_latch.yaml")
+
+
+# arrays: every filtered slice drops the same
+
+def slices_from(monkeypatch, case):
+    """Slices from a case folder where it holds them, from cells/ otherwise."""
+    committed = params.slice_source
+
+    def source(cell):
+        path = CASES / case / cell / (cell + ".yaml")
+        return path if path.is_file() else committed(cell)
+
+    monkeypatch.setattr(params, "slice_source", source)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("array_drop_shift", "slice 2 (fd_ef_shift) 60 mV, slice 3 (fd_ecl_div2) 50 mV, slice 4 (fd_ecl_div2) 50 mV"),
+    ("array_drop_div2", "slice 2 (fd_ef_shift) 50 mV, slice 3 (fd_ecl_div2) 60 mV, slice 4 (fd_ecl_div2) 60 mV"),
+    ("array_drop_missing", "slice 2: fd_ef_shift states no filter_drop"),
+    ("array_drop_garbled", "fd_ecl_div2.yaml: filter_drop: a unit is required")])
+def test_array_of_unequal_drops_is_refused(monkeypatch, case, message):
+    slices_from(monkeypatch, case)
+    path = ROOT / "cells/fd_ecl_chain4/fd_ecl_chain4.yaml"
+    with pytest.raises(ParamError) as caught:
+        params.load(path)
+    assert message in str(caught.value)
+    assert caught.value.key == "filter_drop"
+    assert caught.value.path == str(path)
+
+
+def test_array_of_equal_drops_loads():
+    assert params.common_drop(["fd_bias_mirror", "fd_ef_shift", "fd_ecl_div2", "fd_ecl_div2"],
+                              ROOT / "cells/fd_ecl_chain4/fd_ecl_chain4.yaml") == pytest.approx(0.05)

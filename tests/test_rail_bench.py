@@ -27,6 +27,7 @@ def chain_deck(ladder):
     cells = sorted({instance.model for instance in array.devices})
     lines = ["chain4 on rail ladders",
              ".lib %s hbt_typ" % (models / "cornerHBT.lib"), ".lib %s res_typ" % (models / "cornerRES.lib"),
+             ".lib %s cap_typ" % (models / "cornerCAP.lib"),
              ".temp %g" % TEMP]
     lines += [".include %s" % (ROOT / "cells" / cell / (cell + ".spice")) for cell in cells]
     lines += ["vcc vcc_feed 0 3.3", "vin sp 0 2.6", "vinn sn 0 2.45"]

@@ -19,7 +19,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 20 -30 0 1 {name=p10 lab=VCC}
+C {lab_pin.sym} 20 -30 0 1 {name=p10 lab=VCCF}
 C {lab_pin.sym} -20 0 0 0 {name=p11 lab=MXP}
 C {lab_pin.sym} 20 30 0 1 {name=p12 lab=MQ}
 C {lab_pin.sym} 20 0 0 1 {name=p13 lab=VEE}
@@ -85,7 +85,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 0 130 0 0 {name=p26 lab=VCC}
+C {lab_pin.sym} 0 130 0 0 {name=p26 lab=VCCF}
 C {lab_pin.sym} 0 190 0 0 {name=p27 lab=MXP}
 C {sg13g2_pr/npn13G2.sym} 240 160 0 0 {name=MQD1
 model=npn13G2
@@ -170,7 +170,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 720 290 0 0 {name=p58 lab=VCC}
+C {lab_pin.sym} 720 290 0 0 {name=p58 lab=VCCF}
 C {lab_pin.sym} 720 350 0 0 {name=p59 lab=MXN}
 C {sg13g2_pr/rppd.sym} 960 320 0 0 {name=MREF2
 model=rppd
@@ -230,7 +230,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 740 450 0 1 {name=p72 lab=VCC}
+C {lab_pin.sym} 740 450 0 1 {name=p72 lab=VCCF}
 C {lab_pin.sym} 700 480 0 0 {name=p73 lab=MXN}
 C {lab_pin.sym} 740 510 0 1 {name=p74 lab=MQN}
 C {lab_pin.sym} 740 480 0 1 {name=p75 lab=VEE}
@@ -243,7 +243,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 960 450 0 0 {name=p76 lab=VCC}
+C {lab_pin.sym} 960 450 0 0 {name=p76 lab=VCCF}
 C {lab_pin.sym} 960 510 0 0 {name=p77 lab=SKC1}
 C {sg13g2_pr/npn13G2.sym} 1200 480 0 0 {name=SQG1
 model=npn13G2
@@ -290,7 +290,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 740 610 0 1 {name=p90 lab=VCC}
+C {lab_pin.sym} 740 610 0 1 {name=p90 lab=VCCF}
 C {lab_pin.sym} 700 640 0 0 {name=p91 lab=SXP}
 C {lab_pin.sym} 740 670 0 1 {name=p92 lab=Q}
 C {lab_pin.sym} 740 640 0 1 {name=p93 lab=VEE}
@@ -356,7 +356,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 720 770 0 0 {name=p106 lab=VCC}
+C {lab_pin.sym} 720 770 0 0 {name=p106 lab=VCCF}
 C {lab_pin.sym} 720 830 0 0 {name=p107 lab=SXP}
 C {sg13g2_pr/npn13G2.sym} 960 800 0 0 {name=SQD1
 model=npn13G2
@@ -441,7 +441,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 0 1090 0 0 {name=p138 lab=VCC}
+C {lab_pin.sym} 0 1090 0 0 {name=p138 lab=VCCF}
 C {lab_pin.sym} 0 1150 0 0 {name=p139 lab=SXN}
 C {sg13g2_pr/rppd.sym} 240 1120 0 0 {name=SREF2
 model=rppd
@@ -501,7 +501,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 20 1250 0 1 {name=p152 lab=VCC}
+C {lab_pin.sym} 20 1250 0 1 {name=p152 lab=VCCF}
 C {lab_pin.sym} -20 1280 0 0 {name=p153 lab=SXN}
 C {lab_pin.sym} 20 1310 0 1 {name=p154 lab=QN}
 C {lab_pin.sym} 20 1280 0 1 {name=p155 lab=VEE}
@@ -554,5 +554,25 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 1250 0 0 {name=p168 lab=VCC}
+C {lab_pin.sym} 1200 1250 0 0 {name=p168 lab=VCCF}
 C {lab_pin.sym} 1200 1310 0 0 {name=p169 lab=SKC2}
+C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RFIL
+model=rppd
+spiceprefix=X
+w=9.72e-06
+l=1e-06
+body=VEE
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1410 0 0 {name=p170 lab=VCC}
+C {lab_pin.sym} 0 1470 0 0 {name=p171 lab=VCCF}
+C {sg13g2_pr/cap_cmim.sym} 240 1440 0 0 {name=CFIL
+model=cap_cmim
+spiceprefix=X
+w=0.00015552
+l=1.98e-05
+m=1
+}
+C {lab_pin.sym} 240 1410 0 0 {name=p172 lab=VCCF}
+C {lab_pin.sym} 240 1470 0 0 {name=p173 lab=VEE}

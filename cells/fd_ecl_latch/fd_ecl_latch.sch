@@ -25,7 +25,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -30 0 0 {name=p12 lab=VCC}
+C {lab_pin.sym} 0 -30 0 0 {name=p12 lab=VCCF}
 C {lab_pin.sym} 0 30 0 0 {name=p13 lab=KC1}
 C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=QG1
 model=npn13G2
@@ -72,7 +72,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=p26 lab=VCC}
+C {lab_pin.sym} 1220 -30 0 1 {name=p26 lab=VCCF}
 C {lab_pin.sym} 1180 0 0 0 {name=p27 lab=XP}
 C {lab_pin.sym} 1220 30 0 1 {name=p28 lab=Q}
 C {lab_pin.sym} 1220 0 0 1 {name=p29 lab=VEE}
@@ -138,7 +138,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 130 0 0 {name=p42 lab=VCC}
+C {lab_pin.sym} 1200 130 0 0 {name=p42 lab=VCCF}
 C {lab_pin.sym} 1200 190 0 0 {name=p43 lab=XP}
 C {sg13g2_pr/npn13G2.sym} 0 320 0 0 {name=QD1
 model=npn13G2
@@ -223,7 +223,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 480 450 0 0 {name=p74 lab=VCC}
+C {lab_pin.sym} 480 450 0 0 {name=p74 lab=VCCF}
 C {lab_pin.sym} 480 510 0 0 {name=p75 lab=XN}
 C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=REF2
 model=rppd
@@ -283,7 +283,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 500 610 0 1 {name=p88 lab=VCC}
+C {lab_pin.sym} 500 610 0 1 {name=p88 lab=VCCF}
 C {lab_pin.sym} 460 640 0 0 {name=p89 lab=XN}
 C {lab_pin.sym} 500 670 0 1 {name=p90 lab=QN}
 C {lab_pin.sym} 500 640 0 1 {name=p91 lab=VEE}
@@ -336,5 +336,25 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 240 770 0 0 {name=p104 lab=VCC}
+C {lab_pin.sym} 240 770 0 0 {name=p104 lab=VCCF}
 C {lab_pin.sym} 240 830 0 0 {name=p105 lab=KC2}
+C {sg13g2_pr/rppd.sym} 480 800 0 0 {name=RFIL
+model=rppd
+spiceprefix=X
+w=5.9e-06
+l=1e-06
+body=VEE
+b=0
+m=1
+}
+C {lab_pin.sym} 480 770 0 0 {name=p106 lab=VCC}
+C {lab_pin.sym} 480 830 0 0 {name=p107 lab=VCCF}
+C {sg13g2_pr/cap_cmim.sym} 720 800 0 0 {name=CFIL
+model=cap_cmim
+spiceprefix=X
+w=8.688e-05
+l=1.98e-05
+m=1
+}
+C {lab_pin.sym} 720 770 0 0 {name=p108 lab=VCCF}
+C {lab_pin.sym} 720 830 0 0 {name=p109 lab=VEE}

@@ -23,7 +23,7 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -30 0 0 {name=p10 lab=VCC}
+C {lab_pin.sym} 0 -30 0 0 {name=p10 lab=VCCF}
 C {lab_pin.sym} 0 30 0 0 {name=p11 lab=KC1}
 C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=QG1
 model=npn13G2
@@ -158,5 +158,25 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 240 290 0 0 {name=p44 lab=VCC}
+C {lab_pin.sym} 240 290 0 0 {name=p44 lab=VCCF}
 C {lab_pin.sym} 240 350 0 0 {name=p45 lab=KC2}
+C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RFIL
+model=rppd
+spiceprefix=X
+w=2.09e-06
+l=1.005e-06
+body=VEE
+b=0
+m=1
+}
+C {lab_pin.sym} 480 290 0 0 {name=p46 lab=VCC}
+C {lab_pin.sym} 480 350 0 0 {name=p47 lab=VCCF}
+C {sg13g2_pr/cap_cmim.sym} 720 320 0 0 {name=CFIL
+model=cap_cmim
+spiceprefix=X
+w=5.184e-05
+l=1.98e-05
+m=1
+}
+C {lab_pin.sym} 720 290 0 0 {name=p48 lab=VCCF}
+C {lab_pin.sym} 720 350 0 0 {name=p49 lab=VEE}

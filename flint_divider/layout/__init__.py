@@ -1,5 +1,5 @@
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .. import template
 from . import geometry as geo
@@ -704,13 +704,52 @@ def spacing_problems(drawing):
     return problems
 
 
-def plan(topology, devices):
-    """Drawing of one slice from the netlist devices, in the rows of its floorplan."""
+def unfiltered(devices):
+    """The devices without the supply filter, each VCCF terminal on VCC.
+
+    The floorplan has no place for RFIL and CFIL yet, so the slice is drawn
+    as it was before the filter, and LVS fails on the filter until it is drawn.
+    """
+    from ..topology.supply_filter import NAMES
+
+    kept = []
+    for device in devices:
+        if device.name in NAMES:
+            continue
+        nets = ["VCC" if net == "VCCF" else net for net in device.nets]
+        kept.append(replace(device, nets=nets) if nets != device.nets else device)
+    return kept
+
+
+def netlist_view(topology):
+    """The topology's devices as the netlist reader gives them, for a placement before there is a netlist."""
+    from ..xschem import NetlistDevice
+
+    devices = []
+    for device in topology.devices:
+        values = {"Nx": device.nx} if device.model == "npn13G2" else {"w": device.w, "l": device.l}
+        devices.append(NetlistDevice(device.name, device.model, device.pin_nets(), params=values))
+    return devices
+
+
+@dataclass
+class Placement:
+    layout: object
+    groups: list
+    placed: list
+    width: float
+    left_ports: list
+    right_ports: list
+    slots: dict
+    columns_used: dict
+
+
+def place(topology, devices):
+    """Devices of one slice in the rows of its floorplan, and the slice width that they need."""
     from . import floorplan
 
-    drawing = Drawing(topology.cell)
     ordered = order_devices(topology, devices)
-    by_name = {device.name: device for device in ordered}
+    by_name = {device.name: device for device in unfiltered(ordered)}
     layout = floorplan.plan(topology)
     left_ports = edge_ports(topology, "left")
     right_ports = edge_ports(topology, "right")
@@ -736,6 +775,21 @@ def plan(topology, devices):
         placed += place_group(rows, x, core)
         x += core + GROUP_GAP
     width = template.slice_width(x - GROUP_GAP + end)
+    return Placement(layout, groups, placed, width, left_ports, right_ports, slots, columns_used)
+
+
+def placed_width(topology):
+    """Width of a slice from the placement of its topology's own devices."""
+    return place(topology, netlist_view(topology)).width
+
+
+def plan(topology, devices):
+    """Drawing of one slice from the netlist devices, in the rows of its floorplan."""
+    drawing = Drawing(topology.cell)
+    placement = place(topology, devices)
+    layout, groups, placed, width = placement.layout, placement.groups, placement.placed, placement.width
+    left_ports, right_ports = placement.left_ports, placement.right_ports
+    slots, columns_used = placement.slots, placement.columns_used
     drawing.width = width
     for item in placed:
         params = {"Nx": int(item.device.params["Nx"])} if item.device.model == "npn13G2" else \

@@ -8,6 +8,8 @@ PINS = {
     "rppd": ("P", "M"),
     "rsil": ("P", "M"),
     "ptap1": ("P", "M"),
+    # the top plate (TopMetal1) comes first
+    "cap_cmim": ("c0", "c1"),
 }
 
 
@@ -54,7 +56,7 @@ def drawn(devices, longest):
             result.append(replace(device, nx=nx))
             result += [replace(device, name="%s_%d" % (device.name, index), nx=nx, part_of=device.name)
                        for index in range(2, count + 1)]
-        elif device.l > longest * 1e-6:
+        elif device.model in ("rppd", "rsil") and device.l > longest * 1e-6:
             # an odd count keeps the ends where the whole resistor has them, P at the upper head of the first
             # part and M at the lower head of the last
             count = int(-(-device.l // (longest * 1e-6)))
@@ -108,6 +110,8 @@ class Topology:
     derived: dict = field(default_factory=dict)
     # the circuit, as the parameter set's topology key names it
     kind: str = ""
+    # the slice width in um that the placement of its devices gives, where a capacitor depends on it
+    width: float = 0.0
 
     def port_names(self):
         return [port.name for port in self.ports]
@@ -127,7 +131,7 @@ class Topology:
 
 
 def build(params):
-    from . import array, bias_mirror, ecl_div2, ecl_latch, ef_shift
+    from . import array, bias_mirror, ecl_div2, ecl_latch, ef_shift, supply_filter
 
     kinds = {
         "ecl_latch": ecl_latch.build,
@@ -140,4 +144,16 @@ def build(params):
         raise KeyError("no topology %s for cell %s" % (params.topology, params.cell))
     design = kinds[params.topology](params)
     design.kind = params.topology
+
+    # the filter capacitor fills the MIM band of the slice that the other devices need; a set
+    # that the floorplan cannot place keeps the least capacitor and a width of 0, and fails
+    # where it is drawn
+    if any(device.model == supply_filter.CAPACITOR for device in design.devices):
+        from ..layout import LayoutError, placed_width
+        try:
+            design.width = placed_width(design)
+        except LayoutError:
+            design.width = 0.0
+        else:
+            supply_filter.sized(design, design.width)
     return design

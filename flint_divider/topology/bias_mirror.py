@@ -1,6 +1,6 @@
 from .. import params as parameter_sets
 from .. import operating, resistors, template
-from . import Device, Port, Topology, merged
+from . import Device, Port, Topology, ecl_latch, merged
 
 WIDTH = 0.5e-6
 CENTRING_STEPS = 6
@@ -41,11 +41,9 @@ def centred_reference(params, latch_design):
 
 
 def build(params, latch_design=None):
-    from .. import topology
-
+    # the latch's filter is sized from VB, so the mirror is centred for the latch without it
     if latch_design is None:
-        latch_design = topology.build(parameter_sets.load(
-            parameter_sets.PROJECT / "cells" / "fd_ecl_latch" / "fd_ecl_latch.yaml"))
+        latch_design = ecl_latch.core(parameter_sets.load(parameter_sets.slice_source("fd_ecl_latch")))
     ohms, emitter = centred_reference(params, latch_design)
     ports = [Port("VB", "output")]
     for track in template.TRACKS:

@@ -1,6 +1,7 @@
 from .. import template
 from . import Port, Topology
 from .ecl_latch import derived_values, latch_devices
+from .supply_filter import filter_devices, filter_values
 
 # the master takes the slave's inverted output and the clock; the slave takes
 # the master's output and the crossed clock; the master's level-B outputs
@@ -10,7 +11,9 @@ SLAVE = {"D": "MQ", "DN": "MQN", "CK": "CKN", "CKN": "CK", "Q": "Q", "QN": "QN",
 
 
 def build(params):
+    # the two latches share the slice's one filter
     devices = latch_devices(params, "M", MASTER, level_b=False) + latch_devices(params, "S", SLAVE)
+    devices += filter_devices(params, devices)
     ports = [
         Port("CK", "input", "clock", "left", template.LEVEL_B),
         Port("CKN", "input", "clock", "left", template.LEVEL_B),
@@ -22,4 +25,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=derived_values(params))
+    return Topology(params.cell, ports, devices, derived=dict(derived_values(params), **filter_values(devices)))

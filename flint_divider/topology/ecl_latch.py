@@ -1,6 +1,7 @@
 from .. import template
 from . import Port, Topology, drawn
 from .stages import follower_values, level_a_follower, level_b_stage, npn, res
+from .supply_filter import filter_devices, filter_values
 
 LOAD_WIDTH = 1.0e-6
 EMITTER_WIDTH = 0.5e-6
@@ -36,7 +37,7 @@ def latch_devices(params, prefix="", nets=None, level_b=True):
     def half(side, xp, xn, din, q, qb):
         stage = level_b_stage(params, prefix, side, q, qb) if level_b else []
         return stage + level_a_follower(params, prefix, side, inner(xp), q) + [
-            res(params, prefix + "RL" + side, "VCC", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side,
+            res(params, prefix + "RL" + side, "VCCF", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side,
                 key="swing"),
             npn(prefix + "QD" + side, inner(xn), din, inner("ED"), "data", nx["data"], prefix + "data" + side),
             npn(prefix + "QH" + side, inner(xn), q, inner("EH"), "hold", nx["hold"], prefix + "hold" + side),
@@ -55,8 +56,14 @@ def latch_devices(params, prefix="", nets=None, level_b=True):
     return drawn(left + centre + list(reversed(right)), template.TALL_ROW_RESISTOR)
 
 
+def core(params):
+    """The latch without its supply filter, all that the bias mirror is centred for."""
+    return Topology(params.cell, [], latch_devices(params), derived=derived_values(params))
+
+
 def build(params):
     devices = latch_devices(params)
+    devices += filter_devices(params, devices)
     ports = [
         Port("D", "input", "signal", "left", template.LEVEL_A),
         Port("DN", "input", "signal", "left", template.LEVEL_A),
@@ -70,4 +77,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=derived_values(params))
+    return Topology(params.cell, ports, devices, derived=dict(derived_values(params), **filter_values(devices)))

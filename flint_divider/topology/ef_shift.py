@@ -1,11 +1,13 @@
 from .. import template
 from . import Port, Topology, drawn
 from .stages import follower_values, level_b_stage
+from .supply_filter import filter_devices, filter_values
 
 
 def build(params):
     devices = drawn(level_b_stage(params, "", "1", "A", "B") + list(reversed(level_b_stage(params, "", "2", "AN", "BN"))),
                     template.ROW_RESISTOR)
+    devices += filter_devices(params, devices)
     ports = [
         Port("A", "input", "signal", "left", template.LEVEL_A),
         Port("AN", "input", "signal", "left", template.LEVEL_A),
@@ -17,4 +19,4 @@ def build(params):
         Port("VCC", "inout"),
         Port("VEE", "inout"),
     ]
-    return Topology(params.cell, ports, devices, derived=follower_values(params))
+    return Topology(params.cell, ports, devices, derived=dict(follower_values(params), **filter_values(devices)))

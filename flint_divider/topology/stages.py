@@ -38,7 +38,7 @@ def level_a_follower(params, prefix, side, base, output):
     values = follower_values(params)
     group = prefix + "follower" + side
     drop = prefix + "KF" + side
-    return [npn(prefix + "QF" + side, "VCC", base, output, "follower", params.nx["follower"], group),
+    return [npn(prefix + "QF" + side, "VCCF", base, output, "follower", params.nx["follower"], group),
             res(params, prefix + "RF" + side, output, drop, "shift", values["follower_sink_ohm"], RESISTOR_WIDTH, group)] + \
         sink(params, prefix, "F" + side, drop, prefix + "NF" + side, group)
 
@@ -50,7 +50,7 @@ def level_b_stage(params, prefix, side, base, output):
     group = prefix + "levelb" + side
     collector = prefix + "KC" + side
     drop = prefix + "KG" + side
-    return [res(params, prefix + "RC" + side, "VCC", collector, "collector", values["level_b_collector_ohm"],
+    return [res(params, prefix + "RC" + side, "VCCF", collector, "collector", values["level_b_collector_ohm"],
                 RESISTOR_WIDTH, group),
             npn(prefix + "QG" + side, collector, base, output, "follower", params.nx["follower"], group),
             res(params, prefix + "RG" + side, output, drop, "shift", values["level_b_sink_ohm"], RESISTOR_WIDTH, group)] + \

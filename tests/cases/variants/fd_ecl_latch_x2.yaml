@@ -12,3 +12,4 @@ nx:
   tail: 5
   follower: 10
   sink: 3
+filter_drop: 50 mV

@@ -12,3 +12,4 @@ nx:
   tail: 3
   follower: 10
   sink: 2
+filter_drop: 50 mV

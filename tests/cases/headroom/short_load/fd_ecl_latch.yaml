@@ -12,3 +12,4 @@ nx:
   tail: 4
   follower: 4
   sink: 4
+filter_drop: 50 mV

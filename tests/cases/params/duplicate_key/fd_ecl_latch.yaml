@@ -13,3 +13,4 @@ nx:
   follower: 6
   sink: 3
 swing: 0.3 V
+filter_drop: 50 mV

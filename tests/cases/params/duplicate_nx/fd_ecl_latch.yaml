@@ -13,3 +13,4 @@ nx:
   data: 8
   follower: 6
   sink: 3
+filter_drop: 50 mV

@@ -12,3 +12,4 @@ nx:
   tail: 3
   follower: 8
   sink: 3
+filter_drop: 50 mV

@@ -13,3 +13,4 @@ nx:
   follower: 8
   sink: 3
   cascode: 2
+filter_drop: 50 mV
