@@ -22,6 +22,27 @@ below the collector node, and drives level 1. The second, the level-B stage
 level B, one VBE under level A, which drives level 2. The tails and the
 follower sinks are biased from the rail VB, which fd_bias_mirror drives.
 
+Every current-mode slice feeds its loads, its level-A followers and the
+collector resistors of its level-B stages from an inner supply node, VCCF,
+behind a supply filter of its own. The filter resistor RFIL runs from VCC to
+VCCF and is always rppd, the bias reference's material, whatever the loads
+are. The MIM capacitor CFIL (cap_cmim) has its top plate on VCCF and its
+bottom plate on VEE. The capacitor supplies the pulses of the switching
+current, so the VCC pin sees them low-pass filtered. The tails, the clock
+pairs, the sinks and VB are not behind the filter, and fd_bias_mirror, which
+draws no switching current, has no filter and stays on VCC.
+
+RFIL is the parameter set's filter_drop over the slice's current at tt, 27 C
+and VCC 3.3 V, the sum of the collector currents of its tails and sinks in the
+level plan, with VB from the committed fd_bias_mirror. Its width is chosen for
+a body of 1.0 um, on a 0.01 um step, and is never under the 2 um that the
+SG13G2 Process Specification (section 2.8) recommends for a precision rppd.
+The current per um of width is then about the drop over 330 ohm um. CFIL
+fills the slice's MIM band (Slice template) across the slice width that the
+placement of the other devices gives, so the capacitor never changes the
+width, and the build refuses a slice whose drawn width differs from the width
+that CFIL was sized for.
+
 Supplies
 --------
 
@@ -66,14 +87,14 @@ committed cell. The file must be named after the cell.
      - keys besides cell, topology and supply
    * - ecl_latch
      - fd_ecl_latch
-     - tail_current, follower_current, swing, resistor, nx (data, hold,
-       clock, tail, follower, sink)
+     - tail_current, follower_current, swing, resistor, filter_drop, nx
+       (data, hold, clock, tail, follower, sink)
    * - ecl_div2
      - fd_ecl_div2
      - as ecl_latch
    * - ef_shift
      - fd_ef_shift
-     - follower_current, resistor, nx (follower, sink)
+     - follower_current, resistor, filter_drop, nx (follower, sink)
    * - bias_mirror
      - fd_bias_mirror
      - tail_current, resistor, vb_loads, nx (reference)
@@ -89,8 +110,14 @@ devices, and a supply other than the signed one. The kit's npn13G2 takes Nx 1
 to 10, so an Nx from 11 to 20 is drawn as two equal devices in parallel. Every derived resistor must be at least the
 kit's minimum length. A shorter one is refused with the key that sets its
 value (``swing`` for a load, ``tail_current`` for a tail emitter or the
-reference, ``follower_current`` for the follower and level-B resistors), its
+reference, ``follower_current`` for the follower and level-B resistors,
+``filter_drop`` for RFIL), its
 device and its value, together with every headroom problem of the same set.
+
+filter_drop is the DC drop across the slice's supply filter at tt, 27 C and
+VCC 3.3 V, in volts, and every committed set states 50 mV. An array is
+refused under filter_drop when two of its filtered slices state different
+drops, or one states none, so that the levels agree at every junction.
 
 A variant is biased from the committed fd_bias_mirror, whose reference is
 centred for the committed latch's tail. The headroom plan of a variant
@@ -154,6 +181,15 @@ fails any of these checks is refused. The slices of an array are checked when
 they are built, so an array has no headroom check of its own. The limits, the
 method and the tables of the committed cells are given in the Headroom
 document.
+
+Every device that hangs from VCCF is planned with VCCF at VCC less RFIL times
+the slice's current, both taken at the point in question, RFIL at its corner
+and temperature. The drop therefore scales with the current. A set whose drop
+breaks a rule that the same plan with VCCF at VCC meets is refused under
+filter_drop, with the device, the point and VCCF there. The largest current
+of the plan through RFIL must stay under the 1.2 mA per um of width that the
+SG13G2 Process Specification (section 2.8) allows rppd at 105 C, derated to
+125 C as for the rails.
 
 The plan takes VBE and beta from ``flint_divider/data/vbe_npn13g2.csv``, which
 ``tools/vbe_table.py`` measures from the kit's models. It takes resistances from
@@ -236,6 +272,13 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
        105 C (SG13G2 Process Specification, section 2.15), derated to 125 C
    * - rail drop budget
      - 5 mV from the left end of an array to its far slice, at 125 C
+   * - MIM band
+     - the filter capacitor's MIM from y 19.7 to 39.5 um, 0.96 um in from
+       each side edge, one device of at most 5625 um2 (MIM.g). The band keeps
+       TM1.b (1.64 um) and the 0.06 um that the cmim PCell's TopMetal1 plate
+       reaches past the MIM from both straps, and its Metal5 plate (0.6 um
+       past the MIM, MIM.c) ends under the signal pin track and outside the
+       side keep-out
 
 ``flint_divider/template.py`` is the one place these numbers are defined. The
 layout writer, the LEF writer and the tests read them from there. The numbers
@@ -327,6 +370,11 @@ places its two level-B stages in the two lowest rows, and fd_bias_mirror
 stands QR and RE in the lowest row and RREF alone in the second, which has
 no npn13G2 and so no guard ring.
 
+The layout does not draw the supply filter yet. RFIL and CFIL are left out
+and every VCCF terminal is joined to the VCC rail as a VCC terminal is, so
+LVS of fd_ecl_latch, fd_ecl_div2, fd_ef_shift and fd_ecl_chain4 fails until
+they are drawn.
+
 The collector and base bars and the emitter strip of an npn13G2 run its
 whole length, so each terminal is taken at the end of the device that faces
 the middle of its net's other devices. In the second and fourth rows the base
@@ -362,13 +410,13 @@ fd_ecl_latch
 fd_ecl_latch is a series-gated ECL latch. The data pair QD1/QD2 and the hold
 pair QH1/QH2 sit at level 1 over the clock pair QC1/QC2 at level 2. The tail QT
 with its emitter resistor RT forms level 3. The loads RL1 and RL2 are rppd
-resistors from VCC. The followers QF1 and QF2 drive Q and QN at level A and feed
+resistors from VCCF. The followers QF1 and QF2 drive Q and QN at level A and feed
 the bases of the hold pair, which closes the regenerative loop. The latch is
 transparent while CK is above CKN and holds otherwise. Each follower sinks
 through RF into the sink QSF, whose emitter resistor is REF. The level-B stages
 QG1 and QG2 take Q and QN and drive QB and QBN. Each has its collector resistor
-RC from VCC and sinks through RG into the sink QSG, whose emitter resistor is
-REG.
+RC from VCCF and sinks through RG into the sink QSG, whose emitter resistor is
+REG. RFIL and CFIL form the supply filter.
 
 .. list-table::
    :header-rows: 1
@@ -421,6 +469,8 @@ REG.
      - 0.25 V
    * - resistor
      - rppd
+   * - filter_drop
+     - 50 mV
    * - nx
      - data 6, hold 6, clock 3, tail 3, follower 6, sink 2
 
@@ -428,7 +478,9 @@ The loads are swing / (2 tail_current) and RT is EMITTER_DROP / tail_current.
 The sink emitter resistors REF and REG are EMITTER_DROP over follower_current,
 and RF, RC and RG are FOLLOWER_SINK_DROP, LEVEL_B_COLLECTOR_DROP and
 LEVEL_B_SINK_DROP over follower_current. The loads are 1.0 um wide and the
-other resistors 0.5 um.
+other resistors but RFIL 0.5 um. At 50 mV the latch draws 0.895 mA through
+its filter at tt, so RFIL is 55.9 ohm, 5.90 um wide and 1.00 um long, and
+CFIL is 86.88 um by 19.8 um.
 
 The sizes come from the speed study of fd_ecl_div2 (Speed study, "Chosen
 point"): among the sizes whose worst transient VCE stays at or under 1.6 V at
@@ -536,8 +588,8 @@ fd_ef_shift
 
 fd_ef_shift moves a pair from level A to level B. It takes A and AN from the
 left signal track and drives B and BN on the right clock track through two
-level-B stages (QG1 and QG2 with RC, RG, QSG and REG as in fd_ecl_latch). The
-modulus pair passes through.
+level-B stages (QG1 and QG2 with RC, RG, QSG and REG as in fd_ecl_latch) and
+has a supply filter of its own. The modulus pair passes through.
 
 .. list-table::
    :header-rows: 1
@@ -582,12 +634,16 @@ modulus pair passes through.
      - 0.15 mA
    * - resistor
      - rppd
+   * - filter_drop
+     - 50 mV
    * - nx
      - follower 10, sink 2
 
 RG of fd_ef_shift is 3.33 kOhm, longer than the second row holds
 (template.ROW_RESISTOR, 6.0 um of body), so each RG is drawn as three equal
-resistors in series, as RF in fd_ecl_latch.
+resistors in series, as RF in fd_ecl_latch. The shifter draws 0.317 mA through
+its filter at tt, so RFIL is 157.7 ohm, 2.09 um wide and 1.005 um long, and
+CFIL is 51.84 um by 19.8 um.
 
 fd_ecl_div2
 -----------
@@ -634,7 +690,9 @@ the stage (datasheet of fd_ecl_div2, "Devices").
      - supply
 
 The parameter set has the keys and committed values of fd_ecl_latch, and each
-copy is sized as that latch.
+copy is sized as that latch. The two copies share the slice's one supply
+filter. The divider draws 1.473 mA through it at tt, so RFIL is 33.9 ohm,
+9.72 um wide and 1.00 um long, and CFIL is 155.52 um by 19.8 um.
 
 fd_ecl_chain4
 -------------
