@@ -108,6 +108,17 @@ def test_capacitor_fills_the_band_of_the_drawn_slice(cell):
     check_capacitor(built, width)
 
 
+@pytest.mark.parametrize("cell", FILTERED)
+def test_capacitor_is_sized_from_the_slice_that_the_netlist_draws(cell, tmp_path):
+    built = design(cell)
+    bent = {device.name: device.b for device in built.devices if device.b}
+    assert bent
+    assert {device.name: device.params["b"] for device in netlist_view(built) if "b" in device.params} == bent
+    xschem.write_schematic(built, tmp_path)
+    devices = xschem.parse_netlist(xschem.netlist(tmp_path, cell))[1]
+    assert place(built, devices).width == built.width
+
+
 def test_a_capacitor_for_another_width_is_refused():
     built = design("fd_ecl_latch")
     with pytest.raises(LayoutError, match="CFIL is 86.88 um by 19.8 um, but a slice of 89.28 um takes 87.36 um"):

@@ -754,6 +754,8 @@ def netlist_view(topology):
     devices = []
     for device in topology.devices:
         values = {"Nx": device.nx} if device.model == "npn13G2" else {"w": device.w, "l": device.l}
+        if device.b:
+            values["b"] = device.b
         devices.append(NetlistDevice(device.name, device.model, device.pin_nets(), params=values))
     return devices
 
