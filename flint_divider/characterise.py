@@ -174,6 +174,8 @@ def resistor_ohms(netlist, name, corner):
 # wiring of the extracted layout
 
 SUPPLY_NETS = ("vcc", "vccf", "vee", "vb", "0")
+# a slice's own supply, which the extraction of an array names after the slice's instance (x3_vccf)
+INNER_SUPPLIES = ("vccf",)
 WIRING_LIMIT = 30e-15
 # the placement's goal for the extracted toggle rate, as a share of the schematic's
 TOGGLE_GOAL = 0.85
@@ -185,7 +187,8 @@ def wiring(netlist):
     """Wiring capacitance of every signal net of an extracted netlist, in farads, largest first.
 
     Each capacitor that the extraction wrote (Cw...) counts on both of its nets, to a supply or
-    to another net. Signal nets are those that reach a device, less the supplies and VB.
+    to another net. Signal nets are those that reach a device, less the supplies, each slice's
+    own VCCF and VB.
     """
     path = Path(netlist)
     try:
@@ -210,10 +213,14 @@ def wiring(netlist):
                 raise CharacteriseError("%s line %d: %s is no capacitance" % (path, number, words[3]))
             for net in (words[1].lower(), words[2].lower()):
                 totals[net] = totals.get(net, 0.0) + farads
-    signals = [(net, totals.get(net, 0.0)) for net in devices if net not in SUPPLY_NETS]
+    signals = [(net, totals.get(net, 0.0)) for net in devices if not is_supply(net)]
     if not signals:
         raise CharacteriseError("%s has no signal net on a device" % path)
     return sorted(signals, key=lambda item: (-item[1], item[0]))
+
+
+def is_supply(net):
+    return net in SUPPLY_NETS or any(net.endswith("_" + name) for name in INNER_SUPPLIES)
 
 
 def extracted_netlist(cell, build_root):

@@ -390,6 +390,14 @@ def test_wiring_orders_the_largest_first_in_either_order(tmp_path, first, second
     assert nets[0][1] == pytest.approx(9e-15)
 
 
+def test_wiring_leaves_out_the_inner_supply_of_each_slice_of_an_array(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt array A VCC VEE\nX0 x1_vccf A x2_a VEE npn13G2 Nx=1\nX1 VCC x1_vccf VEE rppd w=2u l=1u\n"
+                       "X2 x2_vccf x2_a VEE VEE npn13G2 Nx=1\nCw0 x1_vccf VEE 90f\nCw1 x2_vccf x2_a 40f\n"
+                       "Cw2 A VEE 1f\n.ends\n")
+    assert characterise.wiring(netlist) == [("x2_a", pytest.approx(40e-15)), ("a", pytest.approx(1e-15))]
+
+
 @pytest.mark.parametrize("text, words", [
     (".subckt pair A VEE\nX0 A A VEE VEE npn13G2 Nx=1\nCw0 A VEE 2fF3\n.ends\n", "no capacitance"),
     (".subckt pair A VEE\nX0 A A VEE VEE npn13G2 Nx=1\nCw0 A VEE\n.ends\n", "cannot read"),
