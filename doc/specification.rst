@@ -259,26 +259,42 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
      - between adjacent rows, wires 0.2 um wide on a 0.48 um pitch counted
        down from the top track at y 17.91, 31.62 and 45.6 um. Metal2 tracks
        start at y 13.17, 25.92 and 41.34 um. Metal4 tracks start at y 9.45,
-       22.2 and 37.62 um, over the row below, and cross no column to VCC
+       22.2 and 37.62 um, over the row below, and cross no column to VCC or
+       to the VCCF bus
    * - pin columns
      - Metal3, 0.96 um apart from 1.14 um inside the edge, the true ports of
        an edge first and each complement two or more columns from its own.
        Near an edge no Metal2 track takes another port's pin height
    * - stubs and columns
      - Metal3 from each terminal to its net's track or down to the VB rail,
-       Metal4 from each VCC terminal up to the VCC rail
+       Metal4 from each VCC terminal up to the VCC rail and from each VCCF
+       terminal up to the VCCF bus
    * - rail current density
      - Metal1 1.0 mA/um, Metal2 to Metal5 2.0 mA/um, TopMetal1 15.0 mA/um at
        105 C (SG13G2 Process Specification, section 2.15), derated to 125 C
    * - rail drop budget
      - 5 mV from the left end of an array to its far slice, at 125 C
    * - MIM band
-     - the filter capacitor's MIM from y 19.7 to 39.5 um, 0.96 um in from
+     - the filter capacitor's MIM from y 19.7 to 38.7 um, 0.96 um in from
        each side edge, one device of at most 5625 um2 (MIM.g). The band keeps
        TM1.b (1.64 um) and the 0.06 um that the cmim PCell's TopMetal1 plate
-       reaches past the MIM from both straps, and its Metal5 plate (0.6 um
+       reaches past the MIM from the VEE strap, and its Metal5 plate (0.6 um
        past the MIM, MIM.c) ends under the signal pin track and outside the
        side keep-out
+   * - top plate taps
+     - Metal5 islands on VCCF from y 39.9 to 40.52 um, 0.6 um over the Metal5
+       plate (the space of wide Metal5), each under a TopVia1 and a TopMetal1
+       tab of the top plate that reaches up to y 40.84 um, TM1.b under the
+       VCC strap
+   * - bottom plate feet
+     - the Metal5 plate reaches down to y 17.06 um in feet of two TopVia1
+       onto the VEE strap, at both ends of the plate and about every 12 um
+       between
+   * - VCCF bus
+     - y 56.17 to 57.37 um, Metal4 and Metal5 stitched by Via4, over the
+       VCCF columns and the Metal5 links that rise 0.62 um wide over them
+       from the islands. RFIL stands above it with its lower head at the
+       middle of the bus and its upper head on the VCC rail
 
 ``flint_divider/template.py`` is the one place these numbers are defined. The
 layout writer, the LEF writer and the tests read them from there. The numbers
@@ -287,8 +303,9 @@ and to every other slice, with the kit's DRC deck (``tools/abut_drc.py``, run
 by ``make abut``). The run is
 recorded in the CI log of each build. ``tests/test_template.py`` checks the
 rails, bias rail, pins, keep-out and the guard ring of every row on the
-built GDS of fd_ecl_latch, fd_ecl_div2, fd_ef_shift and fd_bias_mirror, and
-that each guard ring spans exactly one device row.
+built GDS of fd_ecl_latch, fd_ecl_div2, fd_ef_shift and fd_bias_mirror, that
+each guard ring spans exactly one device row, that the MIM lies in its band,
+and that TopMetal1 between the straps stays within the top plate.
 
 Rails
 -----
@@ -371,10 +388,29 @@ places its two level-B stages in the two lowest rows, and fd_bias_mirror
 stands QR and RE in the lowest row and RREF alone in the second, which has
 no npn13G2 and so no guard ring.
 
-The layout does not draw the supply filter yet. RFIL and CFIL are left out
-and every VCCF terminal is joined to the VCC rail as a VCC terminal is, so
-LVS of fd_ecl_latch, fd_ecl_div2, fd_ef_shift and fd_ecl_chain4 fails until
-they are drawn.
+The supply filter stands outside the rows. CFIL is the kit's cmim PCell in
+the MIM band, across the slice. Its Metal5 plate, on VEE, reaches down in
+feet to TopVia1 onto the VEE strap. Each VCCF terminal has its Metal4 column
+up to the VCCF bus, and a Metal5 link 0.62 um wide rises over that column
+from an island above the band to the bus. A TopVia1 on the island joins a
+TopMetal1 tab of the top plate, and a Via4 joins the link to the column at
+the terminal, or at the island where the column rises from below the band
+(fd_ef_shift). The capacitor therefore meets each load, follower collector
+and level-B collector resistor over a few micrometres of Metal5, and RFIL
+meets them all through the bus. RFIL stands in the middle of the slice
+above the bus. Its upper head lies on the VCC rail's Metal1, and its lower
+head reaches the bus through a row of Via1 to Via3. Two tabs that would
+stand closer than TM1.b are one, and an island shares the TopVia1 of the one
+before where the two stand closer than TV1.b.
+
+In the extraction of fd_ecl_div2 (``signoff extract``) with the plate and
+with its layers taken out, the plate added about 0.09 fF per um to a Metal4
+track under it and about half that to one within 1 um of its edge. A net of 20 um or more
+therefore takes a channel with a Metal4 track clear of the plate and that
+margin where its terminals reach one (the clock pair of fd_ecl_div2 runs in
+the lowest channel), and a Metal4 track under the plate or its margin is
+taken only when no other track fits by any rule. Metal2 tracks under the
+plate are taken as before.
 
 The collector and base bars and the emitter strip of an npn13G2 run its
 whole length, so each terminal is taken at the end of the device that faces
@@ -382,7 +418,7 @@ the middle of its net's other devices. In the second and fourth rows the base
 column of a device of Nx 3 or more steps in by one emitter pitch, so that it
 never shares a column with the base of the device below. At Nx 2 that step
 would put the base on the collector column of the other end, so it is not
-taken. Every net but VCC, VEE and VB takes one track
+taken. Every net but VCC, VCCF, VEE and VB takes one track
 in the channel that its terminals reach with the least stub length. A
 resistor's upper head only rises and its lower head only drops. Where a stub
 rising from below and a stub dropping from above share a column, the lower
@@ -394,9 +430,9 @@ track farthest from it, and the others take the height with the least stub
 length, on Metal4 out from under the VCC strap where they can. The two nets
 of a pair on a slice edge take the same span, because both leave at one edge
 and so cannot be mirror images. A port's track is joined to its pin stub by
-a Metal3 column near the edge. The layout writer checks every Metal2, Metal3
-and Metal4 shape of one net against those of every other net for the kit's
-0.21 um space, and refuses a layout that fails.
+a Metal3 column near the edge. The layout writer checks every Metal2, Metal3,
+Metal4 and Metal5 shape of one net against those of every other net for the
+kit's 0.21 um space, and refuses a layout that fails.
 
 Cells
 =====
@@ -481,7 +517,8 @@ and RF, RC and RG are FOLLOWER_SINK_DROP, LEVEL_B_COLLECTOR_DROP and
 LEVEL_B_SINK_DROP over follower_current. The loads are 1.0 um wide and the
 other resistors but RFIL 0.5 um. At 50 mV the latch draws 0.895 mA through
 its filter at tt, so RFIL is 55.9 ohm, 5.90 um wide and 1.00 um long, and
-CFIL is 86.88 um by 19.8 um.
+CFIL is 83.52 um by 19.0 um, 2.39 pF with the kit's typical 1.5 fF/um2 and
+0.04 fF/um of edge.
 
 The sizes come from the speed study of fd_ecl_div2 (Speed study, "Chosen
 point"): among the sizes whose worst transient VCE stays at or under 1.6 V at
@@ -647,7 +684,7 @@ RG of fd_ef_shift is 3.33 kOhm, longer than the second row holds
 (template.ROW_RESISTOR, 6.0 um of body), so each RG is bent into three legs
 of 1.61 um, as RF in fd_ecl_latch. The shifter draws 0.317 mA through its
 filter at tt, so RFIL is 157.7 ohm, 2.09 um wide and 1.005 um long, and CFIL is
-51.84 um by 19.8 um.
+48.96 um by 19.0 um (1.40 pF).
 
 fd_ecl_div2
 -----------
@@ -696,7 +733,7 @@ the stage (datasheet of fd_ecl_div2, "Devices").
 The parameter set has the keys and committed values of fd_ecl_latch, and each
 copy is sized as that latch. The two copies share the slice's one supply
 filter. The divider draws 1.473 mA through it at tt, so RFIL is 33.9 ohm,
-9.72 um wide and 1.00 um long, and CFIL is 155.52 um by 19.8 um.
+9.72 um wide and 1.00 um long, and CFIL is 152.16 um by 19.0 um (4.35 pF).
 
 fd_ecl_chain4
 -------------
@@ -1156,6 +1193,16 @@ fd_ecl_latch, 9.5 fF in fd_ef_shift and 3.7 fF in fd_bias_mirror, and the
 largest of fd_ecl_chain4 is the QN of each divider, 27.8 fF. The sizes that the
 speed study's rule picked first, followers of Nx 10, gave fd_ecl_div2 33.4 fF
 on QN and were not committed (Speed study, "Chosen point").
+
+Each slice's own VCCF, which the extraction of an array names after the
+slice's instance (x3_vccf), is a supply and not a signal net. With the supply
+filter drawn, ``signoff extract signoff/ecl.toml`` gave the largest nets 26.5
+fF (QN) in fd_ecl_div2, 21.4 fF in fd_ecl_latch and 12.2 fF in fd_ef_shift,
+against 22.5, 14.6 and 9.3 fF on the same slices drawn without the filter.
+The clock pair of fd_ecl_div2 gains 5 to 7 fF whether it runs in the lowest
+channel or under the plate, so in fd_ecl_chain4 the nets where a divider's
+clock pair meets its driver carry 34.4 fF (x3_qbn), 31.6 fF (x2_bn) and
+30.4 fF (x3_qb), and the check fails on them.
 
 Each divider's maximum toggle rate is also searched on its committed
 schematic netlists, into build/char_schematic, and the table gives it as

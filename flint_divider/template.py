@@ -75,7 +75,7 @@ ROW_RESISTOR = 6.0
 
 # routing: Metal2 and Metal4 tracks along the channels between rows, Metal3
 # stubs from the terminals to the tracks and to the VB rail, Metal4 columns
-# to VCC
+# to VCC or, behind the filter, to the VCCF bus
 TRACK_LAYER = "Metal2"
 UPPER_TRACK_LAYER = "Metal4"
 STUB_LAYER = "Metal3"
@@ -91,13 +91,28 @@ CHANNEL_BELOW = 0.78
 CHANNEL_ABOVE = 1.08
 UPPER_BELOW = 4.5
 
-# supply filter capacitor: the MIM of each filtered slice spans its width less
-# a margin at each side and the band between the two TopMetal1 straps. The
-# kit's cmim PCell draws its TopMetal1 plate up to 0.06 um past the MIM edge,
-# so the MIM keeps TM1.b (1.64 um) and that overhang from the VEE strap, and
-# its Metal5 plate (0.6 um past the MIM, MIM.c) ends under the signal pin track
-MIM_BAND = (19.7, 39.5)
+# supply filter: the MIM of each filtered slice spans its width less MIM_SIDE
+# at each side, from TM1.b (1.64 um) and the 0.06 um that the cmim PCell's
+# TopMetal1 may reach past the MIM over the VEE strap, up to MIM.c (0.6 um)
+# and the 0.6 um space of wide Metal5 under a Metal5 island on VCCF. A
+# TopVia1 on each island joins the top plate, whose TopMetal1 reaches up to
+# PLATE_TOP, TM1.b under the VCC strap. The Metal5 plate on VEE reaches down
+# to PLATE_FOOT, under a row of TopVia1 onto the VEE strap
+MIM_BAND = (19.7, 38.7)
 MIM_SIDE = 0.96
+PLATE_OVERHANG = 0.06
+PLATE_ISLAND = (39.9, 40.52)
+PLATE_TOP = 40.84
+PLATE_FOOT = 17.06
+
+# the VCCF bus, on Metal4 and Metal5 over the top row: the VCCF columns end
+# on it, Metal5 links rise to it from the islands over the columns, and RFIL
+# stands above it with its lower head at its middle and its upper head on
+# the VCC rail
+FILTER_BUS = (56.17, 57.37)
+FILTER_LAYERS = ("Metal4", "Metal5")
+LINK_WIDTH = 0.62
+
 MIM_MIN_WIDTH = 1.14
 MIM_MIN_AREA = 1.3
 MIM_MAX_AREA = 5625.0

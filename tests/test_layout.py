@@ -228,6 +228,42 @@ def test_upper_track_keeps_clear_of_a_vcc_column():
     assert tracks["A"][2] == template.UPPER_TRACK_LAYER
 
 
+PLATE = (19.1, 39.3)
+
+
+@pytest.mark.parametrize("shift, covered", [(0.0, False), (0.005, True)])
+def test_a_track_at_the_edge_of_a_plate(shift, covered):
+    from flint_divider.layout import under_plate
+    low, high = PLATE
+    upper = template.UPPER_TRACK_LAYER
+    below = low - template.ROUTE_WIDTH / 2 + shift
+    above = high + template.ROUTE_WIDTH / 2 - shift
+    assert under_plate((1, below, upper), [PLATE]) == covered
+    assert under_plate((1, above, upper), [PLATE]) == covered
+    assert not under_plate((1, (low + high) / 2, template.TRACK_LAYER), [PLATE])
+    assert not under_plate((1, (low + high) / 2, upper), [])
+
+
+def test_long_net_under_a_plate_takes_the_lower_layer_first():
+    from flint_divider.layout import LONG_NET, allocate_tracks
+    requests = {"A": (1, 0.0, LONG_NET + 1)}
+    assert allocate_tracks(requests)["A"][2] == template.UPPER_TRACK_LAYER
+    assert allocate_tracks(requests, plates=[PLATE])["A"][2] == template.TRACK_LAYER
+
+    # with every lower track blocked, it takes the upper layer under the plate
+    blocked = {"A": template.track_heights(1, template.TRACK_LAYER)}
+    tracks = allocate_tracks(requests, blocked=blocked, plates=[PLATE])
+    assert tracks["A"][2] == template.UPPER_TRACK_LAYER
+
+
+def test_long_net_takes_a_channel_clear_of_the_plate():
+    from flint_divider.layout import LONG_NET, Terminal, choose_channel
+    middle = sum(template.channels()[1]) / 2
+    for length, plates, channel in ((LONG_NET, [], 1), (LONG_NET, [PLATE], 0), (LONG_NET - 0.5, [PLATE], 1)):
+        terminals = [Terminal("Q1", "B", "N", 0.0, middle, "npn", 1), Terminal("Q2", "B", "N", length, middle, "npn", 1)]
+        assert choose_channel("N", terminals, {}, plates) == channel
+
+
 def test_shapes_of_two_nets_too_close_are_refused():
     from flint_divider.layout import Drawing, spacing_problems
     from flint_divider.layout.geometry import Box

@@ -1,12 +1,13 @@
 import copy
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from flint_divider import params, resistors, template, topology, xschem
 from flint_divider.build import check_capacitor
-from flint_divider.layout import LayoutError, netlist_view, place, plan, unfiltered
+from flint_divider.layout import LayoutError, geometry, netlist_view, place, plan
 from flint_divider.topology import supply_filter
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -121,7 +122,7 @@ def test_capacitor_is_sized_from_the_slice_that_the_netlist_draws(cell, tmp_path
 
 def test_a_capacitor_for_another_width_is_refused():
     built = design("fd_ecl_latch")
-    with pytest.raises(LayoutError, match="CFIL is 86.88 um by 19.8 um, but a slice of 89.28 um takes 87.36 um"):
+    with pytest.raises(LayoutError, match="CFIL is 83.52 um by 19 um, but a slice of 85.92 um takes 84 um by 19 um"):
         check_capacitor(built, built.width + template.COLUMN)
 
 
@@ -141,23 +142,59 @@ def test_a_set_that_cannot_be_placed_keeps_the_least_capacitor():
 
 # template band
 
+TM1_SPACE = 1.64
+MIM_ENCLOSURE = 0.6
+WIDE_METAL5_SPACE = 0.6
+TOPVIA = 0.42
+TOPVIA_METAL5 = 0.1
+TOPVIA_TOPMETAL = 0.42
+
+
 def test_band_clears_the_straps():
     low, high = template.MIM_BAND
     vee_strap = template.VEE_RAIL[0] + template.STRAP_WIDTH
     vcc_strap = template.VCC_RAIL[1] - template.STRAP_WIDTH
-    # the PCell's TopMetal1 plate reaches 0.06 um past the MIM; TM1.b is 1.64 um, MIM.e 0.6 um
-    overhang = 0.06
-    assert low - overhang - vee_strap >= 1.64 - 1e-9
-    assert vcc_strap - (high + overhang) >= 1.64 - 1e-9
+    assert low - template.PLATE_OVERHANG - vee_strap >= TM1_SPACE - 1e-9
+    assert vcc_strap - template.PLATE_TOP >= TM1_SPACE - 1e-9
+    # MIM.e: TopMetal1 keeps 0.6 um from the MIM
     assert min(low - vee_strap, vcc_strap - high) >= 0.6
 
 
+def test_top_plate_reaches_its_islands():
+    island_low, island_high = template.PLATE_ISLAND
+    assert island_low - (template.MIM_BAND[1] + MIM_ENCLOSURE) >= WIDE_METAL5_SPACE - 1e-9
+    assert island_high - island_low >= TOPVIA + 2 * TOPVIA_METAL5 - 1e-9
+    assert template.LINK_WIDTH >= TOPVIA + 2 * TOPVIA_METAL5 - 1e-9
+    assert template.PLATE_TOP - (island_low + TOPVIA_METAL5 + TOPVIA) >= TOPVIA_TOPMETAL - 1e-9
+    assert geometry.TOPVIA_METAL5 == TOPVIA_METAL5 and geometry.TOPVIA_TOPMETAL == TOPVIA_TOPMETAL
+
+
+def test_bottom_plate_reaches_the_vee_strap():
+    strap = template.VEE_RAIL[0] + template.STRAP_WIDTH
+    assert template.PLATE_FOOT + TOPVIA_METAL5 + TOPVIA + TOPVIA_TOPMETAL <= strap + 1e-9
+    assert template.PLATE_FOOT < template.MIM_BAND[0] - MIM_ENCLOSURE
+
+
 def test_band_keeps_its_metal5_plate_off_the_pin_tracks_and_the_edges():
-    enclosure = 0.6
     lowest_pin = min(template.pin_heights()) - template.PIN_WIDTH / 2
-    assert template.MIM_BAND[1] + enclosure <= lowest_pin
-    assert template.MIM_SIDE - enclosure >= template.SIDE_KEEPOUT
-    assert 2 * template.MIM_SIDE >= 0.6
+    assert template.MIM_BAND[1] + MIM_ENCLOSURE <= lowest_pin
+    assert template.MIM_SIDE - MIM_ENCLOSURE >= template.SIDE_KEEPOUT
+    # two plates of abutted slices keep the wide Metal5 space, and two top plates TM1.b
+    assert 2 * (template.MIM_SIDE - MIM_ENCLOSURE) >= WIDE_METAL5_SPACE
+    assert 2 * (template.MIM_SIDE - template.PLATE_OVERHANG) >= TM1_SPACE
+
+
+def test_filter_bus_holds_the_resistor_between_the_top_row_and_the_vcc_rail():
+    low, high = template.FILTER_BUS
+    middle = (low + high) / 2
+    head_low, head_high = geometry.RES_HEAD
+    body_bottom = middle + (head_low + head_high) / 2
+    # a body of 1.0 um puts the upper head on the rail, and the resistor clears the top row's ring
+    assert body_bottom + 1.0 + head_high == pytest.approx(template.VCC_RAIL[0])
+    assert body_bottom - geometry.RES_OUTLINE_Y >= template.ROWS[-1][1] + template.ROW_GAP
+    # Mn.e: 0.24 um from the rail's Metal4 and Metal5
+    assert template.VCC_RAIL[0] - high >= 0.24
+    assert low > template.VDD_BAND[1]
 
 
 @pytest.mark.parametrize("width, expected", [(88.8, 86.88), (157.44, 155.52), (53.76, 51.84)])
@@ -211,7 +248,7 @@ def test_changed_capacitor_fails():
             device.nets = ["VEE", "VCCF"]
     with pytest.raises(xschem.XschemError) as caught:
         xschem.compare(built, devices)
-    for text in ("CFIL: nets VEE VCCF, expected VCCF VEE", "CFIL: w 4.344e-05, expected 8.688e-05",
+    for text in ("CFIL: nets VEE VCCF, expected VCCF VEE", "CFIL: w 4.176e-05, expected 8.352e-05",
                  "CFIL: m 2, expected 1"):
         assert text in str(caught.value)
 
@@ -221,13 +258,153 @@ def test_capacitor_with_a_wrong_node_count_fails():
         xschem.parse_device("XCFIL VCCF VEE VEE cap_cmim w=1e-05 l=1e-05 m=1")
 
 
-# layout, until it draws the filter
+# layout
 
-def test_layout_leaves_the_filter_out_for_now():
-    built = design("fd_ecl_latch")
-    devices = netlist_view(built)
-    kept = unfiltered(devices)
-    assert {device.name for device in devices} - {device.name for device in kept} == {"RFIL", "CFIL"}
-    assert not any("VCCF" in device.nets for device in kept)
-    drawing = plan(built, devices)
-    assert not any(instance.name in ("RFIL", "CFIL") for instance in drawing.instances)
+def drawn(cell):
+    built = design(cell)
+    return built, plan(built, netlist_view(built))
+
+
+@pytest.mark.parametrize("cell", FILTERED)
+def test_filter_is_drawn(cell):
+    built, drawing = drawn(cell)
+    instances = {instance.name: instance for instance in drawing.instances}
+    resistor, capacitor = built.device("RFIL"), built.device("CFIL")
+
+    plate = instances["CFIL"]
+    assert (plate.pcell, plate.x, plate.y) == ("cmim", template.MIM_SIDE, template.MIM_BAND[0])
+    assert plate.params == {"w": "%gu" % (capacitor.w * 1e6), "l": "%gu" % (capacitor.l * 1e6)}
+
+    head = instances["RFIL"]
+    assert head.pcell == "rppd" and head.params["b"] == 0
+    assert head.x + resistor.w * 1e6 / 2 == pytest.approx(drawing.width / 2, abs=template.GRID)
+    body_bottom = sum(template.FILTER_BUS) / 2 + sum(geometry.RES_HEAD) / 2
+    assert head.y == pytest.approx(body_bottom)
+
+    # the bus on both layers, and a link over every VCCF column
+    for layer in template.FILTER_LAYERS:
+        assert any(net == "VCCF" and (box.y1, box.y2) == template.FILTER_BUS for box, net in drawing.owners[layer])
+    links = {template.snap((box.x1 + box.x2) / 2) for box, net in drawing.owners["Metal5"]
+             if net == "VCCF" and box.y1 == template.PLATE_ISLAND[0]}
+    columns = {template.snap((box.x1 + box.x2) / 2) for box, net in drawing.owners[template.SUPPLY_LAYER]
+               if net == "VCCF" and round(box.x2 - box.x1, 6) == template.ROUTE_WIDTH}
+    assert links and links == columns
+    assert not any(net == "VCC" for box, net in drawing.owners[template.SUPPLY_LAYER]
+                   if box.y2 < template.VCC_RAIL[0])
+
+
+def test_bias_mirror_has_no_filter():
+    _, drawing = drawn("fd_bias_mirror")
+    assert not any(instance.pcell == "cmim" for instance in drawing.instances)
+    assert not any(net == "VCCF" for layer in drawing.owners for _, net in drawing.owners[layer])
+
+
+def filter_parts():
+    devices = netlist_view(design("fd_ecl_latch"))
+    return [device for device in devices if device.name in supply_filter.NAMES]
+
+
+def test_filter_of_one_device_is_refused():
+    from flint_divider.layout.supply_filter import filter_devices
+    resistor, capacitor = filter_parts()
+    assert filter_devices("probe", [resistor, capacitor]) == (resistor, capacitor)
+    assert filter_devices("probe", []) is None
+    with pytest.raises(LayoutError, match="probe: RFIL without CFIL"):
+        filter_devices("probe", [resistor])
+    with pytest.raises(LayoutError, match="probe: CFIL without RFIL"):
+        filter_devices("probe", [capacitor])
+
+
+def test_filter_on_other_nets_is_refused():
+    from flint_divider.layout.supply_filter import filter_devices
+    resistor, capacitor = filter_parts()
+    turned = replace(resistor, nets=["VCCF", "VCC"])
+    with pytest.raises(LayoutError, match="RFIL is a rppd on VCCF VCC, and the layout draws a rppd on VCC VCCF"):
+        filter_devices("probe", [turned, capacitor])
+
+
+def test_vccf_without_a_filter_is_refused():
+    from flint_divider.layout import Drawing, Terminal
+    from flint_divider.layout.supply_filter import draw
+    terminal = Terminal("RL1", "P", "VCCF", 20.0, 50.0, "res", 3)
+    with pytest.raises(LayoutError, match="VCCF terminals but no supply filter"):
+        draw(Drawing("probe"), [], [terminal], 40.0)
+    with pytest.raises(LayoutError, match="the supply filter feeds no terminal"):
+        draw(Drawing("probe"), filter_parts(), [], 40.0)
+
+
+@pytest.mark.parametrize("length, fits", [(2.82, True), (2.83, False)])
+def test_resistor_that_reaches_past_the_rail_is_refused(length, fits):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import filter_resistor
+    resistor = replace(filter_parts()[0], params={"w": 2e-6, "l": length * 1e-6})
+    drawing = Drawing("probe")
+    if fits:
+        filter_resistor(drawing, resistor, 40.0)
+        instance = drawing.instances[0]
+        assert instance.y + length + geometry.RES_OUTLINE_Y <= template.HEIGHT + 1e-9
+    else:
+        with pytest.raises(LayoutError, match="RFIL of 2.83 um reaches past the VCC rail"):
+            filter_resistor(drawing, resistor, 40.0)
+
+
+@pytest.mark.parametrize("change, fits", [((0.0, 0.0), True), ((0.005, 0.0), False), ((0.0, -0.005), False)])
+def test_capacitor_that_does_not_fill_the_band_is_refused(change, fits):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import capacitor_plates
+    width = 40.0
+    w, l = template.mim_size(width)
+    capacitor = replace(filter_parts()[1], params={"w": (w + change[0]) * 1e-6, "l": (l + change[1]) * 1e-6})
+    if fits:
+        capacitor_plates(Drawing("probe"), capacitor, width)
+    else:
+        with pytest.raises(LayoutError, match="does not fill the MIM band of a slice of 40 um"):
+            capacitor_plates(Drawing("probe"), capacitor, width)
+
+
+def vccf(*xs):
+    from flint_divider.layout import Terminal
+    return [Terminal("R%d" % index, "P", "VCCF", x, 50.0, "res", 3) for index, x in enumerate(xs)]
+
+
+@pytest.mark.parametrize("apart, vias", [(0.835, 1), (0.84, 2)])
+def test_close_links_share_a_plate_via(apart, vias):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import plate_links
+    drawing = Drawing("probe")
+    plate_links(drawing, vccf(20.0, 20.0 + apart), 40.0)
+    assert len(drawing.shapes["TopVia1"]) == vias
+    assert len(drawing.shapes["Via4"]) == 2
+
+
+@pytest.mark.parametrize("apart, tabs", [(3.275, 1), (3.285, 2)])
+def test_tabs_closer_than_tm1_space_are_one(apart, tabs):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import plate_links
+    drawing = Drawing("probe")
+    plate_links(drawing, vccf(20.0, 20.0 + apart), 40.0)
+    found = drawing.shapes["TopMetal1"]
+    assert len(found) == tabs
+    assert all(box.y2 == template.PLATE_TOP and box.x2 - box.x1 >= 1.64 - 1e-9 for box in found)
+
+
+@pytest.mark.parametrize("x, fits", [(1.59, True), (1.585, False), (38.41, True), (38.415, False)])
+def test_link_outside_the_top_plate_is_refused(x, fits):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import plate_links
+    if fits:
+        plate_links(Drawing("probe"), vccf(x), 40.0)
+    else:
+        with pytest.raises(LayoutError, match="a VCCF column at x %g um stands outside the top plate" % x):
+            plate_links(Drawing("probe"), vccf(x), 40.0)
+
+
+def test_link_too_near_the_bottom_plate_is_caught():
+    from flint_divider.layout import Drawing, spacing_problems
+    from flint_divider.layout.geometry import Box
+    drawing = Drawing("probe")
+    drawing.add("Metal5", Box(0.36, 19.1, 39.64, 39.3), "VEE")
+    drawing.add("Metal5", Box(10.0, 39.51, 10.62, 45.0), "VCCF")
+    assert spacing_problems(drawing) == []
+    drawing.add("Metal5", Box(20.0, 39.505, 20.62, 45.0), "VCCF")
+    assert len(spacing_problems(drawing)) == 1

@@ -124,6 +124,33 @@ def test_upper_wire_off_its_track():
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_mim_band(slices, cell):
+    found = slices[cell]
+    assert checks.check_filter(found.layers, found.width) == []
+    assert found.layers["MIM"].count() == (0 if cell == "fd_bias_mirror" else 1)
+
+
+def test_upper_columns_to_the_filter_bus():
+    width = checks.units(WIDTH * 3)
+    low, high = template.FILTER_BUS
+    bus = region(2.0, low, 20.0, high)
+    column = region(5.0, 45.0, 5.2, (low + high) / 2)
+    assert checks.check_upper_tracks(bus + column, width) == []
+
+    # a column that stops under the band, and one that ends in the band with no bus
+    assert checks.check_upper_tracks(bus + region(5.0, 45.0, 5.2, low - 0.005), width) == [
+        "Metal4 column (5, 45; 5.2, %g) is not a 0.2 um column up to VCC or the VCCF bus" % (low - 0.005)]
+    assert len(checks.check_upper_tracks(column, width)) == 1
+
+    # a column of the bias mirror crosses the band up to VCC
+    assert checks.check_upper_tracks(region(5.0, 45.0, 5.2, template.VCC_RAIL[0] + 0.5), width) == []
+
+    moved = region(2.0, low + 0.005, 20.0, high)
+    problems = checks.check_upper_tracks(moved + column, width)
+    assert "Metal4 (2, %g; 20, %g) in the VCCF bus band is not the bus" % (low + 0.005, high) in problems
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_no_nwell(slices, cell):
     found = slices[cell]
     assert found.layers["NWell"].is_empty()
@@ -392,3 +419,49 @@ def test_keepout_edge_is_allowed():
     found.layers["Activ"] += region(keepout, 20.0, keepout + 0.5, 21.0)
     found.layers["Activ"] += region(WIDTH - keepout - 0.5, 20.0, WIDTH - keepout, 21.0)
     assert checks.check_keepout(found.layers, found.width) == []
+
+
+def plate(found, x1=template.MIM_SIDE, y1=template.MIM_BAND[0], x2=WIDTH - template.MIM_SIDE,
+          y2=template.MIM_BAND[1]):
+    found.layers["MIM"] += region(x1, y1, x2, y2)
+    found.layers["TopMetal1"] += region(x1 + 0.2, y1 + 0.45, x2 - 0.2, y2 - 0.45)
+    return found
+
+
+def test_mim_in_the_band_is_clean():
+    found = plate(hand_built())
+    assert checks.check_filter(found.layers, found.width) == []
+    assert checks.check_slice(found, PORTS) == []
+
+
+@pytest.mark.parametrize("edge", ["x1", "y1", "x2", "y2"])
+def test_mim_past_the_band(edge):
+    bounds = {"x1": template.MIM_SIDE, "y1": template.MIM_BAND[0], "x2": WIDTH - template.MIM_SIDE,
+              "y2": template.MIM_BAND[1]}
+    bounds[edge] += template.GRID if edge in ("x2", "y2") else -template.GRID
+    found = plate(hand_built(), **bounds)
+    problems = checks.check_filter(found.layers, found.width)
+    assert len(problems) == 1 and problems[0].startswith("MIM (") and problems[0].endswith("outside the MIM band")
+
+
+def test_two_mims_are_refused():
+    found = plate(hand_built(), x2=4.0)
+    found.layers["MIM"] += region(5.0, 20.0, 8.0, 30.0)
+    assert checks.check_filter(found.layers, found.width) == ["2 MIM devices, a slice holds one at most"]
+
+
+@pytest.mark.parametrize("box, inside", [
+    ((2.0, 30.0, 4.0, template.PLATE_TOP), True),
+    ((2.0, 30.0, 4.0, template.PLATE_TOP + template.GRID), False),
+    ((template.MIM_SIDE - 0.06, template.MIM_BAND[0] - 0.06, 4.0, 25.0), True),
+    ((template.MIM_SIDE - 0.065, 20.0, 4.0, 25.0), False),
+    ((2.0, template.MIM_BAND[0] - 0.065, 4.0, 25.0), False),
+    ((5.0, 20.0, WIDTH - template.MIM_SIDE + 0.065, 25.0), False)])
+def test_top_plate_reach(box, inside):
+    found = plate(hand_built())
+    found.layers["TopMetal1"] = (found.layers["TopMetal1"] + region(*box)).merged()
+    problems = checks.check_filter(found.layers, found.width)
+    if inside:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and problems[0].endswith("between the straps lies outside the top plate")

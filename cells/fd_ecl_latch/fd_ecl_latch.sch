@@ -80,45 +80,23 @@ C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RF1
 model=rppd
 spiceprefix=X
 w=5e-07
-l=4.1e-06
+l=3.8e-06
 body=VEE
-b=0
+b=2
 m=1
 }
 C {lab_pin.sym} 0 130 0 0 {name=p30 lab=Q}
-C {lab_pin.sym} 0 190 0 0 {name=p31 lab=RF1_N1}
-C {sg13g2_pr/rppd.sym} 240 160 0 0 {name=RF1_2
-model=rppd
-spiceprefix=X
-w=5e-07
-l=4.1e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 240 130 0 0 {name=p32 lab=RF1_N2}
-C {lab_pin.sym} 240 190 0 0 {name=p33 lab=RF1_N1}
-C {sg13g2_pr/rppd.sym} 480 160 0 0 {name=RF1_3
-model=rppd
-spiceprefix=X
-w=5e-07
-l=4.1e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 480 130 0 0 {name=p34 lab=RF1_N2}
-C {lab_pin.sym} 480 190 0 0 {name=p35 lab=KF1}
-C {sg13g2_pr/npn13G2.sym} 720 160 0 0 {name=QSF1
+C {lab_pin.sym} 0 190 0 0 {name=p31 lab=KF1}
+C {sg13g2_pr/npn13G2.sym} 240 160 0 0 {name=QSF1
 model=npn13G2
 spiceprefix=X
 Nx=2
 }
-C {lab_pin.sym} 740 130 0 1 {name=p36 lab=KF1}
-C {lab_pin.sym} 700 160 0 0 {name=p37 lab=VB}
-C {lab_pin.sym} 740 190 0 1 {name=p38 lab=NF1}
-C {lab_pin.sym} 740 160 0 1 {name=p39 lab=VEE}
-C {sg13g2_pr/rppd.sym} 960 160 0 0 {name=REF1
+C {lab_pin.sym} 260 130 0 1 {name=p32 lab=KF1}
+C {lab_pin.sym} 220 160 0 0 {name=p33 lab=VB}
+C {lab_pin.sym} 260 190 0 1 {name=p34 lab=NF1}
+C {lab_pin.sym} 260 160 0 1 {name=p35 lab=VEE}
+C {sg13g2_pr/rppd.sym} 480 160 0 0 {name=REF1
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -127,9 +105,9 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 960 130 0 0 {name=p40 lab=NF1}
-C {lab_pin.sym} 960 190 0 0 {name=p41 lab=VEE}
-C {sg13g2_pr/rppd.sym} 1200 160 0 0 {name=RL1
+C {lab_pin.sym} 480 130 0 0 {name=p36 lab=NF1}
+C {lab_pin.sym} 480 190 0 0 {name=p37 lab=VEE}
+C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=RL1
 model=rppd
 spiceprefix=X
 w=1e-06
@@ -138,45 +116,45 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 130 0 0 {name=p42 lab=VCCF}
-C {lab_pin.sym} 1200 190 0 0 {name=p43 lab=XP}
-C {sg13g2_pr/npn13G2.sym} 0 320 0 0 {name=QD1
+C {lab_pin.sym} 720 130 0 0 {name=p38 lab=VCCF}
+C {lab_pin.sym} 720 190 0 0 {name=p39 lab=XP}
+C {sg13g2_pr/npn13G2.sym} 960 160 0 0 {name=QD1
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 20 290 0 1 {name=p44 lab=XN}
-C {lab_pin.sym} -20 320 0 0 {name=p45 lab=D}
-C {lab_pin.sym} 20 350 0 1 {name=p46 lab=ED}
-C {lab_pin.sym} 20 320 0 1 {name=p47 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 240 320 0 0 {name=QH1
+C {lab_pin.sym} 980 130 0 1 {name=p40 lab=XN}
+C {lab_pin.sym} 940 160 0 0 {name=p41 lab=D}
+C {lab_pin.sym} 980 190 0 1 {name=p42 lab=ED}
+C {lab_pin.sym} 980 160 0 1 {name=p43 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 1200 160 0 0 {name=QH1
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 260 290 0 1 {name=p48 lab=XN}
-C {lab_pin.sym} 220 320 0 0 {name=p49 lab=Q}
-C {lab_pin.sym} 260 350 0 1 {name=p50 lab=EH}
-C {lab_pin.sym} 260 320 0 1 {name=p51 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 480 320 0 0 {name=QC1
+C {lab_pin.sym} 1220 130 0 1 {name=p44 lab=XN}
+C {lab_pin.sym} 1180 160 0 0 {name=p45 lab=Q}
+C {lab_pin.sym} 1220 190 0 1 {name=p46 lab=EH}
+C {lab_pin.sym} 1220 160 0 1 {name=p47 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 0 320 0 0 {name=QC1
 model=npn13G2
 spiceprefix=X
 Nx=3
 }
-C {lab_pin.sym} 500 290 0 1 {name=p52 lab=ED}
-C {lab_pin.sym} 460 320 0 0 {name=p53 lab=CK}
-C {lab_pin.sym} 500 350 0 1 {name=p54 lab=ET}
-C {lab_pin.sym} 500 320 0 1 {name=p55 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 720 320 0 0 {name=QT
+C {lab_pin.sym} 20 290 0 1 {name=p48 lab=ED}
+C {lab_pin.sym} -20 320 0 0 {name=p49 lab=CK}
+C {lab_pin.sym} 20 350 0 1 {name=p50 lab=ET}
+C {lab_pin.sym} 20 320 0 1 {name=p51 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 240 320 0 0 {name=QT
 model=npn13G2
 spiceprefix=X
 Nx=3
 }
-C {lab_pin.sym} 740 290 0 1 {name=p56 lab=ET}
-C {lab_pin.sym} 700 320 0 0 {name=p57 lab=VB}
-C {lab_pin.sym} 740 350 0 1 {name=p58 lab=NT}
-C {lab_pin.sym} 740 320 0 1 {name=p59 lab=VEE}
-C {sg13g2_pr/rppd.sym} 960 320 0 0 {name=RT
+C {lab_pin.sym} 260 290 0 1 {name=p52 lab=ET}
+C {lab_pin.sym} 220 320 0 0 {name=p53 lab=VB}
+C {lab_pin.sym} 260 350 0 1 {name=p54 lab=NT}
+C {lab_pin.sym} 260 320 0 1 {name=p55 lab=VEE}
+C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RT
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -185,36 +163,36 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 960 290 0 0 {name=p60 lab=NT}
-C {lab_pin.sym} 960 350 0 0 {name=p61 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 1200 320 0 0 {name=QC2
+C {lab_pin.sym} 480 290 0 0 {name=p56 lab=NT}
+C {lab_pin.sym} 480 350 0 0 {name=p57 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 720 320 0 0 {name=QC2
 model=npn13G2
 spiceprefix=X
 Nx=3
 }
-C {lab_pin.sym} 1220 290 0 1 {name=p62 lab=EH}
-C {lab_pin.sym} 1180 320 0 0 {name=p63 lab=CKN}
-C {lab_pin.sym} 1220 350 0 1 {name=p64 lab=ET}
-C {lab_pin.sym} 1220 320 0 1 {name=p65 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 0 480 0 0 {name=QH2
+C {lab_pin.sym} 740 290 0 1 {name=p58 lab=EH}
+C {lab_pin.sym} 700 320 0 0 {name=p59 lab=CKN}
+C {lab_pin.sym} 740 350 0 1 {name=p60 lab=ET}
+C {lab_pin.sym} 740 320 0 1 {name=p61 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 960 320 0 0 {name=QH2
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 20 450 0 1 {name=p66 lab=XP}
-C {lab_pin.sym} -20 480 0 0 {name=p67 lab=QN}
-C {lab_pin.sym} 20 510 0 1 {name=p68 lab=EH}
-C {lab_pin.sym} 20 480 0 1 {name=p69 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 240 480 0 0 {name=QD2
+C {lab_pin.sym} 980 290 0 1 {name=p62 lab=XP}
+C {lab_pin.sym} 940 320 0 0 {name=p63 lab=QN}
+C {lab_pin.sym} 980 350 0 1 {name=p64 lab=EH}
+C {lab_pin.sym} 980 320 0 1 {name=p65 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 1200 320 0 0 {name=QD2
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 260 450 0 1 {name=p70 lab=XP}
-C {lab_pin.sym} 220 480 0 0 {name=p71 lab=DN}
-C {lab_pin.sym} 260 510 0 1 {name=p72 lab=ED}
-C {lab_pin.sym} 260 480 0 1 {name=p73 lab=VEE}
-C {sg13g2_pr/rppd.sym} 480 480 0 0 {name=RL2
+C {lab_pin.sym} 1220 290 0 1 {name=p66 lab=XP}
+C {lab_pin.sym} 1180 320 0 0 {name=p67 lab=DN}
+C {lab_pin.sym} 1220 350 0 1 {name=p68 lab=ED}
+C {lab_pin.sym} 1220 320 0 1 {name=p69 lab=VEE}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RL2
 model=rppd
 spiceprefix=X
 w=1e-06
@@ -223,9 +201,9 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 480 450 0 0 {name=p74 lab=VCCF}
-C {lab_pin.sym} 480 510 0 0 {name=p75 lab=XN}
-C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=REF2
+C {lab_pin.sym} 0 450 0 0 {name=p70 lab=VCCF}
+C {lab_pin.sym} 0 510 0 0 {name=p71 lab=XN}
+C {sg13g2_pr/rppd.sym} 240 480 0 0 {name=REF2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -234,60 +212,38 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 720 450 0 0 {name=p76 lab=NF2}
-C {lab_pin.sym} 720 510 0 0 {name=p77 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 960 480 0 0 {name=QSF2
+C {lab_pin.sym} 240 450 0 0 {name=p72 lab=NF2}
+C {lab_pin.sym} 240 510 0 0 {name=p73 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 480 480 0 0 {name=QSF2
 model=npn13G2
 spiceprefix=X
 Nx=2
 }
-C {lab_pin.sym} 980 450 0 1 {name=p78 lab=KF2}
-C {lab_pin.sym} 940 480 0 0 {name=p79 lab=VB}
-C {lab_pin.sym} 980 510 0 1 {name=p80 lab=NF2}
-C {lab_pin.sym} 980 480 0 1 {name=p81 lab=VEE}
-C {sg13g2_pr/rppd.sym} 1200 480 0 0 {name=RF2
+C {lab_pin.sym} 500 450 0 1 {name=p74 lab=KF2}
+C {lab_pin.sym} 460 480 0 0 {name=p75 lab=VB}
+C {lab_pin.sym} 500 510 0 1 {name=p76 lab=NF2}
+C {lab_pin.sym} 500 480 0 1 {name=p77 lab=VEE}
+C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=RF2
 model=rppd
 spiceprefix=X
 w=5e-07
-l=4.1e-06
+l=3.8e-06
 body=VEE
-b=0
+b=2
 m=1
 }
-C {lab_pin.sym} 1200 450 0 0 {name=p82 lab=QN}
-C {lab_pin.sym} 1200 510 0 0 {name=p83 lab=RF2_N1}
-C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RF2_2
-model=rppd
-spiceprefix=X
-w=5e-07
-l=4.1e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 0 610 0 0 {name=p84 lab=RF2_N2}
-C {lab_pin.sym} 0 670 0 0 {name=p85 lab=RF2_N1}
-C {sg13g2_pr/rppd.sym} 240 640 0 0 {name=RF2_3
-model=rppd
-spiceprefix=X
-w=5e-07
-l=4.1e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 240 610 0 0 {name=p86 lab=RF2_N2}
-C {lab_pin.sym} 240 670 0 0 {name=p87 lab=KF2}
-C {sg13g2_pr/npn13G2.sym} 480 640 0 0 {name=QF2
+C {lab_pin.sym} 720 450 0 0 {name=p78 lab=QN}
+C {lab_pin.sym} 720 510 0 0 {name=p79 lab=KF2}
+C {sg13g2_pr/npn13G2.sym} 960 480 0 0 {name=QF2
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 500 610 0 1 {name=p88 lab=VCCF}
-C {lab_pin.sym} 460 640 0 0 {name=p89 lab=XN}
-C {lab_pin.sym} 500 670 0 1 {name=p90 lab=QN}
-C {lab_pin.sym} 500 640 0 1 {name=p91 lab=VEE}
-C {sg13g2_pr/rppd.sym} 720 640 0 0 {name=REG2
+C {lab_pin.sym} 980 450 0 1 {name=p80 lab=VCCF}
+C {lab_pin.sym} 940 480 0 0 {name=p81 lab=XN}
+C {lab_pin.sym} 980 510 0 1 {name=p82 lab=QN}
+C {lab_pin.sym} 980 480 0 1 {name=p83 lab=VEE}
+C {sg13g2_pr/rppd.sym} 1200 480 0 0 {name=REG2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -296,18 +252,18 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 720 610 0 0 {name=p92 lab=NG2}
-C {lab_pin.sym} 720 670 0 0 {name=p93 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 960 640 0 0 {name=QSG2
+C {lab_pin.sym} 1200 450 0 0 {name=p84 lab=NG2}
+C {lab_pin.sym} 1200 510 0 0 {name=p85 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 0 640 0 0 {name=QSG2
 model=npn13G2
 spiceprefix=X
 Nx=2
 }
-C {lab_pin.sym} 980 610 0 1 {name=p94 lab=KG2}
-C {lab_pin.sym} 940 640 0 0 {name=p95 lab=VB}
-C {lab_pin.sym} 980 670 0 1 {name=p96 lab=NG2}
-C {lab_pin.sym} 980 640 0 1 {name=p97 lab=VEE}
-C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=RG2
+C {lab_pin.sym} 20 610 0 1 {name=p86 lab=KG2}
+C {lab_pin.sym} -20 640 0 0 {name=p87 lab=VB}
+C {lab_pin.sym} 20 670 0 1 {name=p88 lab=NG2}
+C {lab_pin.sym} 20 640 0 1 {name=p89 lab=VEE}
+C {sg13g2_pr/rppd.sym} 240 640 0 0 {name=RG2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -316,18 +272,18 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 610 0 0 {name=p98 lab=QBN}
-C {lab_pin.sym} 1200 670 0 0 {name=p99 lab=KG2}
-C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QG2
+C {lab_pin.sym} 240 610 0 0 {name=p90 lab=QBN}
+C {lab_pin.sym} 240 670 0 0 {name=p91 lab=KG2}
+C {sg13g2_pr/npn13G2.sym} 480 640 0 0 {name=QG2
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 20 770 0 1 {name=p100 lab=KC2}
-C {lab_pin.sym} -20 800 0 0 {name=p101 lab=QN}
-C {lab_pin.sym} 20 830 0 1 {name=p102 lab=QBN}
-C {lab_pin.sym} 20 800 0 1 {name=p103 lab=VEE}
-C {sg13g2_pr/rppd.sym} 240 800 0 0 {name=RC2
+C {lab_pin.sym} 500 610 0 1 {name=p92 lab=KC2}
+C {lab_pin.sym} 460 640 0 0 {name=p93 lab=QN}
+C {lab_pin.sym} 500 670 0 1 {name=p94 lab=QBN}
+C {lab_pin.sym} 500 640 0 1 {name=p95 lab=VEE}
+C {sg13g2_pr/rppd.sym} 720 640 0 0 {name=RC2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -336,9 +292,9 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 240 770 0 0 {name=p104 lab=VCCF}
-C {lab_pin.sym} 240 830 0 0 {name=p105 lab=KC2}
-C {sg13g2_pr/rppd.sym} 480 800 0 0 {name=RFIL
+C {lab_pin.sym} 720 610 0 0 {name=p96 lab=VCCF}
+C {lab_pin.sym} 720 670 0 0 {name=p97 lab=KC2}
+C {sg13g2_pr/rppd.sym} 960 640 0 0 {name=RFIL
 model=rppd
 spiceprefix=X
 w=5.9e-06
@@ -347,14 +303,14 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 480 770 0 0 {name=p106 lab=VCC}
-C {lab_pin.sym} 480 830 0 0 {name=p107 lab=VCCF}
-C {sg13g2_pr/cap_cmim.sym} 720 800 0 0 {name=CFIL
+C {lab_pin.sym} 960 610 0 0 {name=p98 lab=VCC}
+C {lab_pin.sym} 960 670 0 0 {name=p99 lab=VCCF}
+C {sg13g2_pr/cap_cmim.sym} 1200 640 0 0 {name=CFIL
 model=cap_cmim
 spiceprefix=X
-w=8.688e-05
-l=1.98e-05
+w=8.352e-05
+l=1.9e-05
 m=1
 }
-C {lab_pin.sym} 720 770 0 0 {name=p108 lab=VCCF}
-C {lab_pin.sym} 720 830 0 0 {name=p109 lab=VEE}
+C {lab_pin.sym} 1200 610 0 0 {name=p100 lab=VCCF}
+C {lab_pin.sym} 1200 670 0 0 {name=p101 lab=VEE}

@@ -38,45 +38,23 @@ C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RG1
 model=rppd
 spiceprefix=X
 w=5e-07
-l=1.91e-06
+l=1.61e-06
 body=VEE
-b=0
+b=2
 m=1
 }
 C {lab_pin.sym} 480 -30 0 0 {name=p16 lab=B}
-C {lab_pin.sym} 480 30 0 0 {name=p17 lab=RG1_N1}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RG1_2
-model=rppd
-spiceprefix=X
-w=5e-07
-l=1.91e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 720 -30 0 0 {name=p18 lab=RG1_N2}
-C {lab_pin.sym} 720 30 0 0 {name=p19 lab=RG1_N1}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RG1_3
-model=rppd
-spiceprefix=X
-w=5e-07
-l=1.91e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 960 -30 0 0 {name=p20 lab=RG1_N2}
-C {lab_pin.sym} 960 30 0 0 {name=p21 lab=KG1}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QSG1
+C {lab_pin.sym} 480 30 0 0 {name=p17 lab=KG1}
+C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=QSG1
 model=npn13G2
 spiceprefix=X
 Nx=2
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=p22 lab=KG1}
-C {lab_pin.sym} 1180 0 0 0 {name=p23 lab=VB}
-C {lab_pin.sym} 1220 30 0 1 {name=p24 lab=NG1}
-C {lab_pin.sym} 1220 0 0 1 {name=p25 lab=VEE}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=REG1
+C {lab_pin.sym} 740 -30 0 1 {name=p18 lab=KG1}
+C {lab_pin.sym} 700 0 0 0 {name=p19 lab=VB}
+C {lab_pin.sym} 740 30 0 1 {name=p20 lab=NG1}
+C {lab_pin.sym} 740 0 0 1 {name=p21 lab=VEE}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=REG1
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -85,9 +63,9 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 0 130 0 0 {name=p26 lab=NG1}
-C {lab_pin.sym} 0 190 0 0 {name=p27 lab=VEE}
-C {sg13g2_pr/rppd.sym} 240 160 0 0 {name=REG2
+C {lab_pin.sym} 960 -30 0 0 {name=p22 lab=NG1}
+C {lab_pin.sym} 960 30 0 0 {name=p23 lab=VEE}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=REG2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -96,60 +74,38 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 240 130 0 0 {name=p28 lab=NG2}
-C {lab_pin.sym} 240 190 0 0 {name=p29 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 480 160 0 0 {name=QSG2
+C {lab_pin.sym} 1200 -30 0 0 {name=p24 lab=NG2}
+C {lab_pin.sym} 1200 30 0 0 {name=p25 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=QSG2
 model=npn13G2
 spiceprefix=X
 Nx=2
 }
-C {lab_pin.sym} 500 130 0 1 {name=p30 lab=KG2}
-C {lab_pin.sym} 460 160 0 0 {name=p31 lab=VB}
-C {lab_pin.sym} 500 190 0 1 {name=p32 lab=NG2}
-C {lab_pin.sym} 500 160 0 1 {name=p33 lab=VEE}
-C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=RG2
+C {lab_pin.sym} 20 130 0 1 {name=p26 lab=KG2}
+C {lab_pin.sym} -20 160 0 0 {name=p27 lab=VB}
+C {lab_pin.sym} 20 190 0 1 {name=p28 lab=NG2}
+C {lab_pin.sym} 20 160 0 1 {name=p29 lab=VEE}
+C {sg13g2_pr/rppd.sym} 240 160 0 0 {name=RG2
 model=rppd
 spiceprefix=X
 w=5e-07
-l=1.91e-06
+l=1.61e-06
 body=VEE
-b=0
+b=2
 m=1
 }
-C {lab_pin.sym} 720 130 0 0 {name=p34 lab=BN}
-C {lab_pin.sym} 720 190 0 0 {name=p35 lab=RG2_N1}
-C {sg13g2_pr/rppd.sym} 960 160 0 0 {name=RG2_2
-model=rppd
-spiceprefix=X
-w=5e-07
-l=1.91e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 960 130 0 0 {name=p36 lab=RG2_N2}
-C {lab_pin.sym} 960 190 0 0 {name=p37 lab=RG2_N1}
-C {sg13g2_pr/rppd.sym} 1200 160 0 0 {name=RG2_3
-model=rppd
-spiceprefix=X
-w=5e-07
-l=1.91e-06
-body=VEE
-b=0
-m=1
-}
-C {lab_pin.sym} 1200 130 0 0 {name=p38 lab=RG2_N2}
-C {lab_pin.sym} 1200 190 0 0 {name=p39 lab=KG2}
-C {sg13g2_pr/npn13G2.sym} 0 320 0 0 {name=QG2
+C {lab_pin.sym} 240 130 0 0 {name=p30 lab=BN}
+C {lab_pin.sym} 240 190 0 0 {name=p31 lab=KG2}
+C {sg13g2_pr/npn13G2.sym} 480 160 0 0 {name=QG2
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 20 290 0 1 {name=p40 lab=KC2}
-C {lab_pin.sym} -20 320 0 0 {name=p41 lab=AN}
-C {lab_pin.sym} 20 350 0 1 {name=p42 lab=BN}
-C {lab_pin.sym} 20 320 0 1 {name=p43 lab=VEE}
-C {sg13g2_pr/rppd.sym} 240 320 0 0 {name=RC2
+C {lab_pin.sym} 500 130 0 1 {name=p32 lab=KC2}
+C {lab_pin.sym} 460 160 0 0 {name=p33 lab=AN}
+C {lab_pin.sym} 500 190 0 1 {name=p34 lab=BN}
+C {lab_pin.sym} 500 160 0 1 {name=p35 lab=VEE}
+C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=RC2
 model=rppd
 spiceprefix=X
 w=5e-07
@@ -158,9 +114,9 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 240 290 0 0 {name=p44 lab=VCCF}
-C {lab_pin.sym} 240 350 0 0 {name=p45 lab=KC2}
-C {sg13g2_pr/rppd.sym} 480 320 0 0 {name=RFIL
+C {lab_pin.sym} 720 130 0 0 {name=p36 lab=VCCF}
+C {lab_pin.sym} 720 190 0 0 {name=p37 lab=KC2}
+C {sg13g2_pr/rppd.sym} 960 160 0 0 {name=RFIL
 model=rppd
 spiceprefix=X
 w=2.09e-06
@@ -169,14 +125,14 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 480 290 0 0 {name=p46 lab=VCC}
-C {lab_pin.sym} 480 350 0 0 {name=p47 lab=VCCF}
-C {sg13g2_pr/cap_cmim.sym} 720 320 0 0 {name=CFIL
+C {lab_pin.sym} 960 130 0 0 {name=p38 lab=VCC}
+C {lab_pin.sym} 960 190 0 0 {name=p39 lab=VCCF}
+C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CFIL
 model=cap_cmim
 spiceprefix=X
-w=5.184e-05
-l=1.98e-05
+w=4.896e-05
+l=1.9e-05
 m=1
 }
-C {lab_pin.sym} 720 290 0 0 {name=p48 lab=VCCF}
-C {lab_pin.sym} 720 350 0 0 {name=p49 lab=VEE}
+C {lab_pin.sym} 1200 130 0 0 {name=p40 lab=VCCF}
+C {lab_pin.sym} 1200 190 0 0 {name=p41 lab=VEE}

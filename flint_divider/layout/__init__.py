@@ -1,5 +1,5 @@
 from collections import defaultdict
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from .. import template
 from . import geometry as geo
@@ -17,8 +17,10 @@ SPACE = template.METAL_SPACE
 PIN_PITCH = 0.96
 PIN_MARGIN = 0.6
 RING_MARGIN = 1.0
-SUPPLY_NETS = ("VCC", "VEE")
-ROUTING = ("Metal2", "Metal3", "Metal4")
+SUPPLY_NETS = ("VCC", "VEE", "VCCF")
+# the columns of these nets rise to the VCC rail or to the VCCF bus
+COLUMN_NETS = ("VCC", "VCCF")
+ROUTING = ("Metal2", "Metal3", "Metal4", "Metal5")
 VIA_SPACE = 0.22
 MIN_AREA = 0.144
 GRID_STEP = template.GRID
@@ -261,7 +263,7 @@ def npn_ends(placed, ports):
         here = centre_x(item)
         for pin, net in zip(("C", "B", "E"), item.device.nets):
             others = [x for name, x in centres[net] if name != item.device.name] + list(ports.get(net, ()))
-            if net in ("VCC", "VEE", "VB") or not others:
+            if net in SUPPLY_NETS + ("VB",) or not others:
                 toward = here + (1.0 if item.mirrored else -1.0) * (1.0 if pin != "E" else -1.0)
             else:
                 toward = sum(others) / len(others)
@@ -323,13 +325,21 @@ def channel_mid(index):
     return (low + high) / 2
 
 
-def choose_channel(net, terminals, forced):
-    """Channel of a net: the one that its terminals reach with the least stub length."""
+def choose_channel(net, terminals, forced, plates=()):
+    """Channel of a net: the one that its terminals reach with the least stub length.
+
+    A net of LONG_NET or more takes a channel with an upper-layer track clear
+    of plates where its terminals reach one.
+    """
     count = len(template.channels())
     if net in forced:
         return forced[net]
+    long = max(t.x for t in terminals) - min(t.x for t in terminals) >= LONG_NET
+    upper = template.UPPER_TRACK_LAYER
     best = None
     for index in range(count):
+        covered = long and all(under_plate((index, height, upper), plates)
+                               for height in template.track_heights(index, upper))
         cost = 0.0
         for terminal in terminals:
             if terminal.row is not None:
@@ -338,11 +348,11 @@ def choose_channel(net, terminals, forced):
                     cost = None
                     break
             cost += abs(terminal.y - channel_mid(index))
-        if cost is not None and (best is None or cost < best[0] - 1e-9):
-            best = (cost, index)
+        if cost is not None and (best is None or (covered, cost) < (best[0], best[1] - 1e-9)):
+            best = (covered, cost, index)
     if best is None:
         raise LayoutError("net %s has terminals that reach no common channel" % net)
-    return best[1]
+    return best[2]
 
 
 def overlaps(first, second, margin=0.0):
@@ -374,7 +384,15 @@ def under_strap(slot):
     return layer == template.UPPER_TRACK_LAYER and height + WIDTH / 2 > low
 
 
-def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=None, columns=(), levels=None):
+def under_plate(slot, plates):
+    """Whether a track on the upper layer lies under a Metal5 plate, one of plates as (low y, high y)."""
+    _, height, layer = slot
+    return layer == template.UPPER_TRACK_LAYER and any(
+        height + WIDTH / 2 > low and height - WIDTH / 2 < high for low, high in plates)
+
+
+def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=None, columns=(), levels=None,
+                    plates=()):
     """Track of each net: its channel, height and layer.
 
     requests maps a net to (channel, low x, high x), and stubs maps a net to
@@ -390,7 +408,10 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
     where they can. An image takes its net's track with its own span. blocked
     maps a net to heights it must not take on the lower layer, columns lists
     (x, lowest y) of the upper layer's columns to VCC, which its tracks must
-    not cross, and levels maps a net to the (x, y) of its terminals.
+    not cross, and levels maps a net to the (x, y) of its terminals. A
+    Metal4 track under one of plates, each (low y, high y) of a Metal5 plate,
+    is taken only when no other track fits by any rule, because the plate
+    couples to it about three times as much as to a Metal2 track.
     """
     images = images or {}
     levels = levels or {}
@@ -485,12 +506,16 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
 
         choice = None
         rules = ("clear", "alone", "apart", "any") if high - low >= LONG_NET else ("alone", "apart", "any")
-        for rule in rules:
-            for layer in layers:
-                fitting = [(channel, height, layer) for height in template.track_heights(channel, layer)
-                           if height <= ceiling + 1e-9 and fits(net, (channel, height, layer), rule, floor)]
-                if fitting:
-                    choice = max(fitting, key=distance) if rivals else min(fitting, key=stub_length)
+        for covered in (False, True):
+            for rule in rules:
+                for layer in layers:
+                    fitting = [(channel, height, layer) for height in template.track_heights(channel, layer)
+                               if height <= ceiling + 1e-9 and under_plate((channel, height, layer), plates) == covered
+                               and fits(net, (channel, height, layer), rule, floor)]
+                    if fitting:
+                        choice = max(fitting, key=distance) if rivals else min(fitting, key=stub_length)
+                        break
+                if choice:
                     break
             if choice:
                 break
@@ -537,11 +562,12 @@ def connect(drawing, terminal, tracks):
         terminal_stack(drawing, terminal)
         vertical(drawing, template.STUB_LAYER, x, template.VB_RAIL[0] + 0.2, y, net)
         return
-    if net == "VCC":
+    if net in COLUMN_NETS:
         terminal_stack(drawing, terminal)
         pad(drawing, "Metal3", x, y, net)
         via(drawing, "Via3", x, y)
-        vertical(drawing, template.SUPPLY_LAYER, x, y, template.VCC_RAIL[0] + 0.5, net)
+        top = template.VCC_RAIL[0] + 0.5 if net == "VCC" else sum(template.FILTER_BUS) / 2
+        vertical(drawing, template.SUPPLY_LAYER, x, y, top, net)
         return
     if net not in tracks:
         raise LayoutError("%s: net %s has no track" % (drawing.cell, net))
@@ -691,8 +717,8 @@ def merge_close(drawing):
             kept.append((box, net))
         drawing.owners[name] = kept
 
-    # stubs on Metal3 and the columns to VCC on Metal4 run side by side
-    for layer in (template.STUB_LAYER, template.SUPPLY_LAYER):
+    # stubs on Metal3, supply columns on Metal4 and the top plate's links on Metal5 run side by side
+    for layer in (template.STUB_LAYER, template.SUPPLY_LAYER, "Metal5"):
         fill_notches(drawing, layer)
 
 
@@ -730,23 +756,6 @@ def spacing_problems(drawing):
     return problems
 
 
-def unfiltered(devices):
-    """The devices without the supply filter, each VCCF terminal on VCC.
-
-    The floorplan has no place for RFIL and CFIL yet, so the slice is drawn
-    as it was before the filter, and LVS fails on the filter until it is drawn.
-    """
-    from ..topology.supply_filter import NAMES
-
-    kept = []
-    for device in devices:
-        if device.name in NAMES:
-            continue
-        nets = ["VCC" if net == "VCCF" else net for net in device.nets]
-        kept.append(replace(device, nets=nets) if nets != device.nets else device)
-    return kept
-
-
 def netlist_view(topology):
     """The topology's devices as the netlist reader gives them, for a placement before there is a netlist."""
     from ..xschem import NetlistDevice
@@ -774,10 +783,12 @@ class Placement:
 
 def place(topology, devices):
     """Devices of one slice in the rows of its floorplan, and the slice width that they need."""
+    from ..topology.supply_filter import NAMES
     from . import floorplan
 
+    # the filter stands outside the rows, over the slice and at the VCC rail
     ordered = order_devices(topology, devices)
-    by_name = {device.name: device for device in unfiltered(ordered)}
+    by_name = {device.name: device for device in ordered if device.name not in NAMES}
     layout = floorplan.plan(topology)
     left_ports = edge_ports(topology, "left")
     right_ports = edge_ports(topology, "right")
@@ -813,6 +824,8 @@ def placed_width(topology):
 
 def plan(topology, devices):
     """Drawing of one slice from the netlist devices, in the rows of its floorplan."""
+    from . import supply_filter
+
     drawing = Drawing(topology.cell)
     placement = place(topology, devices)
     layout, groups, placed, width = placement.layout, placement.groups, placement.placed, placement.width
@@ -843,11 +856,12 @@ def plan(topology, devices):
         if len(found) < 2:
             raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
 
+    plates = supply_filter.plates(devices)
     channels = {}
     for net, found in reach.items():
         if net in layout.images.values():
             continue
-        channels[net] = choose_channel(net, found, layout.channels)
+        channels[net] = choose_channel(net, found, layout.channels, plates)
         if net in layout.images:
             channels[layout.images[net]] = channels[net]
     spans = {net: (min(t.x for t in found), max(t.x for t in found)) for net, found in reach.items()}
@@ -876,9 +890,9 @@ def plan(topology, devices):
         blocked[net] = heights
     stubs = {net: [(t.x, "below" if t.y < channel_mid(channels[net]) else "above") for t in found if t.kind != "pin"]
              for net, found in reach.items()}
-    columns = [(t.x, t.y) for t in terminals if t.net == "VCC"]
+    columns = [(t.x, t.y) for t in terminals if t.net in COLUMN_NETS]
     levels = {net: [(t.x, t.y) for t in found] for net, found in reach.items()}
-    tracks = allocate_tracks(requests, layout.images, layout.complements, blocked, stubs, columns, levels)
+    tracks = allocate_tracks(requests, layout.images, layout.complements, blocked, stubs, columns, levels, plates)
 
     rails(drawing, width)
     guard_rings(drawing, width, sorted({index for rows in groups for index in ringed(rows)}))
@@ -891,6 +905,7 @@ def plan(topology, devices):
         _, height, layer = tracks[net]
         horizontal(drawing, layer, height, low, high, net)
     emitter_strips(drawing, placed)
+    supply_filter.draw(drawing, devices, terminals, width)
     merge_close(drawing)
 
     problems = spacing_problems(drawing)

@@ -17,6 +17,7 @@ LAYERS.update({
     "HeatTrans": (51, 0),
     "HeatRes": (52, 0),
     "PolyRes": (128, 0),
+    "MIM": (36, 0),
 })
 
 KEEPOUT_LAYERS = ("Activ", "pSD", "GatPoly", "Cont", "NWell",
@@ -319,7 +320,8 @@ def check_ring_rows(activ, psd):
 
 
 def check_upper_tracks(metal4, width):
-    """Every Metal4 wire between the rails runs up to VCC or lies on a track of the upper layer, of the routing width."""
+    """Every Metal4 wire between the rails runs up to VCC or to the VCCF bus, lies on a track of the upper
+    layer, of the routing width, or is the VCCF bus."""
     rails = db.Region()
     for low, high in (template.VEE_RAIL, template.VCC_RAIL):
         rails += band(low, high, width)
@@ -327,13 +329,48 @@ def check_upper_tracks(metal4, width):
                for height in template.track_heights(channel, template.UPPER_TRACK_LAYER)}
     wire = units(template.ROUTE_WIDTH)
     problems = []
-    for polygon in (metal4 - rails).each():
+
+    # the bus is what fills the bus band wider than a column; a column that only crosses the band goes on
+    bus = db.Region()
+    for polygon in (metal4 & band(*template.FILTER_BUS, width)).each():
+        if polygon.bbox().width() > wire:
+            bus += db.Region(polygon)
+    for polygon in bus.each():
+        box = polygon.bbox()
+        if box.bottom != units(template.FILTER_BUS[0]) or box.top != units(template.FILTER_BUS[1]) or \
+                polygon.num_points() != 4:
+            problems.append("Metal4 %s in the VCCF bus band is not the bus" % where(box))
+
+    for polygon in (metal4 - rails - bus).each():
         box = polygon.bbox()
         if box.height() > box.width():
-            if box.width() != wire or box.top != units(template.VCC_RAIL[0]):
-                problems.append("Metal4 column %s is not a %g um column up to VCC" % (where(box), template.ROUTE_WIDTH))
+            to_bus = box.top == units(template.FILTER_BUS[0]) and \
+                not db.Region(polygon).sized(1).overlapping(bus).is_empty()
+            if box.width() != wire or not (box.top == units(template.VCC_RAIL[0]) or to_bus):
+                problems.append("Metal4 column %s is not a %g um column up to VCC or the VCCF bus"
+                                % (where(box), template.ROUTE_WIDTH))
         elif box.height() != wire or box.center().y not in heights:
             problems.append("Metal4 wire %s lies on no track of the upper layer" % where(box))
+    return problems
+
+
+def check_filter(layers, width):
+    """The filter's MIM inside the MIM band, and TopMetal1 between the straps only within the top plate's reach."""
+    problems = []
+    side = units(template.MIM_SIDE)
+    low, high = (units(value) for value in template.MIM_BAND)
+    mim = layers["MIM"]
+    if mim.count() > 1:
+        problems.append("%d MIM devices, a slice holds one at most" % mim.count())
+    for polygon in (mim - db.Region(db.Box(side, low, width - side, high))).each():
+        problems.append("MIM %s outside the MIM band" % where(polygon.bbox()))
+
+    straps = band(template.VEE_RAIL[0], template.VEE_RAIL[0] + template.STRAP_WIDTH, width) + \
+        band(template.VCC_RAIL[1] - template.STRAP_WIDTH, template.VCC_RAIL[1], width)
+    overhang = units(template.PLATE_OVERHANG)
+    reach = db.Region(db.Box(side - overhang, low - overhang, width - side + overhang, units(template.PLATE_TOP)))
+    for polygon in (layers["TopMetal1"] - straps - reach).each():
+        problems.append("TopMetal1 %s between the straps lies outside the top plate" % where(polygon.bbox()))
     return problems
 
 
@@ -394,4 +431,5 @@ def check_slice(found, ports, cmos=False):
     problems += check_ring_rows(layers["Activ"], layers["pSD"])
     problems += check_nwell(layers["NWell"], cmos)
     problems += check_keepout(layers, width)
+    problems += check_filter(layers, width)
     return problems

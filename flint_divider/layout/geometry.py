@@ -29,6 +29,16 @@ VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0
 METAL_ORDER = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 VIA_ORDER = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
+# kit rules of the supply filter's plates: TV1.b to TV1.d, MIM.c, TM1.a
+TOPVIA_SPACE = 0.42
+TOPVIA_METAL5 = 0.10
+TOPVIA_TOPMETAL = 0.42
+MIM_METAL5 = 0.6
+TOPMETAL_WIDTH = 1.64
+# Vn.b1, Vn.c1: a via array of more than three rows and columns keeps this space in one direction
+VIA_ARRAY_SPACE = 0.29
+VIA_ENDCAP = 0.05
+
 # via landing pad on Metal2 and Metal3: long side along x keeps the
 # short side clear of the emitter bar of an npn13G2
 PAD_LONG = 0.72

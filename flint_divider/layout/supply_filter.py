@@ -1,0 +1,185 @@
+from .. import template
+from ..topology.supply_filter import CAPACITOR, CAPACITOR_NAME, RESISTOR, RESISTOR_NAME
+from . import Box, Instance, LayoutError, geometry as geo, pad, via
+
+NETS = {RESISTOR_NAME: (RESISTOR, ["VCC", "VCCF"]), CAPACITOR_NAME: (CAPACITOR, ["VCCF", "VEE"])}
+PCELL = {RESISTOR: "rppd", CAPACITOR: "cmim"}
+INNER = "VCCF"
+# the plate reaches down to the VEE strap in feet of two TopVia1, at both
+# ends and on a pitch between, so that most tracks of the channel below it
+# stay clear of Metal5
+FOOT_VIAS = 2
+FOOT_PITCH = 12.0
+# a Metal4 track this near a plate's edge still couples to it about half as
+# much as one under it
+PLATE_FRINGE = 1.0
+# vias from RFIL's lower head and between the layers of the bus
+STITCH_PITCH = 0.96
+
+
+def filter_devices(cell, devices):
+    """RFIL and CFIL of a slice's netlist, or None for a slice without a filter."""
+    found = {device.name: device for device in devices if device.name in NETS}
+    if not found:
+        return None
+    for name, (model, nets) in NETS.items():
+        if name not in found:
+            raise LayoutError("%s: %s without %s" % (cell, " and ".join(sorted(found)), name))
+        device = found[name]
+        if device.model != model or list(device.nets) != nets:
+            raise LayoutError("%s: %s is a %s on %s, and the layout draws a %s on %s"
+                              % (cell, name, device.model, " ".join(device.nets), model, " ".join(nets)))
+    return found[RESISTOR_NAME], found[CAPACITOR_NAME]
+
+
+def via_row(low, high, size, space, enclosure=0.0):
+    """Centres of the most vias of a size that fit between low and high at a space, the row centred."""
+    room = high - low - 2 * enclosure
+    count = int((room + space) / (size + space) + 1e-9)
+    used = count * size + (count - 1) * space
+    start = low + enclosure + (room - used) / 2 + size / 2
+    return [template.snap(start + index * (size + space)) for index in range(count)]
+
+
+def plates(devices):
+    """The y range of the capacitor's Metal5 plate, for a slice whose netlist holds the filter."""
+    if not any(device.name == CAPACITOR_NAME for device in devices):
+        return []
+    return [(template.MIM_BAND[0] - geo.MIM_METAL5 - PLATE_FRINGE, template.MIM_BAND[1] + geo.MIM_METAL5 + PLATE_FRINGE)]
+
+
+def bus_middle():
+    return template.snap(sum(template.FILTER_BUS) / 2)
+
+
+def draw(drawing, devices, terminals, width):
+    """RFIL at the VCC rail, CFIL over the slice, and the VCCF bus, links and plate taps that join them."""
+    found = filter_devices(drawing.cell, devices)
+    inner = [terminal for terminal in terminals if terminal.net == INNER]
+    if found is None:
+        if inner:
+            raise LayoutError("%s: %s terminals but no supply filter" % (drawing.cell, INNER))
+        return
+    if not inner:
+        raise LayoutError("%s: the supply filter feeds no terminal" % drawing.cell)
+    resistor, capacitor = found
+    capacitor_plates(drawing, capacitor, width)
+    links = plate_links(drawing, inner, width)
+    head = filter_resistor(drawing, resistor, width)
+    filter_bus(drawing, min(links + [head[0]]) - template.LINK_WIDTH / 2,
+               max(links + [head[1]]) + template.LINK_WIDTH / 2)
+
+
+def capacitor_plates(drawing, capacitor, width):
+    """The cmim PCell in the MIM band, its Metal5 plate taken down to the VEE strap and its top plate up over the islands."""
+    w, l = (round(capacitor.params[key] * 1e6, 6) for key in ("w", "l"))
+    x1, y1 = template.MIM_SIDE, template.MIM_BAND[0]
+    if x1 + w > width - template.MIM_SIDE + 1e-6 or abs(y1 + l - template.MIM_BAND[1]) > 1e-6:
+        raise LayoutError("%s: %s of %g um by %g um does not fill the MIM band of a slice of %g um"
+                          % (drawing.cell, capacitor.name, w, l, width))
+    drawing.instances.append(Instance(capacitor.name, PCELL[CAPACITOR], {"w": "%gu" % w, "l": "%gu" % l}, x1, y1))
+
+    # the PCell's own Metal5 plate, for the spacing check
+    reach = geo.MIM_METAL5
+    plate = Box(x1 - reach, y1 - reach, x1 + w + reach, y1 + l + reach)
+    drawing.owners["Metal5"].append((plate, "VEE"))
+
+    # feet down to the VEE strap
+    size = geo.VIA_SIZE["TopVia1"]
+    span = FOOT_VIAS * size + (FOOT_VIAS - 1) * geo.TOPVIA_SPACE + 2 * geo.TOPVIA_METAL5
+    count = max(2, int((plate.x2 - plate.x1 - span) / FOOT_PITCH + 1e-9) + 1)
+    step = (plate.x2 - plate.x1 - span) / (count - 1)
+    y = template.PLATE_FOOT + geo.TOPVIA_METAL5 + size / 2
+    for index in range(count):
+        x = template.snap(plate.x1 + index * step)
+        drawing.add("Metal5", Box(x, template.PLATE_FOOT, x + span, plate.y1), "VEE")
+        for place in via_row(x, x + span, size, geo.TOPVIA_SPACE, geo.TOPVIA_METAL5):
+            via(drawing, "TopVia1", place, y)
+
+
+def plate_links(drawing, terminals, width):
+    """A Metal5 link over each VCCF column from its island under a tab of the top plate up to the bus.
+
+    Each island holds a TopVia1 up to the top plate unless the one before
+    stands too close, and a Via4 joins the column at its terminal, or at the
+    island where the column rises from below the band. The tabs reach up from
+    the plate only over the islands, and two that would leave less than TM1.b
+    between them are one.
+    """
+    low, high = template.PLATE_ISLAND
+    size = geo.VIA_SIZE["TopVia1"]
+    tap = template.snap(low + geo.TOPVIA_METAL5 + size / 2)
+    edge = template.MIM_SIDE + geo.TOPVIA_TOPMETAL + size / 2
+    half = template.LINK_WIDTH / 2
+    top = bus_middle()
+    columns = sorted({terminal.x for terminal in terminals})
+    last = None
+    for x in columns:
+        if x < edge - 1e-9 or x > width - edge + 1e-9:
+            raise LayoutError("%s: a VCCF column at x %g um stands outside the top plate" % (drawing.cell, x))
+        drawing.add("Metal5", Box(x - half, low, x + half, top), INNER)
+        if last is None or x - last >= size + geo.TOPVIA_SPACE - 1e-9:
+            via(drawing, "TopVia1", x, tap)
+            last = x
+    for terminal in terminals:
+        via(drawing, "Via4", terminal.x, max(terminal.y, tap))
+
+    # tabs of the top plate over the islands
+    reach = size / 2 + geo.TOPVIA_TOPMETAL
+    tabs = []
+    for x in columns:
+        low_x, high_x = x - max(reach, geo.TOPMETAL_WIDTH / 2), x + max(reach, geo.TOPMETAL_WIDTH / 2)
+        if tabs and low_x - tabs[-1][1] < geo.TOPMETAL_WIDTH - 1e-9:
+            tabs[-1][1] = high_x
+        else:
+            tabs.append([low_x, high_x])
+    bottom = template.MIM_BAND[1] - geo.TOPMETAL_WIDTH
+    for low_x, high_x in tabs:
+        drawing.add("TopMetal1", Box(low_x, bottom, high_x, template.PLATE_TOP))
+    return columns
+
+
+def filter_resistor(drawing, resistor, width):
+    """RFIL in the middle of the slice, its lower head on the bus and its upper head on the VCC rail.
+
+    Returns the x range of the lower head's vias.
+    """
+    w, l = (round(resistor.params[key] * 1e6, 6) for key in ("w", "l"))
+    if int(resistor.params.get("b", 0)):
+        raise LayoutError("%s: %s is bent, and the filter draws a straight resistor" % (drawing.cell, resistor.name))
+    middle = bus_middle()
+    _, head = geo.res_terminal(w, l, "M")
+    x = template.snap(width / 2 - w / 2)
+    y = template.snap(middle - head)
+    if y + geo.res_outline(w, l)[3] > template.HEIGHT + 1e-9:
+        raise LayoutError("%s: %s of %g um reaches past the VCC rail" % (drawing.cell, resistor.name, l))
+    drawing.instances.append(Instance(resistor.name, PCELL[RESISTOR], {"w": "%gu" % w, "l": "%gu" % l, "b": 0}, x, y))
+
+    # upper head onto the rail
+    low, _ = geo.RES_HEAD
+    drawing.add("Metal1", Box(x + geo.RES_EDGE, y + l + low, x + w - geo.RES_EDGE, template.VCC_RAIL[0] + 0.1))
+
+    # lower head down to the bus
+    places = via_row(x + geo.RES_EDGE, x + w - geo.RES_EDGE, geo.PAD_LONG, STITCH_PITCH - geo.PAD_LONG)
+    if not places:
+        raise LayoutError("%s: %s of %g um is too narrow for a via to the bus" % (drawing.cell, resistor.name, w))
+    for name in ("Via1", "Via2", "Via3"):
+        for place in places:
+            via(drawing, name, place, middle)
+    reach = geo.PAD_LONG / 2
+    for layer in ("Metal2", "Metal3"):
+        drawing.add(layer, Box(places[0] - reach, middle - geo.PAD_SHORT / 2, places[-1] + reach,
+                               middle + geo.PAD_SHORT / 2), INNER)
+    return places[0], places[-1]
+
+
+def filter_bus(drawing, low, high):
+    """The VCCF bus on Metal4 and Metal5 between two x, stitched by rows of Via4."""
+    bottom, top = template.FILTER_BUS
+    for layer in template.FILTER_LAYERS:
+        drawing.add(layer, Box(low, bottom, high, top), INNER)
+    size = geo.VIA_SIZE["Via4"]
+    rows = via_row(bottom, top, size, geo.VIA_ARRAY_SPACE, geo.VIA_ENDCAP)
+    for x in via_row(low, high, size, STITCH_PITCH - size, geo.VIA_ENDCAP):
+        for y in rows:
+            via(drawing, "Via4", x, y)
