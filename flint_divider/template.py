@@ -91,13 +91,12 @@ CHANNEL_BELOW = 0.78
 CHANNEL_ABOVE = 1.08
 UPPER_BELOW = 4.5
 
-# supply filter: the MIM of each filtered slice spans its width less MIM_SIDE
-# at each side, from TM1.b (1.64 um) and the 0.06 um that the cmim PCell's
-# TopMetal1 may reach past the MIM over the VEE strap, up to MIM.c (0.6 um)
-# and the 0.6 um space of wide Metal5 under a Metal5 island on VCCF. A
-# TopVia1 on each island joins the top plate, whose TopMetal1 reaches up to
-# PLATE_TOP, TM1.b under the VCC strap. The Metal5 plate on VEE reaches down
-# to PLATE_FOOT, under a row of TopVia1 onto the VEE strap
+# supply filter capacitor: the MIM spans the slice less MIM_SIDE at each
+# side. Its lower edge keeps TM1.b (1.64 um) and the cmim PCell's TopMetal1
+# overhang from the VEE strap. Over its upper edge come MIM.c (0.6 um) and the
+# 0.6 um space of wide Metal5 to the VCCF islands, each with a TopVia1 up to
+# a tab of the top plate that ends TM1.b under the VCC strap. The Metal5
+# plate steps down to PLATE_FOOT in feet with TopVia1 onto the VEE strap
 MIM_BAND = (19.7, 38.7)
 MIM_SIDE = 0.96
 PLATE_OVERHANG = 0.06
