@@ -287,9 +287,8 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
        tab of the top plate that reaches up to y 40.84 um, TM1.b under the
        VCC strap
    * - bottom plate feet
-     - the Metal5 plate reaches down to y 17.06 um in feet of two TopVia1
-       onto the VEE strap, at both ends of the plate and about every 12 um
-       between
+     - the Metal5 plate reaches down to y 17.06 um at both of its ends, each
+       foot with four TopVia1 onto the VEE strap
    * - VCCF bus
      - y 56.17 to 57.37 um, Metal4 and Metal5 stitched by Via4, over the
        VCCF columns and the Metal5 links that rise 0.62 um wide over them
@@ -389,8 +388,9 @@ stands QR and RE in the lowest row and RREF alone in the second, which has
 no npn13G2 and so no guard ring.
 
 The supply filter stands outside the rows. CFIL is the kit's cmim PCell in
-the MIM band, across the slice. Its Metal5 plate, on VEE, reaches down in
-feet to TopVia1 onto the VEE strap. Each VCCF terminal has its Metal4 column
+the MIM band, across the slice. Its Metal5 plate, on VEE, reaches down at
+both ends to TopVia1 onto the VEE strap, so that no track of the channel
+below crosses it away from the edges. Each VCCF terminal has its Metal4 column
 up to the VCCF bus, and a Metal5 link 0.62 um wide rises over that column
 from an island above the band to the bus. A TopVia1 on the island joins a
 TopMetal1 tab of the top plate, and a Via4 joins the link to the column at
@@ -1201,8 +1201,8 @@ fF (QN) in fd_ecl_div2, 21.4 fF in fd_ecl_latch and 12.2 fF in fd_ef_shift,
 against 22.5, 14.6 and 9.3 fF on the same slices drawn without the filter.
 The clock pair of fd_ecl_div2 gains 5 to 7 fF whether it runs in the lowest
 channel or under the plate, so in fd_ecl_chain4 the nets where a divider's
-clock pair meets its driver carry 34.4 fF (x3_qbn), 31.6 fF (x2_bn) and
-30.4 fF (x3_qb), and the check fails on them.
+clock pair meets its driver carry up to 34.4 fF (x3_qbn 34.4 fF, x2_bn
+31.6 fF, x3_qb 29.6 fF), and the check fails on the first two.
 
 Each divider's maximum toggle rate is also searched on its committed
 schematic netlists, into build/char_schematic, and the table gives it as

@@ -5,11 +5,10 @@ from . import Box, Instance, LayoutError, geometry as geo, pad, via
 NETS = {RESISTOR_NAME: (RESISTOR, ["VCC", "VCCF"]), CAPACITOR_NAME: (CAPACITOR, ["VCCF", "VEE"])}
 PCELL = {RESISTOR: "rppd", CAPACITOR: "cmim"}
 INNER = "VCCF"
-# the plate reaches down to the VEE strap in feet of two TopVia1, at both
-# ends and on a pitch between, so that most tracks of the channel below it
-# stay clear of Metal5
-FOOT_VIAS = 2
-FOOT_PITCH = 12.0
+# the plate reaches down to the VEE strap in a foot of four TopVia1 at each
+# end, so that the tracks of the channel below it stay clear of Metal5; the
+# plate itself spreads the current along the slice
+FOOT_VIAS = 4
 # a Metal4 track this near a plate's edge still couples to it about half as
 # much as one under it
 PLATE_FRINGE = 1.0
@@ -87,11 +86,8 @@ def capacitor_plates(drawing, capacitor, width):
     # feet down to the VEE strap
     size = geo.VIA_SIZE["TopVia1"]
     span = FOOT_VIAS * size + (FOOT_VIAS - 1) * geo.TOPVIA_SPACE + 2 * geo.TOPVIA_METAL5
-    count = max(2, int((plate.x2 - plate.x1 - span) / FOOT_PITCH + 1e-9) + 1)
-    step = (plate.x2 - plate.x1 - span) / (count - 1)
     y = template.PLATE_FOOT + geo.TOPVIA_METAL5 + size / 2
-    for index in range(count):
-        x = template.snap(plate.x1 + index * step)
+    for x in (plate.x1, template.snap(plate.x2 - span)):
         drawing.add("Metal5", Box(x, template.PLATE_FOOT, x + span, plate.y1), "VEE")
         for place in via_row(x, x + span, size, geo.TOPVIA_SPACE, geo.TOPVIA_METAL5):
             via(drawing, "TopVia1", place, y)
