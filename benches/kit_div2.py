@@ -12,10 +12,10 @@ from flint_divider import characterise, measure, spice  # noqa: E402
 
 CELL = "sg13g2_dfrbp_1"
 
-# toggle-rate runs, as the characteriser's of fd_ecl_div2
+# toggle-rate runs with the characteriser's edges and settling, from one start state over 16 output cycles
 EDGE = characterise.EDGE
 SETTLE = characterise.SETTLE
-OUTPUT_CYCLES = characterise.OUTPUT_CYCLES["ecl_div2"]
+OUTPUT_CYCLES = 16
 POINTS_PER_PERIOD = 100
 
 # a crossing counts once the signal is this fraction of VDD past VDD/2

@@ -794,8 +794,8 @@ holds that cell as well.
      - ``benches/divider.py``
      - fd_ecl_div2 or fd_ecl_chain4, divide ratio at 1 and 10 GHz, and for
        fd_ecl_div2 the supply ripple
-     - ratio_1g, ratio_10g, ripple_pct, imbalance_pct, ripple_square_pct,
-       imbalance_square_pct
+     - ratio_1g, ratio_10g, swing_10g_pct, ripple_pct, imbalance_pct,
+       ripple_square_pct, imbalance_square_pct
 
 ``signoff/ecl.toml`` adds two rows of the project to the locked ones.
 bias_current_range and latch_swing_range apply the limits of bias_current and
@@ -870,16 +870,57 @@ fd_ecl_latch and fd_ecl_chain4 at ss, 3.465 V and 27 C, run again with ngspice
 at 1 ps and 4 ps. fd_ecl_latch gave 1.56259 V at 1 ps, 1.56256 V at 2 ps and
 1.56232 V at 4 ps, and fd_ecl_chain4 gave 1.58387 V, 1.58386 V and 1.58375 V.
 
+Start states
+------------
+
+A divider near its limit can divide from one start state and not from
+another, and each latch of the loop can power up at 0 or at 1. Every count
+and ripple run of a divider is therefore made from each of four start states,
+which an ``.ic`` line sets. A latch in state 0 has its true output at
+vdd - vbe - 0.125 (half the swing low) and its complement at vdd - vbe, and a
+latch in state 1 the reverse. The states are m0s0, m0s1, m1s0 and m1s1, with
+the master (m) and the slave (s) at 0 or 1. The master's outputs are nets
+inside the cell (v(xdut.mq)). In the extracted fd_ecl_chain4 they carry the
+flat names of the instance (x3_mq), and in its schematic netlist they are
+reached through the instance (x3.mq).
+
+The slave follows the master while the clock is low, and the master follows
+the slave's complement while it is high. The input therefore starts low in
+m0s0 and m1s1 and high in m0s1 and m1s0, and the sine of the ripple run starts
+at its low or high peak, so that no latch starts against its own input. An
+``.ic`` that holds a transparent latch against its input heats one side of it
+in the operating point. A run of fd_ecl_div2 at tt and 1 GHz from m0s1 with
+the input starting low showed its output's offset drifting back over about
+20 ns (the thermal time constant of an npn13G2 is near 5 ns). The second
+divider of fd_ecl_chain4 is clocked by the first one's slave, so its holding
+latch takes the start state and its transparent latch follows its input.
+From m0s0, m0s1, m1s0 and m1s1 its master and slave start at 00, 01, 11 and
+01, and each of its latches starts at 0 in one run and at 1 in another.
+
+A rate counts only when the divider divides by exactly its ratio from every
+start state and each of those runs keeps an output swing of at least half of
+its swing at 1 GHz, at the same corner and on the same netlist, because a
+smaller output cannot clock the next stage. Exactly one half passes. The
+output swing of a run is the smallest peak-to-peak of QB - QBN between two
+adjacent half cycles of its count window, so that a slow drift of the offset
+does not read as lost swing, and the swing at 1 GHz is the largest over the
+four start states. The count rows of the div2 and chain4 benches and the
+maximum toggle rate of the characterisation follow this rule.
+
+The ripple and imbalance figures of the div2 bench and of the
+characterisation are each the largest over the four start states, taken
+figure by figure. itotal_ma is the mean of the four runs.
+
 Divide ratio
 ------------
 
 The input is a square wave with 20 ps edges between the level-B drive levels
-for fd_ecl_div2 and the level-A drive levels for fd_ecl_chain4, and the
-outputs start in state 0. Crossings of the differential input and output are counted
-with 30 mV of hysteresis. The ratio is counted as input crossings per output
-crossing over whole output periods, so that an output whose duty cycle is not
-50 % reads true. It is also taken as the mean output period over the mean
-input period, and the two must agree within 1 %.
+for fd_ecl_div2 and the level-A drive levels for fd_ecl_chain4. Crossings of
+the differential input and output are counted with 30 mV of hysteresis. The
+ratio is counted as input crossings per output crossing over whole output
+periods, so that an output whose duty cycle is not 50 % reads true. It is
+also taken as the mean output period over the mean input period, and the two
+must agree within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -900,9 +941,16 @@ input period, and the two must agree within 1 %.
      - 40 input periods
      - 1 ps
 
-A divider that gives fewer than three output crossings in the window has
-stopped dividing. The bench then prints output_crossings_1g or
-output_crossings_10g and no ratio, so only the count row of that run fails.
+Each run prints the ratio, the period ratio and the output swing of every
+start state (ratio_10g_m0s1, ratio_period_10g_m0s1, swing_10g_m0s1). The 1g
+runs give the reference swing (swing_reference_v). A rate that counts prints
+ratio_1g or ratio_10g with the smallest swing over the start states
+(swing_10g_v) and its share of the reference (swing_10g_pct). A rate that
+does not count prints no ratio, so only its count row fails, and the bench
+names the start states that failed and why on stderr. The runs of a rate stop
+at the first start state that fails. A run whose output gives fewer than
+three crossings in the window prints output_crossings_10g_m0s1 in place of
+its ratio.
 
 Supply ripple
 -------------
@@ -926,6 +974,10 @@ imbalance the same way.
 
 The same run with a square clock of 25 ps edges prints ripple_square_pct and
 imbalance_square_pct, which no row judges.
+
+Both runs are made from each start state, and each prints its own
+ripple_pct_m0s1 and imbalance_pct_m0s1 (ripple_square_pct_m0s1 and
+imbalance_square_pct_m0s1) beside the largest.
 
 The 0.5 ps step was checked on one extracted netlist of fd_ecl_div2 at tt, from
 an early single-row layout of the same topology. ``benches/divider.py
@@ -1044,12 +1096,13 @@ current (Speed study, "Extracted"), so the ripple as a share of the mean
 nearly doubles, passes div2_ripple and misses the 10 % stretch row. The
 worst transient VCE of fd_ecl_latch falls by 20 mV to 1.5763 V.
 
-The 10 GHz counts no longer divide at tt either: the dividers toggle up to
-9.50 GHz (fd_ecl_div2) and 8.75 GHz (fd_ecl_chain4) at tt and 5.75 GHz and
-5.00 GHz at ss. No size of the speed study that keeps the VCE gate and its
-swing at ss divided at 10 GHz at ss on the schematic. vce_div2_cold lies
-below the signed temperature range, where the headroom plan already puts the
-off level-1 pair past 1.6 V (Headroom, section "Below the signed range").
+The 10 GHz counts no longer divide at tt either: from the bench's single
+start state of that run the dividers toggled up to 9.50 GHz (fd_ecl_div2) and
+8.75 GHz (fd_ecl_chain4) at tt and 5.75 GHz and 5.00 GHz at ss. No size of the
+speed study that keeps the VCE gate and its swing at ss divided at 10 GHz at
+ss on the schematic. vce_div2_cold lies below the signed temperature range,
+where the headroom plan already puts the off level-1 pair past 1.6 V
+(Headroom, section "Below the signed range").
 
 In the run of commit ad0dc7d vce_chain4 had no figure at ss, 125 C and
 3.135 V, because its bench's level check found v(q) still moving by 2.3 mV in
@@ -1060,6 +1113,37 @@ eight points: 1.5677 V at worst, and a level error of at most 9.1 mV (ss,
 ``signoff/pending``. Before the speed study the check failed at 125 C and
 3.135 V at both corners, with the data pair's high base 13.1 mV (tt) and
 16.0 mV (ss) above the array's own Q high.
+
+With the start states and the swing rule (section "Start states"),
+``signoff sim signoff/ecl.toml div2`` and ``signoff sim signoff/ecl.toml
+chain4`` on the extracted netlists of the speed study's sizes gave the rows
+below. The 10 GHz rows stop at m0s0, which already fails, and print no ratio,
+so they stay open on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss
+   * - div2_count_1g
+     - 2, smallest swing 99.98 % of the reference
+     - 2, 99.98 %
+   * - div2_count_10g
+     - no ratio, m0s0 divides by 2.75
+     - no ratio, m0s0 gives no output
+   * - div2_ripple
+     - 10.23 % (m0s1), 10.22 % at least
+     - 10.96 % (m0s1), 10.95 % at least
+   * - div2_imbalance
+     - 0.153 % (m1s1), 0.130 % from m0s1
+     - 0.245 % (m1s1), 0.221 % from m0s1
+   * - chain4_count_1g
+     - 4, 99.99 %
+     - 4, 99.94 %
+   * - chain4_count_10g
+     - no ratio, m0s0 divides by 6.2
+     - no ratio, m0s0 gives no output
 
 Characterisation
 ================
@@ -1075,9 +1159,18 @@ a transient short of its stop time or a waveform line that cannot be read
 fails the characterisation, and no table is written. Signoff's rebuilt check
 compares the committed tables and datasheets with the ones that CI has just
 made. ``taskset -c 0,1 make char`` on the four-row layout took 4.1 minutes
-(extraction 8 s, char 229 s, datasheets 8 s), and ``make char`` on eight cores at
-the speed study's sizes took 2.2 minutes (extraction 10 s, char 112 s,
-datasheets 8 s).
+(extraction 8 s, char 229 s, datasheets 8 s), and ``make char`` on eight
+cores at the speed study's sizes took 2.2 minutes (extraction 10 s, char
+112 s, datasheets 8 s).
+
+The start states make every rate that divides cost four runs. To stay within
+the 10 minutes of the characterisation, a run counts 8 output cycles (4 for
+fd_ecl_chain4) in place of 16 (8), the foot of the window counts 8 ns, a rate
+stops at its first start state that fails, and the start state that failed
+last is run first. On the shared eight-core machine ``taskset -c 0,1
+flint-divider char --jobs 2`` then took 426 s (818 s of processor time), and
+``flint-divider char --jobs 3`` took 295 s (857 s). The single-start run
+before them took 594 s of processor time with ``--jobs 3``.
 
 Before any run, ``flint-divider char`` reads the wiring of every signal net of
 every cell that it characterises from build/extracted/CELL.spice. It fails
@@ -1111,25 +1204,32 @@ placement is an extracted toggle rate of at least 85 % of the schematic's
    * - swing, tail current, delay, supply current
      - fd_ecl_latch and fd_ef_shift: six cycles of a 1 GHz clock (data
        changes in each hold phase) or input. fd_ecl_div2 and fd_ecl_chain4:
-       the count run at 1 GHz, the foot of the toggle-rate search. The swing
-       is the settled level of the differential output in the 200 ps before
-       the input crossing that moves it, and the delay is the median from
-       that input crossing to the output crossing. That crossing is the
-       rising clock of fd_ecl_latch, the falling input of a divider and
-       either edge of fd_ef_shift, and a delay within 10 % of the spacing
-       of those edges fails the run, because the edge that moved the output
-       could not be told. The tail current is V(NT) over the extracted tail
+       the count run at 1 GHz from m0s0, the foot of the toggle-rate search.
+       The swing is the settled level of the differential output in the
+       200 ps before the input crossing that moves it, and the delay is the
+       median from that input crossing to the output crossing. That crossing
+       is the rising clock of fd_ecl_latch, the falling input of a divider
+       and either edge of fd_ef_shift, and a delay within 10 % of the
+       spacing of those edges fails the run, because the edge that moved the
+       output could not be told. The tail current is V(NT) over the extracted tail
        emitter resistor at the corner.
    * - maximum toggle rate
-     - bisection from 1 GHz to 33 GHz in 7 steps (0.25 GHz). The input is a
-       square wave with 20 ps edges (a quarter period above 12.5 GHz). A rate
-       divides when the edge count over 16 output cycles after 2 ns (8 for
-       fd_ecl_chain4) gives exactly the ratio and the period agrees within
-       1 %. Both ends of the window are run, and the search fails when the
-       bottom does not divide or the top does. The same search on the
-       schematic netlists gives toggle_schematic_ghz.
+     - the highest rate that counts by the rule of section "Start states",
+       found by bisection from 1 GHz to 33 GHz in 7 steps (0.25 GHz). The
+       input is a square wave with 20 ps edges (a quarter period above
+       12.5 GHz). Each run counts 8 output cycles after 2 ns (4 for
+       fd_ecl_chain4), or 8 ns at 1 GHz, and must give exactly the ratio by
+       edge count with the period within 1 %. A rate stops at its first start
+       state that fails, and the start state that failed last is run first at
+       the next rate. Both ends of the window are run, and the search fails
+       when the bottom does not divide or the top does. toggle_swing_v is the
+       smallest output swing over the start states at the found rate and
+       toggle_swing_pct its share of the swing at 1 GHz. The same search on
+       the schematic netlists gives toggle_schematic_ghz and
+       toggle_schematic_swing_v.
    * - ripple and imbalance
-     - the sine run of the div2 bench (section "Supply ripple").
+     - the sine run of the div2 bench (section "Supply ripple"), the
+       largest over the start states.
    * - VB and reference current
      - the operating point of the bias bench, VB loaded by vb_loads tails.
    * - wiring
@@ -1160,12 +1260,12 @@ second simulation.
      - At the speed study's sizes fd_ecl_latch reads 0.2745 V at tt against
        2 I R = 0.2639 V. Before them it read 0.2796 V against 0.269 V, the
        load current 2 % above the tail current and the followers adding the
-       rest. fd_ecl_div2 reads 0.2515 V at tt and 0.2042 V at ss, below 2 I R
-       (0.2633 V and 0.2478 V), because each latch of the loop is driven by
-       the other's own swing. At ss that is 1.9 % under the band's lower end
-       (0.2082 V): the output reaches the held level and then sags through
-       the hold phase (0.2066 V against 0.2100 V before the speed study). The
-       test holds that case as a listed miss.
+       rest. fd_ecl_div2 reads 0.2513 V at tt and 0.2049 V at ss from m0s0,
+       below 2 I R (0.2633 V and 0.2478 V), because each latch of the loop is
+       driven by the other's own swing. At ss that is 1.6 % under the band's
+       lower end (0.2082 V): the output reaches the held level and then sags
+       through the hold phase (0.2066 V against 0.2100 V before the speed
+       study). The test holds that case as a listed miss.
    * - tail current
      - the same test file (test_tail_current_against_mirror_equation): the
        measured tail current of fd_bias_mirror against VB = VBE(I / Nx) +
@@ -1189,11 +1289,15 @@ second simulation.
      - 12.75 GHz at tt and 8.00 GHz at ss from both, before the speed study.
        At its sizes the schematic divides at 11.75 GHz at tt (12.00 GHz
        gives a ratio of 2.67) and at 7.00 GHz at ss (7.25 GHz gives no
-       output), the rates of the speed study's table.
+       output), the rates of the speed study's table. By the rule of
+       section "Start states" it counts up to 11.25 GHz at tt and 6.50 GHz
+       at ss, because at 11.50 GHz and 6.75 GHz its swing (0.1275 V and
+       0.1071 V) falls under half of that at 1 GHz (0.2694 V and 0.2252 V).
    * - maximum toggle rate
-     - ``flint-divider char fd_ecl_div2 fd_ecl_chain4 --confirm``: runs at the
-       committed rate and one step above it, each with 32 output cycles (16
-       for fd_ecl_chain4) after 4 ns.
+     - ``flint-divider char fd_ecl_div2 fd_ecl_chain4 --confirm``: the rule
+       of section "Start states" at the committed rate and one step above
+       it, each run with 16 output cycles (8 for fd_ecl_chain4) after 4 ns,
+       against its own reference runs at 1 GHz.
      - see the table below.
 
 .. list-table::
@@ -1205,30 +1309,32 @@ second simulation.
      - one step above
    * - fd_ecl_div2
      - tt
-     - 9.50 GHz, ratio 2
-     - 9.75 GHz, ratio 2.48
+     - 9.25 GHz, ratio 2 from every start state, swing 0.1479 V at least,
+       55.7 % of 0.2657 V
+     - 9.50 GHz, m0s0 ratio 2, swing 0.1305 V, 49.1 %
    * - fd_ecl_div2
      - ss
-     - 5.75 GHz, ratio 2
-     - 6.00 GHz, output stopped
+     - 5.50 GHz, ratio 2, 0.1275 V, 56.6 % of 0.2253 V
+     - 5.75 GHz, m0s0 ratio 2, 0.0984 V, 43.7 %
    * - fd_ecl_chain4
      - tt
-     - 8.75 GHz, ratio 4
-     - 9.00 GHz, ratio 5
+     - 8.75 GHz, ratio 4, 0.2378 V, 88.8 % of 0.2677 V
+     - 9.00 GHz, m0s0 ratio 5
    * - fd_ecl_chain4
      - ss
-     - 5.00 GHz, ratio 4
-     - 5.25 GHz, ratio 4
+     - 5.25 GHz, ratio 4, 0.1100 V, 52.9 % of 0.2079 V
+     - 5.50 GHz, m0s0 gives no clean ratio
 
-The table comes from the speed study's sizes (commit ad0dc7d). At ss the
-longer run of fd_ecl_chain4 divides at 5.25 GHz, one step above the
-committed rate, where the search's run of 8 output cycles after 2 ns did not
-give exactly the ratio. The same held on the four-row layout before the speed
-study (6.00 GHz committed, 6.25 GHz dividing in the longer run). The
-committed rate of fd_ecl_chain4 at ss is therefore a lower bound within one
-step. Its output sags in each hold phase of its second divider (0.149 V
-settled swing at ss against 0.204 V for fd_ecl_div2). At 125 C the hold pair,
-driven by the latch's own outputs, keeps only part of that swing.
+The table comes from the committed tables of this layout with the start
+states. Every committed rate counts in the longer runs and no rate one step
+above does. fd_ecl_div2 is held by its swing at both corners, and at the
+step above it still divides by 2 from m0s0. From one start state, before the
+start states and the swing rule, the longer run of fd_ecl_chain4 at ss
+divided at 5.25 GHz, one step above the 5.00 GHz that the search had found
+(commit ad0dc7d). The output of fd_ecl_chain4 sags in each hold phase of its
+second divider (0.168 V settled swing at ss against 0.205 V for
+fd_ecl_div2). At 125 C the hold pair, driven by the latch's own outputs,
+keeps only part of that swing.
 
 Schematic bound
 ---------------
@@ -1309,12 +1415,16 @@ are those of commit 8703686. The speed study's sizes have their own table
      - 510.24
      - 154.56
 
-At the speed study's sizes fd_ecl_div2 reaches 80.9 % of its schematic's
-toggle rate at tt (9.50 of 11.75 GHz) and 82.1 % at ss (5.75 of 7.00 GHz),
-and test_extracted_divider_reaches_the_toggle_goal holds that miss. Before the
-speed study the four-row fd_ecl_div2 reached 84.3 % of its schematic's toggle
-rate at tt and 84.4 % at ss, one search step short of the placement's goal of
-85 % at both corners (11.00 GHz at tt and 7.00 GHz at ss would meet it). The shortfall
+At the speed study's sizes and with the start states (section "Start
+states"), fd_ecl_div2 reaches 82.2 % of its schematic's toggle rate at tt
+(9.25 of 11.25 GHz) and 84.6 % at ss (5.50 of 6.50 GHz), two search steps
+short of the goal at tt and one at ss, and
+test_extracted_divider_reaches_the_toggle_goal holds that miss. From the
+bench's single start state it read 80.9 % (9.50 of 11.75 GHz) and 82.1 %
+(5.75 of 7.00 GHz). Before the speed study the four-row fd_ecl_div2 reached
+84.3 % of its schematic's toggle rate at tt and 84.4 % at ss, one search step
+short of the placement's goal of 85 % at both corners (11.00 GHz at tt and
+7.00 GHz at ss would meet it). The shortfall
 stays on signoff/pending in the reason of div2_count_10g, and
 test_extracted_divider_reaches_the_toggle_goal holds it as a listed miss. Runs
 on copies of an earlier extracted netlist of the four-row layout (before
@@ -1326,4 +1436,5 @@ at tt, 7.00 GHz at ss) divided at both corners with the collector nets
 the level-A nets (Q, QN, MQ, MQN) at 70 %, and did not with the clock or the
 level-B nets at half. A good part of the wiring of these nets lies in the
 devices' own collector and base bars and emitter strips, which an Nx 6
-npn13G2 brings with it. fd_ecl_chain4 reaches 84 % at tt and 89 % at ss.
+npn13G2 brings with it. fd_ecl_chain4 reaches 81.4 % at tt (8.75 of
+10.75 GHz) and 91.3 % at ss (5.25 of 5.75 GHz).

@@ -22,15 +22,21 @@ WINDOW = (measure.RATE_LOW, measure.RATE_HIGH)
 SEARCH_STEPS = measure.RATE_STEPS
 EDGE = 20e-12
 SETTLE = 2e-9
-# output cycles counted at each rate; the array's runs are four times as long per output cycle
-OUTPUT_CYCLES = {"ecl_div2": 16, "ecl_chain4": 8}
+# output cycles counted from each start state at each rate; the array's runs are four times as long per output cycle
+OUTPUT_CYCLES = {"ecl_div2": 8, "ecl_chain4": 4}
+# the count window is cut to this at the foot of the search, whose runs settle at once and would otherwise take a
+# third of the characterisation's run time
+COUNT_LIMIT = 8e-9
 HYSTERESIS = 0.03
 
-COLUMNS = ("corner", "vcc_v", "temp_c", "swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "toggle_schematic_ghz",
-           "itotal_ma", "power_mw", "ripple_pct", "ripple_ua", "imbalance_pct", "vb_v", "level_b_v")
+COLUMNS = ("corner", "vcc_v", "temp_c", "swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "toggle_swing_v",
+           "toggle_swing_pct", "toggle_schematic_ghz", "toggle_schematic_swing_v", "itotal_ma", "power_mw",
+           "ripple_pct", "ripple_ua", "imbalance_pct", "vb_v", "level_b_v")
 FORMATS = {"vcc_v": "%.3f", "temp_c": "%g", "swing_v": "%.4f", "tail_ua": "%.1f", "delay_ps": "%.1f",
-           "toggle_max_ghz": "%.2f", "toggle_schematic_ghz": "%.2f", "itotal_ma": "%.3f", "power_mw": "%.2f",
-           "ripple_pct": "%.2f", "ripple_ua": "%.1f", "imbalance_pct": "%.3f", "vb_v": "%.4f", "level_b_v": "%.4f"}
+           "toggle_max_ghz": "%.2f", "toggle_swing_v": "%.4f", "toggle_swing_pct": "%.1f",
+           "toggle_schematic_ghz": "%.2f", "toggle_schematic_swing_v": "%.4f", "itotal_ma": "%.3f",
+           "power_mw": "%.2f", "ripple_pct": "%.2f", "ripple_ua": "%.1f", "imbalance_pct": "%.3f", "vb_v": "%.4f",
+           "level_b_v": "%.4f"}
 
 
 class CharacteriseError(Exception):
@@ -380,72 +386,131 @@ def count_step(period):
     return min(EDGE / 4, period / 50)
 
 
-def count_run(job, frequency, folder, settle=SETTLE, output_cycles=None):
-    """Divide ratio by edge count at one input rate, with the waveform of the run."""
+def count_run(job, frequency, start, folder, settle=SETTLE, output_cycles=None):
+    """Divide ratio by edge count and output swing at one input rate from one start state.
+
+    Both come from QB - QBN, the output that clocks the next stage.
+    """
     output_cycles = output_cycles or OUTPUT_CYCLES[job.design.kind]
     module = bench("divider")
     divider = module.DIVIDERS[job.cell]
     low, high = levels.DRIVE[divider.level]
     period = 1 / frequency
     edge = min(EDGE, period / 4)
-    stop = settle + RATIOS[job.design.kind] * output_cycles * period
+    stop = settle + min(RATIOS[job.design.kind] * output_cycles * period, COUNT_LIMIT)
     end = stop + 2 * period
-    sources = [module.square("vinp", "inp", frequency, low, high, edge),
-               module.square("vinn", "inn", frequency, low, high, edge, invert=True)]
+    sources = module.square_input(frequency, low, high, edge, start)
     vectors = [("drive", "v(inp) - v(inn)"), ("divided", "v(outp) - v(outn)"), ("output", "v(q) - v(qn)"),
                ("supply", "-i(vcc)")] + [(net, "v(xdut.%s)" % net) for net in TAILS.get(job.design.kind, ())]
-    title = "%s: divide ratio at %.2f GHz" % (job.cell, frequency / 1e9)
-    text = module.deck(job.header, job.netlist, job.cell, divider, title, sources, end, count_step(period), vectors)
+    title = "%s: divide ratio at %.2f GHz from start state %s" % (job.cell, frequency / 1e9, start.label)
+    text = module.deck(job.header, job.netlist, job.cell, divider, start, title, sources, end, count_step(period),
+                       vectors)
     time, waves = run_waveform(text, folder, end, [name for name, _ in vectors])
     inputs = measure.crossings(time, waves["drive"], 0.0, HYSTERESIS)
     outputs = measure.crossings(time, waves["divided"], 0.0, HYSTERESIS)
     ratio, _ = measure.divide_ratio(inputs, outputs, settle, stop)
-    return ratio, time, waves
+    return ratio, measure.output_swing(time, waves["divided"], outputs, settle, stop)
 
 
-def confirm(job, rate, step=None):
-    """A second look at a found toggle rate: longer runs at the rate and one search step above it.
+def count_folder(job, frequency, start, prefix="count"):
+    return job.folder / ("%s_%.2fg_%s" % (prefix, frequency / 1e9, start.label))
 
-    Each run counts twice the output cycles of the search after twice its settling time. Returns the rate
-    and the ratio of each run, with None where the output gives no clean ratio.
+
+class Toggle:
+    """The toggle-rate rule at one corner. A rate counts when the divider divides by its ratio from every start
+    state and its output swing there is at least measure.SWING_SHARE of its swing at the foot of the window, the
+    largest over the start states.
     """
-    step = step or (WINDOW[1] - WINDOW[0]) / 2 ** SEARCH_STEPS
-    results = []
-    for frequency in (rate, rate + step):
-        folder = job.folder / ("confirm_%.2fg" % (frequency / 1e9))
-        try:
-            ratio, _, _ = count_run(job, frequency, folder, 2 * SETTLE, 2 * OUTPUT_CYCLES[job.design.kind])
-        except (measure.NoOutput, measure.RatioMismatch):
-            ratio = None
-        results.append((frequency, ratio))
-    return results
 
+    def __init__(self, job, settle=SETTLE, output_cycles=None, prefix="count"):
+        self.job = job
+        self.settle = settle
+        self.output_cycles = output_cycles
+        self.prefix = prefix
+        self.ratio = RATIOS[job.design.kind]
+        self.runs = {}
+        module = bench("divider")
+        self.labels = module.LABELS
+        # the start state that failed last is tried first, so that a rate that fails mostly costs one run
+        self.order = list(module.STARTS)
+        self.starts = list(module.STARTS)
 
-def count_folder(job, frequency):
-    return job.folder / ("count_%.2fg" % (frequency / 1e9))
+    def run(self, frequency, start):
+        """Ratio and swing of one start state at one rate, or None where the output gives no clean ratio."""
+        key = (frequency, start.label)
+        if key not in self.runs:
+            folder = count_folder(self.job, frequency, start, self.prefix)
+            try:
+                self.runs[key] = count_run(self.job, frequency, start, folder, self.settle, self.output_cycles)
+            except (measure.NoOutput, measure.RatioMismatch):
+                self.runs[key] = None
+        return self.runs[key]
 
+    def reference(self):
+        """The largest swing over the start states at the foot of the window, where each of them must divide."""
+        swings = {}
+        for start in self.starts:
+            result = self.run(WINDOW[0], start)
+            if result is None or result[0] != self.ratio:
+                raise measure.NoDivision("the divider does not divide at %g Hz, the bottom of the window, from start "
+                                         "state %s" % (WINDOW[0], start.label))
+            swings[start.label] = result[1]
+        return measure.worst(swings, self.labels)
 
-def divides(job, frequency):
-    """Whether the divider gives exactly its ratio at one input rate; a failed simulation is no answer."""
-    try:
-        ratio, _, _ = count_run(job, frequency, count_folder(job, frequency))
-    except (measure.NoOutput, measure.RatioMismatch):
-        return False
-    return ratio == RATIOS[job.design.kind]
+    def counts(self, frequency):
+        """Whether a rate counts; the first start state that fails settles it, and a failed simulation is no answer."""
+        reference = self.reference()
+        for start in list(self.order):
+            result = self.run(frequency, start)
+            if result is None or result[0] != self.ratio or not measure.keeps_swing(result[1], reference):
+                self.order.remove(start)
+                self.order.insert(0, start)
+                return False
+        return True
+
+    def swing(self, frequency):
+        """The smallest swing over the start states at a rate; each of them must have been run there."""
+        swings = {label: result[1] for (rate, label), result in self.runs.items() if rate == frequency and result}
+        return measure.worst(swings, self.labels, min)
 
 
 def toggle_rate(job):
-    """Highest input rate in GHz at which the divider gives exactly its ratio, by bisection over WINDOW."""
-    found = measure.search_rate(lambda frequency: divides(job, frequency), WINDOW[0], WINDOW[1], SEARCH_STEPS)
-    return found.divides / 1e9
+    """Highest input rate at which the divider counts by the rule of Toggle, by bisection over WINDOW, with the
+    smallest output swing there in volts and as a share of the reference swing.
+    """
+    toggle = Toggle(job)
+    found = measure.search_rate(toggle.counts, WINDOW[0], WINDOW[1], SEARCH_STEPS)
+    swing = toggle.swing(found.divides)
+    return {"toggle_max_ghz": found.divides / 1e9, "toggle_swing_v": swing,
+            "toggle_swing_pct": swing / toggle.reference() * 100}
+
+
+def confirm(job, rate, step=None):
+    """A second look at a found toggle rate: the rule of Toggle with longer runs, at the rate and one search step
+    above it.
+
+    Each run counts twice the output cycles of the search after twice its settling time. Returns the reference
+    swing and, for each rate, whether it counts and the ratio and swing of every start state run there (None where
+    the output gives no clean ratio).
+    """
+    step = step or (WINDOW[1] - WINDOW[0]) / 2 ** SEARCH_STEPS
+    toggle = Toggle(job, 2 * SETTLE, 2 * OUTPUT_CYCLES[job.design.kind], "confirm")
+    results = []
+    for frequency in (rate, rate + step):
+        verdict = toggle.counts(frequency)
+        runs = [(label, toggle.runs[(frequency, label)]) for label in toggle.labels
+                if (frequency, label) in toggle.runs]
+        results.append((frequency, verdict, runs))
+    return toggle.reference(), results
 
 
 def divider_run(job):
-    figures = {"toggle_max_ghz": toggle_rate(job)}
+    figures = toggle_rate(job)
 
-    # swing, delay and currents from the run at the foot of the window, where every edge settles
+    # swing, delay and currents from the first start state's run at the foot of the window, where every edge settles
     names = ["drive", "divided", "output", "supply"] + list(TAILS.get(job.design.kind, ()))
-    time, columns = measure.read_waveform(count_folder(job, WINDOW[0]) / "wave.txt", names)
+    folder = count_folder(job, WINDOW[0], bench("divider").STARTS[0])
+    time, columns = measure.read_waveform(folder / "wave.txt", names)
     waves = dict(zip(names, columns))
     tails = [(net, resistor_ohms(job.netlist, net, job.corner)) for net in TAILS.get(job.design.kind, ())]
     figures.update(static_figures(job, time, waves, tails))
@@ -453,20 +518,21 @@ def divider_run(job):
 
 
 def schematic_toggle_run(job):
-    return {"toggle_schematic_ghz": toggle_rate(job)}
+    figures = toggle_rate(job)
+    return {"toggle_schematic_ghz": figures["toggle_max_ghz"], "toggle_schematic_swing_v": figures["toggle_swing_v"]}
 
 
 def ripple_run(job):
+    """Ripple and imbalance of the sine run, each the largest over the start states."""
     module = bench("divider")
-    result = module.ripple(job.header, job.netlist, job.cell, module.DIVIDERS[job.cell], job.folder, "ripple_sine",
-                           "sine", module.RIPPLE_STEP)
-    return {"ripple_pct": result.ripple_pct, "ripple_ua": result.peak_to_peak * 1e6,
-            "imbalance_pct": result.imbalance_pct}
+    worst = module.ripples(job.header, job.netlist, job.cell, module.DIVIDERS[job.cell], job.folder, "sine",
+                           module.RIPPLE_STEP)
+    return {name: worst[name] for name in ("ripple_pct", "ripple_ua", "imbalance_pct")}
 
 
 # relative run time, for the order in which the runs start
-COST = {("ecl_chain4", "divider_run"): 5, ("ecl_chain4", "schematic_toggle_run"): 4, ("ecl_div2", "divider_run"): 3,
-        ("ecl_div2", "schematic_toggle_run"): 2, ("ecl_div2", "ripple_run"): 1}
+COST = {("ecl_chain4", "divider_run"): 6, ("ecl_chain4", "schematic_toggle_run"): 5, ("ecl_div2", "ripple_run"): 4,
+        ("ecl_div2", "divider_run"): 4, ("ecl_div2", "schematic_toggle_run"): 3}
 
 RUNS = {"ecl_latch": (latch_run,), "ef_shift": (shift_run,), "bias_mirror": (bias_run,),
         "ecl_div2": (divider_run, ripple_run), "ecl_chain4": (divider_run,)}
@@ -477,9 +543,11 @@ FIGURES = {
     "ecl_latch": ("swing_v", "tail_ua", "delay_ps", "itotal_ma", "power_mw"),
     "ef_shift": ("swing_v", "delay_ps", "itotal_ma", "power_mw", "level_b_v"),
     "bias_mirror": ("tail_ua", "vb_v", "itotal_ma", "power_mw"),
-    "ecl_div2": ("swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "toggle_schematic_ghz", "itotal_ma", "power_mw",
-                 "ripple_pct", "ripple_ua", "imbalance_pct"),
-    "ecl_chain4": ("swing_v", "delay_ps", "toggle_max_ghz", "toggle_schematic_ghz", "itotal_ma", "power_mw"),
+    "ecl_div2": ("swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "toggle_swing_v", "toggle_swing_pct",
+                 "toggle_schematic_ghz", "toggle_schematic_swing_v", "itotal_ma", "power_mw", "ripple_pct",
+                 "ripple_ua", "imbalance_pct"),
+    "ecl_chain4": ("swing_v", "delay_ps", "toggle_max_ghz", "toggle_swing_v", "toggle_swing_pct",
+                   "toggle_schematic_ghz", "toggle_schematic_swing_v", "itotal_ma", "power_mw"),
 }
 
 
@@ -616,7 +684,8 @@ def characterise(cells, build_root="build", workers=None, kit=None, schematic=Fa
     for cell in cells:
         rows = []
         for job in (job for job in jobs if job.cell == cell):
-            expected = [name for name in FIGURES[job.design.kind] if not schematic or name != "toggle_schematic_ghz"]
+            expected = [name for name in FIGURES[job.design.kind]
+                        if not schematic or name not in ("toggle_schematic_ghz", "toggle_schematic_swing_v")]
             missing = [name for name in expected if name not in job.figures]
             if missing:
                 raise CharacteriseError("%s at %s: no %s" % (cell, job.corner.name, ", ".join(missing)))

@@ -99,7 +99,8 @@ def command_char(arguments):
 
 
 def command_confirm(characterise, cells, arguments):
-    """Longer count runs at each divider's committed toggle rate and one step above, at every corner.
+    """Longer count runs from every start state at each divider's committed toggle rate and one step above, at every
+    corner.
 
     With --schematic, the committed schematic netlists at the committed schematic toggle rate.
     """
@@ -112,12 +113,14 @@ def command_confirm(characterise, cells, arguments):
                 continue
             job = characterise.prepare(cell, corner, arguments.build, characterise.kit_root(),
                                        schematic=arguments.schematic)
-            for frequency, ratio in characterise.confirm(job, row[column] * 1e9):
-                expected = characterise.RATIOS[job.design.kind]
-                verdict = "divides" if ratio == expected else "does not divide"
-                failed += (frequency == row[column] * 1e9) != (ratio == expected)
-                print("%s %s %.2f GHz: ratio %s, %s" % (cell, corner.name, frequency / 1e9,
-                                                       "none" if ratio is None else "%g" % ratio, verdict))
+            reference, results = characterise.confirm(job, row[column] * 1e9)
+            for frequency, counts, runs in results:
+                failed += (frequency == row[column] * 1e9) != counts
+                shown = ["%s %s" % (label, "no ratio" if result is None else "ratio %g, swing %.4f V" % result)
+                         for label, result in runs]
+                print("%s %s %.2f GHz: %s; %s against %.4f V at %g GHz"
+                      % (cell, corner.name, frequency / 1e9, "; ".join(shown),
+                         "counts" if counts else "does not count", reference, characterise.WINDOW[0] / 1e9))
     return 1 if failed else 0
 
 

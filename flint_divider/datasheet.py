@@ -2,7 +2,7 @@ from pathlib import Path
 
 import yaml
 
-from . import characterise, headroom, template, topology
+from . import characterise, headroom, measure, template, topology
 from .headroom import table
 from . import params as parameter_sets
 from .layout import array as array_layout
@@ -48,17 +48,20 @@ REASONS = {
 # why the master of fd_ecl_div2 has no level-B stage
 MASTER_LEVEL_B = ("The master has no level-B stage. Its QB and QBN would drive no port, and the stage would draw "
                   "0.3 mA of DC current through two followers and their sinks. The imbalance row does not need it: "
-                  "signoff sim of the div2 bench on the extracted layout gave 0.132 % at tt and 0.217 % at ss "
-                  "without the stage, and 0.244 % and 0.243 % on a copy of the tree with the stage drawn back in, "
-                  "against the 0.5 % limit. The ripple is 151.8 and 139.1 uA peak to peak at tt and ss without the "
-                  "stage and 151.3 and 135.4 uA with it. As a share of the mean it is 10.23 % and 10.96 % without "
-                  "and 8.40 % and 8.82 % with, because the stage adds only DC current to the mean.")
+                  "signoff sim of the div2 bench on the extracted layout, from one start state, gave 0.132 % at tt "
+                  "and 0.217 % at ss without the stage, and 0.244 % and 0.243 % on a copy of the tree with the stage "
+                  "drawn back in, against the 0.5 % limit. The ripple in the same runs was 151.8 and 139.1 uA peak "
+                  "to peak at tt and ss without the stage and 151.3 and 135.4 uA with it. As a share of the mean it "
+                  "was 10.23 % and 10.96 % without and 8.40 % and 8.82 % with, because the stage adds only DC "
+                  "current to the mean.")
 
 FIGURES = {
     "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
     "tail_ua": ("tail current (uA)", "mean V(NT) over the extracted tail emitter resistor at the corner"),
     "delay_ps": ("delay (ps)", "median time from the input crossing to the next output crossing (50 % points)"),
     "toggle_max_ghz": ("maximum toggle rate (GHz)", None),
+    "toggle_swing_v": ("output swing at the toggle rate (V)", None),
+    "toggle_swing_pct": ("output swing at the toggle rate (% of 1 GHz)", None),
     "itotal_ma": ("supply current (mA)", "mean I(VCC) over whole output cycles"),
     "power_mw": ("power (mW)", "supply current times VCC"),
     "ripple_pct": ("ripple (% of mean)", None),
@@ -121,18 +124,24 @@ def headroom_rows(report):
 
 def method(name, kind):
     if name == "toggle_max_ghz":
-        return "highest input rate with the exact divide ratio (section Toggle rate)"
+        return "highest input rate that divides from every start state and keeps the swing (section Toggle rate)"
+    if name == "toggle_swing_v":
+        return "smallest peak-to-peak of QB - QBN over the start states at that rate (section Toggle rate)"
+    if name == "toggle_swing_pct":
+        return "the same over the largest of the start states at %g GHz" % (characterise.WINDOW[0] / 1e9)
     if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
         bench = characterise.bench("divider")
-        return ("the div2 bench's sine run: %g GHz, %g mV each side at level B, %d cycles after %g ns, %g ps step"
-                % (bench.RIPPLE_CLOCK / 1e9, bench.RIPPLE_AMPLITUDE * 1e3, bench.RIPPLE_CYCLES,
+        return ("the largest over the %d start states of the div2 bench's sine run: %g GHz, %g mV each side at "
+                "level B, %d cycles after %g ns, %g ps step"
+                % (len(bench.STARTS), bench.RIPPLE_CLOCK / 1e9, bench.RIPPLE_AMPLITUDE * 1e3, bench.RIPPLE_CYCLES,
                    bench.RIPPLE_SETTLE * 1e9, bench.RIPPLE_STEP * 1e12))
     if name == "itotal_ma" and kind == "bias_mirror":
         return "I(VCC) of the reference branch at the operating point"
     if name == "tail_ua" and kind == "bias_mirror":
         return "collector current of one of the vb_loads tails at the operating point"
     if name in ("swing_v", "delay_ps", "itotal_ma", "tail_ua") and kind in ("ecl_div2", "ecl_chain4"):
-        return FIGURES[name][1] + ", in the count run at %g GHz" % (characterise.WINDOW[0] / 1e9)
+        return FIGURES[name][1] + ", in the count run at %g GHz from start state %s" % (
+            characterise.WINDOW[0] / 1e9, characterise.bench("divider").STARTS[0].label)
     if name in ("swing_v", "delay_ps", "itotal_ma", "tail_ua", "level_b_v"):
         return FIGURES[name][1] + ", %d cycles at %g GHz" % (characterise.CYCLES, characterise.CLOCK / 1e9)
     return FIGURES[name][1]
@@ -142,7 +151,7 @@ def measured_rows(kind, rows):
     by_corner = {row["corner"]: row for row in rows}
     lines = []
     for name in characterise.FIGURES[kind]:
-        if name == "toggle_schematic_ghz":
+        if name in ("toggle_schematic_ghz", "toggle_schematic_swing_v"):
             continue
         label = FIGURES[name][0]
         values = []
@@ -159,26 +168,42 @@ def toggle_lines(cell, design, rows):
     """The search of the toggle rate and its result on the schematic and extracted netlists, side by side."""
     low, high = characterise.WINDOW
     steps = characterise.SEARCH_STEPS
+    module = characterise.bench("divider")
+    labels = [start.label for start in module.STARTS]
     sources = characterise.netlist_sources(cell, design, "build", schematic=True)
     names = [str(path.relative_to(parameter_sets.PROJECT)) for path in sources]
     listed = " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+    arrays = (" The second divider, clocked by the first one's slave, starts with its holding latch in the start "
+              "state and its transparent latch following its input." if len(module.DIVIDERS[cell].latches) > 1 else "")
     lines = heading("Toggle rate", "=")
-    lines += ["The maximum toggle rate is the highest input rate at which the output divides by exactly %d. It is "
+    lines += ["The maximum toggle rate is the highest input rate at which the output divides by exactly %d from each "
+              "of %d start states and keeps a swing of at least %g %% of its swing at %g GHz, so that it can clock "
+              "the next stage. The start states %s set the master (m) and the slave (s) to 0 or 1, and the input "
+              "starts low where the two are equal and high where they differ, so that no latch starts against its "
+              "own input.%s The swing of a run is the smallest peak-to-peak of QB - QBN between two adjacent half "
+              "cycles that it counts, and the swing at %g GHz is the largest over the start states. The rate is "
               "found by bisection from %g to %g GHz in %d steps, to %.2f GHz. The input is a square wave with %g ps "
-              "edges (a quarter period above %g GHz), and a rate divides when the edge count over %d output cycles "
-              "after %g ns gives exactly the ratio. The same search is run on build/extracted/%s.spice and on the "
-              "committed schematic netlists, which carry no wiring: %s. The placement's goal is an extracted rate "
-              "of at least %d %% of the schematic's."
-              % (characterise.RATIOS[design.kind], low / 1e9, high / 1e9, steps, (high - low) / 2 ** steps / 1e9,
-                 characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9, characterise.OUTPUT_CYCLES[design.kind],
-                 characterise.SETTLE * 1e9, cell, listed, round(characterise.TOGGLE_GOAL * 100)), ""]
+              "edges (a quarter period above %g GHz), and each run counts %d output cycles, or %g ns at the foot of "
+              "the window, after %g ns. The same search is run on build/extracted/%s.spice and on the committed "
+              "schematic netlists, which carry no wiring: %s. The placement's goal is an extracted rate of at least "
+              "%d %% of the schematic's."
+              % (characterise.RATIOS[design.kind], len(labels), measure.SWING_SHARE * 100, low / 1e9,
+                 ", ".join(labels[:-1]) + " and " + labels[-1], arrays, low / 1e9, low / 1e9, high / 1e9, steps,
+                 (high - low) / 2 ** steps / 1e9, characterise.EDGE * 1e12, 1 / (4 * characterise.EDGE) / 1e9,
+                 characterise.OUTPUT_CYCLES[design.kind], characterise.COUNT_LIMIT * 1e9, characterise.SETTLE * 1e9,
+                 cell, listed, round(characterise.TOGGLE_GOAL * 100)), ""]
     table_rows = []
+    columns = ("toggle_schematic_ghz", "toggle_max_ghz", "toggle_schematic_swing_v", "toggle_swing_v",
+               "toggle_swing_pct")
     for row in rows:
+        if any(row.get(name) is None for name in columns):
+            raise characterise.CharacteriseError("the table has no toggle rates and swings at %s" % row["corner"])
         schematic, extracted = row["toggle_schematic_ghz"], row["toggle_max_ghz"]
-        if schematic is None or extracted is None:
-            raise characterise.CharacteriseError("the table has no toggle rates at %s" % row["corner"])
-        table_rows.append([row["corner"], "%.2f" % schematic, "%.2f" % extracted, "%.2f" % (extracted / schematic)])
-    lines += table(["corner", "schematic (GHz)", "extracted (GHz)", "extracted / schematic"], table_rows)
+        table_rows.append([row["corner"], "%.2f" % schematic, "%.2f" % extracted, "%.2f" % (extracted / schematic),
+                           "%.4f" % row["toggle_schematic_swing_v"], "%.4f" % row["toggle_swing_v"],
+                           "%.1f" % row["toggle_swing_pct"]])
+    lines += table(["corner", "schematic (GHz)", "extracted (GHz)", "extracted / schematic", "schematic swing (V)",
+                    "extracted swing (V)", "extracted swing (%% of %g GHz)" % (low / 1e9)], table_rows)
     return lines + [""]
 
 

@@ -11,6 +11,9 @@ RATE_LOW = 1e9
 RATE_HIGH = 33e9
 RATE_STEPS = 7
 
+# a divider's output clocks the next stage only while it keeps this share of its swing at the foot of the window
+SWING_SHARE = 0.5
+
 
 class NoOutput(Exception):
     """The output crossed too seldom to give a ratio: the divider does not divide at this rate."""
@@ -174,6 +177,68 @@ def divide_ratio(inputs, outputs, start, stop, tolerance=0.01):
         raise RatioMismatch("the edge count gives %.4f and the period %.4f, more than %g %% apart"
                            % (count, period, tolerance * 100))
     return count, period
+
+
+def output_swing(time, values, edges, start, stop):
+    """Smallest peak-to-peak of two adjacent half cycles between the output crossings in the window.
+
+    edges are the crossings of values; the half cycle after a rising crossing peaks high, after a falling one low.
+    Only adjacent half cycles are compared, so that a slow drift of the output's offset, such as the heating that
+    an unbalanced start leaves in the devices for some nanoseconds, does not read as lost swing.
+    """
+    inside = between(edges, start, stop)
+    if len(inside) < 3:
+        raise NoOutput(len(inside), "%d output crossings from %g to %g s, at least 3 are needed for a swing"
+                       % (len(inside), start, stop))
+    peaks = []
+    for earlier, later in zip(inside, inside[1:]):
+        if earlier.rising == later.rising:
+            raise MeasureError("two %s output crossings in a row at %g and %g s"
+                               % ("rising" if earlier.rising else "falling", earlier.time, later.time))
+        _, segment = window(time, values, earlier.time, later.time)
+        peaks.append(max(segment) if earlier.rising else min(segment))
+    return min(abs(first - second) for first, second in zip(peaks, peaks[1:]))
+
+
+def keeps_swing(swing, reference, share=SWING_SHARE):
+    """Whether an output swing is at least share of the reference swing; exactly that share passes."""
+    for name, value in (("swing", swing), ("reference swing", reference)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError("the %s is %r, not a number" % (name, value))
+    if reference <= 0:
+        raise MeasureError("the reference swing is %g V" % reference)
+    return swing >= share * reference
+
+
+def worst(values, expected, pick=max):
+    """The largest of one figure over the runs of every expected start state, or with pick=min the smallest.
+
+    A start state without a run, or whose run gave no finite number, fails: it is never read as a pass or a zero.
+    """
+    missing = [label for label in expected if label not in values]
+    if missing:
+        raise MeasureError("no run from start state %s" % ", ".join(missing))
+    for label in expected:
+        value = values[label]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError("the run from start state %s gave %r, not a number" % (label, value))
+    return pick(values[label] for label in expected)
+
+
+def worst_supply(results, expected):
+    """Ripple and imbalance, each the largest over the runs of every expected start state, and their mean current."""
+    missing = [label for label in expected if not isinstance(results.get(label), Supply)]
+    if missing:
+        raise MeasureError("no supply figures from start state %s" % ", ".join(missing))
+    runs = {label: results[label] for label in expected}
+    figures = {
+        "ripple_pct": worst({label: run.ripple_pct for label, run in runs.items()}, expected),
+        "ripple_ua": worst({label: run.peak_to_peak * 1e6 for label, run in runs.items()}, expected),
+        "imbalance_pct": worst({label: run.imbalance_pct for label, run in runs.items()}, expected),
+        "imbalance_aligned_pct": worst({label: run.aligned / run.mean * 100 for label, run in runs.items()}, expected),
+        "imbalance_shifted_pct": worst({label: run.shifted / run.mean * 100 for label, run in runs.items()}, expected)}
+    figures["itotal_ma"] = sum(run.mean for run in runs.values()) / len(runs) * 1e3
+    return figures
 
 
 def window(time, values, start, stop):

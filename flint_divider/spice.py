@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -29,6 +30,43 @@ def transient_to_file(step, stop, vectors, name="wave.txt"):
 
 class SimulationError(Exception):
     pass
+
+
+@dataclass
+class Subcircuit:
+    ports: list
+    nets: set = field(default_factory=set)
+    instances: dict = field(default_factory=dict)
+
+
+def subcircuits(text):
+    """Ports, nets and instances of every .subckt of a netlist, by subcircuit name, all in lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = Subcircuit([word.lower() for word in words[2:] if "=" not in word])
+            found[words[1].lower()] = current
+        elif head == ".ends":
+            current = None
+        elif current is None:
+            continue
+        elif head[0] == "x":
+            positional = [word.lower() for word in words if "=" not in word]
+            current.nets.update(positional[1:-1])
+            current.instances[head] = positional[-1]
+        elif head[0] in "rcl" and len(words) > 2:
+            current.nets.update(word.lower() for word in words[1:3])
+    return found
 
 
 def environment():

@@ -23,7 +23,7 @@ def test_table_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("garbled_value", "0.25S2"), ("short_row", "14 fields"), ("no_generator", "generator"),
+    ("garbled_value", "0.25S2"), ("short_row", "17 fields"), ("no_generator", "generator"),
     ("wrong_columns", "columns"), ("no_ss", "tt and ss"), ("empty", "generator"), ("missing", "cannot read")])
 def test_garbled_table_fails(case, words):
     with pytest.raises(characterise.CharacteriseError, match=words):
@@ -113,36 +113,203 @@ def test_resistor_is_read_from_the_netlist(tmp_path):
         characterise.resistor_ohms(netlist, "nt", TT)
 
 
-# the divide check under the search
+# the toggle-rate rule
 
 @pytest.fixture
-def divider_job():
+def divider_job(tmp_path):
     design = topology.build(params.load(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.yaml"))
-    return characterise.Job("fd_ecl_div2", TT, Path("h"), Path("n"), Path("f"), design=design)
+    return characterise.Job("fd_ecl_div2", TT, Path("h"), Path("n"), tmp_path, design=design)
 
 
-@pytest.mark.parametrize("outcome, expected", [
-    (2.0, True), (3.0, False), (measure.NoOutput(2, "two crossings"), False),
-    (measure.RatioMismatch("the edge count gives 2.0 and the period 2.3, more than 1 % apart"), False)])
-def test_divides(divider_job, monkeypatch, outcome, expected):
-    def fake(job, frequency, folder):
-        if isinstance(outcome, Exception):
-            raise outcome
-        return outcome, [], {}
+def fake_runs(monkeypatch, outcome):
+    """count_run replaced by outcome(frequency in GHz, start label), which returns (ratio, swing) or raises."""
+    made = []
+
+    def fake(job, frequency, start, folder, settle=None, output_cycles=None):
+        made.append((frequency / 1e9, start.label))
+        return outcome(frequency / 1e9, start.label)
 
     monkeypatch.setattr(characterise, "count_run", fake)
-    assert characterise.divides(divider_job, 5e9) is expected
+    return made
+
+
+def divides_up_to(limits, swing=0.25):
+    def outcome(ghz, label):
+        if ghz > limits.get(label, 12.0):
+            raise measure.NoOutput(2, "two crossings")
+        return 2.0, swing
+    return outcome
+
+
+@pytest.mark.parametrize("ratio, expected", [(2.0, True), (3.0, False), (measure.NoOutput(2, "two crossings"), False),
+                                             (measure.RatioMismatch("the edge count gives 2.0 and the period 2.3, "
+                                                                    "more than 1 % apart"), False)])
+def test_a_rate_counts_only_with_the_exact_ratio(divider_job, monkeypatch, ratio, expected):
+    def outcome(ghz, label):
+        if ghz == 5.0 and label == "m1s0":
+            if isinstance(ratio, Exception):
+                raise ratio
+            return ratio, 0.25
+        return 2.0, 0.25
+
+    fake_runs(monkeypatch, outcome)
+    assert characterise.Toggle(divider_job).counts(5e9) is expected
+
+
+@pytest.mark.parametrize("swing, expected", [(0.1249, False), (0.125, True), (0.1251, True)])
+def test_a_rate_counts_only_with_half_the_swing_of_1_ghz(divider_job, monkeypatch, swing, expected):
+    # the reference is the largest swing at 1 GHz, here that of m0s1
+    def outcome(ghz, label):
+        if ghz == 1.0:
+            return 2.0, 0.25 if label == "m0s1" else 0.24
+        return 2.0, swing if label == "m1s1" else 0.2
+
+    fake_runs(monkeypatch, outcome)
+    assert characterise.Toggle(divider_job).counts(9e9) is expected
+
+
+@pytest.mark.parametrize("first, second", [(8.0, 6.0), (6.0, 8.0)])
+def test_start_states_that_disagree_give_the_lower_rate(divider_job, monkeypatch, first, second):
+    fake_runs(monkeypatch, divides_up_to({"m0s1": first, "m1s0": second}))
+    figures = characterise.toggle_rate(divider_job)
+    assert figures["toggle_max_ghz"] == 6.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swing_at_the_toggle_rate_is_the_smallest_over_the_start_states(divider_job, monkeypatch, order):
+    swings = dict(zip(["m0s0", "m0s1", "m1s0", "m1s1"][::order], [0.20, 0.16, 0.18, 0.19]))
+
+    def outcome(ghz, label):
+        if ghz > 6.0:
+            raise measure.NoOutput(1, "one crossing")
+        return 2.0, 0.25 if ghz == 1.0 else swings[label]
+
+    fake_runs(monkeypatch, outcome)
+    figures = characterise.toggle_rate(divider_job)
+    assert figures["toggle_max_ghz"] == 6.0
+    assert figures["toggle_swing_v"] == pytest.approx(0.16)
+    assert figures["toggle_swing_pct"] == pytest.approx(64.0)
+
+
+def test_a_failing_rate_stops_at_the_first_failing_start_state(divider_job, monkeypatch):
+    made = fake_runs(monkeypatch, divides_up_to({"m1s0": 6.0}))
+    toggle = characterise.Toggle(divider_job)
+    assert toggle.counts(1e9)
+    assert not toggle.counts(7e9)
+
+    # the start state that failed is tried first at the next rate
+    assert not toggle.counts(8e9)
+    assert made[4:] == [(7.0, "m0s0"), (7.0, "m0s1"), (7.0, "m1s0"), (8.0, "m1s0")]
+
+
+def test_a_start_state_that_fails_at_1_ghz_is_no_division(divider_job, monkeypatch):
+    fake_runs(monkeypatch, divides_up_to({"m1s1": 0.5}))
+    with pytest.raises(measure.NoDivision, match="from start state m1s1"):
+        characterise.toggle_rate(divider_job)
 
 
 @pytest.mark.parametrize("error", [spice.SimulationError("ngspice exited with 1"),
                                    measure.MeasureError("wave.txt line 9: cannot read 1.0e-9 nan")])
-def test_divide_check_that_cannot_run_fails(divider_job, monkeypatch, error):
-    def fake(job, frequency, folder):
-        raise error
+def test_a_start_state_run_that_cannot_be_made_fails(divider_job, monkeypatch, error):
+    def outcome(ghz, label):
+        if ghz == 9.0 and label == "m0s1":
+            raise error
+        return divides_up_to({})(ghz, label)
+
+    fake_runs(monkeypatch, outcome)
+    with pytest.raises(type(error)):
+        characterise.toggle_rate(divider_job)
+
+
+def test_a_garbled_swing_fails(divider_job, monkeypatch):
+    def outcome(ghz, label):
+        ratio, swing = divides_up_to({})(ghz, label)
+        return ratio, float("nan") if ghz == 9.0 and label == "m1s0" else swing
+
+    fake_runs(monkeypatch, outcome)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        characterise.toggle_rate(divider_job)
+
+
+def test_swing_at_a_rate_missing_a_start_state_fails(divider_job, monkeypatch):
+    fake_runs(monkeypatch, divides_up_to({"m0s1": 6.0}))
+    toggle = characterise.Toggle(divider_job)
+    assert not toggle.counts(7e9)
+    with pytest.raises(measure.MeasureError, match="no run from start state"):
+        toggle.swing(7e9)
+
+
+@pytest.mark.parametrize("frequency, end", [(1e9, 12e-9), (5e9, 5.6e-9)])
+def test_count_window_is_cut_at_the_foot_of_the_search(divider_job, monkeypatch, frequency, end):
+    seen = []
+
+    def stop(text, folder, stop, names):
+        seen.append((stop, text))
+        raise spice.SimulationError("stopped before ngspice")
+
+    monkeypatch.setattr(characterise, "run_waveform", stop)
+    divider_job.netlist = ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice"
+    start = characterise.bench("divider").Start(1, 0)
+    with pytest.raises(spice.SimulationError):
+        characterise.count_run(divider_job, frequency, start, divider_job.folder / "run")
+    assert seen[0][0] == pytest.approx(end)
+    assert "v(xdut.mqn)={vdd - vbe - 0.125}" in seen[0][1] and "vinp inp 0 pulse({vdd - 2 * vbe + 0.065}" in seen[0][1]
+
+
+def test_confirm_applies_the_rule_with_longer_runs(divider_job, monkeypatch):
+    made = []
+
+    def fake(job, frequency, start, folder, settle=None, output_cycles=None):
+        made.append((settle, output_cycles, folder.name))
+        return divides_up_to({"m1s1": 6.0})(frequency / 1e9, start.label)
 
     monkeypatch.setattr(characterise, "count_run", fake)
-    with pytest.raises(type(error)):
-        characterise.divides(divider_job, 5e9)
+    reference, results = characterise.confirm(divider_job, 6e9)
+    assert reference == 0.25
+    assert [(frequency, counts, [label for label, _ in runs]) for frequency, counts, runs in results] == \
+        [(6e9, True, ["m0s0", "m0s1", "m1s0", "m1s1"]), (6.25e9, False, ["m0s0", "m0s1", "m1s0", "m1s1"])]
+    assert results[1][2][3] == ("m1s1", None)
+    assert {(settle, cycles) for settle, cycles, _ in made} == {(4e-9, 16)}
+    assert made[4][2] == "confirm_6.00g_m0s0"
+
+
+# ripple and imbalance over the start states
+
+def supply_of(imbalance, ripple):
+    return measure.Supply(ripple * 1e-5, 1e-3, imbalance * 1e-5, imbalance * 0.5e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_run_takes_the_worst_start_state_in_either_order(divider_job, monkeypatch, order):
+    module = characterise.bench("divider")
+    figures = dict(zip(module.LABELS[::order], [(0.132, 10.23), (0.166, 10.20), (0.150, 10.26), (0.140, 10.21)]))
+    folders = []
+
+    def fake(header, netlist, cell, divider, start, folder, name, shape, step):
+        folders.append(name)
+        return supply_of(*figures[start.label])
+
+    monkeypatch.setattr(module, "ripple", fake)
+    result = characterise.ripple_run(divider_job)
+    assert result["imbalance_pct"] == pytest.approx(0.166)
+    assert result["ripple_pct"] == pytest.approx(10.26)
+    assert result["ripple_ua"] == pytest.approx(102.6)
+    assert folders == ["ripple_sine_m0s0", "ripple_sine_m0s1", "ripple_sine_m1s0", "ripple_sine_m1s1"]
+
+
+@pytest.mark.parametrize("error", [spice.SimulationError("ngspice exited with 1"),
+                                   measure.MeasureError("wave.txt line 9: cannot read 1.0e-9 nan")])
+def test_ripple_run_with_a_failed_start_state_fails(divider_job, monkeypatch, error):
+    module = characterise.bench("divider")
+
+    def fake(header, netlist, cell, divider, start, folder, name, shape, step):
+        if start.label == "m1s1":
+            raise error
+        return supply_of(0.1, 10.0)
+
+    monkeypatch.setattr(module, "ripple", fake)
+    with pytest.raises(measure.MeasureError, match="start state m1s1"):
+        characterise.ripple_run(divider_job)
 
 
 # the whole run
@@ -182,8 +349,9 @@ def test_missing_netlist_fails(tmp_path):
         characterise.characterise(["fd_ecl_latch"], tmp_path, 1)
 
 
-DIVIDER_FIGURES = {"swing_v": 0.25, "tail_ua": 260.0, "delay_ps": 120.0, "toggle_max_ghz": 5.0, "itotal_ma": 2.6,
-                   "power_mw": 8.6, "ripple_pct": 5.0, "ripple_ua": 150.0, "imbalance_pct": 0.4}
+DIVIDER_FIGURES = {"swing_v": 0.25, "tail_ua": 260.0, "delay_ps": 120.0, "toggle_max_ghz": 5.0, "toggle_swing_v": 0.14,
+                   "toggle_swing_pct": 56.0, "itotal_ma": 2.6, "power_mw": 8.6, "ripple_pct": 5.0, "ripple_ua": 150.0,
+                   "imbalance_pct": 0.4}
 
 
 def test_schematic_toggle_rate_lies_beside_the_extracted_one(extracted, monkeypatch):
@@ -191,13 +359,14 @@ def test_schematic_toggle_rate_lies_beside_the_extracted_one(extracted, monkeypa
 
     def search(job):
         searched.append(job)
-        return 12.75 if job.corner.name == "tt" else 8.0
+        return {"toggle_max_ghz": 12.75 if job.corner.name == "tt" else 8.0, "toggle_swing_v": 0.13,
+                "toggle_swing_pct": 52.0}
 
     monkeypatch.setitem(characterise.RUNS, "ecl_div2", (lambda job: dict(DIVIDER_FIGURES),))
     monkeypatch.setattr(characterise, "toggle_rate", search)
     tables = characterise.characterise(["fd_ecl_div2"], extracted, 1)
-    assert [(row["toggle_max_ghz"], row["toggle_schematic_ghz"]) for row in tables["fd_ecl_div2"]] == \
-        [(5.0, 12.75), (5.0, 8.0)]
+    assert [(row["toggle_max_ghz"], row["toggle_schematic_ghz"], row["toggle_schematic_swing_v"])
+            for row in tables["fd_ecl_div2"]] == [(5.0, 12.75, 0.13), (5.0, 8.0, 0.13)]
 
     # the search runs on the committed schematic netlists, in a folder of its own
     committed = (ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice").read_text()
@@ -220,7 +389,7 @@ def test_schematic_run_needs_no_extraction(tmp_path, monkeypatch):
     tables = characterise.characterise(["fd_ecl_div2"], tmp_path, 1, schematic=True)
     assert all("toggle_schematic_ghz" not in row for row in tables["fd_ecl_div2"])
     text = characterise.table_text("fd_ecl_div2", tables["fd_ecl_div2"], "cells/fd_ecl_div2/fd_ecl_div2.spice")
-    assert text.splitlines()[2].startswith("tt,3.300,27,0.2500,260.0,120.0,5.00,,2.600")
+    assert text.splitlines()[2].startswith("tt,3.300,27,0.2500,260.0,120.0,5.00,0.1400,56.0,,,2.600")
 
 
 # the datasheet
@@ -251,18 +420,27 @@ def test_every_committed_device_has_a_reason():
 
 def test_toggle_rates_side_by_side(monkeypatch):
     design = topology.build(params.load(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.yaml"))
-    rows = [{"corner": "tt", "toggle_max_ghz": 5.0, "toggle_schematic_ghz": 12.75},
-            {"corner": "ss", "toggle_max_ghz": 3.5, "toggle_schematic_ghz": 8.0}]
+    rows = [{"corner": "tt", "toggle_max_ghz": 5.0, "toggle_schematic_ghz": 12.75, "toggle_swing_v": 0.1343,
+             "toggle_swing_pct": 50.6, "toggle_schematic_swing_v": 0.1421},
+            {"corner": "ss", "toggle_max_ghz": 3.5, "toggle_schematic_ghz": 8.0, "toggle_swing_v": 0.1195,
+             "toggle_swing_pct": 53.1, "toggle_schematic_swing_v": 0.1229}]
     monkeypatch.setattr(characterise, "EDGE", 15e-12)
     monkeypatch.setattr(characterise, "SEARCH_STEPS", 6)
     lines = datasheet.toggle_lines("fd_ecl_div2", design, rows)
+    assert "from each of 4 start states and keeps a swing of at least 50 % of its swing at 1 GHz" in lines[3]
+    assert "m0s0, m0s1, m1s0 and m1s1" in lines[3] and "second divider" not in lines[3]
     assert "from 1 to 33 GHz in 6 steps, to 0.50 GHz" in lines[3] and "15 ps edges" in lines[3]
     assert "cells/fd_ecl_div2/fd_ecl_div2.spice and cells/fd_bias_mirror/fd_bias_mirror.spice." in lines[3]
     assert lines[3].endswith("at least 85 % of the schematic's.")
-    assert [line.split() for line in lines[8:10]] == [["tt", "12.75", "5.00", "0.39"], ["ss", "8.00", "3.50", "0.44"]]
+    assert [line.split() for line in lines[8:10]] == [["tt", "12.75", "5.00", "0.39", "0.1421", "0.1343", "50.6"],
+                                                      ["ss", "8.00", "3.50", "0.44", "0.1229", "0.1195", "53.1"]]
 
-    rows[1]["toggle_schematic_ghz"] = None
-    with pytest.raises(characterise.CharacteriseError, match="no toggle rates at ss"):
+    chain = topology.build(params.load(ROOT / "cells/fd_ecl_chain4/fd_ecl_chain4.yaml"))
+    assert "The second divider, clocked by the first one's slave," in datasheet.toggle_lines("fd_ecl_chain4", chain,
+                                                                                              rows)[3]
+
+    rows[1]["toggle_swing_pct"] = None
+    with pytest.raises(characterise.CharacteriseError, match="no toggle rates and swings at ss"):
         datasheet.toggle_lines("fd_ecl_div2", design, rows)
 
 
@@ -290,9 +468,9 @@ def held_level(full, temp):
 
 
 # a listed miss: the output of fd_ecl_div2 at ss sags in the hold phase to
-# 0.2042 V, under the band's lower end
+# 0.2049 V, under the band's lower end
 @pytest.mark.parametrize("cell", ["fd_ecl_latch", pytest.param("fd_ecl_div2", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: fd_ecl_div2 settles at 0.2042 V at ss, under 0.9 times the held level"))])
+    strict=True, reason="listed miss: fd_ecl_div2 settles at 0.2049 V at ss, under 0.9 times the held level"))])
 def test_swing_against_tail_current_times_load(cell):
     """The settled swing lies between the hold loop's own level and the full 2 I R, each within 10 %."""
     design = topology.build(params.load(ROOT / "cells" / cell / (cell + ".yaml")))
@@ -472,10 +650,10 @@ def test_output_too_late_for_its_input_edge_fails():
         characterise.static_figures(job, time, waves)
 
 
-# a listed miss: the four-row placement brings the extracted divider to 84 % of
-# its schematic's toggle rate at both corners, one search step short of the goal
-@pytest.mark.xfail(strict=True, reason="listed miss: fd_ecl_div2 reaches 9.50 of 11.75 GHz at tt and 5.75 of "
-                                       "7.00 GHz at ss (Specification, section Schematic bound)")
+# a listed miss: the four-row placement brings the extracted divider to 82.2 % of
+# its schematic's toggle rate at tt and 84.6 % at ss, two and one search steps short of the goal
+@pytest.mark.xfail(strict=True, reason="listed miss: fd_ecl_div2 reaches 9.25 of 11.25 GHz at tt and 5.50 of "
+                                       "6.50 GHz at ss (Specification, section Schematic bound)")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_divider_reaches_the_toggle_goal(corner):
     rows = {row["corner"]: row for row in characterise.read_table(ROOT / "cells" / "fd_ecl_div2" / "fd_ecl_div2.csv")}

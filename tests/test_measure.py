@@ -352,3 +352,116 @@ def test_output_with_one_rising_crossing_has_no_ratio():
     outputs = [measure.Crossing(2e-9, False), measure.Crossing(4e-9, True), measure.Crossing(6e-9, False)]
     with pytest.raises(measure.NoOutput, match="1 rising"):
         measure.divide_ratio(inputs, outputs, 0, 1e-8)
+
+
+# output swing
+
+def test_output_swing_takes_the_weakest_half_cycles():
+    # a 1 GHz output whose high peaks alternate 0.12 and 0.11 V and whose low peaks alternate -0.12 and -0.10 V
+    time = grid(12e-9, 1e-12)
+    values = []
+    for at in time:
+        cycle = int(at / 1e-9)
+        high = 0.12 if cycle % 2 == 0 else 0.11
+        low = -0.12 if cycle % 2 == 0 else -0.10
+        phase = math.sin(2 * math.pi * 1e9 * at)
+        values.append(high * phase if phase > 0 else -low * phase)
+    outputs = measure.crossings(time, values, 0.0, 0.03)
+    assert measure.output_swing(time, values, outputs, 1.9e-9, 10.1e-9) == pytest.approx(0.11 + 0.10, abs=1e-6)
+
+
+def test_output_swing_ignores_a_slow_drift_of_the_offset():
+    # a square of 1 V peak whose offset falls by 0.3 V over the window, 0.05 V over each half cycle
+    time = grid(8e-9, 1e-12)
+    values = [level - 0.05 * at / 1e-9 for at, level in zip(time, divided(time, 1e9, 2, 0.3e-9))]
+    outputs = measure.crossings(time, values, 0.0, 0.05)
+    assert measure.output_swing(time, values, outputs, 1e-9, 7e-9) == pytest.approx(2.0, abs=0.051)
+
+
+def test_output_swing_of_a_square_by_hand():
+    time = grid(8e-9, 1e-12)
+    values = divided(time, 1e9, 2, 0.3e-9)
+    outputs = measure.crossings(time, values, 0.0, 0.05)
+    assert measure.output_swing(time, values, outputs, 1e-9, 7e-9) == pytest.approx(2.0)
+
+
+def test_output_swing_needs_three_crossings():
+    time = grid(4e-9, 1e-12)
+    values = divided(time, 1e9, 2, 0.3e-9)
+    outputs = measure.crossings(time, values, 0.0, 0.05)
+    with pytest.raises(measure.NoOutput, match="for a swing"):
+        measure.output_swing(time, values, outputs, 1e-9, 2.5e-9)
+
+
+def test_output_swing_refuses_crossings_that_do_not_alternate():
+    time = grid(4e-9, 1e-12)
+    values = divided(time, 1e9, 2, 0.3e-9)
+    with pytest.raises(measure.MeasureError, match="in a row"):
+        measure.output_swing(time, values, edges([1.0e-9, 2.0e-9, 3.0e-9], rising=True), 0, 4e-9)
+
+
+@pytest.mark.parametrize("swing, keeps", [(0.1249999, False), (0.125, True), (0.1250001, True)])
+def test_swing_of_one_half_is_kept_and_just_under_is_not(swing, keeps):
+    assert measure.keeps_swing(swing, 0.25) is keeps
+
+
+@pytest.mark.parametrize("swing, reference", [(float("nan"), 0.25), (0.1, None), (0.1, 0.0), ("0.1", 0.25)])
+def test_swing_that_cannot_be_judged_fails(swing, reference):
+    with pytest.raises(measure.MeasureError):
+        measure.keeps_swing(swing, reference)
+
+
+# worst over the start states
+
+LABELS = ["m0s0", "m0s1", "m1s0", "m1s1"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_larger_or_the_smaller_in_either_order(order):
+    values = dict(zip(LABELS[::order], [0.132, 0.166, 0.140, 0.151]))
+    assert measure.worst(values, LABELS) == pytest.approx(0.166)
+    assert measure.worst(values, LABELS, min) == pytest.approx(0.132)
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"m0s0": 0.1, "m0s1": 0.1, "m1s0": 0.1}, "no run from start state m1s1"),
+    ({"m0s0": 0.1, "m0s1": None, "m1s0": 0.1, "m1s1": 0.1}, "m0s1 gave None"),
+    ({"m0s0": 0.1, "m0s1": 0.1, "m1s0": float("nan"), "m1s1": 0.1}, "m1s0 gave nan"),
+    ({"m0s0": 0.1, "m0s1": 0.1, "m1s0": 0.1, "m1s1": "0.2"}, "m1s1 gave '0.2'"),
+])
+def test_worst_with_a_missing_or_garbled_start_state_fails(values, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.worst(values, LABELS)
+
+
+def supply_of(imbalance, ripple):
+    # a mean of 1 mA, so that microamperes read as thousandths of a percent
+    return measure.Supply(ripple * 1e-5, 1e-3, imbalance * 1e-5, imbalance * 0.5e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_supply_takes_each_figure_on_its_own_in_either_order(order):
+    supplies = [supply_of(0.132, 10.2), supply_of(0.166, 10.1), supply_of(0.150, 10.3), supply_of(0.140, 10.0)]
+    worst = measure.worst_supply(dict(zip(LABELS[::order], supplies)), LABELS)
+    assert worst["imbalance_pct"] == pytest.approx(0.166)
+    assert worst["ripple_pct"] == pytest.approx(10.3)
+    assert worst["ripple_ua"] == pytest.approx(103)
+    assert worst["itotal_ma"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("broken", [None, "absent", "run failed"])
+def test_worst_supply_with_a_missing_start_state_fails(broken):
+    supplies = {label: supply_of(0.1, 10) for label in LABELS}
+    if broken == "absent":
+        del supplies["m1s0"]
+    else:
+        supplies["m1s0"] = broken
+    with pytest.raises(measure.MeasureError, match="start state m1s0"):
+        measure.worst_supply(supplies, LABELS)
+
+
+def test_worst_supply_with_a_garbled_figure_fails():
+    supplies = {label: supply_of(0.1, 10) for label in LABELS}
+    supplies["m0s1"] = measure.Supply(float("nan"), 1e-3, 1e-6, 1e-6)
+    with pytest.raises(measure.MeasureError, match="m0s1 gave nan"):
+        measure.worst_supply(supplies, LABELS)
