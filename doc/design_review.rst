@@ -414,3 +414,96 @@ and 19 of round 2 are taken up here.
      - minor
      - Made again with ``make char`` in this change.
      - The rebuilt check.
+
+Repairs after the third review
+==============================
+
+Each repair below was found on the landed tree at b02d7d9 by trying it as a
+new user would, or with decks of its own, and each fix came with the test or
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 27 33
+
+   * - repair
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - On a clean clone with an empty HOME, ``make`` and then ``make test``
+       ended in SIGNOFF FAIL, because only ``make char`` wrote the measured
+       tables that the rebuilt check compares, and the README's commands
+       never called it.
+     - ``make`` installs, builds and measures every cell, and ``make test``
+       runs pytest, the abutment DRC and signoff. .ci/run runs exactly these
+       two commands after installing make and git.
+     - .ci/run on a clean clone, whose log prints the stages ``make`` and
+       ``make-test``.
+   * - R2
+     - With Debian's python3 (PEP 668), ``make install`` stopped at pip with
+       "externally-managed-environment".
+     - ``make install`` makes the virtual environment .venv in the project
+       folder from ``$(PYTHON)``, and every target puts .venv/bin first on
+       PATH.
+     - The .ci/run stage ``install-debian-python``, which runs
+       ``make install PYTHON=/usr/bin/python3`` in a clone of its own and
+       imports the project from that environment.
+   * - R3
+     - The extracted fd_ecl_div2 at ss and 5.75 GHz gave 93 mV of output
+       swing and counted as dividing on the crossing hysteresis alone, and
+       the schematic at tt and 11.75 GHz divided only from the bench's own
+       start state.
+     - A rate counts only where the divider divides from each of four start
+       states and keeps at least half its own 1 GHz swing at the same
+       corner. The div2 and chain4 count benches apply the same rule. The
+       table gives the swing at the toggle rate.
+     - test_swing_of_one_half_is_kept_and_just_under_is_not,
+       test_start_states_that_disagree_give_the_lower_rate,
+       test_a_start_state_run_that_cannot_be_made_fails,
+       test_a_rate_prints_its_ratio_only_with_half_the_swing,
+       test_start_states_that_disagree_print_no_ratio and the
+       toggle_swing_v column of the measured tables.
+   * - R4
+     - The imbalance read 0.132 % from the bench's start state and up to
+       0.166 % from the other three (extracted fd_ecl_div2 at tt).
+     - The ripple and imbalance figures of the div2 bench and of the
+       characteriser are the worst over the four start states.
+     - test_ripple_run_takes_the_worst_start_state_in_either_order,
+       test_worst_supply_takes_each_figure_on_its_own_in_either_order,
+       test_worst_supply_with_a_missing_start_state_fails and the div2
+       ripple and imbalance rows.
+   * - R5
+     - A resistor drawn 0.49 um wide was clamped by the kit's rppd PCell,
+       which printed "Width < 0.5", and the build went on. Only DRC caught
+       it.
+     - The layout script captures what each PCell prints and stops before
+       the GDS is written, naming the cell and the device.
+     - test_narrow_resistor_stops_the_build and
+       test_every_device_below_its_pcell_minimum_is_named.
+   * - R6
+     - The random fault draw of seed 61220 left one survivor: RG1_3 of
+       fd_ef_shift drawn 2.09 % short, one of three series segments, which
+       LVS merges and compares within 1 % as a whole (0.70 %).
+     - Every resistor too long for its row is one rppd PCell bent into three
+       legs, so LVS compares its whole length. The row
+       survivor:series_segments was listed and then removed.
+     - signoff's lvs check, and LVS runs of copies with RG1 drawn 2.17 % and
+       1.55 % short and RF1 2.1 % short, which failed, with
+       test_long_resistor_is_drawn_as_one_bent_device_that_keeps_its_ends.
+       RF1 drawn 1.05 % short still passed, because LVS counts each bend as
+       a fixed length, so one leg fails only past 1.21 % (RF) or 1.49 % (RG)
+       short.
+   * - R7
+     - The Specification said that an Nx outside 1 to 10 is refused, while
+       the code takes up to 20 where the value splits into equal devices in
+       parallel.
+     - The Specification states the range once, in section "Parameter
+       sets".
+     - The nx cases of tests/test_params.py (10, 11, 12, 13, 20 and 21).
+   * - R8
+     - operating.py imported the topology package, whose bias mirror
+       imported operating.
+     - tail_spread takes the tail device from its caller, so operating
+       imports no topology module.
+     - test_operating_does_not_import_the_topology_package.
