@@ -84,6 +84,13 @@ class Stimulus:
     data: tuple = ()
     outputs: tuple = ()
     levels_from: float = 0.0
+    # for an array: level windows in both phases of the output latch, and its
+    # clock pair, which is negative while that latch is transparent
+    windows: tuple = ()
+    holding: tuple = ()
+
+    def level_windows(self):
+        return self.windows or ((self.levels_from, self.stop),)
 
 
 # stepped clock and data
@@ -243,11 +250,22 @@ def chain4_stimulus(rate=ARRAY_RATE, count=ARRAY_CYCLES, slow=ARRAY_SLOW):
     # the array's Q comes out of its last divider, so the replica copies that slice
     chain = own_set("fd_ecl_chain4")
     last = own_set(chain.slices[-1])
-    cycles, hold, stop = stepped([(rate, count), (SLOWEST, slow)])
-    wave = square_points(cycles, hold)
+    cycles, hold, first_stop = stepped([(rate, count), (SLOWEST, slow)])
+
+    # the burst leaves the last divider in either clock phase, and its slave's Q high is 6 to 7 mV lower
+    # while it holds, because Q then feeds the hold pair's base current; one more input cycle flips the
+    # phase, and the level is judged where the slave is transparent, as the replica's output and the
+    # latch bench's Q carry no hold pair
+    extra = first_stop
+    half = 0.5 / SLOWEST
+    wave = square_points(cycles, hold) + [(extra, 1), (extra + EDGE, 0), (extra + half, 0), (extra + half + EDGE, 1)]
+    stop = extra + half + HOLD
     lines = SUPPLY + driven(last, last, "input_", wave, ("sp", "sn"), "A") + passing(("cp", "cn", "mp", "mn"))
+    first_divider = "x%d_" % (len(chain.slices) - 1)
     return Stimulus("sp sn cp cn mp mn q qn qb qbn vb vcc 0", stop, STEP, lines, ("sp", "sn"), ("q", "qn"),
-                    stop - LEVEL_WINDOW)
+                    stop - LEVEL_WINDOW,
+                    windows=((first_stop - LEVEL_WINDOW, first_stop), (stop - LEVEL_WINDOW, stop)),
+                    holding=("xdut." + first_divider + "qb", "xdut." + first_divider + "qbn"))
 
 
 def bias_stimulus():
@@ -386,21 +404,47 @@ def deck(header, netlist, cell, stimulus, devices):
                   "let vce%d_start = vce%d[0]" % (index, index),
                   "echo \"vce%d_max_v = $&vce%d_max\"" % (index, index),
                   "echo \"vce%d_start_v = $&vce%d_start\"" % (index, index)]
-    for index, net in enumerate(stimulus.data + stimulus.outputs):
-        window = "from=%g to=%g" % (stimulus.levels_from, stimulus.stop)
-        lines += ["meas tran level%d avg %s %s" % (index, voltage(net), window),
-                  "meas tran level%d_pp pp %s %s" % (index, voltage(net), window),
-                  "echo \"level%d_v = $&level%d\"" % (index, index),
-                  "echo \"level%d_pp_v = $&level%d_pp\"" % (index, index)]
+    for number, (start, stop) in enumerate(stimulus.level_windows()):
+        window = "from=%g to=%g" % (start, stop)
+        prefix = window_prefix(number)
+        for index, net in enumerate(stimulus.data + stimulus.outputs):
+            name = "%slevel%d" % (prefix, index)
+            lines += ["meas tran %s avg %s %s" % (name, voltage(net), window),
+                      "meas tran %s_pp pp %s %s" % (name, voltage(net), window),
+                      "echo \"%s_v = $&%s\"" % (name, name),
+                      "echo \"%s_pp_v = $&%s_pp\"" % (name, name)]
+        if stimulus.holding:
+            name = "%sholding" % prefix
+            lines += ["let %s = %s - %s" % (name, voltage(stimulus.holding[0]), voltage(stimulus.holding[1])),
+                      "meas tran %s_avg avg %s %s" % (name, name, window),
+                      "echo \"%s_v = $&%s_avg\"" % (name, name)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def high_level(figures, first, nets, path):
+def window_prefix(number):
+    return "w%d_" % number if number else ""
+
+
+def transparent_window(figures, count, path):
+    """The one level window in which the output latch is transparent, by the sign of its clock pair."""
+    found = []
+    for number in range(count):
+        (value,) = spice.require(figures, ["%sholding_v" % window_prefix(number)], path)
+        if value < 0:
+            found.append(number)
+    if len(found) != 1:
+        raise spice.SimulationError("%s: the output latch is transparent in %d of %d level windows, expected "
+                                    "exactly one" % (path, len(found), count))
+    return found[0]
+
+
+def high_level(figures, first, nets, path, prefix=""):
     """The level of the higher net of a pair, which must have settled in the window."""
     found = []
     for index, net in enumerate(nets, first):
-        level, spread = spice.require(figures, ["level%d_v" % index, "level%d_pp_v" % index], path)
+        level, spread = spice.require(figures, ["%slevel%d_v" % (prefix, index), "%slevel%d_pp_v" % (prefix, index)],
+                                      path)
         if spread > SETTLED:
             raise spice.SimulationError("%s: v(%s) moves by %.1f mV in the level window" % (path, net, spread * 1e3))
         found.append(level)
@@ -420,8 +464,15 @@ def measure(header, netlist, cell, folder, stimulus=None):
         results.append((device, largest, start))
     pair_levels = None
     if stimulus.data:
-        pair_levels = (high_level(figures, 0, stimulus.data, path),
-                       high_level(figures, len(stimulus.data), stimulus.outputs, path))
+        prefix = ""
+        if stimulus.holding:
+            count = len(stimulus.level_windows())
+            chosen = transparent_window(figures, count, path)
+            prefix = window_prefix(chosen)
+            held = window_prefix((chosen + 1) % count)
+            print("q_high_holding_v = %.4f" % high_level(figures, len(stimulus.data), stimulus.outputs, path, held))
+        pair_levels = (high_level(figures, 0, stimulus.data, path, prefix),
+                       high_level(figures, len(stimulus.data), stimulus.outputs, path, prefix))
     return results, pair_levels
 
 

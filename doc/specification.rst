@@ -844,7 +844,8 @@ device and are held at a fixed level.
    * - fd_ef_shift
      - input stepped as the clock of fd_ecl_latch
    * - fd_ecl_chain4
-     - 20 input cycles at 10 GHz, then four at 2 GHz
+     - 20 input cycles at 10 GHz, then four at 2 GHz, a 2 ns hold, one more
+       input cycle at 2 GHz and a second 2 ns hold
    * - fd_bias_mirror
      - supply ramp from 0 to VCC in 0.1 ns, VB loaded by vb_loads tails
 
@@ -864,7 +865,15 @@ overshoot, and a level that moves by more than 2 mV there fails the bench. The
 bench prints the data pair's high level as data_high_v, the output pair's as
 q_high_v and their difference as level_error_v, and it fails when the
 difference exceeds 10 mV. The data pair is D and DN in fd_ecl_latch and SP and
-SN in fd_ecl_chain4. In fd_ecl_div2 the master's data pair is fed from Q and
+SN in fd_ecl_chain4. The burst leaves the last divider of fd_ecl_chain4 in
+either phase of its clock, and its slave's Q high is 6 to 7 mV lower while it
+holds, because Q then carries the base current of the conducting hold device.
+The extra input cycle flips that phase, the levels are read at the end of
+both holds, and the window in which the last slave is transparent (X3_QB under
+X3_QBN) is judged, because neither the replica's output nor the Q of
+fd_ecl_latch at the end of its run carries a hold pair. The bench prints the
+Q high of the other window as q_high_holding_v. A run in which the slave is
+transparent in both windows or in neither fails. In fd_ecl_div2 the master's data pair is fed from Q and
 QN, so the slave's data pair, fed from the master's outputs MQ and MQN, is
 compared with Q. ``signoff sim signoff/ecl.toml vce_div2 -j 6`` gave a level
 error of at most 4.6 mV (ss, 125 C, 3.135 V) over the eight signed points,
@@ -1119,6 +1128,15 @@ eight points: 1.5677 V at worst, and a level error of at most 9.1 mV (ss,
 ``signoff/pending``. Before the speed study the check failed at 125 C and
 3.135 V at both corners, with the data pair's high base 13.1 mV (tt) and
 16.0 mV (ss) above the array's own Q high.
+
+With the bent resistors the burst ended the last divider in its other phase,
+and the level check failed again at 125 C and 3.135 V (14.0 mV at tt), because
+it compared the replica with the holding slave's Q. With the level read in
+both phases, ``signoff sim signoff/ecl.toml vce_chain4`` at commit e9ca253
+plus this change passes at all eight points: 1.5702 V at worst, and a level
+error of at most 9.1 mV (ss, 125 C, 3.135 V) against the transparent slave's
+Q. Against the holding slave's Q (q_high_holding_v) the same points read 14.0
+mV (tt) and 16.5 mV (ss).
 
 With the start states and the swing rule (section "Start states"),
 ``signoff sim signoff/ecl.toml div2`` and ``signoff sim signoff/ecl.toml

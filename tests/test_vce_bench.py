@@ -231,3 +231,32 @@ def test_mislevelled_data_fails(kit, tmp_path, capsys):
         vce.report(kit, latch_netlist(tmp_path), "fd_ecl_latch", tmp_path, stimulus)
     printed = figures(capsys.readouterr().out)
     assert printed["level_error_v"] == pytest.approx(0.02, abs=0.005)
+
+
+# the array's level windows, one in each phase of its last divider
+
+@pytest.mark.parametrize("first, second, chosen", [(-0.2, 0.2, 0), (0.2, -0.2, 1)])
+def test_the_level_is_read_where_the_output_latch_is_transparent(first, second, chosen):
+    assert vce.transparent_window({"holding_v": first, "w1_holding_v": second}, 2, "deck") == chosen
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.2), (-0.2, -0.2)])
+def test_a_phase_that_does_not_flip_fails(first, second):
+    with pytest.raises(spice.SimulationError, match="transparent in"):
+        vce.transparent_window({"holding_v": first, "w1_holding_v": second}, 2, "deck")
+
+
+def test_a_missing_phase_figure_fails():
+    with pytest.raises(spice.SimulationError, match="w1_holding_v"):
+        vce.transparent_window({"holding_v": -0.2}, 2, "deck")
+
+
+def test_the_array_gets_one_more_input_cycle_between_its_level_windows():
+    stimulus = vce.chain4_stimulus()
+    (first_start, first_stop), (second_start, second_stop) = stimulus.level_windows()
+    assert second_stop == stimulus.stop
+    assert first_stop - first_start == pytest.approx(vce.LEVEL_WINDOW)
+    assert second_stop - second_start == pytest.approx(vce.LEVEL_WINDOW)
+    assert stimulus.holding == ("xdut.x3_qb", "xdut.x3_qbn")
+    between = [time for time, _ in edges(waveform(stimulus.sources, "vinput_p")) if first_stop < time < second_start]
+    assert len(between) == 2
