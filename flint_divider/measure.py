@@ -340,3 +340,20 @@ def search_rate(divides, low=RATE_LOW, high=RATE_HIGH, steps=RATE_STEPS):
         else:
             bad = middle
     return RateSearch(good, bad, tried)
+
+
+def line_amplitude(time, values, frequency, start, periods):
+    """Peak amplitude of the Fourier line at frequency, over whole periods of it from start."""
+    if frequency <= 0 or not isinstance(periods, int) or periods < 1:
+        raise MeasureError("a line needs a positive frequency and at least one whole period, not %g Hz over %r"
+                           % (frequency, periods))
+    stop = start + periods / frequency
+    times, inside = window(time, values, start, stop)
+    omega = 2 * math.pi * frequency
+    cosine = sine = 0.0
+    for index in range(1, len(times)):
+        width = times[index] - times[index - 1]
+        for at, value in ((times[index - 1], inside[index - 1]), (times[index], inside[index])):
+            cosine += width / 2 * value * math.cos(omega * at)
+            sine += width / 2 * value * math.sin(omega * at)
+    return 2 / (stop - start) * math.hypot(cosine, sine)
