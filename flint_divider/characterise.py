@@ -7,7 +7,7 @@ import os
 import shutil
 import statistics
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import levels, measure, resistors, spice, topology, xschem
@@ -31,11 +31,11 @@ HYSTERESIS = 0.03
 
 COLUMNS = ("corner", "vcc_v", "temp_c", "swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "toggle_swing_v",
            "toggle_swing_pct", "toggle_schematic_ghz", "toggle_schematic_swing_v", "itotal_ma", "power_mw",
-           "ripple_pct", "ripple_ua", "imbalance_pct", "vb_v", "level_b_v")
+           "ripple_pct", "ripple_ua", "imbalance_pct", "ripple_mim_low_pct", "vb_v", "level_b_v")
 FORMATS = {"vcc_v": "%.3f", "temp_c": "%g", "swing_v": "%.4f", "tail_ua": "%.1f", "delay_ps": "%.1f",
            "toggle_max_ghz": "%.2f", "toggle_swing_v": "%.4f", "toggle_swing_pct": "%.1f",
            "toggle_schematic_ghz": "%.2f", "toggle_schematic_swing_v": "%.4f", "itotal_ma": "%.3f",
-           "power_mw": "%.2f", "ripple_pct": "%.2f", "ripple_ua": "%.1f", "imbalance_pct": "%.3f", "vb_v": "%.4f",
+           "power_mw": "%.2f", "ripple_pct": "%.2f", "ripple_ua": "%.1f", "imbalance_pct": "%.3f", "ripple_mim_low_pct": "%.2f", "vb_v": "%.4f",
            "level_b_v": "%.4f"}
 
 
@@ -532,12 +532,28 @@ def ripple_run(job):
     return {name: worst[name] for name in ("ripple_pct", "ripple_ua", "imbalance_pct")}
 
 
+# the MIM at its lowest capacitance, 0.9 of target (the kit's cap_bcs), where the filter is weakest
+MIM_LOW = "bcs"
+
+
+def ripple_mim_low_run(job):
+    """The ripple of the sine run with the corner's models but the MIM at its lowest capacitance."""
+    module = bench("divider")
+    folder = job.folder / "mim_low"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(replace(job.corner, cap=MIM_LOW), kit_root()))
+    worst = module.ripples(header.resolve(), job.netlist, job.cell, module.DIVIDERS[job.cell], folder, "sine",
+                           module.RIPPLE_STEP)
+    return {"ripple_mim_low_pct": worst["ripple_pct"]}
+
+
 # relative run time, for the order in which the runs start
 COST = {("ecl_chain4", "divider_run"): 6, ("ecl_chain4", "schematic_toggle_run"): 5, ("ecl_div2", "ripple_run"): 4,
-        ("ecl_div2", "divider_run"): 4, ("ecl_div2", "schematic_toggle_run"): 3}
+        ("ecl_div2", "divider_run"): 4, ("ecl_div2", "ripple_mim_low_run"): 4, ("ecl_div2", "schematic_toggle_run"): 3}
 
 RUNS = {"ecl_latch": (latch_run,), "ef_shift": (shift_run,), "bias_mirror": (bias_run,),
-        "ecl_div2": (divider_run, ripple_run), "ecl_chain4": (divider_run,)}
+        "ecl_div2": (divider_run, ripple_run, ripple_mim_low_run), "ecl_chain4": (divider_run,)}
 # cells whose VB comes from fd_bias_mirror beside them in the testbench
 FED = ("ecl_latch", "ef_shift", "ecl_div2")
 
@@ -547,7 +563,7 @@ FIGURES = {
     "bias_mirror": ("tail_ua", "vb_v", "itotal_ma", "power_mw"),
     "ecl_div2": ("swing_v", "tail_ua", "delay_ps", "toggle_max_ghz", "toggle_swing_v", "toggle_swing_pct",
                  "toggle_schematic_ghz", "toggle_schematic_swing_v", "itotal_ma", "power_mw", "ripple_pct",
-                 "ripple_ua", "imbalance_pct"),
+                 "ripple_ua", "imbalance_pct", "ripple_mim_low_pct"),
     "ecl_chain4": ("swing_v", "delay_ps", "toggle_max_ghz", "toggle_swing_v", "toggle_swing_pct",
                    "toggle_schematic_ghz", "toggle_schematic_swing_v", "itotal_ma", "power_mw"),
 }

@@ -67,6 +67,7 @@ FIGURES = {
     "ripple_pct": ("ripple (% of mean)", None),
     "ripple_ua": ("ripple (uA peak to peak)", None),
     "imbalance_pct": ("half-period imbalance (% of mean)", None),
+    "ripple_mim_low_pct": ("ripple with the MIM at 1.35 fF/um2 (% of mean)", None),
     "vb_v": ("VB (V)", "operating point with VB loaded by vb_loads tails of the latch's size"),
     "level_b_v": ("level B high (V)", "settled high level of B"),
 }
@@ -130,6 +131,8 @@ def method(name, kind):
         return "smallest peak-to-peak of QB - QBN over the start states at that rate (section Toggle rate)"
     if name == "toggle_swing_pct":
         return "the same over the largest of the start states at %g GHz" % (characterise.WINDOW[0] / 1e9)
+    if name == "ripple_mim_low_pct":
+        return "ripple as above, with the corner's models but the kit's cap_bcs MIM, 0.9 of its typical capacitance"
     if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
         bench = characterise.bench("divider")
         return ("the largest over the %d start states of the div2 bench's sine run: %g GHz, %g mV each side at "

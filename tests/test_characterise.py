@@ -23,7 +23,7 @@ def test_table_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("garbled_value", "0.25S2"), ("short_row", "17 fields"), ("no_generator", "generator"),
+    ("garbled_value", "0.25S2"), ("short_row", "18 fields"), ("no_generator", "generator"),
     ("wrong_columns", "columns"), ("no_ss", "tt and ss"), ("empty", "generator"), ("missing", "cannot read")])
 def test_garbled_table_fails(case, words):
     with pytest.raises(characterise.CharacteriseError, match=words):
@@ -331,6 +331,35 @@ def test_ripple_run_with_a_failed_start_state_fails(divider_job, monkeypatch, er
         characterise.ripple_run(divider_job)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_low_mim_ripple_takes_the_worst_start_state_with_the_kit_low_capacitance(divider_job, monkeypatch, order):
+    module = characterise.bench("divider")
+    figures = dict(zip(module.LABELS[::order], [(0.1, 6.1), (0.1, 6.4), (0.1, 6.2), (0.1, 6.3)]))
+    headers = []
+
+    def fake(header, netlist, cell, divider, start, folder, name, shape, step):
+        headers.append(Path(header).read_text())
+        return supply_of(*figures[start.label])
+
+    monkeypatch.setattr(module, "ripple", fake)
+    assert characterise.ripple_mim_low_run(divider_job) == {"ripple_mim_low_pct": pytest.approx(6.4)}
+    assert len(headers) == 4
+    assert all("cap_bcs" in text and "cap_typ" not in text and "cap_wcs" not in text for text in headers)
+
+
+def test_low_mim_ripple_with_a_failed_start_state_fails(divider_job, monkeypatch):
+    module = characterise.bench("divider")
+
+    def fake(header, netlist, cell, divider, start, folder, name, shape, step):
+        if start.label == "m0s1":
+            raise spice.SimulationError("ngspice exited with 1")
+        return supply_of(0.1, 6.0)
+
+    monkeypatch.setattr(module, "ripple", fake)
+    with pytest.raises(measure.MeasureError, match="start state m0s1"):
+        characterise.ripple_mim_low_run(divider_job)
+
+
 # the whole run
 
 WIRING = ROOT / "tests" / "cases" / "wiring"
@@ -370,7 +399,7 @@ def test_missing_netlist_fails(tmp_path):
 
 DIVIDER_FIGURES = {"swing_v": 0.25, "tail_ua": 260.0, "delay_ps": 120.0, "toggle_max_ghz": 5.0, "toggle_swing_v": 0.14,
                    "toggle_swing_pct": 56.0, "itotal_ma": 2.6, "power_mw": 8.6, "ripple_pct": 5.0, "ripple_ua": 150.0,
-                   "imbalance_pct": 0.4}
+                   "imbalance_pct": 0.4, "ripple_mim_low_pct": 5.5}
 
 
 def test_schematic_toggle_rate_lies_beside_the_extracted_one(extracted, monkeypatch):
