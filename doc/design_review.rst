@@ -507,3 +507,48 @@ run that shows it.
      - tail_spread takes the tail device from its caller, so operating
        imports no topology module.
      - test_operating_does_not_import_the_topology_package.
+
+Round 3 of the architecture review
+==================================
+
+The architecture review's third round was held on the level-1 cascode and the
+supply filter, by one reviewer with no part in either, who ran ngspice decks
+on the probes' schematic netlists at ss. Its findings are numbered as in the
+architecture review, and this table holds those that the supply filter
+answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 25 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - The filter hides the symmetry dummy of fd_rz_latch. With 25 ohm and
+       5 pF the filtered divider's ripple moved from 4.8 % to 5.2 % with
+       10 fF of imbalance on one load node (18.3 % unfiltered either way), so
+       the ripple entry of delete_rz_dummy cannot cross the 20 % row, while
+       the imbalance moved from 0.18 % to 0.40 %.
+     - serious
+     - The dummy of fd_rz_latch is kept whatever the imbalance row shows. The
+       ripple entry of delete_rz_dummy is expected to be a listed miss, the
+       imbalance entry is kept, and no target moves.
+     - Not covered yet. The two delete_rz_dummy entries and the intact and
+       deleted cells measured at both corners cover it once fd_rz_latch
+       exists, and the pending rows fault:delete_rz_dummy and rz_ripple
+       and rz_imbalance hold it open until then.
+   * - 35
+     - The TSPC comparison credited the ECL topology with its filter. 25 ohm
+       and 5 pF alone took the fast divider from 471 uA to 121 uA peak to
+       peak, a factor of 3.9 that a TSPC slice with the same MIM could also
+       claim.
+     - minor
+     - Every ripple comparison gives the ECL figure at the pin and, beside
+       it, the same cell's figure with the capacitor removed from a copy.
+     - Not covered yet for the TSPC comparison, which comes with
+       fd_tspc_div2. The copy without the capacitor is made by
+       ``tools/filter_attenuation.py``, which measures fd_ecl_div2 at the
+       pin with and without CFIL (Specification, section "Supply filter").
