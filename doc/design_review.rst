@@ -414,3 +414,141 @@ and 19 of round 2 are taken up here.
      - minor
      - Made again with ``make char`` in this change.
      - The rebuilt check.
+
+Repairs after the third review
+==============================
+
+Each repair below was found on the landed tree at b02d7d9 by trying it as a
+new user would, or with decks of its own, and each fix came with the test or
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 27 33
+
+   * - repair
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - On a clean clone with an empty HOME, ``make`` and then ``make test``
+       ended in SIGNOFF FAIL, because only ``make char`` wrote the measured
+       tables that the rebuilt check compares, and the README's commands
+       never called it.
+     - ``make`` installs, builds and measures every cell, and ``make test``
+       runs pytest, the abutment DRC and signoff. .ci/run runs exactly these
+       two commands after installing make and git.
+     - .ci/run on a clean clone, whose log prints the stages ``make`` and
+       ``make-test``.
+   * - R2
+     - With Debian's python3 (PEP 668), ``make install`` stopped at pip with
+       "externally-managed-environment".
+     - ``make install`` makes the virtual environment .venv in the project
+       folder from ``$(PYTHON)``, and every target puts .venv/bin first on
+       PATH.
+     - The .ci/run stage ``install-debian-python``, which runs
+       ``make install PYTHON=/usr/bin/python3`` in a clone of its own and
+       imports the project from that environment.
+   * - R3
+     - The extracted fd_ecl_div2 at ss and 5.75 GHz gave 93 mV of output
+       swing and counted as dividing on the crossing hysteresis alone, and
+       the schematic at tt and 11.75 GHz divided only from the bench's own
+       start state.
+     - A rate counts only where the divider divides from each of four start
+       states and keeps at least half its own 1 GHz swing at the same
+       corner. The div2 and chain4 count benches apply the same rule. The
+       table gives the swing at the toggle rate.
+     - test_swing_of_one_half_is_kept_and_just_under_is_not,
+       test_start_states_that_disagree_give_the_lower_rate,
+       test_a_start_state_run_that_cannot_be_made_fails,
+       test_a_rate_prints_its_ratio_only_with_half_the_swing,
+       test_start_states_that_disagree_print_no_ratio and the
+       toggle_swing_v column of the measured tables.
+   * - R4
+     - The imbalance read 0.132 % from the bench's start state and up to
+       0.166 % from the other three (extracted fd_ecl_div2 at tt).
+     - The ripple and imbalance figures of the div2 bench and of the
+       characteriser are the worst over the four start states.
+     - test_ripple_run_takes_the_worst_start_state_in_either_order,
+       test_worst_supply_takes_each_figure_on_its_own_in_either_order,
+       test_worst_supply_with_a_missing_start_state_fails and the div2
+       ripple and imbalance rows.
+   * - R5
+     - A resistor drawn 0.49 um wide was clamped by the kit's rppd PCell,
+       which printed "Width < 0.5", and the build went on. Only DRC caught
+       it.
+     - The layout script captures what each PCell prints and stops before
+       the GDS is written, naming the cell and the device.
+     - test_narrow_resistor_stops_the_build and
+       test_every_device_below_its_pcell_minimum_is_named.
+   * - R6
+     - The random fault draw of seed 61220 left one survivor: RG1_3 of
+       fd_ef_shift drawn 2.09 % short, one of three series segments, which
+       LVS merges and compares within 1 % as a whole (0.70 %).
+     - Every resistor too long for its row is one rppd PCell bent into three
+       legs, so LVS compares its whole length. The row
+       survivor:series_segments was listed and then removed.
+     - signoff's lvs check, and LVS runs of copies with RG1 drawn 2.17 % and
+       1.55 % short and RF1 2.1 % short, which failed, with
+       test_long_resistor_is_drawn_as_one_bent_device_that_keeps_its_ends.
+       RF1 drawn 1.05 % short still passed, because LVS counts each bend as
+       a fixed length, so one leg fails only past 1.21 % (RF) or 1.49 % (RG)
+       short.
+   * - R7
+     - The Specification said that an Nx outside 1 to 10 is refused, while
+       the code takes up to 20 where the value splits into equal devices in
+       parallel.
+     - The Specification states the range once, in section "Parameter
+       sets".
+     - The nx cases of tests/test_params.py (10, 11, 12, 13, 20 and 21).
+   * - R8
+     - operating.py imported the topology package, whose bias mirror
+       imported operating.
+     - tail_spread takes the tail device from its caller, so operating
+       imports no topology module.
+     - test_operating_does_not_import_the_topology_package.
+
+Round 3 of the architecture review
+==================================
+
+The architecture review's third round was held on the level-1 cascode and the
+supply filter, by one reviewer with no part in either, who ran ngspice decks
+on the probes' schematic netlists at ss. Its findings are numbered as in the
+architecture review, and this table holds those that the supply filter
+answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 25 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - The filter hides the symmetry dummy of fd_rz_latch. With 25 ohm and
+       5 pF the filtered divider's ripple moved from 4.8 % to 5.2 % with
+       10 fF of imbalance on one load node (18.3 % unfiltered either way), so
+       the ripple entry of delete_rz_dummy cannot cross the 20 % row, while
+       the imbalance moved from 0.18 % to 0.40 %.
+     - serious
+     - The dummy of fd_rz_latch is kept whatever the imbalance row shows. The
+       ripple entry of delete_rz_dummy is expected to be a listed miss, the
+       imbalance entry is kept, and no target moves.
+     - Not covered yet. The two delete_rz_dummy entries and the intact and
+       deleted cells measured at both corners cover it once fd_rz_latch
+       exists, and the pending rows fault:delete_rz_dummy and rz_ripple
+       and rz_imbalance hold it open until then.
+   * - 35
+     - The TSPC comparison credited the ECL topology with its filter. 25 ohm
+       and 5 pF alone took the fast divider from 471 uA to 121 uA peak to
+       peak, a factor of 3.9 that a TSPC slice with the same MIM could also
+       claim.
+     - minor
+     - Every ripple comparison gives the ECL figure at the pin and, beside
+       it, the same cell's figure with the capacitor removed from a copy.
+     - Not covered yet for the TSPC comparison, which comes with
+       fd_tspc_div2. The copy without the capacitor is made by
+       ``tools/filter_attenuation.py``, which measures fd_ecl_div2 at the
+       pin with and without CFIL (Specification, section "Supply filter").
