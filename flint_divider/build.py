@@ -4,6 +4,7 @@ from pathlib import Path
 from . import headroom, lef, params, rails, template, topology, verilog, xschem
 from .layout import LayoutError, plan, script
 from .layout import array as array_layout
+from .topology import supply_filter
 from .topology.supply_filter import CAPACITOR
 
 VIEWS = (".sch", ".sym", ".spice", ".py", ".lef", ".v")
@@ -76,6 +77,14 @@ def build_array(parameter_set, source, build_root="build"):
     design = topology.build(parameter_set)
     cell = design.cell
     origin = relative(source)
+
+    # every slice drops the same across its filter, so that levels agree at each junction
+    drops = {name: supply_filter.drawn_drop(topology.build(params.load(params.slice_source(name))))
+             for name in slices}
+    problems = supply_filter.drop_problems(drops)
+    if problems:
+        raise params.ParamError(source, "filter_drop", "; ".join(problems))
+
     folder = Path(build_root) / "cells" / cell
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -408,3 +408,41 @@ def test_link_too_near_the_bottom_plate_is_caught():
     assert spacing_problems(drawing) == []
     drawing.add("Metal5", Box(20.0, 39.505, 20.62, 45.0), "VCCF")
     assert len(spacing_problems(drawing)) == 1
+
+
+# equal drops across the slices of an array
+
+@pytest.mark.parametrize("first, second", [(0.050, 0.055), (0.055, 0.050)])
+def test_drops_5_mv_apart_pass(first, second):
+    assert supply_filter.drop_problems({"fd_ef_shift": first, "fd_ecl_div2": second, "fd_bias_mirror": None}) == []
+
+
+@pytest.mark.parametrize("first, second", [(0.050, 0.05501), (0.05501, 0.050)])
+def test_drops_just_past_5_mv_apart_fail_naming_both_slices(first, second):
+    problems = supply_filter.drop_problems({"fd_ef_shift": first, "fd_ecl_div2": second})
+    assert len(problems) == 1
+    assert "fd_ef_shift" in problems[0] and "fd_ecl_div2" in problems[0]
+
+
+def test_a_lone_filtered_slice_has_nothing_to_match():
+    assert supply_filter.drop_problems({"fd_bias_mirror": None, "fd_ecl_div2": 0.09}) == []
+
+
+@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_ecl_div2", "fd_ef_shift"])
+def test_drawn_drop_is_the_stated_drop(cell):
+    parameter_set = params.load(ROOT / "cells" / cell / (cell + ".yaml"))
+    design = topology.build(parameter_set)
+    assert supply_filter.drawn_drop(design) == pytest.approx(parameter_set.filter_drop, abs=1e-3)
+
+
+def test_bias_mirror_has_no_drop():
+    design = topology.build(params.load(ROOT / "cells" / "fd_bias_mirror" / "fd_bias_mirror.yaml"))
+    assert supply_filter.drawn_drop(design) is None
+
+
+def test_every_slice_of_the_committed_array_drops_within_5_mv():
+    chain = params.load(ROOT / "cells" / "fd_ecl_chain4" / "fd_ecl_chain4.yaml")
+    drops = {name: supply_filter.drawn_drop(topology.build(params.load(params.slice_source(name))))
+             for name in chain.slices}
+    assert [name for name, drop in drops.items() if drop is None] == ["fd_bias_mirror"]
+    assert supply_filter.drop_problems(drops) == []

@@ -112,3 +112,30 @@ def sized(design, width):
         if device.model == CAPACITOR:
             device.w, device.l = round(w * 1e-6, 12), round(l * 1e-6, 12)
     return design
+
+
+# largest spread of the drawn drops across the slices of an array at the typical point
+DROP_SPREAD = 0.005
+
+
+def drawn_drop(design, condition=TYPICAL):
+    """Drop in volts across a slice's drawn RFIL at a condition, or None for a slice without a filter."""
+    resistors_ = [device for device in design.devices if device.name == RESISTOR_NAME]
+    if not resistors_:
+        return None
+    (resistor,) = resistors_
+    return current(design.devices, condition, committed_vb(condition)) * operating.resistance(resistor, condition)
+
+
+def drop_problems(drops):
+    """Problems of an array whose filtered slices drop more than DROP_SPREAD apart; drops maps slice to volts."""
+    stated = {name: drop for name, drop in drops.items() if drop is not None}
+    if len(stated) < 2:
+        return []
+    high = max(stated, key=stated.get)
+    low = min(stated, key=stated.get)
+    # a difference of sums may land a rounding error past a bound that it meets exactly
+    if stated[high] - stated[low] > DROP_SPREAD * (1 + 1e-9):
+        return ["the filter of %s drops %.1f mV and that of %s %.1f mV at tt, more than %.0f mV apart"
+                % (high, stated[high] * 1e3, low, stated[low] * 1e3, DROP_SPREAD * 1e3)]
+    return []
