@@ -71,7 +71,7 @@ def line_of(header, netlist, cell, folder, name):
     divider = bench.DIVIDERS[cell]
     start = bench.STARTS[0]
     bench.ripple(header, netlist, cell, divider, start, folder, name, "sine", bench.RIPPLE_STEP)
-    time, (current,) = measure.read_waveform(Path(folder) / name / "wave.txt", ["supply"])
+    time, (current, _) = measure.read_waveform(Path(folder) / name / "wave.txt", ["supply", "drive"])
     frequency = 2 * bench.RIPPLE_CLOCK
     return measure.line_amplitude(time, current, frequency, bench.RIPPLE_SETTLE, 2 * bench.RIPPLE_CYCLES)
 
