@@ -50,7 +50,8 @@ Specification (sections "Circuits chosen before the template was frozen" and
      - VCC and VEE are strapped on TopMetal1 with via stacks in every slice.
        The template computes array current against the limit at 125 C and the
        rail drop against 5 mV.
-     - The TopMetal1 strap was widened to 18 um, and tests/test_template.py
+     - The TopMetal1 strap was widened to 18 um (the VEE strap is now 6.5 um,
+       see Specification, section "Slice template"), and tests/test_template.py
        checks the straps and via stacks. tests/test_rails.py holds hand
        figures and cases just past the current limit and the drop, and
        tests/test_rail_bench.py compares fd_ecl_chain4 on resistor-ladder

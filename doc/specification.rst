@@ -222,10 +222,11 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
    * - VCC rail
      - y 58.48 to 60.48 um, full width, same layers, pin on Metal2
    * - rail strap
-     - TopMetal1, 18 um wide over each supply rail from the outer edge (VEE
-       y 0 to 18.0 um, VCC y 42.48 to 60.48 um), joined to Metal1 by a via
-       stack (Via1 to TopVia1) every 3.84 um, the first at 1.92 um from the
-       left edge
+     - TopMetal1 over each supply rail from the outer edge, 6.5 um wide at VEE
+       (y 0 to 6.5 um) and 18 um wide at VCC (y 42.48 to 60.48 um), joined to
+       Metal1 by a via stack (Via1 to TopVia1) every 3.84 um, the first at
+       1.92 um from the left edge. The VEE strap ends 3.15 um under the lowest
+       Metal4 track of the lowest channel
    * - VB rail
      - y 2.88 to 3.6 um, Metal3, full width, never merged with a supply
    * - VDD band
@@ -276,19 +277,20 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
      - 5 mV from the left end of an array to its far slice, at 125 C
    * - MIM band
      - the filter capacitor's MIM from y 19.7 to 38.7 um, 0.96 um in from
-       each side edge, one device of at most 5625 um2 (MIM.g). The band keeps
-       TM1.b (1.64 um) and the 0.06 um that the cmim PCell's TopMetal1 plate
-       reaches past the MIM from the VEE strap, and its Metal5 plate (0.6 um
-       past the MIM, MIM.c) ends under the signal pin track and outside the
-       side keep-out
+       each side edge, one device of at most 5625 um2 (MIM.g). The cmim
+       PCell's TopMetal1 plate, 0.06 um past the MIM, keeps more than TM1.b
+       (1.64 um) from the VEE strap, and its Metal5 plate (0.6 um past the
+       MIM, MIM.c) ends under the signal pin track and outside the side
+       keep-out
    * - top plate taps
      - Metal5 islands on VCCF from y 39.9 to 40.52 um, 0.6 um over the Metal5
        plate (the space of wide Metal5), each under a TopVia1 and a TopMetal1
        tab of the top plate that reaches up to y 40.84 um, TM1.b under the
        VCC strap
    * - bottom plate feet
-     - the Metal5 plate reaches down to y 17.06 um at both of its ends, each
-       foot with four TopVia1 onto the VEE strap
+     - the Metal5 plate reaches down to y 3.04 um at both of its ends in a
+       foot 0.62 um wide, left of the pin columns, with a column of four
+       TopVia1 onto the VEE strap
    * - VCCF bus
      - y 56.17 to 57.37 um, Metal4 and Metal5 stitched by Via4, over the
        VCCF columns and the Metal5 links that rise 0.62 um wide over them
@@ -318,6 +320,9 @@ taken from Black's equation with a current exponent of 2 and an activation
 energy of 0.9 eV, which halves it. This is an assumption of the project, not a
 figure of the kit.
 
+Each rail is computed with its own strap. Both carry the same current, so the
+VEE rail, whose strap is the narrower, sets both bounds.
+
 ``flint_divider/rails.py`` takes each slice's supply current as the sum of its
 current sources at their nominal currents plus the 15 % bias tolerance, drawn
 evenly along the slice's width. An array is fed at its left end, where the
@@ -326,9 +331,9 @@ limit or whose drop to the far slice exceeds 5 mV. ``tests/test_rails.py``
 compares the resistance and drop with hand figures and holds cases just past
 each bound. ``tests/test_rail_bench.py`` simulates fd_ecl_chain4 from the
 slices' schematic netlists on resistor-ladder rails at 125 C, and compares the
-far slice's VEE rise and the far tail's loss of current with hand figures. The
-run made when the test was written gave a 3.97 mV rise and a 1.5 % loss of the
-far tail's current.
+far slice's VEE rise and the far tail's loss of current with hand figures. A
+run of the test's decks with the 6.5 um VEE strap gave a 1.94 mV rise and a
+0.7 % loss of the far tail's current.
 
 Track functions
 ---------------
@@ -389,8 +394,9 @@ no npn13G2 and so no guard ring.
 
 The supply filter stands outside the rows. CFIL is the kit's cmim PCell in
 the MIM band, across the slice. Its Metal5 plate, on VEE, reaches down at
-both ends to TopVia1 onto the VEE strap, so that no track of the channel
-below crosses it away from the edges. Each VCCF terminal has its Metal4 column
+both ends in a foot one TopVia1 wide, left of the pin columns, to a column
+of four TopVia1 onto the VEE strap, so that no track of the channels below
+crosses it. Each VCCF terminal has its Metal4 column
 up to the VCCF bus, and a Metal5 link 0.62 um wide rises over that column
 from an island above the band to the bus. A TopVia1 on the island joins a
 TopMetal1 tab of the top plate, and a Via4 joins the link to the column at
@@ -427,7 +433,12 @@ in that order. Nets at least 20 um long choose first and take Metal4, each
 with no other net within three pitches of it along its length where the
 channel allows. A net whose complement already has a track takes the free
 track farthest from it, and the others take the height with the least stub
-length, on Metal4 out from under the VCC strap where they can. The two nets
+length, on Metal4 out from under the straps where they can. In a slice
+with the filter, a net of 20 um or more that finds no track with no other
+net within three pitches takes, on either layer, the track with the least
+length of other nets beside it within three pitches, each length divided by
+its distance in pitches, so that it does not stand between two long nets
+when a track beside a short one is free. The two nets
 of a pair on a slice edge take the same span, because both leave at one edge
 and so cannot be mirror images. A port's track is joined to its pin stub by
 a Metal3 column near the edge. The layout writer checks every Metal2, Metal3,
@@ -1199,10 +1210,14 @@ slice's instance (x3_vccf), is a supply and not a signal net. With the supply
 filter drawn, ``signoff extract signoff/ecl.toml`` gave the largest nets 26.5
 fF (QN) in fd_ecl_div2, 21.4 fF in fd_ecl_latch and 12.2 fF in fd_ef_shift,
 against 22.5, 14.6 and 9.3 fF on the same slices drawn without the filter.
-The clock pair of fd_ecl_div2 gains 5 to 7 fF whether it runs in the lowest
-channel or under the plate, so in fd_ecl_chain4 the nets where a divider's
-clock pair meets its driver carry up to 34.4 fF (x3_qbn 34.4 fF, x2_bn
-31.6 fF, x3_qb 29.6 fF), and the check fails on the first two.
+The clock pair of fd_ecl_div2 runs in the lowest channel. Under an 18 um VEE
+strap it gained 4 to 7 fF, and in fd_ecl_chain4 the nets where a divider's
+clock pair meets its driver carried up to 34.4 fF (x3_qbn), over the limit.
+With the 6.5 um VEE strap, the narrow plate feet and the long nets of a
+filtered slice kept from between two others, the same command gave 26.7 fF
+(QN) in fd_ecl_div2 with 14.0 and 15.0 fF on CK and CKN, 21.4 fF in
+fd_ecl_latch, 12.2 fF in fd_ef_shift, and at most 29.4 fF (x3_qbn) in
+fd_ecl_chain4, with x3_qb 26.8 fF and x2_bn 26.8 fF.
 
 Each divider's maximum toggle rate is also searched on its committed
 schematic netlists, into build/char_schematic, and the table gives it as

@@ -21,8 +21,10 @@ STRAP_LAYER = "TopMetal1"
 STRAP_VIA_PITCH = 3.84
 
 # the TopMetal1 strap is wider than the rail under it and reaches over the
-# slice, away from the rail edge of the slice
-STRAP_WIDTH = 18.0
+# slice, away from the rail edge of the slice. The VEE strap stops short of
+# the lowest channel's Metal4 tracks, which it would otherwise load with VEE
+VCC_STRAP_WIDTH = 18.0
+VEE_STRAP_WIDTH = 6.5
 
 # bias rail, Metal3, never merged with a supply
 VB_RAIL = (2.88, 3.6)
@@ -92,17 +94,17 @@ CHANNEL_ABOVE = 1.08
 UPPER_BELOW = 4.5
 
 # supply filter capacitor: the MIM spans the slice less MIM_SIDE at each
-# side. Its lower edge keeps TM1.b (1.64 um) and the cmim PCell's TopMetal1
-# overhang from the VEE strap. Over its upper edge come MIM.c (0.6 um) and the
-# 0.6 um space of wide Metal5 to the VCCF islands, each with a TopVia1 up to
-# a tab of the top plate that ends TM1.b under the VCC strap. The Metal5
-# plate steps down to PLATE_FOOT in feet with TopVia1 onto the VEE strap
+# side, its TopMetal1 more than TM1.b (1.64 um) over the VEE strap. Over its
+# upper edge come MIM.c (0.6 um) and the 0.6 um space of wide Metal5 to the
+# VCCF islands, each with a TopVia1 up to a tab of the top plate that ends
+# TM1.b under the VCC strap. The Metal5 plate steps down to PLATE_FOOT in
+# feet with TopVia1 onto the VEE strap
 MIM_BAND = (19.7, 38.7)
 MIM_SIDE = 0.96
 PLATE_OVERHANG = 0.06
 PLATE_ISLAND = (39.9, 40.52)
 PLATE_TOP = 40.84
-PLATE_FOOT = 17.06
+PLATE_FOOT = 3.04
 
 # the VCCF bus, on Metal4 and Metal5 over the top row: the VCCF columns end
 # on it, Metal5 links rise to it from the islands over the columns, and RFIL
@@ -198,10 +200,19 @@ def pin_heights():
     return [y for track in TRACKS for y in (track.true_y, track.comp_y)]
 
 
-def rail_widths():
-    low, high = VEE_RAIL
+RAILS = {"VEE": (VEE_RAIL, VEE_STRAP_WIDTH), "VCC": (VCC_RAIL, VCC_STRAP_WIDTH)}
+
+
+def strap(rail):
+    """Lowest and highest y of a supply's TopMetal1 strap."""
+    (low, high), width = RAILS[rail]
+    return (low, low + width) if rail == "VEE" else (high - width, high)
+
+
+def rail_widths(rail):
+    (low, high), strap_width = RAILS[rail]
     widths = {layer: high - low for layer in RAIL_LAYERS}
-    widths[STRAP_LAYER] = STRAP_WIDTH
+    widths[STRAP_LAYER] = strap_width
     return widths
 
 
@@ -214,28 +225,28 @@ def density_derating(temp=RAIL_TEMPERATURE):
     return math.exp(ACTIVATION_EV / (BLACK_EXPONENT * BOLTZMANN_EV) * (1 / hot - 1 / rated))
 
 
-def rail_conductance(temp=RAIL_TEMPERATURE):
-    """Conductance of each layer of one rail, in siemens times micrometres of rail length."""
+def rail_conductance(rail, temp=RAIL_TEMPERATURE):
+    """Conductance of each layer of a supply's rail, in siemens times micrometres of rail length."""
     return {layer: width / (SHEET_OHM[layer] * (1 + SHEET_TC[layer] * (temp - 27.0)))
-            for layer, width in rail_widths().items()}
+            for layer, width in rail_widths(rail).items()}
 
 
-def rail_ohm_per_um(temp=RAIL_TEMPERATURE):
-    return 1 / sum(rail_conductance(temp).values())
+def rail_ohm_per_um(rail, temp=RAIL_TEMPERATURE):
+    return 1 / sum(rail_conductance(rail, temp).values())
 
 
-def rail_capacity_ma(temp=RAIL_TEMPERATURE):
-    """Largest current one rail carries with every layer at or under its limit, sharing by conductance."""
-    conductance = rail_conductance(temp)
+def rail_capacity_ma(rail, temp=RAIL_TEMPERATURE):
+    """Largest current a supply's rail carries with every layer at or under its limit, sharing by conductance."""
+    conductance = rail_conductance(rail, temp)
     total = sum(conductance.values())
     derating = density_derating(temp) if temp > DENSITY_RATED_C else 1.0
-    widths = rail_widths()
+    widths = rail_widths(rail)
     return min(RAIL_DENSITY_MA_PER_UM[layer] * derating * widths[layer] * total / conductance[layer]
                for layer in conductance)
 
 
-def rail_load(slices, temp=RAIL_TEMPERATURE):
-    """Rail current and drop of an array fed at its left end.
+def rail_load(slices, rail, temp=RAIL_TEMPERATURE):
+    """Current and drop of a supply's rail in an array fed at its left end.
 
     slices is a list of (width in um, supply current in mA), left to right.
     Each slice draws its current evenly along its width.
@@ -245,23 +256,25 @@ def rail_load(slices, temp=RAIL_TEMPERATURE):
     for width, current in slices:
         if width <= 0 or current < 0:
             raise ValueError("slice of width %r um drawing %r mA" % (width, current))
-    ohms = rail_ohm_per_um(temp)
+    ohms = rail_ohm_per_um(rail, temp)
     total = sum(current for _, current in slices)
     drop = 0.0
     beyond = total
     for width, current in slices:
         drop += ohms * width * (beyond - current / 2) * 1e-3
         beyond -= current
-    return {"current_ma": total, "capacity_ma": rail_capacity_ma(temp), "drop_v": drop}
+    return {"current_ma": total, "capacity_ma": rail_capacity_ma(rail, temp), "drop_v": drop}
 
 
 def rail_problems(slices, temp=RAIL_TEMPERATURE):
-    load = rail_load(slices, temp)
+    """Each supply's rail against its current and drop limits, the two rails checked with their own straps."""
     problems = []
-    if load["current_ma"] > load["capacity_ma"]:
-        problems.append("rail current %.2f mA exceeds the %.2f mA that the rail stack carries at %g C"
-                        % (load["current_ma"], load["capacity_ma"], temp))
-    if load["drop_v"] > RAIL_DROP_LIMIT:
-        problems.append("rail drop %.1f mV to the far slice exceeds %.0f mV"
-                        % (load["drop_v"] * 1e3, RAIL_DROP_LIMIT * 1e3))
+    for rail in RAILS:
+        load = rail_load(slices, rail, temp)
+        if load["current_ma"] > load["capacity_ma"]:
+            problems.append("%s rail current %.2f mA exceeds the %.2f mA that the rail stack carries at %g C"
+                            % (rail, load["current_ma"], load["capacity_ma"], temp))
+        if load["drop_v"] > RAIL_DROP_LIMIT:
+            problems.append("%s rail drop %.1f mV to the far slice exceeds %.0f mV"
+                            % (rail, load["drop_v"] * 1e3, RAIL_DROP_LIMIT * 1e3))
     return problems

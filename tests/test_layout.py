@@ -256,6 +256,24 @@ def test_long_net_under_a_plate_takes_the_lower_layer_first():
     assert tracks["A"][2] == template.UPPER_TRACK_LAYER
 
 
+@pytest.mark.parametrize("first_height, expected", [(39.84, 40.8), (41.28, 40.32)])
+def test_crowded_long_net_takes_the_track_beside_the_shorter_overlap(first_height, expected):
+    # a column keeps the long nets on the four lowest Metal4 tracks clear of
+    # the plate, and B and C find no clear track on either layer. B takes the
+    # track farthest from A, and C sits beside the net it overlaps less, B
+    # over 19 um rather than A over 59 um
+    from flint_divider.layout import allocate_tracks
+    requests = {"A": (2, 0.0, 100.0), "B": (2, 40.0, 100.0), "C": (2, 0.0, 59.0)}
+    lower = template.track_heights(2, template.TRACK_LAYER)
+    blocked = {"B": lower, "C": lower}
+    levels = {"A": [(0.0, first_height)]}
+    tracks = allocate_tracks(requests, blocked=blocked, columns=[(50.0, 42.0)], levels=levels, plates=[PLATE])
+    assert {net: tracks[net][2] for net in requests} == dict.fromkeys(requests, template.UPPER_TRACK_LAYER)
+    assert abs(tracks["B"][1] - tracks["A"][1]) == pytest.approx(3 * template.ROUTE_PITCH)
+    assert tracks["A"][1] == first_height and tracks["C"][1] == expected
+    assert abs(tracks["C"][1] - tracks["B"][1]) == pytest.approx(template.ROUTE_PITCH)
+
+
 def test_long_net_takes_a_channel_clear_of_the_plate():
     from flint_divider.layout import LONG_NET, Terminal, choose_channel
     middle = sum(template.channels()[1]) / 2

@@ -32,7 +32,7 @@ def chain_deck(ladder):
     lines += [".include %s" % (ROOT / "cells" / cell / (cell + ".spice")) for cell in cells]
     lines += ["vcc vcc_feed 0 3.3", "vin sp 0 2.6", "vinn sn 0 2.45"]
 
-    ohms = template.rail_ohm_per_um(TEMP)
+    ohms = {rail: template.rail_ohm_per_um(rail.upper(), TEMP) for rail in ("vcc", "vee")}
     x = 0.0
     previous = {"vcc": "vcc_feed", "vee": "0"}
     for index, instance in enumerate(array.devices):
@@ -41,7 +41,7 @@ def chain_deck(ladder):
         for rail in ("vcc", "vee"):
             node = "%s_%d" % (rail, index)
             if ladder:
-                lines.append("r%s%d %s %s %.6g" % (rail, index, previous[rail], node, ohms * (centre - x if index == 0 else centre - last)))
+                lines.append("r%s%d %s %s %.6g" % (rail, index, previous[rail], node, ohms[rail] * (centre - x if index == 0 else centre - last)))
             else:
                 lines.append("v%s%d %s %s 0" % (rail, index, node, previous[rail] if rail == "vcc" else "0"))
             previous[rail] = node if ladder else previous[rail]
@@ -67,19 +67,21 @@ def test_far_tail_against_hand_figure(tmp_path):
     ladder = spice.run(chain_deck(True)[0], tmp_path / "ladder")
 
     # hand figure: the drop to the far slice from the slice currents on ideal rails
-    ohms = template.rail_ohm_per_um(TEMP)
     widths = [slice_width(instance.model) for instance in array.devices]
     currents = [-ideal["i%d" % index] * 1e3 for index in range(len(widths))]
     centres, x = [], 0.0
     for width in widths:
         centres.append(x + width / 2)
         x += width
-    hand_drop = 0.0
-    for index, centre in enumerate(centres):
-        start = 0.0 if index == 0 else centres[index - 1]
-        hand_drop += ohms * (centre - start) * sum(currents[index:]) * 1e-3
-    assert ladder["vee_far"] == pytest.approx(hand_drop, rel=0.05)
-    assert 3.3 - ladder["vcc_far"] == pytest.approx(hand_drop, rel=0.05)
+    hand_drop = {}
+    for rail in ("VCC", "VEE"):
+        ohms = template.rail_ohm_per_um(rail, TEMP)
+        hand_drop[rail] = 0.0
+        for index, centre in enumerate(centres):
+            start = 0.0 if index == 0 else centres[index - 1]
+            hand_drop[rail] += ohms * (centre - start) * sum(currents[index:]) * 1e-3
+    assert ladder["vee_far"] == pytest.approx(hand_drop["VEE"], rel=0.05)
+    assert 3.3 - ladder["vcc_far"] == pytest.approx(hand_drop["VCC"], rel=0.05)
     assert ladder["vee_far"] < template.RAIL_DROP_LIMIT
 
     # the far tail loses its current through its emitter resistor and emitter resistance

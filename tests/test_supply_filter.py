@@ -7,7 +7,8 @@ import pytest
 
 from flint_divider import params, resistors, template, topology, xschem
 from flint_divider.build import check_capacitor
-from flint_divider.layout import LayoutError, geometry, netlist_view, place, plan
+from flint_divider.layout import LayoutError, geometry, netlist_view, place, plan, under_strap
+from flint_divider.layout.supply_filter import FOOT_VIAS
 from flint_divider.topology import supply_filter
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,8 +153,8 @@ TOPVIA_TOPMETAL = 0.42
 
 def test_band_clears_the_straps():
     low, high = template.MIM_BAND
-    vee_strap = template.VEE_RAIL[0] + template.STRAP_WIDTH
-    vcc_strap = template.VCC_RAIL[1] - template.STRAP_WIDTH
+    vee_strap = template.strap("VEE")[1]
+    vcc_strap = template.strap("VCC")[0]
     assert low - template.PLATE_OVERHANG - vee_strap >= TM1_SPACE - 1e-9
     assert vcc_strap - template.PLATE_TOP >= TM1_SPACE - 1e-9
     # MIM.e: TopMetal1 keeps 0.6 um from the MIM
@@ -169,10 +170,31 @@ def test_top_plate_reaches_its_islands():
     assert geometry.TOPVIA_METAL5 == TOPVIA_METAL5 and geometry.TOPVIA_TOPMETAL == TOPVIA_TOPMETAL
 
 
+def test_straps_cover_their_rails():
+    assert template.strap("VEE") == (template.VEE_RAIL[0], template.VEE_RAIL[0] + template.VEE_STRAP_WIDTH)
+    assert template.strap("VCC") == (template.VCC_RAIL[1] - template.VCC_STRAP_WIDTH, template.VCC_RAIL[1])
+    assert template.strap("VEE")[1] >= template.VEE_RAIL[1] + TOPVIA_TOPMETAL
+
+
 def test_bottom_plate_reaches_the_vee_strap():
-    strap = template.VEE_RAIL[0] + template.STRAP_WIDTH
-    assert template.PLATE_FOOT + TOPVIA_METAL5 + TOPVIA + TOPVIA_TOPMETAL <= strap + 1e-9
+    column = FOOT_VIAS * TOPVIA + (FOOT_VIAS - 1) * geometry.TOPVIA_SPACE
+    assert template.PLATE_FOOT + TOPVIA_METAL5 + column + TOPVIA_TOPMETAL <= template.strap("VEE")[1] + 1e-9
     assert template.PLATE_FOOT < template.MIM_BAND[0] - MIM_ENCLOSURE
+
+
+def test_vee_strap_ends_under_the_lowest_metal4_track():
+    lowest = template.track_heights(0, template.UPPER_TRACK_LAYER)[0]
+    assert template.strap("VEE")[1] <= lowest - template.ROUTE_WIDTH / 2
+    assert not any(under_strap((0, height, template.UPPER_TRACK_LAYER))
+                   for height in template.track_heights(0, template.UPPER_TRACK_LAYER))
+
+
+@pytest.mark.parametrize("width, under", [(9.64, False), (9.66, True)])
+def test_vee_strap_just_past_the_lowest_metal4_track(monkeypatch, width, under):
+    monkeypatch.setitem(template.RAILS, "VEE", (template.VEE_RAIL, width))
+    lowest = template.track_heights(0, template.UPPER_TRACK_LAYER)[0]
+    assert lowest - template.ROUTE_WIDTH / 2 == pytest.approx(9.65)
+    assert under_strap((0, lowest, template.UPPER_TRACK_LAYER)) is under
 
 
 def test_band_keeps_its_metal5_plate_off_the_pin_tracks_and_the_edges():
@@ -291,6 +313,30 @@ def test_filter_is_drawn(cell):
     assert links and links == columns
     assert not any(net == "VCC" for box, net in drawing.owners[template.SUPPLY_LAYER]
                    if box.y2 < template.VCC_RAIL[0])
+
+
+def test_plate_feet_stand_left_of_the_pin_columns():
+    built, drawing = drawn("fd_ecl_div2")
+    feet = [box for box, net in drawing.owners["Metal5"] if net == "VEE" and box.y1 == template.PLATE_FOOT]
+    assert len(feet) == 2
+    left = min(feet, key=lambda box: box.x1)
+    assert left.x2 - left.x1 == pytest.approx(TOPVIA + 2 * TOPVIA_METAL5)
+    for name in ("CK", "CKN"):
+        assert all(box.x1 >= left.x2 for box, net in drawing.owners[template.UPPER_TRACK_LAYER] if net == name)
+
+
+@pytest.mark.parametrize("width, fits", [(5.16, True), (5.155, False)])
+def test_vee_strap_just_short_of_the_foot_is_refused(monkeypatch, width, fits):
+    # four TopVia1 with their spaces, the TopMetal1 enclosure over them and
+    # the Metal5 enclosure under them, above the foot's lower end
+    monkeypatch.setitem(template.RAILS, "VEE", (template.VEE_RAIL, width))
+    monkeypatch.setattr(template, "PLATE_FOOT", 1.7)
+    built = design("fd_ecl_latch")
+    if fits:
+        plan(built, netlist_view(built))
+    else:
+        with pytest.raises(LayoutError, match="holds no column of 4 TopVia1"):
+            plan(built, netlist_view(built))
 
 
 def test_bias_mirror_has_no_filter():

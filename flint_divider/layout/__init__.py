@@ -27,6 +27,7 @@ GRID_STEP = template.GRID
 TRACK_VIA = {template.TRACK_LAYER: "Via2", template.UPPER_TRACK_LAYER: "Via3"}
 # nets at least this long take the upper track layer first
 LONG_NET = 20.0
+CROWD_PITCHES = 3
 # height difference that counts the same as a change of track layer, for keeping complements apart
 LAYER_APART = 1.0
 
@@ -378,10 +379,10 @@ def vertical_order(entries, images):
 
 
 def under_strap(slot):
-    """Whether a track on the upper layer lies under the VCC strap, which adds to its capacitance."""
+    """Whether a track on the upper layer lies under a supply strap, which adds to its capacitance."""
     _, height, layer = slot
-    low = template.VCC_RAIL[1] - template.STRAP_WIDTH
-    return layer == template.UPPER_TRACK_LAYER and height + WIDTH / 2 > low
+    vee, vcc = template.strap("VEE"), template.strap("VCC")
+    return layer == template.UPPER_TRACK_LAYER and (height + WIDTH / 2 > vcc[0] or height - WIDTH / 2 < vee[1])
 
 
 def under_plate(slot, plates):
@@ -404,14 +405,17 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
     failing that, for one with no complement beside it, and failing that, for
     any free track. Among the tracks that a rule allows, a net whose
     complement has a track takes the one farthest from it, and any other net
-    the one with the shortest stubs; both keep out from under the VCC strap
+    the one with the shortest stubs; both keep out from under the straps
     where they can. An image takes its net's track with its own span. blocked
     maps a net to heights it must not take on the lower layer, columns lists
     (x, lowest y) of the upper layer's columns to VCC, which its tracks must
     not cross, and levels maps a net to the (x, y) of its terminals. A
     Metal4 track under one of plates, each (low y, high y) of a Metal5 plate,
     is taken only when no other track fits by any rule, because the plate
-    couples to it about three times as much as to a Metal2 track.
+    couples to it about three times as much as to a Metal2 track. With
+    plates, a long net that finds no clear track takes, on either layer, the
+    track with the least length of other nets within three pitches, each
+    divided by its distance in pitches.
     """
     images = images or {}
     levels = levels or {}
@@ -504,14 +508,40 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
             return (not under_strap(slot),
                     min(abs(slot[1] - other[1]) + (LAYER_APART if slot[2] != other[2] else 0.0) for other in rivals))
 
+        def crowding(slot):
+            channel, height, layer = slot
+            total = 0.0
+            for step in range(-CROWD_PITCHES, CROWD_PITCHES + 1):
+                beside = (channel, template.snap(height + step * template.ROUTE_PITCH), layer)
+                for other, (other_low, other_high) in taken[beside] if step else ():
+                    total += max(0.0, min(high, other_high) - max(low, other_low)) / abs(step)
+            return total
+
+        def fitting_slots(rule, layer, covered):
+            return [(channel, height, layer) for height in template.track_heights(channel, layer)
+                    if height <= ceiling + 1e-9 and under_plate((channel, height, layer), plates) == covered
+                    and fits(net, (channel, height, layer), rule, floor)]
+
+        # a long net of a filtered slice that finds no clear track weighs its
+        # neighbours on both layers, because the plate leaves the long nets few
+        # Metal4 tracks and packs them two pitches apart
+        crowded = bool(plates) and high - low >= LONG_NET
         choice = None
         rules = ("clear", "alone", "apart", "any") if high - low >= LONG_NET else ("alone", "apart", "any")
+        if crowded:
+            rules = ("clear", "apart", "any")
         for covered in (False, True):
             for rule in rules:
+                if crowded and rule != "clear":
+                    fitting = [slot for layer in layers for slot in fitting_slots(rule, layer, covered)]
+                    if fitting:
+                        choice = min(fitting, key=lambda slot: (
+                            under_strap(slot), crowding(slot),
+                            -distance(slot)[1] if rivals else stub_length(slot)))
+                        break
+                    continue
                 for layer in layers:
-                    fitting = [(channel, height, layer) for height in template.track_heights(channel, layer)
-                               if height <= ceiling + 1e-9 and under_plate((channel, height, layer), plates) == covered
-                               and fits(net, (channel, height, layer), rule, floor)]
+                    fitting = fitting_slots(rule, layer, covered)
                     if fitting:
                         choice = max(fitting, key=distance) if rivals else min(fitting, key=stub_length)
                         break
@@ -640,8 +670,7 @@ def feed_throughs(drawing, topology, width):
 
 
 def rails(drawing, width):
-    straps = {"VEE": (template.VEE_RAIL[0], template.VEE_RAIL[0] + template.STRAP_WIDTH),
-              "VCC": (template.VCC_RAIL[1] - template.STRAP_WIDTH, template.VCC_RAIL[1])}
+    straps = {name: template.strap(name) for name in ("VEE", "VCC")}
     for name, (low, high) in (("VEE", template.VEE_RAIL), ("VCC", template.VCC_RAIL)):
         for layer in template.RAIL_LAYERS:
             box = Box(0, low, width, high)

@@ -365,8 +365,7 @@ def check_filter(layers, width):
     for polygon in (mim - db.Region(db.Box(side, low, width - side, high))).each():
         problems.append("MIM %s outside the MIM band" % where(polygon.bbox()))
 
-    straps = band(template.VEE_RAIL[0], template.VEE_RAIL[0] + template.STRAP_WIDTH, width) + \
-        band(template.VCC_RAIL[1] - template.STRAP_WIDTH, template.VCC_RAIL[1], width)
+    straps = band(*template.strap("VEE"), width) + band(*template.strap("VCC"), width)
     overhang = units(template.PLATE_OVERHANG)
     reach = db.Region(db.Box(side - overhang, low - overhang, width - side + overhang, units(template.PLATE_TOP)))
     for polygon in (layers["TopMetal1"] - straps - reach).each():

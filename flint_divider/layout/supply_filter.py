@@ -5,9 +5,10 @@ from . import Box, Instance, LayoutError, geometry as geo, pad, via
 NETS = {RESISTOR_NAME: (RESISTOR, ["VCC", "VCCF"]), CAPACITOR_NAME: (CAPACITOR, ["VCCF", "VEE"])}
 PCELL = {RESISTOR: "rppd", CAPACITOR: "cmim"}
 INNER = "VCCF"
-# the plate reaches down to the VEE strap in a foot of four TopVia1 at each
-# end, so that the tracks of the channel below it stay clear of Metal5; the
-# plate itself spreads the current along the slice
+# the plate reaches down to the VEE strap at each end in a foot one TopVia1
+# wide, which holds a column of four and stands outside the pin columns, so
+# the tracks of the channels below stay clear of Metal5; the plate itself
+# spreads the current along the slice
 FOOT_VIAS = 4
 # a Metal4 track this near a plate's edge still couples to it about half as
 # much as one under it
@@ -85,12 +86,16 @@ def capacitor_plates(drawing, capacitor, width):
 
     # feet down to the VEE strap
     size = geo.VIA_SIZE["TopVia1"]
-    span = FOOT_VIAS * size + (FOOT_VIAS - 1) * geo.TOPVIA_SPACE + 2 * geo.TOPVIA_METAL5
-    y = template.PLATE_FOOT + geo.TOPVIA_METAL5 + size / 2
+    span = size + 2 * geo.TOPVIA_METAL5
+    top = template.strap("VEE")[1] - geo.TOPVIA_TOPMETAL
+    column = via_row(top - FOOT_VIAS * size - (FOOT_VIAS - 1) * geo.TOPVIA_SPACE, top, size, geo.TOPVIA_SPACE)
+    if len(column) != FOOT_VIAS or column[0] - size / 2 - geo.TOPVIA_METAL5 < template.PLATE_FOOT - 1e-9:
+        raise LayoutError("%s: the VEE strap holds no column of %d TopVia1 above the plate's foot"
+                          % (drawing.cell, FOOT_VIAS))
     for x in (plate.x1, template.snap(plate.x2 - span)):
         drawing.add("Metal5", Box(x, template.PLATE_FOOT, x + span, plate.y1), "VEE")
-        for place in via_row(x, x + span, size, geo.TOPVIA_SPACE, geo.TOPVIA_METAL5):
-            via(drawing, "TopVia1", place, y)
+        for y in column:
+            via(drawing, "TopVia1", template.snap(x + span / 2), y)
 
 
 def plate_links(drawing, terminals, width):
