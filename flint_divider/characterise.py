@@ -117,9 +117,9 @@ def bench(name):
 
 # waveforms
 
-def waveform_deck(title, header, netlist, sources, instance, stop, step, vectors):
+def waveform_deck(title, header, netlist, sources, instance, stop, step, vectors, klu=True):
     lines = [title, ".include %s" % header, ".include %s" % netlist] + list(sources) + [instance]
-    return "\n".join(lines + spice.transient_to_file(step, stop, vectors))
+    return "\n".join(lines + spice.transient_to_file(step, stop, vectors, klu=klu))
 
 
 def run_waveform(text, folder, stop, names):
@@ -333,6 +333,8 @@ def static_figures(job, time, waves, tails=(), level=None):
     return figures
 
 
+# KLU found no operating point for the extracted fd_ecl_latch at ss with the supply filter, where the
+# default solver does, and the short static runs do not need its speed
 def latch_run(job):
     data_low, data_high = levels.DRIVE["A"]
     clock_low, clock_high = levels.DRIVE["B"]
@@ -351,7 +353,8 @@ def latch_run(job):
     stop = CYCLES * period
     vectors = [("drive", "v(ck) - v(ckn)"), ("output", "v(q) - v(qn)"), ("supply", "-i(vcc)"), ("nt", "v(xdut.nt)")]
     text = waveform_deck("%s: swing, delay and currents" % job.cell, job.header, job.netlist, sources,
-                         "xdut d dn ck ckn q qn qb qbn vb vcc 0 %s" % job.cell, stop, STEP, vectors)
+                         "xdut d dn ck ckn q qn qb qbn vb vcc 0 %s" % job.cell, stop, STEP, vectors,
+                         klu=False)
     time, waves = run_waveform(text, job.folder / "clocked", stop, [name for name, _ in vectors])
     return static_figures(job, time, waves, [("nt", resistor_ohms(job.netlist, "nt", job.corner))])
 

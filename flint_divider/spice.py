@@ -13,13 +13,13 @@ TRAN_END = ("let tran_end = time[length(time)-1]", "echo \"tran_end_s = $&tran_e
 SHORT_STOP = 0.01
 
 
-def transient_to_file(step, stop, vectors, name="wave.txt"):
+def transient_to_file(step, stop, vectors, name="wave.txt", klu=True):
     """The control block of a deck that runs one transient and writes its vectors, with a time column, to a file.
 
     vectors is a list of (name, expression); the file is what measure.read_waveform reads.
     """
     # KLU ran an extracted count run 2.6 times faster than the default solver, on the same time points and to within 10 pV
-    lines = [".control", "set num_threads=1", "option klu", "tran %g %g 0 %g" % (step, stop, step)]
+    lines = [".control", "set num_threads=1"] + (["option klu"] if klu else []) + ["tran %g %g 0 %g" % (step, stop, step)]
     lines += list(TRAN_END)
     lines += ["let %s = %s" % (vector, expression) for vector, expression in vectors]
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",

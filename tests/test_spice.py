@@ -84,3 +84,8 @@ def test_failed_dot_measure_fails(tmp_path):
     deck = transient(["tran 1p 2n"]).replace(".control", ".meas tran vtop when v(b)=5\n.control")
     with pytest.raises(spice.SimulationError, match="failed"):
         spice.run(deck, tmp_path, stop=2e-9)
+
+
+def test_transient_uses_klu_unless_told_not_to():
+    assert "option klu" in spice.transient_to_file(1e-12, 1e-9, [("out", "v(out)")])
+    assert "option klu" not in spice.transient_to_file(1e-12, 1e-9, [("out", "v(out)")], klu=False)
