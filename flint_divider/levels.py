@@ -9,6 +9,6 @@ DRIVE = {
 
 # highest zero and lowest one of an output
 THRESHOLD = {
-    "A": ("vdd - vbe - 0.045", "vdd - vbe - 0.005"),
-    "B": ("vdd - 2 * vbe + 0.01", "vdd - 2 * vbe + 0.06"),
+    "A": ("vdd - vbe - 0.07", "vdd - vbe - 0.035"),
+    "B": ("vdd - 2 * vbe - 0.015", "vdd - 2 * vbe + 0.005"),
 }
