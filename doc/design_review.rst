@@ -552,4 +552,4 @@ answers.
      - Not covered yet for the TSPC comparison, which comes with
        fd_tspc_div2. The copy without the capacitor is made by
        ``tools/filter_attenuation.py``, which measures fd_ecl_div2 at the
-       pin with and without CFIL (Specification, section "Supply filter").
+       pin with and without CFIL (Specification, section "Supply filter results").

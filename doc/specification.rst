@@ -757,6 +757,14 @@ the input frequency. The build walks every junction of the row
 (``flint_divider/topology/array.py``) and refuses an input with no driver, two
 drivers on one track, a level that differs between driver and receiver, and an
 input or output on the wrong edge. The same walk gives the array's ports.
+Every level of a junction hangs from the VCCF of its own slice, so the walk's
+levels agree only where every filtered slice drops the same across its
+filter. A parameter set whose slices state different filter_drop values is
+refused, and the build also refuses an array whose filtered slices drop more
+than 5 mV apart at tt, each drop taken as the slice's current in the level
+plan times its drawn RFIL (``flint_divider/topology/supply_filter.py``,
+drop_problems). In fd_ecl_chain4 fd_ef_shift and both dividers drop 50 mV
+within 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -1275,6 +1283,81 @@ so they stay open on ``signoff/pending``.
      - no ratio, m0s0 divides by 6.2
      - no ratio, m0s0 gives no output
 
+Supply filter results
+---------------------
+
+The measured tables of commit 7462861 (``make char`` on eight cores) give the
+filtered slices beside the tables of commit e9ca253, the same layout before
+the filter was drawn. Each figure of fd_ecl_div2 and fd_ecl_chain4 follows the
+rules of section "Start states".
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before, tt
+     - before, ss
+     - filtered, tt
+     - filtered, ss
+   * - fd_ecl_div2 ripple_pct
+     - 10.20 %
+     - 10.91 %
+     - 2.09 %
+     - 2.16 %
+   * - fd_ecl_div2 ripple_ua
+     - 151.4 uA
+     - 138.4 uA
+     - 31.0 uA
+     - 27.3 uA
+   * - fd_ecl_div2 imbalance_pct
+     - 0.176 %
+     - 0.283 %
+     - 0.303 %
+     - 0.372 %
+   * - fd_ecl_div2 ripple_mim_low_pct
+     -
+     -
+     - 2.28 %
+     - 2.56 %
+   * - fd_ecl_div2 toggle_max_ghz
+     - 9.25 GHz
+     - 5.50 GHz
+     - 9.25 GHz
+     - 5.50 GHz
+   * - fd_ecl_chain4 toggle_max_ghz
+     - 8.75 GHz
+     - 5.25 GHz
+     - 8.50 GHz
+     - 5.00 GHz
+
+The filter meets the div2_ripple_tight stretch row at both corners, and the
+imbalance stays under its 0.5 % row, although it rose. fd_ecl_div2 keeps its
+toggle rates, and fd_ecl_chain4 loses one search step at each corner. With
+the plate, the largest signal net of fd_ecl_div2 is QN at 26.65 fF and that of
+fd_ecl_chain4 the junction net X3_QBN at 29.37 fF, 0.63 fF under the 30 fF
+limit. That margin came only after the VEE strap was narrowed to 6.5 um and
+the router was made to score its neighbours (section "Slice template"),
+because the clock pair that the plate pushed out of the middle channel ran
+under the 18 um strap at first and reached 34.4 fF in the array.
+
+The filter's attenuation of the 4 GHz line of the pin current, twice the
+2 GHz sine clock, was compared with a first-order low-pass of the drawn RFIL
+(33.92 ohm at tt) and CFIL (4.350 pF from the kit's area and edge terms).
+``python3 tools/filter_attenuation.py`` on the extracted fd_ecl_div2 of commit
+7462861 at tt, start state m0s0, gave a line of 11.25 uA with CFIL and
+51.93 uA on a copy without it, an attenuation of 0.2167 against 0.2604 for
+the first-order low-pass, 16.8 % lower. This misses the 10 % bound of the
+comparison and is a listed miss. The extracted wiring on VCCF (115.8 fF)
+moves the first-order figure only to 0.254, and the cause of the rest has not
+been found. The filtered divider attenuates more than its drawn R and C
+predict, so the ripple rows are not overstated by it.
+
+The datasheet's wiring table gives each net with the plate only, so the
+wiring table before and after the plate that the filter's issue asks for is
+not built, and it is a listed miss. Before the filter, ``signoff extract`` of
+commit 6c838c2 gave fd_ecl_div2 QN 22.48 fF and Q 19.69 fF, and an extraction
+of commit 7bb8ce8 gave CKN 12.34 fF, against 26.65, 23.59 and 15.00 fF now.
+
 Characterisation
 ================
 
@@ -1443,6 +1526,12 @@ second simulation.
        it, each run with 16 output cycles (8 for fd_ecl_chain4) after 4 ns,
        against its own reference runs at 1 GHz.
      - see the table below.
+   * - supply filter attenuation
+     - ``python3 tools/filter_attenuation.py``: the 4 GHz line of I(VCC) of
+       the extracted fd_ecl_div2 with and without CFIL, against a
+       first-order low-pass of the drawn RFIL and CFIL.
+     - 0.2167 against 0.2604, 16.8 % apart, past the 10 % bound: a listed
+       miss (section "Supply filter results").
 
 .. list-table::
    :header-rows: 1
@@ -1469,8 +1558,9 @@ second simulation.
      - 5.25 GHz, ratio 4, 0.1100 V, 52.9 % of 0.2079 V
      - 5.50 GHz, m0s0 gives no clean ratio
 
-The table comes from the committed tables of this layout with the start
-states. Every committed rate counts in the longer runs and no rate one step
+The table comes from the committed tables of the bent resistors with the
+start states (commit e9ca253), before the supply filter, and the confirm run
+was not made again on the filtered layout. Every committed rate counts in the longer runs and no rate one step
 above does. fd_ecl_div2 is held by its swing at both corners, and at the
 step above it still divides by 2 from m0s0. From one start state, before the
 start states and the swing rule, the longer run of fd_ecl_chain4 at ss

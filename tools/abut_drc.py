@@ -167,7 +167,10 @@ def run_drc(gds, run_dir):
 
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    command = [python, str(deck), "--path=%s" % gds, "--run_dir=%s" % run_dir, "--no_density", "--mp=2"]
+    # the runner gives every deck one KLayout thread per core; with eight, the maximal deck once crashed with
+    # signal 11 in a worker thread of its deep mode, so each deck runs on one thread, two decks at a time
+    command = [python, str(deck), "--path=%s" % gds, "--run_dir=%s" % run_dir, "--no_density", "--mp=2",
+               "--density_thr=1"]
     print(" ".join(command), flush=True)
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=3600)

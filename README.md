@@ -28,7 +28,7 @@ The Makefile runs the generator as `python3 -m flint_divider.cli` rather than th
 
 The build writes every view under build/ (build/cells/CELL and build/gds/CELL.gds). `flint-divider build --update` also copies the views over the committed ones in cells/CELL, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
-`make char` measures every cell on the netlist that `signoff extract` writes from its layout, at the tt and ss corners of the locked limits file. `flint-divider char` first refuses every cell with a signal net above the wiring limit (Specification, section Characterisation), and then writes the measured table build/cells/CELL/CELL.csv. A divider's table also holds the toggle rate of its schematic netlists, and the five largest nets of its wiring go to build/cells/CELL/CELL_wiring.csv. `flint-divider datasheet` writes the datasheet build/cells/CELL/CELL.rst, and `--update` copies each of these over the committed one. The rebuilt check compares them. `flint-divider char --confirm` runs each divider again from each start state, with longer runs, at its committed toggle rate and one search step above it, and with `--schematic` does the same on the committed schematic netlists at the committed schematic toggle rate. The Kit comparison document comes from `python3 benches/kit_div2.py`. The speed study of fd_ecl_div2 (doc/speed.rst) comes from `python3 tools/speed_study.py`, and the overshoot table that the headroom check reads (flint_divider/data/overshoot.csv) from `python3 tools/overshoot_table.py`. CI runs neither.
+`make char` measures every cell on the netlist that `signoff extract` writes from its layout, at the tt and ss corners of the locked limits file. `flint-divider char` first refuses every cell with a signal net above the wiring limit (Specification, section Characterisation), and then writes the measured table build/cells/CELL/CELL.csv. A divider's table also holds the toggle rate of its schematic netlists, and the five largest nets of its wiring go to build/cells/CELL/CELL_wiring.csv. `flint-divider datasheet` writes the datasheet build/cells/CELL/CELL.rst, and `--update` copies each of these over the committed one. The rebuilt check compares them. `flint-divider char --confirm` runs each divider again from each start state, with longer runs, at its committed toggle rate and one search step above it, and with `--schematic` does the same on the committed schematic netlists at the committed schematic toggle rate. The Kit comparison document comes from `python3 benches/kit_div2.py`. The speed study of fd_ecl_div2 (doc/speed.rst) comes from `python3 tools/speed_study.py`, and the overshoot table that the headroom check reads (flint_divider/data/overshoot.csv) from `python3 tools/overshoot_table.py`. `python3 tools/filter_attenuation.py`, run after `make char`, compares the supply filter of the extracted fd_ecl_div2 with a first-order low-pass of its drawn R and C. CI runs none of them.
 
 The build uses the kit at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk. Every stage prints its wall time. CI runs .ci/run, which installs make and git, gives itself a fresh HOME when none is writable, runs `make install` with Debian's /usr/bin/python3 in a clone of its own, and then runs `make` and `make test` exactly as above.
 
