@@ -1331,7 +1331,13 @@ rules of section "Start states".
      - 5.00 GHz
 
 The filter meets the div2_ripple_tight stretch row at both corners, and the
-imbalance stays under its 0.5 % row, although it rose. fd_ecl_div2 keeps its
+imbalance stays under its 0.5 % row, although it rose. ``signoff run
+signoff/ecl.toml`` on commit 42de23f ended SIGNOFF OPEN, with lock, lef,
+original, rebuilt (43), pex, lvs, drc, logic (30) and faults (2 of 2) passed
+and spec open only on rows of signoff/pending. Its vce rows gave 1.5753 V
+(vce_latch), 1.5680 V (vce_div2), 1.5676 V (vce_chain4), 1.3142 V (vce_shift)
+and 0.7938 V (vce_bias), div2_ripple 2.1552 % and div2_imbalance 0.3724 % at
+ss, and vce_div2_cold, a stretch row, 1.7017 V at ss and -40 C. fd_ecl_div2 keeps its
 toggle rates, and fd_ecl_chain4 loses one search step at each corner. With
 the plate, the largest signal net of fd_ecl_div2 is QN at 26.65 fF and that of
 fd_ecl_chain4 the junction net X3_QBN at 29.37 fF, 0.63 fF under the 30 fF
