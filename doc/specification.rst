@@ -1314,11 +1314,11 @@ rules of section "Start states".
      - 0.283 %
      - 0.303 %
      - 0.372 %
-   * - fd_ecl_div2 ripple_mim_low_pct
+   * - fd_ecl_div2 ripple_mim_low_pct (tt only)
      -
      -
      - 2.28 %
-     - 2.56 %
+     -
    * - fd_ecl_div2 toggle_max_ghz
      - 9.25 GHz
      - 5.50 GHz

@@ -542,8 +542,11 @@ def ripple_run(job):
     return {name: worst[name] for name in ("ripple_pct", "ripple_ua", "imbalance_pct")}
 
 
-# the MIM at its lowest capacitance, 0.9 of target (the kit's cap_bcs), where the filter is weakest
+# the MIM at its lowest capacitance, 0.9 of target (the kit's cap_bcs), where the filter is weakest; one run at
+# the typical corner, as the datasheet's single figure
 MIM_LOW = "bcs"
+RUN_CORNERS = {"ripple_mim_low_run": ("tt",)}
+FIGURE_CORNERS = {"ripple_mim_low_pct": ("tt",)}
 
 
 def ripple_mim_low_run(job):
@@ -689,7 +692,8 @@ def characterise(cells, build_root="build", workers=None, kit=None, schematic=Fa
     jobs = [prepare(cell, corner, build_root, kit, schematic) for cell in cells for corner in corners()]
 
     # each task's figures go to the job of its table row
-    tasks = [(job, run, job) for job in jobs for run in RUNS[job.design.kind]]
+    tasks = [(job, run, job) for job in jobs for run in RUNS[job.design.kind]
+             if job.corner.name in RUN_CORNERS.get(run.__name__, (job.corner.name,))]
     if not schematic:
         tasks += [(prepare(job.cell, job.corner, build_root, kit, schematic=True), schematic_toggle_run, job)
                   for job in jobs if job.design.kind in RATIOS]
@@ -713,7 +717,8 @@ def characterise(cells, build_root="build", workers=None, kit=None, schematic=Fa
         rows = []
         for job in (job for job in jobs if job.cell == cell):
             expected = [name for name in FIGURES[job.design.kind]
-                        if not schematic or name not in ("toggle_schematic_ghz", "toggle_schematic_swing_v")]
+                        if job.corner.name in FIGURE_CORNERS.get(name, (job.corner.name,))
+                        and (not schematic or name not in ("toggle_schematic_ghz", "toggle_schematic_swing_v"))]
             missing = [name for name in expected if name not in job.figures]
             if missing:
                 raise CharacteriseError("%s at %s: no %s" % (cell, job.corner.name, ", ".join(missing)))

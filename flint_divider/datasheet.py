@@ -134,7 +134,7 @@ def method(name, kind):
     if name == "toggle_swing_pct":
         return "the same over the largest of the start states at %g GHz" % (characterise.WINDOW[0] / 1e9)
     if name == "ripple_mim_low_pct":
-        return "ripple as above, with the corner's models but the kit's cap_bcs MIM, 0.9 of its typical capacitance"
+        return "ripple as above at tt, with the kit's cap_bcs MIM, 0.9 of its typical capacitance"
     if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
         bench = characterise.bench("divider")
         return ("the largest over the %d start states of the div2 bench's sine run: %g GHz, %g mV each side at "
@@ -163,6 +163,9 @@ def measured_rows(kind, rows):
         values = []
         for corner in ("tt", "ss"):
             value = by_corner[corner][name]
+            if corner not in characterise.FIGURE_CORNERS.get(name, (corner,)):
+                values.append("not run")
+                continue
             if value is None:
                 raise characterise.CharacteriseError("the table has no %s at %s" % (name, corner))
             values.append(characterise.FORMATS[name] % value)

@@ -422,6 +422,22 @@ def test_schematic_toggle_rate_lies_beside_the_extracted_one(extracted, monkeypa
     assert all(committed in job.netlist.read_text() for job in searched)
 
 
+def test_low_mim_ripple_is_run_at_tt_alone(extracted, monkeypatch):
+    corners = []
+    figures = {name: value for name, value in DIVIDER_FIGURES.items() if name != "ripple_mim_low_pct"}
+
+    def ripple_mim_low_run(job):
+        corners.append(job.corner.name)
+        return {"ripple_mim_low_pct": 2.3}
+
+    monkeypatch.setitem(characterise.RUNS, "ecl_div2", (lambda job: dict(figures), ripple_mim_low_run))
+    monkeypatch.setattr(characterise, "toggle_rate", lambda job: {"toggle_max_ghz": 7.0, "toggle_swing_v": 0.13,
+                                                                 "toggle_swing_pct": 52.0})
+    tables = characterise.characterise(["fd_ecl_div2"], extracted, 1)
+    assert corners == ["tt"]
+    assert [row.get("ripple_mim_low_pct") for row in tables["fd_ecl_div2"]] == [2.3, None]
+
+
 def test_failed_schematic_search_fails_the_characterisation(extracted, monkeypatch):
     def search(job):
         raise measure.MeasureError("the divider does not divide at 1e+09 Hz, the bottom of the window")
@@ -722,3 +738,13 @@ def test_extracted_divider_reaches_the_toggle_goal(corner):
     rows = {row["corner"]: row for row in characterise.read_table(ROOT / "cells" / "fd_ecl_div2" / "fd_ecl_div2.csv")}
     assert rows[corner]["toggle_max_ghz"] >= characterise.TOGGLE_GOAL * rows[corner]["toggle_schematic_ghz"]
 
+
+
+def test_datasheet_marks_a_figure_of_one_corner_and_refuses_a_missing_one():
+    rows = characterise.read_table(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.csv")
+    lines = {line[0]: line for line in datasheet.measured_rows("ecl_div2", rows)}
+    low = lines[datasheet.FIGURES["ripple_mim_low_pct"][0]]
+    assert low[1] == "%.2f" % rows[0]["ripple_mim_low_pct"] and low[2] == "not run"
+    rows[0]["ripple_mim_low_pct"] = None
+    with pytest.raises(characterise.CharacteriseError, match="ripple_mim_low_pct at tt"):
+        datasheet.measured_rows("ecl_div2", rows)
