@@ -29,6 +29,19 @@ class Divider:
     # each divider of the cell from its input on: the outputs of its master and of its slave, as nets of the cell
     latches: list
     ripple: bool
+    # the divider that the outputs clock in the ripple runs
+    load: object = None
+
+
+@dataclass
+class Load:
+    """A further divider clocked by the outputs, as in fd_ecl_chain4, with a bias cell and a supply of its own, so
+    that I(VCC) stays the divider's own."""
+    cell: str
+    instance: str
+    nets: str
+    lines: list
+    latches: list
 
 
 @dataclass(frozen=True)
@@ -75,9 +88,15 @@ HIGH = "vdd - vbe"
 STARTS = [Start(master, slave) for master in (0, 1) for slave in (0, 1)]
 LABELS = [start.label for start in STARTS]
 
+# QB and QBN drive the clock pair of the next fd_ecl_div2, whose own outputs are open
+NEXT = Load("fd_ecl_div2", "xnext", "outp outn nextq nextqn nextqb nextqbn vbnext vccnext 0",
+            ["vccnext vccnext 0 {vdd}", "xnextbias vbnext 0 0 0 0 0 0 vccnext 0 fd_bias_mirror"],
+            [(("mq", "mqn"), ("q", "qn"))])
+
 # a net inside a slice of an array is written slice.net; the extracted array has it flat as slice_net
 DIVIDERS = {
-    "fd_ecl_div2": Divider("inp inn q qn outp outn vb vcc 0", "B", BIAS, 2, [(("mq", "mqn"), ("q", "qn"))], True),
+    "fd_ecl_div2": Divider("inp inn q qn outp outn vb vcc 0", "B", BIAS, 2, [(("mq", "mqn"), ("q", "qn"))], True,
+                           NEXT),
     "fd_ecl_chain4": Divider("inp inn cp cn mp mn q qn outp outn vb vcc 0", "A", PASSING, 4,
                              [(("x3.mq", "x3.mqn"), ("x3.q", "x3.qn")), (("x4.mq", "x4.mqn"), ("q", "qn"))], False),
 }
@@ -91,8 +110,8 @@ def square(name, node, frequency, low, high, edge, invert=False):
     return "%s %s 0 pulse({%s} {%s} 0 %g %g %g %g)" % (name, node, first, second, edge, edge, period / 2 - edge, period)
 
 
-def probe(circuits, cell, nets, name):
-    """The ngspice name of one net of the cell under test: a port's net in the deck, or a net inside the instance."""
+def probe(circuits, cell, nets, name, instance="xdut"):
+    """The ngspice name of one net of an instance of cell: a port's net in the deck, or a net inside the instance."""
     circuit = circuits.get(cell)
     if circuit is None:
         raise measure.MeasureError("the netlist holds no subcircuit %s" % cell)
@@ -105,23 +124,23 @@ def probe(circuits, cell, nets, name):
         return outside[circuit.ports.index(parts[0])]
     flat = "_".join(parts)
     if flat in circuit.nets and flat not in circuit.ports:
-        return "xdut." + flat
+        return "%s.%s" % (instance, flat)
     if len(parts) == 2 and parts[0] in circuit.instances:
         inner = circuits.get(circuit.instances[parts[0]])
         if inner is not None and parts[1] in inner.nets and parts[1] not in inner.ports:
-            return "xdut.%s.%s" % tuple(parts)
+            return "%s.%s.%s" % (instance, parts[0], parts[1])
     raise measure.MeasureError("%s has no net %s" % (cell, name))
 
 
-def latch_states(divider, start):
-    """Master and slave state of each divider of the cell at the start.
+def latch_states(divider, start, further=()):
+    """Master and slave state of each divider of the cell at the start, then of each further divider that it clocks.
 
     The first divider takes the start's states, its clock set by Start.clock_high. A later divider is clocked by the
     slave before it: its holding latch takes the start's state and its transparent latch follows its own input.
     """
     states = []
     clock_high = start.clock_high
-    for _ in divider.latches:
+    for _ in list(divider.latches) + list(further):
         if clock_high:
             states.append((1 - start.slave, start.slave))
         else:
@@ -130,18 +149,25 @@ def latch_states(divider, start):
     return states
 
 
-def start_line(netlist, cell, divider, start):
-    """The .ic line that sets every latch of the cell to its state at the start."""
+def start_line(netlist, cell, divider, start, load=None):
+    """The .ic line that sets every latch of the cell, and of the divider that it clocks, to its state at the start."""
     try:
         circuits = spice.subcircuits(Path(netlist).read_text())
     except OSError as error:
         raise measure.MeasureError("cannot read %s: %s" % (netlist, error.strerror))
+    places = [(cell, divider.nets, "xdut")] * len(divider.latches)
+    further = []
+    if load:
+        places += [(load.cell, load.nets, load.instance)] * len(load.latches)
+        further = load.latches
     settings = []
-    for (master, slave), states in zip(divider.latches, latch_states(divider, start)):
+    latches = list(divider.latches) + list(further)
+    for (owner, nets, instance), (master, slave), states in zip(places, latches,
+                                                                latch_states(divider, start, further)):
         for (true, complement), state in zip((master, slave), states):
             low, high = (true, complement) if state == 0 else (complement, true)
-            settings += ["v(%s)={%s}" % (probe(circuits, cell, divider.nets, low), LOW),
-                         "v(%s)={%s}" % (probe(circuits, cell, divider.nets, high), HIGH)]
+            settings += ["v(%s)={%s}" % (probe(circuits, owner, nets, low, instance), LOW),
+                         "v(%s)={%s}" % (probe(circuits, owner, nets, high, instance), HIGH)]
     return ".ic " + " ".join(settings)
 
 
@@ -151,13 +177,15 @@ def square_input(frequency, low, high, edge, start):
             square("vinn", "inn", frequency, low, high, edge, invert=not start.clock_high)]
 
 
-def deck(header, netlist, cell, divider, start, title, sources, stop, step, vectors):
+def deck(header, netlist, cell, divider, start, title, sources, stop, step, vectors, load=None):
     lines = [title,
              ".include %s" % header,
              ".include %s" % netlist,
              "vcc vcc 0 {vdd}"]
-    lines += divider.fixture + sources + [start_line(netlist, cell, divider, start)]
+    lines += divider.fixture + sources + [start_line(netlist, cell, divider, start, load)]
     lines += ["xdut %s %s" % (divider.nets, cell)]
+    if load:
+        lines += load.lines + ["%s %s %s" % (load.instance, load.nets, load.cell)]
     lines += spice.transient_to_file(step, stop, vectors)
     return "\n".join(lines)
 
@@ -204,7 +232,7 @@ def ripple(header, netlist, cell, divider, start, folder, name, shape, step):
     end = RIPPLE_SETTLE + (RIPPLE_CYCLES + 1) * period
     vectors = [("supply", "-i(vcc)"), ("drive", "v(inp) - v(inn)")]
     title = "%s: supply ripple, %s clock, start state %s" % (cell, shape, start.label)
-    text = deck(header, netlist, cell, divider, start, title, sources, end, step, vectors)
+    text = deck(header, netlist, cell, divider, start, title, sources, end, step, vectors, divider.load)
     run_folder = Path(folder) / name
     spice.run(text, run_folder, "ripple", stop=end)
     time, (current, drive) = measure.read_waveform(run_folder / "wave.txt", ["supply", "drive"])

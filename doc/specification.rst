@@ -912,8 +912,9 @@ holds that cell as well.
      - level_b_v, level_b_low_v, delay_ps
    * - div2, chain4
      - ``benches/divider.py``
-     - fd_ecl_div2 or fd_ecl_chain4, divide ratio at 1 and 10 GHz, and for
-       fd_ecl_div2 the supply ripple
+     - fd_ecl_div2 or fd_ecl_chain4, divide ratio at 1 and 10 GHz with the
+       outputs open, and for fd_ecl_div2 the supply ripple with QB and QBN
+       clocking a further fd_ecl_div2
      - ratio_1g, ratio_10g, swing_10g_pct, ripple_pct, imbalance_pct,
        ripple_square_pct, imbalance_square_pct
 
@@ -1085,8 +1086,13 @@ Supply ripple
 -------------
 
 fd_ecl_div2 is clocked with a 2 GHz sine of 0.15 V amplitude on each side,
-centred between the level-B drive levels. fd_bias_mirror runs from a supply of
-its own, so that I(VCC) is the divider's alone. After 2 ns of settling, 16
+centred between the level-B drive levels. QB and QBN drive the clock pair of a
+further fd_ecl_div2, as the first divider of fd_ecl_chain4 drives the second.
+The further divider has its own fd_bias_mirror and its own supply, and it
+starts in the state that the slave clocks into it, as the second divider of
+fd_ecl_chain4 does in the count runs. fd_bias_mirror of the divider under test
+also runs from a supply of its own, so that I(VCC) is the divider's alone.
+After 2 ns of settling, 16
 clock periods are measured from the first clock crossing, with a largest step
 of 0.5 ps. A clock half period more than 5 % from the mean fails the bench.
 

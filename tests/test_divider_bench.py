@@ -179,3 +179,53 @@ def test_the_sine_clock_starts_at_its_peak(monkeypatch, tmp_path, master, slave,
                      bench.Start(master, slave), tmp_path, "ripple", "sine", 0.5e-12)
     sources = [line for line in decks[0].splitlines() if line.startswith("vinp") or line.startswith("vinn")]
     assert sources[0].endswith(" 0 0 %d)" % phase) and sources[1].endswith(" 0 0 %d)" % ((phase + 180) % 360))
+
+
+def first_deck(monkeypatch, run):
+    """The text of the first deck that run() hands to ngspice, which is never started."""
+    decks = []
+
+    def stop(text, folder, name, stop=None):
+        decks.append(text)
+        raise spice.SimulationError("stopped before ngspice")
+
+    monkeypatch.setattr(bench.spice, "run", stop)
+    with pytest.raises(spice.SimulationError):
+        run()
+    return decks[0].splitlines()
+
+
+# the ripple runs load QB and QBN as fd_ecl_chain4 does
+
+@pytest.mark.parametrize("shape", ["sine", "square"])
+def test_the_ripple_runs_clock_a_further_divider_on_its_own_supply(monkeypatch, tmp_path, shape):
+    lines = first_deck(monkeypatch, lambda: bench.ripple(
+        "h", ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice", "fd_ecl_div2", bench.DIVIDERS["fd_ecl_div2"],
+        bench.Start(0, 0), tmp_path, "ripple", shape, 0.5e-12))
+    assert "xnext outp outn nextq nextqn nextqb nextqbn vbnext vccnext 0 fd_ecl_div2" in lines
+    assert "xnextbias vbnext 0 0 0 0 0 0 vccnext 0 fd_bias_mirror" in lines
+    assert "vccnext vccnext 0 {vdd}" in lines
+
+    # only the divider under test hangs from vcc, whose current is the figure
+    on_vcc = [line for line in lines if " vcc " in " %s " % line]
+    assert on_vcc == ["vcc vcc 0 {vdd}", "xdut inp inn q qn outp outn vb vcc 0 fd_ecl_div2"]
+    assert "let supply = -i(vcc)" in lines
+
+
+@pytest.mark.parametrize("master, slave, further", [(0, 0, (0, 0)), (0, 1, (0, 1)), (1, 0, (1, 1)), (1, 1, (0, 1))])
+def test_the_further_divider_starts_clocked_by_the_slave(master, slave, further):
+    line = bench.start_line(ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice", "fd_ecl_div2", bench.DIVIDERS["fd_ecl_div2"],
+                            bench.Start(master, slave), bench.NEXT)
+    levels = [bench.LOW, bench.HIGH]
+    found = settings(line)
+    assert found["xnext.mq"] == levels[further[0]] and found["xnext.mqn"] == levels[1 - further[0]]
+    assert found["nextq"] == levels[further[1]] and found["nextqn"] == levels[1 - further[1]]
+    assert found["xdut.mq"] == levels[master]
+    assert len(found) == 8
+
+
+def test_the_count_runs_leave_the_outputs_open(monkeypatch, tmp_path):
+    lines = first_deck(monkeypatch, lambda: bench.count(
+        "h", ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice", "fd_ecl_div2", bench.DIVIDERS["fd_ecl_div2"],
+        bench.COUNTS[0], bench.Start(0, 0), tmp_path))
+    assert not [line for line in lines if "next" in line]
