@@ -294,6 +294,12 @@ def counts(header, netlist, cell, divider, folder):
                 print("output_crossings_%s_%s = %d" % (run.label, start.label, error.crossings))
                 divisions[start.label] = error
                 break
+            except measure.RatioMismatch as error:
+                # so is one whose output skips or doubles edges, where the count and the period disagree
+                print("ratio_%s_%s = %.6g" % (run.label, start.label, error.count))
+                print("ratio_period_%s_%s = %.5f" % (run.label, start.label, error.period))
+                divisions[start.label] = error
+                break
             except (spice.SimulationError, measure.MeasureError) as error:
                 failures.append("ratio at %s from start state %s: %s" % (run.label, start.label, error))
                 break

@@ -41,7 +41,9 @@ The current per um of width is then about the drop over 330 ohm um. CFIL
 fills the slice's MIM band (Slice template) across the slice width that the
 placement of the other devices gives, so the capacitor never changes the
 width, and the build refuses a slice whose drawn width differs from the width
-that CFIL was sized for.
+that CFIL was sized for. In fd_ecl_div2 a second MIM, the slave's reservoir
+SCKC (see "fd_ecl_div2"), takes the right end of the band, and CFIL fills the
+rest.
 
 Supplies
 --------
@@ -281,7 +283,9 @@ abut into arrays. Coordinates are in um from the lower left corner of the slice.
        PCell's TopMetal1 plate, 0.06 um past the MIM, keeps more than TM1.b
        (1.64 um) from the VEE strap, and its Metal5 plate (0.6 um past the
        MIM, MIM.c) ends under the signal pin track and outside the side
-       keep-out
+       keep-out. A reservoir MIM stands at the band's right end, 1.8 um from
+       the filter's MIM, so that the two TopMetal1 plates keep TM1.b, on one
+       Metal5 plate with it
    * - top plate taps
      - Metal5 islands on VCCF from y 39.9 to 40.52 um, 0.6 um over the Metal5
        plate (the space of wide Metal5), each under a TopVia1 and a TopMetal1
@@ -408,6 +412,18 @@ above the bus. Its upper head lies on the VCC rail's Metal1, and its lower
 head reaches the bus through a row of Via1 to Via3. Two tabs that would
 stand closer than TM1.b are one, and an island shares the TopVia1 of the one
 before where the two stand closer than TV1.b.
+
+The reservoir SCKC of fd_ecl_div2 stands at the right end of the band, on
+the Metal5 plate of CFIL, which fills the gap between the two MIMs, so the
+feet stand at the ends of the whole plate. A VCCF column whose tab would
+reach past the end of CFIL has no island or link and meets the bus on its
+Metal4 alone. SCKC has one tab over an island of its own, where its Metal5
+link stands farthest from the VCCF columns and at least 2 um from each. The
+link rises from the island to a Via4 on the Metal4 track of SKC, which the
+router keeps above the island. Of the Metal4 tracks that fit, SKC takes the
+one with the fewest neighbours along its span, under the VCC strap or not,
+because a signal track beside it would put that signal's edges on the
+reservoir.
 
 In the extraction of fd_ecl_div2 (``signoff extract``) with the plate and
 with its layers taken out, the plate added about 0.09 fF per um to a Metal4
@@ -706,8 +722,21 @@ slave's QN and the slave's D is the master's Q. The slave is clocked by the
 crossed clock. The feedback and the clock crossover therefore stay inside the
 slice. The slave's outputs are the cell's outputs, and QB and QBN carry the
 divided output to the next slice's clock pair. The master has no level-B
-stage: its QB and QBN would drive nothing, and the imbalance row does not need
-the stage (datasheet of fd_ecl_div2, "Devices").
+stage, because its QB and QBN would drive nothing.
+
+At every slave transition the slave's level-B followers charge the next
+divider's clock pair, and a master transition charges nothing like it. The
+two followers therefore share one collector node, SKC, behind SRC1 and SRC2
+in parallel, and the reservoir SCKC (cap_cmim) holds SKC to VEE. The
+followers draw the charge of each transition from SCKC, and VCCF refills it
+with a time constant of 0.6 ns, several half periods of the 2 GHz ripple
+clock and under a third of the ripple runs' 2 ns of settling, so that both
+half periods draw the same charge from VCC. SCKC is as wide as that time
+constant asks with the two collector resistors in parallel (1333 ohm at tt),
+on the layout grid: 15.695 um by 19.0 um, 0.450 pF. The DC levels of the
+level-B stages are those of separate collectors, because the two followers
+draw equal currents. fd_ecl_latch and fd_ef_shift keep a collector node for
+each follower.
 
 .. list-table::
    :header-rows: 1
@@ -744,7 +773,8 @@ the stage (datasheet of fd_ecl_div2, "Devices").
 The parameter set has the keys and committed values of fd_ecl_latch, and each
 copy is sized as that latch. The two copies share the slice's one supply
 filter. The divider draws 1.473 mA through it at tt, so RFIL is 33.9 ohm,
-9.72 um wide and 1.00 um long, and CFIL is 152.16 um by 19.0 um (4.35 pF).
+9.72 um wide and 1.00 um long, and CFIL is 134.665 um by 19.0 um (3.85 pF),
+the band less SCKC and the 1.8 um between them.
 
 fd_ecl_chain4
 -------------

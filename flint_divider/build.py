@@ -5,7 +5,6 @@ from . import headroom, lef, params, rails, template, topology, verilog, xschem
 from .layout import LayoutError, plan, script
 from .layout import array as array_layout
 from .topology import supply_filter
-from .topology.supply_filter import CAPACITOR
 
 VIEWS = (".sch", ".sym", ".spice", ".py", ".lef", ".v")
 
@@ -49,9 +48,9 @@ def build_cell(source, build_root="build"):
 def check_capacitor(design, width):
     """The filter capacitor, sized from the placement of the topology's devices, against the slice that is drawn."""
     for device in design.devices:
-        if device.model != CAPACITOR:
+        if device.name != supply_filter.CAPACITOR_NAME:
             continue
-        expected = template.mim_size(width)
+        expected = template.mim_size(width, supply_filter.reserved(design.devices))
         found = (round(device.w * 1e6, 6), round(device.l * 1e6, 6))
         if any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
             raise LayoutError("%s: %s is %g um by %g um, but a slice of %g um takes %g um by %g um"

@@ -6,6 +6,7 @@ from . import characterise, headroom, measure, template, topology
 from .headroom import table
 from . import params as parameter_sets
 from .layout import array as array_layout
+from .topology import supply_filter
 
 FUNCTIONS = {
     "ecl_latch": "Series-gated ECL latch. While CK is high the data pair steers the tail current and Q follows D. "
@@ -45,17 +46,21 @@ REASONS = {
     ("reference", "reference"): "reference branch: resistor from VCC and diode-connected npn13G2 that set VB",
     ("filter", ""): "supply filter resistor from VCC to VCCF, drops filter_drop at tt",
     ("decoupling", ""): "supply filter MIM capacitor from VCCF to VEE, supplies the switching current's pulses",
+    ("reservoir", ""): "MIM from the shared collector node of the level-B followers to VEE, supplies the charge "
+                       "of the next clock pair at each slave transition",
 }
 
-# why the master of fd_ecl_div2 has no level-B stage
+# why the master of fd_ecl_div2 has no level-B stage, and why the slave's level-B followers share a MIM
 MASTER_LEVEL_B = ("The master has no level-B stage. Its QB and QBN would drive no port, and the stage would draw "
-                  "0.3 mA of DC current through two followers and their sinks. The imbalance row does not need it: "
-                  "signoff sim of the div2 bench on the extracted layout, from one start state, gave 0.132 % at tt "
-                  "and 0.217 % at ss without the stage, and 0.244 % and 0.243 % on a copy of the tree with the stage "
-                  "drawn back in, against the 0.5 % limit. The ripple in the same runs was 151.8 and 139.1 uA peak "
-                  "to peak at tt and ss without the stage and 151.3 and 135.4 uA with it. As a share of the mean it "
-                  "was 10.23 % and 10.96 % without and 8.40 % and 8.82 % with, because the stage adds only DC "
-                  "current to the mean.")
+                  "0.3 mA of DC current through two followers and their sinks. At every slave transition the "
+                  "slave's level-B followers charge the clock pair of the next divider, and a master transition "
+                  "charges nothing like it. The two followers therefore share one collector node, SKC, which SCKC "
+                  "holds to VEE. They draw that charge from SCKC, and VCCF refills it through SRC1 and SRC2 in "
+                  "parallel with a time constant of %.1f ns, several half periods of the ripple clock, so that both "
+                  "half periods draw the same charge from VCC. The imbalance in the Measured table is taken with QB "
+                  "and QBN clocking a further fd_ecl_div2. With each follower's collector behind its own resistor "
+                  "and no SCKC, signoff sim of the same bench gave 0.72 %% at tt and 0.89 %% at ss, against the 0.5 "
+                  "%% limit." % (supply_filter.RESERVOIR_TIME * 1e9))
 
 FIGURES = {
     "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
@@ -138,7 +143,7 @@ def method(name, kind):
     if name in ("ripple_pct", "ripple_ua", "imbalance_pct"):
         bench = characterise.bench("divider")
         return ("the largest over the %d start states of the div2 bench's sine run: %g GHz, %g mV each side at "
-                "level B, %d cycles after %g ns, %g ps step"
+                "level B, QB and QBN clocking a further fd_ecl_div2, %d cycles after %g ns, %g ps step"
                 % (len(bench.STARTS), bench.RIPPLE_CLOCK / 1e9, bench.RIPPLE_AMPLITUDE * 1e3, bench.RIPPLE_CYCLES,
                    bench.RIPPLE_SETTLE * 1e9, bench.RIPPLE_STEP * 1e12))
     if name == "itotal_ma" and kind == "bias_mirror":

@@ -34,6 +34,11 @@ class NoDivision(MeasureError):
 class RatioMismatch(MeasureError):
     """The edge count and the period give different ratios: the output skips or doubles edges."""
 
+    def __init__(self, message, count=None, period=None):
+        self.count = count
+        self.period = period
+        super().__init__(message)
+
 
 @dataclass
 class Crossing:
@@ -175,7 +180,7 @@ def divide_ratio(inputs, outputs, start, stop, tolerance=0.01):
     period = ratio_by_period(inputs, outputs, start, stop)
     if abs(count / period - 1) > tolerance:
         raise RatioMismatch("the edge count gives %.4f and the period %.4f, more than %g %% apart"
-                           % (count, period, tolerance * 100))
+                            % (count, period, tolerance * 100), count, period)
     return count, period
 
 

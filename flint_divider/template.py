@@ -114,6 +114,11 @@ FILTER_BUS = (56.17, 57.37)
 FILTER_LAYERS = ("Metal4", "Metal5")
 LINK_WIDTH = 0.62
 
+# a second MIM in the band, the reservoir of fd_ecl_div2, stands at its
+# right end this far from the filter's MIM, so that the two TopMetal1 plates,
+# which may reach 0.06 um past their MIMs, keep TM1.b apart
+MIM_GAP = 1.8
+
 MIM_MIN_WIDTH = 1.14
 MIM_MIN_AREA = 1.3
 MIM_MAX_AREA = 5625.0
@@ -161,14 +166,15 @@ def slice_width(width):
     return round(columns(width) * COLUMN, 6)
 
 
-def mim_size(width):
+def mim_size(width, reserved=0.0):
     """Width and length in um of the MIM that fills the band of a slice of a given width.
 
-    A slice too wide for one MIM device (MIM.g) gets the widest one that the
-    rule allows.
+    reserved is the width that other MIMs at the band's right end take with
+    their gaps. A slice too wide for one MIM device (MIM.g) gets the widest
+    one that the rule allows.
     """
     length = round(MIM_BAND[1] - MIM_BAND[0], 6)
-    across = snap(width - 2 * MIM_SIDE)
+    across = snap(width - 2 * MIM_SIDE - reserved)
     if across < MIM_MIN_WIDTH:
         raise ValueError("a slice of %g um leaves %g um for the MIM, under the kit's minimum width of %g um"
                          % (width, across, MIM_MIN_WIDTH))

@@ -149,6 +149,32 @@ def test_a_start_state_without_output_prints_no_ratio(monkeypatch, capsys):
     assert figures["output_crossings_10g_m0s0"] == 2 and failures == []
 
 
+@pytest.mark.parametrize("run", ["1g", "10g"])
+def test_a_start_state_whose_count_and_period_disagree_prints_no_ratio(monkeypatch, capsys, run):
+    def outcome(label, start):
+        if (label, start) == (run, "m0s0"):
+            raise measure.RatioMismatch("the edge count gives 2.7857 and the period 2.8221, more than 1 % apart",
+                                        2.7857, 2.8221)
+        return division()
+
+    figures, errors, failures, _ = run_counts(monkeypatch, capsys, outcome)
+    assert "ratio_%s" % run not in figures and failures == []
+    assert figures["ratio_%s_m0s0" % run] == 2.7857 and figures["ratio_period_%s_m0s0" % run] == 2.8221
+    assert "m0s0 gives no ratio: the edge count gives 2.7857" in errors
+    if run == "10g":
+        assert figures["ratio_1g"] == 2
+
+
+def test_a_ratio_mismatch_of_the_measure_carries_both_ratios():
+    # inputs cross every 50 ps; the output's crossings give 20 inputs over 4, and 800 ps between its rising ones
+    inputs = [measure.Crossing(0.05e-9 * index, index % 2 == 0) for index in range(200)]
+    times = (0.1e-9, 0.2e-9, 0.3e-9, 1.0e-9, 1.1e-9)
+    outputs = [measure.Crossing(time, index % 2 == 1) for index, time in enumerate(times)]
+    with pytest.raises(measure.RatioMismatch) as caught:
+        measure.divide_ratio(inputs, outputs, 0.0, 1.3e-9)
+    assert caught.value.count == pytest.approx(5.0) and caught.value.period == pytest.approx(8.0)
+
+
 @pytest.mark.parametrize("error", [spice.SimulationError("ngspice exited with 1"),
                                    measure.MeasureError("wave.txt line 9: cannot read 1.0e-9 nan")])
 def test_a_start_state_run_that_cannot_be_made_fails(monkeypatch, capsys, error):

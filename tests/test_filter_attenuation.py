@@ -54,14 +54,19 @@ def test_filter_parts_are_found_and_the_low_pass_is_computed_by_hand():
 
 
 @pytest.mark.parametrize("netlist, message", [
-    (NETLIST.replace("X1 VCCF VEE cap_cmim w=155.52u l=19.8u\n", ""), "0 cap_cmim"),
+    (NETLIST.replace("X1 VCCF VEE cap_cmim w=155.52u l=19.8u\n", ""), "0 cap_cmim devices hold VCCF"),
     (NETLIST.replace("X0 VCC VCCF", "X0 VCC NODE"), "no rppd"),
-    (NETLIST.replace("X1 VCCF VEE", "X1 VCC VEE"), "does not hold VCCF"),
-    (NETLIST + "X3 VCCF VEE cap_cmim w=2u l=2u\n", "2 cap_cmim"),
+    (NETLIST.replace("X1 VCCF VEE", "X1 VCC VEE"), "0 cap_cmim devices hold VCCF"),
+    (NETLIST + "X3 VCCF VEE cap_cmim w=2u l=2u\n", "2 cap_cmim devices hold VCCF"),
 ])
 def test_a_netlist_without_one_filter_fails(netlist, message):
     with pytest.raises(tool.FilterError, match=message):
         tool.filter_parts(netlist)
+
+
+def test_a_reservoir_on_another_node_is_not_the_filter():
+    resistor, capacitor = tool.filter_parts(NETLIST + "X4 skc VEE cap_cmim w=15.695u l=19u\n")
+    assert capacitor.startswith("X1")
 
 
 def test_garbled_filter_size_fails():

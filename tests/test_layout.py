@@ -274,6 +274,28 @@ def test_crowded_long_net_takes_the_track_beside_the_shorter_overlap(first_heigh
     assert abs(tracks["C"][1] - tracks["B"][1]) == pytest.approx(template.ROUTE_PITCH)
 
 
+def test_reservoir_net_takes_the_least_crowded_upper_track_over_its_island():
+    # A, B and C take clear Metal4 tracks four pitches apart, and no Metal4
+    # track is clear for R. A signal net takes the empty Metal2 track clear of
+    # the VCC strap; the reservoir's net R stays on Metal4, takes the track
+    # with the fewest neighbours there, under the strap, and never drops
+    # under its island
+    from flint_divider.layout import allocate_tracks, under_strap
+    requests = {"A": (2, 0.0, 100.0), "B": (2, 0.0, 100.0), "C": (2, 0.0, 100.0), "R": (2, 10.0, 60.0)}
+    levels = {"A": [(0.0, 40.8)], "B": [(0.0, 42.72)], "C": [(0.0, 44.64)], "R": [(20.0, 41.0)]}
+    lowest = template.PLATE_ISLAND[1] + template.METAL_SPACE + template.ROUTE_WIDTH / 2
+    signal = allocate_tracks(requests, levels=levels, plates=[PLATE])
+    assert [signal[net][1] for net in "ABC"] == [40.8, 42.72, 44.64]
+    assert signal["R"] == (2, 41.76, template.TRACK_LAYER) and not under_strap(signal["R"])
+    tracks = allocate_tracks(requests, levels=levels, plates=[PLATE], upper_only={"R": lowest})
+    assert tracks["R"] == (2, 45.6, template.UPPER_TRACK_LAYER) and under_strap(tracks["R"])
+    assert {net: tracks[net] for net in "ABC"} == {net: signal[net] for net in "ABC"}
+
+    # a floor over the channel's top leaves no track
+    with pytest.raises(LayoutError, match="channel 2 is full at net R"):
+        allocate_tracks(requests, levels=levels, plates=[PLATE], upper_only={"R": 45.65})
+
+
 def test_long_net_takes_a_channel_clear_of_the_plate():
     from flint_divider.layout import LONG_NET, Terminal, choose_channel
     middle = sum(template.channels()[1]) / 2

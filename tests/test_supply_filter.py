@@ -53,10 +53,46 @@ def test_the_bias_mirror_stays_on_vcc():
 
 def test_the_divider_latches_share_one_filter():
     built = design("fd_ecl_div2")
-    assert sum(device.model == "cap_cmim" for device in built.devices) == 1
+    assert [device.name for device in built.devices if "VCCF" in device.nets.values() and
+            device.model == "cap_cmim"] == ["CFIL"]
     loads = [device for device in built.devices if device.role == "load"]
     assert sorted(device.name for device in loads) == ["MRL1", "MRL2", "SRL1", "SRL2"]
     assert all(device.nets["P"] == "VCCF" for device in loads)
+
+
+# the reservoir of the slave's level-B followers
+
+def test_the_slave_level_b_followers_share_a_reservoir():
+    built = design("fd_ecl_div2")
+    assert [built.device(name).nets["M"] for name in ("SRC1", "SRC2")] == ["SKC", "SKC"]
+    assert [built.device(name).nets["C"] for name in ("SQG1", "SQG2")] == ["SKC", "SKC"]
+    reservoir = built.device("SCKC")
+    assert (reservoir.model, reservoir.role, reservoir.nets) == ("cap_cmim", "reservoir", {"c0": "SKC", "c1": "VEE"})
+    assert [device.name for device in built.devices if device.role == "reservoir"] == ["SCKC"]
+    assert not any(device.name.startswith("MQG") for device in built.devices)
+
+
+@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_ef_shift"])
+def test_other_level_b_stages_keep_their_own_collectors(cell):
+    built = design(cell)
+    assert not any(device.role == "reservoir" for device in built.devices)
+    assert {device.nets["M"] for device in built.devices if device.role == "collector"} == {"KC1", "KC2"}
+
+
+def test_reservoir_capacitance_by_hand():
+    # 15.695 um by 19 um at 1.5 fF/um2 and 0.04 fF/um of edge
+    built = design("fd_ecl_div2")
+    reservoir = built.device("SCKC")
+    assert (reservoir.w, reservoir.l) == pytest.approx((15.695e-6, 19e-6))
+    farads = 1.5e-15 * 15.695 * 19 + 0.04e-15 * 2 * (15.695 + 19)
+    assert supply_filter.mim_farads(reservoir.w, reservoir.l) == pytest.approx(farads, rel=1e-12)
+    assert farads == pytest.approx(450.08e-15, abs=0.01e-15)
+
+    # the two collector resistors of 0.4 V over 0.15 mA in parallel, 1333 ohm, give 0.6 ns
+    ohms = 0.4 / 0.15e-3 / 2
+    assert ohms * farads == pytest.approx(supply_filter.RESERVOIR_TIME, rel=0.002)
+    narrower = supply_filter.mim_farads(reservoir.w - template.GRID * 1e-6, reservoir.l)
+    assert ohms * narrower < supply_filter.RESERVOIR_TIME
 
 
 @pytest.mark.parametrize("cell, sources", [("fd_ecl_latch", 5), ("fd_ecl_div2", 8), ("fd_ef_shift", 2)])
@@ -106,7 +142,9 @@ def test_capacitor_fills_the_band_of_the_drawn_slice(cell):
     width = float(re.search(r"SIZE (\S+) BY", lef).group(1))
     assert built.width == width
     capacitor = built.device("CFIL")
-    assert (capacitor.w * 1e6, capacitor.l * 1e6) == pytest.approx(template.mim_size(width))
+    reserved = supply_filter.reserved(built.devices)
+    assert reserved == (pytest.approx(15.695 + template.MIM_GAP) if cell == "fd_ecl_div2" else 0.0)
+    assert (capacitor.w * 1e6, capacitor.l * 1e6) == pytest.approx(template.mim_size(width, reserved))
     check_capacitor(built, width)
 
 
@@ -303,14 +341,17 @@ def test_filter_is_drawn(cell):
     body_bottom = sum(template.FILTER_BUS) / 2 + sum(geometry.RES_HEAD) / 2
     assert head.y == pytest.approx(body_bottom)
 
-    # the bus on both layers, and a link over every VCCF column
+    # the bus on both layers, and a link over every VCCF column under the top plate
     for layer in template.FILTER_LAYERS:
         assert any(net == "VCCF" and (box.y1, box.y2) == template.FILTER_BUS for box, net in drawing.owners[layer])
     links = {template.snap((box.x1 + box.x2) / 2) for box, net in drawing.owners["Metal5"]
              if net == "VCCF" and box.y1 == template.PLATE_ISLAND[0]}
     columns = {template.snap((box.x1 + box.x2) / 2) for box, net in drawing.owners[template.SUPPLY_LAYER]
                if net == "VCCF" and round(box.x2 - box.x1, 6) == template.ROUTE_WIDTH}
-    assert links and links == columns
+    right = template.MIM_SIDE + capacitor.w * 1e6
+    under = {x for x in columns if x + geometry.TOPMETAL_WIDTH / 2 <= right + 1e-9}
+    assert links and links == under
+    assert (columns - under != set()) is (cell == "fd_ecl_div2")
     assert not any(net == "VCC" for box, net in drawing.owners[template.SUPPLY_LAYER]
                    if box.y2 < template.VCC_RAIL[0])
 
@@ -373,7 +414,7 @@ def test_vccf_without_a_filter_is_refused():
     from flint_divider.layout import Drawing, Terminal
     from flint_divider.layout.supply_filter import draw
     terminal = Terminal("RL1", "P", "VCCF", 20.0, 50.0, "res", 3)
-    with pytest.raises(LayoutError, match="VCCF terminals but no supply filter"):
+    with pytest.raises(LayoutError, match="VCCF terminals or a reservoir but no supply filter"):
         draw(Drawing("probe"), [], [terminal], 40.0)
     with pytest.raises(LayoutError, match="the supply filter feeds no terminal"):
         draw(Drawing("probe"), filter_parts(), [], 40.0)
@@ -402,10 +443,10 @@ def test_capacitor_that_does_not_fill_the_band_is_refused(change, fits):
     w, l = template.mim_size(width)
     capacitor = replace(filter_parts()[1], params={"w": (w + change[0]) * 1e-6, "l": (l + change[1]) * 1e-6})
     if fits:
-        capacitor_plates(Drawing("probe"), capacitor, width)
+        capacitor_plates(Drawing("probe"), capacitor, [], width)
     else:
         with pytest.raises(LayoutError, match="does not fill the MIM band of a slice of 40 um"):
-            capacitor_plates(Drawing("probe"), capacitor, width)
+            capacitor_plates(Drawing("probe"), capacitor, [], width)
 
 
 def vccf(*xs):
@@ -443,6 +484,98 @@ def test_link_outside_the_top_plate_is_refused(x, fits):
     else:
         with pytest.raises(LayoutError, match="a VCCF column at x %g um stands outside the top plate" % x):
             plate_links(Drawing("probe"), vccf(x), 40.0)
+
+
+def reservoir_part(w=15.695):
+    from flint_divider.xschem import NetlistDevice
+    return NetlistDevice("SCKC", "cap_cmim", ["SKC", "VEE"], params={"w": w * 1e-6, "l": 19e-6})
+
+
+@pytest.mark.parametrize("change, fits", [(0.0, True), (0.005, False)])
+def test_capacitor_that_runs_into_the_reservoir_is_refused(change, fits):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import capacitor_plates
+    width = 60.0
+    store = reservoir_part()
+    w, l = template.mim_size(width, 15.695 + template.MIM_GAP)
+    capacitor = replace(filter_parts()[1], params={"w": (w + change) * 1e-6, "l": l * 1e-6})
+    drawing = Drawing("probe")
+    if fits:
+        capacitor_plates(drawing, capacitor, [store], width)
+        places = {instance.name: instance.x for instance in drawing.instances}
+        assert places["SCKC"] == pytest.approx(width - template.MIM_SIDE - 15.695)
+        assert places["SCKC"] - (template.MIM_SIDE + w) == pytest.approx(template.MIM_GAP)
+        # one Metal5 plate under both MIMs and across their gap, with a foot at each end
+        plates = [box for box, net in drawing.owners["Metal5"] if net == "VEE" and box.y1 < template.MIM_BAND[0]
+                  and box.y2 > template.MIM_BAND[1]]
+        assert len(plates) == 1
+        assert (plates[0].x1, plates[0].x2) == pytest.approx((template.MIM_SIDE - 0.6, width - template.MIM_SIDE + 0.6))
+        feet = [box for box, net in drawing.owners["Metal5"] if net == "VEE" and box.y1 == template.PLATE_FOOT]
+        assert [box.x1 for box in feet] == pytest.approx([plates[0].x1, plates[0].x2 - TOPVIA - 2 * TOPVIA_METAL5])
+    else:
+        with pytest.raises(LayoutError, match="does not fill the MIM band of a slice of 60 um"):
+            capacitor_plates(drawing, capacitor, [store], width)
+
+
+def test_columns_over_the_reservoir_have_no_link():
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import plate_links
+    drawing = Drawing("probe")
+    # CFIL ends at 40 um; a tab reaches 0.82 um past its column
+    found = plate_links(drawing, vccf(20.0, 39.18, 39.185, 50.0), 60.0, right=40.0)
+    assert found == [20.0, 39.18, 39.185, 50.0]
+    links = sorted(template.snap((box.x1 + box.x2) / 2) for box in drawing.shapes["Metal5"])
+    assert links == [20.0, 39.18]
+    assert len(drawing.shapes["Via4"]) == 2
+    with pytest.raises(LayoutError, match="no VCCF column stands under the top plate of CFIL"):
+        plate_links(Drawing("probe"), vccf(50.0), 60.0, right=40.0)
+
+
+@pytest.mark.parametrize("columns, tab", [((), 47.78), ((48.0,), 43.78), ((44.0, 52.0), 47.98)])
+def test_reservoir_tab_stands_clear_of_the_vccf_columns(columns, tab):
+    from flint_divider.layout.supply_filter import reservoir_tap
+    # a reservoir of 10 um from 42.78 to 52.78 in a slice of 53.74 um
+    store = reservoir_part(10.0)
+    assert reservoir_tap([store], 53.74, columns) == {"SCKC": ("SKC", pytest.approx(tab))}
+
+
+def test_reservoir_without_room_for_its_tab_is_refused():
+    from flint_divider.layout.supply_filter import reservoir_tap
+    with pytest.raises(LayoutError, match="SCKC has no place for its tab 2 um clear of the VCCF columns"):
+        reservoir_tap([reservoir_part(10.0)], 53.74, [44.5, 47.5, 50.5])
+
+
+@pytest.mark.parametrize("track, problem", [
+    ((2, 45.6, "Metal4"), None),
+    ((2, 40.8, "Metal4"), None),
+    ((2, 40.32, "Metal4"), "lies on Metal4 at 40.32 um, not on Metal4 over the island"),
+    ((2, 42.24, "Metal2"), "lies on Metal2 at 42.24 um"),
+    (None, "SCKC's net SKC has no track")])
+def test_reservoir_reaches_the_upper_track_of_its_net(track, problem):
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import reservoir_link
+    drawing = Drawing("probe")
+    tracks = {"SKC": track} if track else {}
+    if problem:
+        with pytest.raises(LayoutError, match=problem):
+            reservoir_link(drawing, reservoir_part(), ("SKC", 50.0), tracks)
+        return
+    reservoir_link(drawing, reservoir_part(), ("SKC", 50.0), tracks)
+    link = [box for box, net in drawing.owners["Metal5"] if net == "SKC"]
+    assert len(link) == 1 and link[0].y1 == template.PLATE_ISLAND[0] and link[0].y2 > track[1]
+    assert [(box.x1 + box.x2) / 2 for box in drawing.shapes["Via4"]] == pytest.approx([50.0])
+    assert [(box.y1 + box.y2) / 2 for box in drawing.shapes["Via4"]] == pytest.approx([track[1]])
+    tab = drawing.shapes["TopMetal1"][0]
+    assert tab.y2 == template.PLATE_TOP and tab.x2 - tab.x1 == pytest.approx(1.64)
+
+
+def test_reservoir_of_the_divider_is_drawn():
+    built, drawing = drawn("fd_ecl_div2")
+    instances = {instance.name: instance for instance in drawing.instances}
+    reservoir = built.device("SCKC")
+    assert instances["SCKC"].x == pytest.approx(drawing.width - template.MIM_SIDE - reservoir.w * 1e6)
+    assert drawing.tracks["SKC"][2] == template.UPPER_TRACK_LAYER
+    assert drawing.tracks["SKC"][1] >= template.PLATE_ISLAND[1]
 
 
 def test_link_too_near_the_bottom_plate_is_caught():

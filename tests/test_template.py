@@ -126,8 +126,9 @@ def test_upper_wire_off_its_track():
 @pytest.mark.parametrize("cell", CELLS)
 def test_mim_band(slices, cell):
     found = slices[cell]
-    assert checks.check_filter(found.layers, found.width) == []
-    assert found.layers["MIM"].count() == (0 if cell == "fd_bias_mirror" else 1)
+    mims = sum(device.model == "cap_cmim" for device in design(cell).devices)
+    assert checks.check_filter(found.layers, found.width, mims) == []
+    assert found.layers["MIM"].count() == mims == {"fd_bias_mirror": 0, "fd_ecl_div2": 2}.get(cell, 1)
 
 
 def test_upper_columns_to_the_filter_bus():
@@ -447,7 +448,10 @@ def test_mim_past_the_band(edge):
 def test_two_mims_are_refused():
     found = plate(hand_built(), x2=4.0)
     found.layers["MIM"] += region(5.0, 20.0, 8.0, 30.0)
-    assert checks.check_filter(found.layers, found.width) == ["2 MIM devices, a slice holds one at most"]
+    assert checks.check_filter(found.layers, found.width) == ["2 MIM devices, the slice holds 1 at most"]
+    assert checks.check_filter(found.layers, found.width, 2) == []
+    found.layers["MIM"] += region(8.2, 20.0, 8.5, 30.0)
+    assert checks.check_filter(found.layers, found.width, 2) == ["3 MIM devices, the slice holds 2 at most"]
 
 
 @pytest.mark.parametrize("box, inside", [

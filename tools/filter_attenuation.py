@@ -12,10 +12,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from flint_divider import characterise, measure, resistors, spice, xschem  # noqa: E402
+from flint_divider.topology.supply_filter import mim_farads  # noqa: E402
 
-# the kit's cap_cmim at the typical corner: area and perimeter terms, per um2 and um
-MIM_AREA = 1.5e-15
-MIM_PERIMETER = 40e-18
 BOUND = 0.10
 
 
@@ -29,14 +27,14 @@ def values(words):
 
 def filter_parts(text):
     """The filter's resistor and capacitor lines of an extracted netlist: the rppd between VCC and VCCF and
-    the one cap_cmim, which must hold VCCF."""
+    the one cap_cmim that holds VCCF. A reservoir MIM on another node is not the filter's."""
     resistor, capacitors = None, []
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
         nets = {word.lower() for word in words[1:3]}
-        if "cap_cmim" in words:
+        if "cap_cmim" in words and "vccf" in nets:
             capacitors.append(line)
         elif "rppd" in words and nets == {"vcc", "vccf"}:
             if resistor is not None:
@@ -45,9 +43,7 @@ def filter_parts(text):
     if resistor is None:
         raise FilterError("no rppd resistor joins VCC and VCCF")
     if len(capacitors) != 1:
-        raise FilterError("%d cap_cmim devices, expected one" % len(capacitors))
-    if "vccf" not in {word.lower() for word in capacitors[0].split()[1:3]}:
-        raise FilterError("the cap_cmim does not hold VCCF")
+        raise FilterError("%d cap_cmim devices hold VCCF, expected one" % len(capacitors))
     return resistor, capacitors[0]
 
 
@@ -58,10 +54,9 @@ def first_order(resistor, capacitor, frequency):
         ohms = resistors.resistance("rppd", xschem.spice_number(size["w"]), xschem.spice_number(size["l"]),
                                     "typ", 27.0, bends=int(size.get("b", "0")))
         plate = values(capacitor.split())
-        width, length = (xschem.spice_number(plate[key]) * 1e6 for key in ("w", "l"))
+        farads = mim_farads(*(xschem.spice_number(plate[key]) for key in ("w", "l")))
     except (KeyError, ValueError) as error:
         raise FilterError("cannot read the filter's sizes: %s" % error)
-    farads = MIM_AREA * width * length + MIM_PERIMETER * 2 * (width + length)
     product = 2 * math.pi * frequency * ohms * farads
     return ohms, farads, 1 / math.sqrt(1 + product ** 2)
 

@@ -200,13 +200,13 @@ b=0
 m=1
 }
 C {lab_pin.sym} 0 450 0 0 {name=p68 lab=VCCF}
-C {lab_pin.sym} 0 510 0 0 {name=p69 lab=SKC1}
+C {lab_pin.sym} 0 510 0 0 {name=p69 lab=SKC}
 C {sg13g2_pr/npn13G2.sym} 240 480 0 0 {name=SQG1
 model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 260 450 0 1 {name=p70 lab=SKC1}
+C {lab_pin.sym} 260 450 0 1 {name=p70 lab=SKC}
 C {lab_pin.sym} 220 480 0 0 {name=p71 lab=Q}
 C {lab_pin.sym} 260 510 0 1 {name=p72 lab=QB}
 C {lab_pin.sym} 260 480 0 1 {name=p73 lab=VEE}
@@ -453,7 +453,7 @@ model=npn13G2
 spiceprefix=X
 Nx=6
 }
-C {lab_pin.sym} 500 1090 0 1 {name=p148 lab=SKC2}
+C {lab_pin.sym} 500 1090 0 1 {name=p148 lab=SKC}
 C {lab_pin.sym} 460 1120 0 0 {name=p149 lab=QN}
 C {lab_pin.sym} 500 1150 0 1 {name=p150 lab=QBN}
 C {lab_pin.sym} 500 1120 0 1 {name=p151 lab=VEE}
@@ -467,8 +467,17 @@ b=0
 m=1
 }
 C {lab_pin.sym} 720 1090 0 0 {name=p152 lab=VCCF}
-C {lab_pin.sym} 720 1150 0 0 {name=p153 lab=SKC2}
-C {sg13g2_pr/rppd.sym} 960 1120 0 0 {name=RFIL
+C {lab_pin.sym} 720 1150 0 0 {name=p153 lab=SKC}
+C {sg13g2_pr/cap_cmim.sym} 960 1120 0 0 {name=SCKC
+model=cap_cmim
+spiceprefix=X
+w=1.5695e-05
+l=1.9e-05
+m=1
+}
+C {lab_pin.sym} 960 1090 0 0 {name=p154 lab=SKC}
+C {lab_pin.sym} 960 1150 0 0 {name=p155 lab=VEE}
+C {sg13g2_pr/rppd.sym} 1200 1120 0 0 {name=RFIL
 model=rppd
 spiceprefix=X
 w=9.72e-06
@@ -477,14 +486,14 @@ body=VEE
 b=0
 m=1
 }
-C {lab_pin.sym} 960 1090 0 0 {name=p154 lab=VCC}
-C {lab_pin.sym} 960 1150 0 0 {name=p155 lab=VCCF}
-C {sg13g2_pr/cap_cmim.sym} 1200 1120 0 0 {name=CFIL
+C {lab_pin.sym} 1200 1090 0 0 {name=p156 lab=VCC}
+C {lab_pin.sym} 1200 1150 0 0 {name=p157 lab=VCCF}
+C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CFIL
 model=cap_cmim
 spiceprefix=X
-w=0.00015216
+w=0.000134665
 l=1.9e-05
 m=1
 }
-C {lab_pin.sym} 1200 1090 0 0 {name=p156 lab=VCCF}
-C {lab_pin.sym} 1200 1150 0 0 {name=p157 lab=VEE}
+C {lab_pin.sym} 0 1250 0 0 {name=p158 lab=VCCF}
+C {lab_pin.sym} 0 1310 0 0 {name=p159 lab=VEE}

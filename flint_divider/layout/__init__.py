@@ -393,7 +393,7 @@ def under_plate(slot, plates):
 
 
 def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=None, columns=(), levels=None,
-                    plates=()):
+                    plates=(), upper_only=None):
     """Track of each net: its channel, height and layer.
 
     requests maps a net to (channel, low x, high x), and stubs maps a net to
@@ -415,8 +415,10 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
     couples to it about three times as much as to a Metal2 track. With
     plates, a long net that finds no clear track takes, on either layer, the
     track with the least length of other nets within three pitches, each
-    divided by its distance in pitches.
+    divided by its distance in pitches. upper_only maps a net that must take
+    the upper layer to the lowest height it may take there.
     """
+    upper_only = upper_only or {}
     images = images or {}
     levels = levels or {}
     blocked = blocked or {}
@@ -496,6 +498,9 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
         ceiling = template.track_heights(channel)[-1] - 2 * template.ROUTE_PITCH * depth[net]
         layers = (template.UPPER_TRACK_LAYER, template.TRACK_LAYER) if high - low >= LONG_NET else \
             (template.TRACK_LAYER, template.UPPER_TRACK_LAYER)
+        lowest = upper_only.get(net, float("-inf"))
+        if net in upper_only:
+            layers = (template.UPPER_TRACK_LAYER,)
         # a net whose complement already has a track in the channel takes the
         # fitting track farthest from it, so that the pair couples little
         rivals = [tracks[other] for other in partners[net] if other in tracks and tracks[other][0] == channel
@@ -519,7 +524,8 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
 
         def fitting_slots(rule, layer, covered):
             return [(channel, height, layer) for height in template.track_heights(channel, layer)
-                    if height <= ceiling + 1e-9 and under_plate((channel, height, layer), plates) == covered
+                    if lowest - 1e-9 <= height <= ceiling + 1e-9
+                    and under_plate((channel, height, layer), plates) == covered
                     and fits(net, (channel, height, layer), rule, floor)]
 
         # a long net of a filtered slice that finds no clear track weighs its
@@ -534,6 +540,10 @@ def allocate_tracks(requests, images=None, complements=(), blocked=None, stubs=N
             for rule in rules:
                 if crowded and rule != "clear":
                     fitting = [slot for layer in layers for slot in fitting_slots(rule, layer, covered)]
+                    if fitting and net in upper_only:
+                        # a reservoir's node takes up the edges of every signal beside it, a strap's none
+                        choice = min(fitting, key=lambda slot: (crowding(slot), stub_length(slot)))
+                        break
                     if fitting:
                         choice = min(fitting, key=lambda slot: (
                             under_strap(slot), crowding(slot),
@@ -812,12 +822,12 @@ class Placement:
 
 def place(topology, devices):
     """Devices of one slice in the rows of its floorplan, and the slice width that they need."""
-    from ..topology.supply_filter import NAMES
+    from ..topology.supply_filter import CAPACITOR, NAMES
     from . import floorplan
 
-    # the filter stands outside the rows, over the slice and at the VCC rail
+    # the filter and the reservoirs stand outside the rows, over the slice and at the VCC rail
     ordered = order_devices(topology, devices)
-    by_name = {device.name: device for device in ordered if device.name not in NAMES}
+    by_name = {device.name: device for device in ordered if device.name not in NAMES and device.model != CAPACITOR}
     layout = floorplan.plan(topology)
     left_ports = edge_ports(topology, "left")
     right_ports = edge_ports(topology, "right")
@@ -885,6 +895,15 @@ def plan(topology, devices):
         if len(found) < 2:
             raise LayoutError("%s: net %s has a single terminal" % (topology.cell, net))
 
+    # a reservoir's net takes an upper-layer track over the island of its tab, which reaches the track in Metal5
+    taps = supply_filter.reservoir_tap(devices, width, sorted({t.x for t in terminals if t.net == supply_filter.INNER}))
+    upper_only = {}
+    for name, (net, x) in taps.items():
+        if net not in reach:
+            raise LayoutError("%s: net %s of %s reaches no device" % (topology.cell, net, name))
+        reach[net].append(Terminal(name, "c0", net, x, sum(template.PLATE_ISLAND) / 2, "plate", None))
+        upper_only[net] = template.PLATE_ISLAND[1] + SPACE + WIDTH / 2
+
     plates = supply_filter.plates(devices)
     channels = {}
     for net, found in reach.items():
@@ -917,11 +936,13 @@ def plan(topology, devices):
             if near:
                 heights += [track_y(port) for port in ports if port.name != net and track_y(port) != own.get(net)]
         blocked[net] = heights
-    stubs = {net: [(t.x, "below" if t.y < channel_mid(channels[net]) else "above") for t in found if t.kind != "pin"]
+    stubs = {net: [(t.x, "below" if t.y < channel_mid(channels[net]) else "above") for t in found
+                   if t.kind not in ("pin", "plate")]
              for net, found in reach.items()}
     columns = [(t.x, t.y) for t in terminals if t.net in COLUMN_NETS]
     levels = {net: [(t.x, t.y) for t in found] for net, found in reach.items()}
-    tracks = allocate_tracks(requests, layout.images, layout.complements, blocked, stubs, columns, levels, plates)
+    tracks = allocate_tracks(requests, layout.images, layout.complements, blocked, stubs, columns, levels, plates,
+                             upper_only)
 
     rails(drawing, width)
     guard_rings(drawing, width, sorted({index for rows in groups for index in ringed(rows)}))
@@ -934,7 +955,7 @@ def plan(topology, devices):
         _, height, layer = tracks[net]
         horizontal(drawing, layer, height, low, high, net)
     emitter_strips(drawing, placed)
-    supply_filter.draw(drawing, devices, terminals, width)
+    supply_filter.draw(drawing, devices, terminals, width, tracks)
     merge_close(drawing)
 
     problems = spacing_problems(drawing)

@@ -354,14 +354,15 @@ def check_upper_tracks(metal4, width):
     return problems
 
 
-def check_filter(layers, width):
-    """The filter's MIM inside the MIM band, and TopMetal1 between the straps only within the top plate's reach."""
+def check_filter(layers, width, mims=1):
+    """The slice's MIMs inside the MIM band, no more than the mims of its netlist, and TopMetal1 between the
+    straps only within the top plates' reach."""
     problems = []
     side = units(template.MIM_SIDE)
     low, high = (units(value) for value in template.MIM_BAND)
     mim = layers["MIM"]
-    if mim.count() > 1:
-        problems.append("%d MIM devices, a slice holds one at most" % mim.count())
+    if mim.count() > mims:
+        problems.append("%d MIM devices, the slice holds %d at most" % (mim.count(), mims))
     for polygon in (mim - db.Region(db.Box(side, low, width - side, high))).each():
         problems.append("MIM %s outside the MIM band" % where(polygon.bbox()))
 
@@ -418,7 +419,7 @@ def check_keepout(layers, width):
     return problems
 
 
-def check_slice(found, ports, cmos=False):
+def check_slice(found, ports, cmos=False, mims=1):
     layers = found.layers
     width = found.width
     problems = check_outline(found.bbox)
@@ -430,5 +431,5 @@ def check_slice(found, ports, cmos=False):
     problems += check_ring_rows(layers["Activ"], layers["pSD"])
     problems += check_nwell(layers["NWell"], cmos)
     problems += check_keepout(layers, width)
-    problems += check_filter(layers, width)
+    problems += check_filter(layers, width, mims)
     return problems

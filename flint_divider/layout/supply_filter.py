@@ -17,6 +17,52 @@ PLATE_FRINGE = 1.0
 STITCH_PITCH = 0.96
 
 
+def reservoirs(devices):
+    """The MIMs of a slice other than CFIL, which stand at the right end of the MIM band, right to left."""
+    return [device for device in devices if device.model == CAPACITOR and device.name != CAPACITOR_NAME]
+
+
+def reservoir_spans(devices, width):
+    """x range of each reservoir's MIM in a slice of a given width, by device name."""
+    spans = {}
+    right = template.MIM_SIDE
+    for device in reservoirs(devices):
+        w = round(device.params["w"] * 1e6, 6)
+        spans[device.name] = (template.snap(width - right - w), template.snap(width - right))
+        right += w + template.MIM_GAP
+    return spans
+
+
+# a reservoir's tab keeps this far inside its MIM, and its Metal5 link this far from any VCCF link
+TAB_INSET = 1.0
+LINK_CLEARANCE = 2.0
+
+
+def reservoir_tap(devices, width, columns=()):
+    """Where each reservoir's top plate is tapped: its net and the x of its tab, by device name.
+
+    The tab stands where its Metal5 link is farthest from the VCCF columns, which rise in Metal5 too.
+    """
+    found = {}
+    for name, (low, high) in reservoir_spans(devices, width).items():
+        net = next(device for device in devices if device.name == name).nets[0]
+        steps = int((high - low - 2 * TAB_INSET) / template.GRID / 10)
+        places = [template.snap(low + TAB_INSET + index * 10 * template.GRID) for index in range(steps + 1)]
+        x = max(places, key=lambda place: (min([abs(place - column) for column in columns], default=high - low),
+                                          -abs(place - (low + high) / 2)))
+        if any(abs(x - column) < LINK_CLEARANCE - 1e-9 for column in columns):
+            raise LayoutError("%s has no place for its tab %g um clear of the VCCF columns" % (name, LINK_CLEARANCE))
+        found[name] = (net, x)
+    return found
+
+
+def reserved_width(devices):
+    """Width in um that the reservoirs take at the band's right end, with their gaps."""
+    return round(sum(device.params["w"] * 1e6 + template.MIM_GAP for device in reservoirs(devices)), 6)
+
+
+
+
 def filter_devices(cell, devices):
     """RFIL and CFIL of a slice's netlist, or None for a slice without a filter."""
     found = {device.name: device for device in devices if device.name in NETS}
@@ -52,37 +98,55 @@ def bus_middle():
     return template.snap(sum(template.FILTER_BUS) / 2)
 
 
-def draw(drawing, devices, terminals, width):
-    """RFIL at the VCC rail, CFIL over the slice, and the VCCF bus, links and plate taps that join them."""
+def draw(drawing, devices, terminals, width, tracks=None):
+    """RFIL at the VCC rail, CFIL over the slice, and the VCCF bus, links and plate taps that join them; any
+    reservoir at the band's right end, tapped up to the Metal4 track of its net."""
     found = filter_devices(drawing.cell, devices)
     inner = [terminal for terminal in terminals if terminal.net == INNER]
     if found is None:
-        if inner:
-            raise LayoutError("%s: %s terminals but no supply filter" % (drawing.cell, INNER))
+        if inner or reservoirs(devices):
+            raise LayoutError("%s: %s terminals or a reservoir but no supply filter" % (drawing.cell, INNER))
         return
     if not inner:
         raise LayoutError("%s: the supply filter feeds no terminal" % drawing.cell)
     resistor, capacitor = found
-    capacitor_plates(drawing, capacitor, width)
-    links = plate_links(drawing, inner, width)
+    capacitor_plates(drawing, capacitor, reservoirs(devices), width)
+    reserved = reserved_width(devices)
+    links = plate_links(drawing, inner, width, width - template.MIM_SIDE - reserved if reserved else None)
+    taps = reservoir_tap(devices, width, links)
+    for device in reservoirs(devices):
+        reservoir_link(drawing, device, taps[device.name], tracks or {})
     head = filter_resistor(drawing, resistor, width)
     filter_bus(drawing, min(links + [head[0]]) - template.LINK_WIDTH / 2,
                max(links + [head[1]]) + template.LINK_WIDTH / 2)
 
 
-def capacitor_plates(drawing, capacitor, width):
-    """The cmim PCell in the MIM band, its Metal5 plate taken down to the VEE strap and its top plate up over the islands."""
+def capacitor_plates(drawing, capacitor, stores, width):
+    """The cmim PCells in the MIM band, CFIL from the left and each reservoir at the right end, on one Metal5
+    plate taken down to the VEE strap; CFIL's top plate reaches up over the islands."""
     w, l = (round(capacitor.params[key] * 1e6, 6) for key in ("w", "l"))
     x1, y1 = template.MIM_SIDE, template.MIM_BAND[0]
-    if x1 + w > width - template.MIM_SIDE + 1e-6 or abs(y1 + l - template.MIM_BAND[1]) > 1e-6:
+    spans = reservoir_spans(stores, width)
+    right = min([low for low, _ in spans.values()], default=width - template.MIM_SIDE + template.MIM_GAP)
+    if x1 + w > right - template.MIM_GAP + 1e-6 or abs(y1 + l - template.MIM_BAND[1]) > 1e-6:
         raise LayoutError("%s: %s of %g um by %g um does not fill the MIM band of a slice of %g um"
                           % (drawing.cell, capacitor.name, w, l, width))
     drawing.instances.append(Instance(capacitor.name, PCELL[CAPACITOR], {"w": "%gu" % w, "l": "%gu" % l}, x1, y1))
+    for store in stores:
+        size, length = (round(store.params[key] * 1e6, 6) for key in ("w", "l"))
+        if abs(length - l) > 1e-6:
+            raise LayoutError("%s: %s is %g um long, and the MIM band %g um" % (drawing.cell, store.name, length, l))
+        drawing.instances.append(Instance(store.name, PCELL[CAPACITOR], {"w": "%gu" % size, "l": "%gu" % length},
+                                          spans[store.name][0], y1))
 
-    # the PCell's own Metal5 plate, for the spacing check
+    # one Metal5 plate under every MIM of the band, across their gaps
     reach = geo.MIM_METAL5
-    plate = Box(x1 - reach, y1 - reach, x1 + w + reach, y1 + l + reach)
-    drawing.owners["Metal5"].append((plate, "VEE"))
+    end = max([high for _, high in spans.values()], default=x1 + w)
+    plate = Box(x1 - reach, y1 - reach, end + reach, y1 + l + reach)
+    if stores:
+        drawing.add("Metal5", plate, "VEE")
+    else:
+        drawing.owners["Metal5"].append((plate, "VEE"))
 
     # feet down to the VEE strap
     size = geo.VIA_SIZE["TopVia1"]
@@ -98,14 +162,16 @@ def capacitor_plates(drawing, capacitor, width):
             via(drawing, "TopVia1", template.snap(x + span / 2), y)
 
 
-def plate_links(drawing, terminals, width):
+def plate_links(drawing, terminals, width, right=None):
     """A Metal5 link over each VCCF column from its island under a tab of the top plate up to the bus.
 
     Each island holds a TopVia1 up to the top plate unless the one before
     stands too close, and a Via4 joins the column at its terminal, or at the
     island where the column rises from below the band. The tabs reach up from
     the plate only over the islands, and two that would leave less than TM1.b
-    between them are one.
+    between them are one. Where a reservoir takes the band's right end, CFIL
+    ends at right, and a column whose tab would pass it has no island or
+    link and reaches the bus on its Metal4 alone. Returns every column.
     """
     low, high = template.PLATE_ISLAND
     size = geo.VIA_SIZE["TopVia1"]
@@ -113,23 +179,28 @@ def plate_links(drawing, terminals, width):
     edge = template.MIM_SIDE + geo.TOPVIA_TOPMETAL + size / 2
     half = template.LINK_WIDTH / 2
     top = bus_middle()
+    reach = max(size / 2 + geo.TOPVIA_TOPMETAL, geo.TOPMETAL_WIDTH / 2)
     columns = sorted({terminal.x for terminal in terminals})
-    last = None
     for x in columns:
         if x < edge - 1e-9 or x > width - edge + 1e-9:
             raise LayoutError("%s: a VCCF column at x %g um stands outside the top plate" % (drawing.cell, x))
+    tapped = [x for x in columns if right is None or x + reach <= right + 1e-9]
+    if not tapped:
+        raise LayoutError("%s: no VCCF column stands under the top plate of CFIL" % drawing.cell)
+    last = None
+    for x in tapped:
         drawing.add("Metal5", Box(x - half, low, x + half, top), INNER)
         if last is None or x - last >= size + geo.TOPVIA_SPACE - 1e-9:
             via(drawing, "TopVia1", x, tap)
             last = x
     for terminal in terminals:
-        via(drawing, "Via4", terminal.x, max(terminal.y, tap))
+        if terminal.x in tapped:
+            via(drawing, "Via4", terminal.x, max(terminal.y, tap))
 
     # tabs of the top plate over the islands
-    reach = size / 2 + geo.TOPVIA_TOPMETAL
     tabs = []
-    for x in columns:
-        low_x, high_x = x - max(reach, geo.TOPMETAL_WIDTH / 2), x + max(reach, geo.TOPMETAL_WIDTH / 2)
+    for x in tapped:
+        low_x, high_x = x - reach, x + reach
         if tabs and low_x - tabs[-1][1] < geo.TOPMETAL_WIDTH - 1e-9:
             tabs[-1][1] = high_x
         else:
@@ -138,6 +209,27 @@ def plate_links(drawing, terminals, width):
     for low_x, high_x in tabs:
         drawing.add("TopMetal1", Box(low_x, bottom, high_x, template.PLATE_TOP))
     return columns
+
+
+def reservoir_link(drawing, store, tap, tracks):
+    """A tab of the reservoir's top plate over an island, and a Metal5 link from the island up to a Via4 on
+    the Metal4 track of its net."""
+    net, x = tap
+    if net not in tracks:
+        raise LayoutError("%s: %s's net %s has no track" % (drawing.cell, store.name, net))
+    _, height, layer = tracks[net]
+    low, high = template.PLATE_ISLAND
+    if layer != template.UPPER_TRACK_LAYER or height < high - 1e-9:
+        raise LayoutError("%s: %s's net %s lies on %s at %g um, not on %s over the island"
+                          % (drawing.cell, store.name, net, layer, height, template.UPPER_TRACK_LAYER))
+    size = geo.VIA_SIZE["TopVia1"]
+    half = template.LINK_WIDTH / 2
+    top = height + geo.VIA_SIZE["Via4"] / 2 + geo.VIA_ENDCAP
+    drawing.add("Metal5", Box(x - half, low, x + half, top), net)
+    via(drawing, "TopVia1", x, template.snap(low + geo.TOPVIA_METAL5 + size / 2))
+    via(drawing, "Via4", x, height, net)
+    reach = max(size / 2 + geo.TOPVIA_TOPMETAL, geo.TOPMETAL_WIDTH / 2)
+    drawing.add("TopMetal1", Box(x - reach, template.MIM_BAND[1] - geo.TOPMETAL_WIDTH, x + reach, template.PLATE_TOP))
 
 
 def filter_resistor(drawing, resistor, width):

@@ -147,7 +147,7 @@ def build(params):
     # the filter capacitor fills the MIM band of the slice that the other devices need; a set
     # that the floorplan cannot place keeps the least capacitor and a width of 0, and fails
     # where it is drawn
-    if any(device.model == supply_filter.CAPACITOR for device in design.devices):
+    if any(device.name == supply_filter.CAPACITOR_NAME for device in design.devices):
         from ..layout import LayoutError, placed_width
         try:
             design.width = placed_width(design)

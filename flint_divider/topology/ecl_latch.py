@@ -1,7 +1,7 @@
 from .. import template
 from . import Port, Topology, drawn
 from .stages import follower_values, level_a_follower, level_b_stage, npn, res
-from .supply_filter import filter_devices, filter_values
+from .supply_filter import filter_devices, filter_values, reservoir
 
 LOAD_WIDTH = 1.0e-6
 EMITTER_WIDTH = 0.5e-6
@@ -22,20 +22,22 @@ def derived_values(params):
     return values
 
 
-def latch_devices(params, prefix="", nets=None, level_b=True):
+def latch_devices(params, prefix="", nets=None, level_b=True, shared_collector=False):
     """Devices of one latch; nets maps the latch's port names to the nets of the cell that holds it.
 
-    Without level_b the latch has no level-B stages, and QB and QBN are not driven.
+    Without level_b the latch has no level-B stages, and QB and QBN are not driven. With
+    shared_collector both level-B followers share one collector node, held by a MIM to VEE.
     """
     nets = dict({name: name for name in PORT_NAMES}, **(nets or {}))
     values = derived_values(params)
     nx = params.nx
+    collector = prefix + "KC" if shared_collector else None
 
     def inner(name):
         return prefix + name
 
     def half(side, xp, xn, din, q, qb):
-        stage = level_b_stage(params, prefix, side, q, qb) if level_b else []
+        stage = level_b_stage(params, prefix, side, q, qb, collector) if level_b else []
         return stage + level_a_follower(params, prefix, side, inner(xp), q) + [
             res(params, prefix + "RL" + side, "VCCF", inner(xp), "load", values["load_ohm"], LOAD_WIDTH, prefix + "load" + side,
                 key="swing"),
@@ -53,7 +55,10 @@ def latch_devices(params, prefix="", nets=None, level_b=True):
         npn(prefix + "QC2", inner("EH"), nets["CKN"], inner("ET"), "clock", nx["clock"], prefix + "clock"),
     ]
     # the shift resistors stand in the third row, the tallest
-    return drawn(left + centre + list(reversed(right)), template.TALL_ROW_RESISTOR)
+    devices = drawn(left + centre + list(reversed(right)), template.TALL_ROW_RESISTOR)
+    if level_b and shared_collector:
+        devices.append(reservoir(params, prefix, collector))
+    return devices
 
 
 def core(params):

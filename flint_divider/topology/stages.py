@@ -43,12 +43,12 @@ def level_a_follower(params, prefix, side, base, output):
         sink(params, prefix, "F" + side, drop, prefix + "NF" + side, group)
 
 
-def level_b_stage(params, prefix, side, base, output):
+def level_b_stage(params, prefix, side, base, output, collector=None):
     """Emitter follower from level A to level B; its collector and its sink sit behind resistors
-    because level B lies two VBE under VCC."""
+    because level B lies two VBE under VCC. The collector node is the stage's own unless given."""
     values = follower_values(params)
     group = prefix + "levelb" + side
-    collector = prefix + "KC" + side
+    collector = collector or prefix + "KC" + side
     drop = prefix + "KG" + side
     return [res(params, prefix + "RC" + side, "VCCF", collector, "collector", values["level_b_collector_ohm"],
                 RESISTOR_WIDTH, group),

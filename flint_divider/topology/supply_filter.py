@@ -86,6 +86,40 @@ def filter_devices(params, devices):
     ]
 
 
+# the kit's cap_cmim at the typical corner: area and edge terms, per um2 and per um
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
+
+# the MIM on the shared collector node of a pair of level-B followers, with the
+# two collector resistors in parallel, holds this time constant: several half
+# periods of the 2 GHz ripple clock, and a third of the ripple runs' settling
+RESERVOIR_NAME = "CKC"
+RESERVOIR_TIME = 0.6e-9
+
+
+def mim_farads(w, l):
+    """Capacitance of a cap_cmim of w by l metres at the typical corner."""
+    w_um, l_um = w * 1e6, l * 1e6
+    return MIM_AREA * w_um * l_um + MIM_EDGE * 2 * (w_um + l_um)
+
+
+def reservoir(params, prefix, collector):
+    """The MIM from the shared collector node of a latch's level-B followers to VEE.
+
+    It is as long as the MIM band is high, and as wide as RESERVOIR_TIME over
+    the two collector resistors in parallel asks, on the layout grid.
+    """
+    from .stages import follower_values
+
+    ohms = follower_values(params)["level_b_collector_ohm"] / 2
+    farads = RESERVOIR_TIME / ohms
+    length = template.MIM_BAND[1] - template.MIM_BAND[0]
+    width = (farads / 1e-12 * 1e3 - 2 * MIM_EDGE * 1e15 * length) / (MIM_AREA * 1e15 * length + 2 * MIM_EDGE * 1e15)
+    width = math.ceil(round(width / template.GRID, 6)) * template.GRID
+    return Device(prefix + RESERVOIR_NAME, CAPACITOR, {"c0": collector, "c1": "VEE"}, "reservoir",
+                  w=round(width * 1e-6, 12), l=round(length * 1e-6, 12), group=prefix + "reservoir")
+
+
 def least_side():
     """Side in um of the least square MIM, by MIM.a and MIM.f."""
     side = math.ceil(round(math.sqrt(template.MIM_MIN_AREA) / template.GRID, 6)) * template.GRID
@@ -105,11 +139,16 @@ def filter_values(devices):
     return {"filter_ohm": next(device.ohms for device in devices if device.name == RESISTOR_NAME)}
 
 
+def reserved(devices):
+    """Width in um that the reservoirs of a slice take at the right end of its MIM band, with their gaps."""
+    return round(sum(device.w * 1e6 + template.MIM_GAP for device in devices if device.role == "reservoir"), 6)
+
+
 def sized(design, width):
-    """CFIL of a design set to fill the MIM band of a slice of a given width in um."""
-    w, l = template.mim_size(width)
+    """CFIL of a design set to fill the MIM band of a slice of a given width in um, less its reservoirs."""
+    w, l = template.mim_size(width, reserved(design.devices))
     for device in design.devices:
-        if device.model == CAPACITOR:
+        if device.name == CAPACITOR_NAME:
             device.w, device.l = round(w * 1e-6, 12), round(l * 1e-6, 12)
     return design
 
