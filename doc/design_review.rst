@@ -419,9 +419,9 @@ and 19 of round 2 are taken up here.
 Repairs after the third review
 ==============================
 
-Each repair below was found on the landed tree at b02d7d9 by trying it as a
-new user would, or with decks of its own, and each fix came with the test or
-run that shows it.
+Repairs R1 to R8 were found on the landed tree at b02d7d9 by trying it as a
+new user would, or with decks of its own, and R9 on b87577a with a loaded
+bench. Each fix came with the test or run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -508,6 +508,11 @@ run that shows it.
      - tail_spread takes the tail device from its caller, so operating
        imports no topology module.
      - test_operating_does_not_import_the_topology_package.
+   * - R9
+     - With QB and QBN clocking a further fd_ecl_div2, the imbalance read
+       0.72 % at tt and 0.89 % at ss.
+     - The slave's level-B followers share SKC, held to VEE by the MIM SCKC.
+     - div2_imbalance on the loaded div2 bench.
 
 Round 3 of the architecture review
 ==================================

@@ -1366,21 +1366,24 @@ rules of section "Start states".
      - 8.50 GHz
      - 5.00 GHz
 
-The filter meets the div2_ripple_tight stretch row at both corners, and the
-imbalance stays under its 0.5 % row, although it rose. ``signoff run
-signoff/ecl.toml`` on commit 42de23f ended SIGNOFF OPEN, with lock, lef,
-original, rebuilt (43), pex, lvs, drc, logic (30) and faults (2 of 2) passed
-and spec open only on rows of signoff/pending. Its vce rows gave 1.5753 V
-(vce_latch), 1.5680 V (vce_div2), 1.5676 V (vce_chain4), 1.3142 V (vce_shift)
-and 0.7938 V (vce_bias), div2_ripple 2.1552 % and div2_imbalance 0.3724 % at
-ss, and vce_div2_cold, a stretch row, 1.7017 V at ss and -40 C. fd_ecl_div2 keeps its
-toggle rates, and fd_ecl_chain4 loses one search step at each corner. With
-the plate, the largest signal net of fd_ecl_div2 is QN at 26.65 fF and that of
+The filter met the div2_ripple_tight stretch row at both corners, and the
+imbalance, then measured with QB and QBN open, stayed under its 0.5 % row,
+although it rose. ``signoff run signoff/ecl.toml`` on commit 42de23f ended
+SIGNOFF OPEN, with lock, lef, original, rebuilt (43), pex, lvs, drc, logic
+(30) and faults (2 of 2) passed and spec open only on rows of signoff/pending.
+Its vce rows gave 1.5753 V (vce_latch), 1.5680 V (vce_div2), 1.5676 V
+(vce_chain4), 1.3142 V (vce_shift) and 0.7938 V (vce_bias), div2_ripple
+2.1552 % and div2_imbalance 0.3724 % at ss, and vce_div2_cold, a stretch row,
+1.7017 V at ss and -40 C. fd_ecl_div2 kept its toggle rates, and
+fd_ecl_chain4 lost one search step at each corner. With the plate, the
+largest signal net of fd_ecl_div2 was QN at 26.65 fF and that of
 fd_ecl_chain4 the junction net X3_QBN at 29.37 fF, 0.63 fF under the 30 fF
 limit. That margin came only after the VEE strap was narrowed to 6.5 um and
 the router was made to score its neighbours (section "Slice template"),
 because the clock pair that the plate pushed out of the middle channel ran
-under the 18 um strap at first and reached 34.4 fF in the array.
+under the 18 um strap at first and reached 34.4 fF in the array. Section
+"Reservoir results" gives the figures of the layout with the slave's
+reservoir.
 
 The filter's attenuation of the 4 GHz line of the pin current, twice the
 2 GHz sine clock, was compared with a first-order low-pass of the drawn RFIL
@@ -1399,6 +1402,57 @@ wiring table before and after the plate that the filter's issue asks for is
 not built, and it is a listed miss. Before the filter, ``signoff extract`` of
 commit 6c838c2 gave fd_ecl_div2 QN 22.48 fF and Q 19.69 fF, and an extraction
 of commit 7bb8ce8 gave CKN 12.34 fF, against 26.65, 23.59 and 15.00 fF now.
+
+Reservoir results
+-----------------
+
+The slave's reservoir (section "fd_ecl_div2") was measured on the div2 bench
+with QB and QBN clocking a further fd_ecl_div2 (section "Supply ripple").
+``signoff sim signoff/ecl.toml div2`` gave the loaded figures without the
+reservoir on commit e9a6e0a and with it on commit 1763475, and ``make char``
+on eight cores at 1763475 gave the toggle rates and the largest nets. Every
+figure is the worst over the four start states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - without, tt
+     - without, ss
+     - with, tt
+     - with, ss
+   * - fd_ecl_div2 imbalance_pct
+     - 0.7245 %
+     - 0.8851 %
+     - 0.3267 %
+     - 0.3589 %
+   * - fd_ecl_div2 ripple_pct
+     - 2.7568 %
+     - 2.6560 %
+     - 2.2696 %
+     - 2.2666 %
+   * - fd_ecl_div2 ripple_mim_low_pct (tt only)
+     -
+     -
+     - 2.49 %
+     -
+   * - fd_ecl_div2 toggle_max_ghz
+     - 9.25 GHz
+     - 5.50 GHz
+     - 9.25 GHz
+     - 5.50 GHz
+   * - fd_ecl_chain4 toggle_max_ghz
+     - 8.50 GHz
+     - 5.00 GHz
+     - 9.00 GHz
+     - 5.25 GHz
+
+SCKC takes 17.5 um of the MIM band, so CFIL falls from 4.35 pF to 3.85 pF.
+With the reservoir the largest signal net of fd_ecl_div2 is QN at 28.51 fF, and
+the junction net X3_QBN of fd_ecl_chain4 is 29.81 fF, 0.19 fF under the 30 fF
+limit. Both nets run beside the Metal4 track of SKC. The vce rows of
+``signoff run signoff/ecl.toml`` at 1763475 gave 1.5753 V (vce_latch),
+1.5683 V (vce_div2) and 1.5675 V (vce_chain4) at worst.
 
 Characterisation
 ================
