@@ -724,6 +724,11 @@ slice. The slave's outputs are the cell's outputs, and QB and QBN carry the
 divided output to the next slice's clock pair. The master has no level-B
 stage, because its QB and QBN would drive nothing.
 
+The count holds for inputs with fast edges, as in the count rows (20 ps
+edges). A slow input, such as a sine of a few hundred megahertz or a clock
+with 1 ns edges, is miscounted, because with the clock near balance both
+latches are partly transparent and the loop oscillates.
+
 At every slave transition the slave's level-B followers charge the next
 divider's clock pair, and a master transition charges nothing like it. The
 two followers therefore share one collector node, SKC, behind SRC1 and SRC2
@@ -783,7 +788,12 @@ fd_ecl_chain4 is an array. Its parameter set lists the slices (key slices),
 which are abutted left to right: fd_bias_mirror, fd_ef_shift, fd_ecl_div2 and
 fd_ecl_div2. The input enters at level A on SP and SN, fd_ef_shift moves it to
 level B, and each divider halves it, so Q, QN, QB and QBN run at a quarter of
-the input frequency. The build walks every junction of the row
+the input frequency. The count holds for inputs with fast edges, as in the
+count rows (20 ps edges). A slow input, such as a sine of a few hundred
+megahertz or a clock with 1 ns edges, is miscounted, because with the clock
+near balance both latches are partly transparent and the loop oscillates.
+
+The build walks every junction of the row
 (``flint_divider/topology/array.py``) and refuses an input with no driver, two
 drivers on one track, a level that differs between driver and receiver, and an
 input or output on the wrong edge. The same walk gives the array's ports.

@@ -8,13 +8,23 @@ from . import params as parameter_sets
 from .layout import array as array_layout
 from .topology import supply_filter
 
+# what the count of a divider holds for
+SLOW_EDGES = ("The count holds for inputs with fast edges, as in the count rows (20 ps edges). A slow input, such as a "
+              "sine of a few hundred megahertz or a clock with 1 ns edges, is miscounted, because with the clock near "
+              "balance both latches are partly transparent and the loop oscillates.")
+
+# the conditions of the measured tables
+DRIVEN = "Inputs come from ideal sources at the drive levels of flint_divider/levels.py, and the outputs are open."
+IN_PLACE = ("A slice that drives another, as in fd_ecl_chain4, is slower, and the table of fd_ecl_chain4 gives the "
+            "figures in place.")
+
 FUNCTIONS = {
     "ecl_latch": "Series-gated ECL latch. While CK is high the data pair steers the tail current and Q follows D. "
                  "While CK is low the hold pair, fed back from the level-A followers, keeps the state. Q and QN are "
                  "at level A, QB and QBN one VBE lower at level B.",
     "ecl_div2": "Master-slave divide-by-2. Two fd_ecl_latch circuits share the slice, the slave is a translated copy "
                 "of the master, and the feedback from QN to the master's data input and the clock crossover are "
-                "routed inside. Q toggles on every falling edge of CK.",
+                "routed inside. Q toggles on every falling edge of CK. " + SLOW_EDGES,
     "ef_shift": "Emitter-follower level shifter. A and AN at level A come out one VBE lower on B and BN at level B, "
                 "where they can clock the next divider. The modulus pair passes through.",
     "bias_mirror": "Mirror bias cell. A reference resistor from VCC feeds a diode-connected npn13G2 with its emitter "
@@ -22,7 +32,7 @@ FUNCTIONS = {
                    "array. The signal, clock and modulus pairs pass through.",
     "ecl_chain4": "Divide-by-4 array: fd_bias_mirror, fd_ef_shift and two fd_ecl_div2 slices abutted left to right. "
                   "SP at level A is shifted to level B and clocks the first divider, whose QB output clocks the "
-                  "second.",
+                  "second. " + SLOW_EDGES,
 }
 
 # why each device is drawn, by role and by the stage it belongs to
@@ -132,6 +142,9 @@ def headroom_rows(report):
 
 
 def method(name, kind):
+    if name == "swing_v" and kind == "ecl_latch":
+        return ("mean of Q - QN over the 200 ps before each rising clock, a window that holds the data edge of the "
+                "hold phase; the level held through the hold phase is lower at ss")
     if name == "toggle_max_ghz":
         return "highest input rate that divides from every start state and keeps the swing (section Toggle rate)"
     if name == "toggle_swing_v":
@@ -289,6 +302,13 @@ def document(cell, table_path, build_root="build"):
     else:
         lines += ["The testbench feeds VCC of the whole cell, so the supply current includes every bias branch "
                   "that the cell holds.", ""]
+    if design.kind == "ecl_div2":
+        lines += [DRIVEN + " The ripple runs are the exception: there QB and QBN clock a further fd_ecl_div2. "
+                  + IN_PLACE, ""]
+    elif design.kind == "ecl_chain4":
+        lines += [DRIVEN, ""]
+    elif design.kind != "bias_mirror":
+        lines += [DRIVEN + " " + IN_PLACE, ""]
     lines += table(["figure", "tt", "ss", "method"], measured_rows(design.kind, rows)) + [""]
     if design.kind in characterise.RATIOS:
         lines += toggle_lines(cell, design, rows)

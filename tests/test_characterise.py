@@ -748,3 +748,17 @@ def test_datasheet_marks_a_figure_of_one_corner_and_refuses_a_missing_one():
     rows[0]["ripple_mim_low_pct"] = None
     with pytest.raises(characterise.CharacteriseError, match="ripple_mim_low_pct at tt"):
         datasheet.measured_rows("ecl_div2", rows)
+
+
+@pytest.mark.parametrize("cell", ["fd_ecl_latch", "fd_ef_shift", "fd_ecl_div2", "fd_ecl_chain4"])
+def test_committed_datasheets_state_the_conditions_of_their_tables(cell):
+    text = (ROOT / "cells" / cell / (cell + ".rst")).read_text()
+    assert datasheet.DRIVEN in text
+    assert (datasheet.IN_PLACE in text) is (cell != "fd_ecl_chain4")
+    assert (datasheet.SLOW_EDGES in text) is (cell in ("fd_ecl_div2", "fd_ecl_chain4"))
+    assert ("there QB and QBN clock a further fd_ecl_div2" in text) is (cell == "fd_ecl_div2")
+
+
+def test_latch_swing_is_described_by_its_window():
+    assert datasheet.method("swing_v", "ecl_latch").startswith("mean of Q - QN over the 200 ps before each rising")
+    assert datasheet.method("swing_v", "ef_shift").startswith("settled level of Q - QN")
