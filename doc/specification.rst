@@ -1405,7 +1405,10 @@ the first-order low-pass, 16.8 % lower. This misses the 10 % bound of the
 comparison and is a listed miss. The extracted wiring on VCCF (115.8 fF)
 moves the first-order figure only to 0.254, and the cause of the rest has not
 been found. The filtered divider attenuates more than its drawn R and C
-predict, so the ripple rows are not overstated by it.
+predict, so the ripple rows are not overstated by it. On commit f0bd686, with
+the slave's reservoir and QB and QBN clocking a further divider, the same
+tool gave 12.07 uA with CFIL (3.850 pF) and 48.42 uA without it, 0.2493
+against 0.2915, 14.5 % lower, so the miss stands.
 
 The datasheet's wiring table gives each net with the plate only, so the
 wiring table before and after the plate that the filter's issue asks for is
