@@ -191,22 +191,6 @@ def test_a_start_state_run_that_cannot_be_made_fails(monkeypatch, capsys, error)
     assert failures == ["ratio at 1g from start state m1s1: %s" % error]
 
 
-@pytest.mark.parametrize("master, slave, phase", [(0, 0, 270), (0, 1, 90), (1, 0, 90), (1, 1, 270)])
-def test_the_sine_clock_starts_at_its_peak(monkeypatch, tmp_path, master, slave, phase):
-    decks = []
-
-    def stop(text, folder, name, stop=None):
-        decks.append(text)
-        raise spice.SimulationError("stopped before ngspice")
-
-    monkeypatch.setattr(bench.spice, "run", stop)
-    with pytest.raises(spice.SimulationError):
-        bench.ripple("h", ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice", "fd_ecl_div2", bench.DIVIDERS["fd_ecl_div2"],
-                     bench.Start(master, slave), tmp_path, "ripple", "sine", 0.5e-12)
-    sources = [line for line in decks[0].splitlines() if line.startswith("vinp") or line.startswith("vinn")]
-    assert sources[0].endswith(" 0 0 %d)" % phase) and sources[1].endswith(" 0 0 %d)" % ((phase + 180) % 360))
-
-
 def first_deck(monkeypatch, run):
     """The text of the first deck that run() hands to ngspice, which is never started."""
     decks = []
@@ -219,6 +203,15 @@ def first_deck(monkeypatch, run):
     with pytest.raises(spice.SimulationError):
         run()
     return decks[0].splitlines()
+
+
+@pytest.mark.parametrize("master, slave, phase", [(0, 0, 270), (0, 1, 90), (1, 0, 90), (1, 1, 270)])
+def test_the_sine_clock_starts_at_its_peak(monkeypatch, tmp_path, master, slave, phase):
+    lines = first_deck(monkeypatch, lambda: bench.ripple(
+        "h", ROOT / "cells/fd_ecl_div2/fd_ecl_div2.spice", "fd_ecl_div2", bench.DIVIDERS["fd_ecl_div2"],
+        bench.Start(master, slave), tmp_path, "ripple", "sine", 0.5e-12))
+    sources = [line for line in lines if line.startswith("vinp") or line.startswith("vinn")]
+    assert sources[0].endswith(" 0 0 %d)" % phase) and sources[1].endswith(" 0 0 %d)" % ((phase + 180) % 360))
 
 
 # the ripple runs load QB and QBN as fd_ecl_chain4 does
