@@ -166,6 +166,11 @@ def slice_width(width):
     return round(columns(width) * COLUMN, 6)
 
 
+def reserved(widths):
+    """Width that MIMs of the given widths take at the band's right end, each with its gap."""
+    return round(sum(width + MIM_GAP for width in widths), 6)
+
+
 def mim_size(width, reserved=0.0):
     """Width and length in um of the MIM that fills the band of a slice of a given width.
 

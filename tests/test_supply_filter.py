@@ -569,6 +569,14 @@ def test_reservoir_reaches_the_upper_track_of_its_net(track, problem):
     assert tab.y2 == template.PLATE_TOP and tab.x2 - tab.x1 == pytest.approx(1.64)
 
 
+def test_reservoir_without_a_tap_is_refused():
+    from flint_divider.layout import Drawing
+    from flint_divider.layout.supply_filter import draw
+    built = design("fd_ecl_div2")
+    with pytest.raises(LayoutError, match="probe: SCKC has no tap"):
+        draw(Drawing("probe"), netlist_view(built), vccf(20.0), built.width, {}, None)
+
+
 def test_reservoir_of_the_divider_is_drawn():
     built, drawing = drawn("fd_ecl_div2")
     instances = {instance.name: instance for instance in drawing.instances}

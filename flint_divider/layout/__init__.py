@@ -955,7 +955,7 @@ def plan(topology, devices):
         _, height, layer = tracks[net]
         horizontal(drawing, layer, height, low, high, net)
     emitter_strips(drawing, placed)
-    supply_filter.draw(drawing, devices, terminals, width, tracks)
+    supply_filter.draw(drawing, devices, terminals, width, tracks, taps)
     merge_close(drawing)
 
     problems = spacing_problems(drawing)

@@ -15,6 +15,8 @@ FOOT_VIAS = 4
 PLATE_FRINGE = 1.0
 # vias from RFIL's lower head and between the layers of the bus
 STITCH_PITCH = 0.96
+# half the width of a top plate's tab, which holds a TopVia1 and is as wide as TM1.a
+TAB_REACH = max(geo.VIA_SIZE["TopVia1"] / 2 + geo.TOPVIA_TOPMETAL, geo.TOPMETAL_WIDTH / 2)
 
 
 def reservoirs(devices):
@@ -58,9 +60,7 @@ def reservoir_tap(devices, width, columns=()):
 
 def reserved_width(devices):
     """Width in um that the reservoirs take at the band's right end, with their gaps."""
-    return round(sum(device.params["w"] * 1e6 + template.MIM_GAP for device in reservoirs(devices)), 6)
-
-
+    return template.reserved([device.params["w"] * 1e6 for device in reservoirs(devices)])
 
 
 def filter_devices(cell, devices):
@@ -98,9 +98,9 @@ def bus_middle():
     return template.snap(sum(template.FILTER_BUS) / 2)
 
 
-def draw(drawing, devices, terminals, width, tracks=None):
+def draw(drawing, devices, terminals, width, tracks=None, taps=None):
     """RFIL at the VCC rail, CFIL over the slice, and the VCCF bus, links and plate taps that join them; any
-    reservoir at the band's right end, tapped up to the Metal4 track of its net."""
+    reservoir at the band's right end, tapped where taps (reservoir_tap) says up to the Metal4 track of its net."""
     found = filter_devices(drawing.cell, devices)
     inner = [terminal for terminal in terminals if terminal.net == INNER]
     if found is None:
@@ -113,8 +113,9 @@ def draw(drawing, devices, terminals, width, tracks=None):
     capacitor_plates(drawing, capacitor, reservoirs(devices), width)
     reserved = reserved_width(devices)
     links = plate_links(drawing, inner, width, width - template.MIM_SIDE - reserved if reserved else None)
-    taps = reservoir_tap(devices, width, links)
     for device in reservoirs(devices):
+        if device.name not in (taps or {}):
+            raise LayoutError("%s: %s has no tap" % (drawing.cell, device.name))
         reservoir_link(drawing, device, taps[device.name], tracks or {})
     head = filter_resistor(drawing, resistor, width)
     filter_bus(drawing, min(links + [head[0]]) - template.LINK_WIDTH / 2,
@@ -179,12 +180,11 @@ def plate_links(drawing, terminals, width, right=None):
     edge = template.MIM_SIDE + geo.TOPVIA_TOPMETAL + size / 2
     half = template.LINK_WIDTH / 2
     top = bus_middle()
-    reach = max(size / 2 + geo.TOPVIA_TOPMETAL, geo.TOPMETAL_WIDTH / 2)
     columns = sorted({terminal.x for terminal in terminals})
     for x in columns:
         if x < edge - 1e-9 or x > width - edge + 1e-9:
             raise LayoutError("%s: a VCCF column at x %g um stands outside the top plate" % (drawing.cell, x))
-    tapped = [x for x in columns if right is None or x + reach <= right + 1e-9]
+    tapped = [x for x in columns if right is None or x + TAB_REACH <= right + 1e-9]
     if not tapped:
         raise LayoutError("%s: no VCCF column stands under the top plate of CFIL" % drawing.cell)
     last = None
@@ -200,7 +200,7 @@ def plate_links(drawing, terminals, width, right=None):
     # tabs of the top plate over the islands
     tabs = []
     for x in tapped:
-        low_x, high_x = x - reach, x + reach
+        low_x, high_x = x - TAB_REACH, x + TAB_REACH
         if tabs and low_x - tabs[-1][1] < geo.TOPMETAL_WIDTH - 1e-9:
             tabs[-1][1] = high_x
         else:
@@ -228,8 +228,8 @@ def reservoir_link(drawing, store, tap, tracks):
     drawing.add("Metal5", Box(x - half, low, x + half, top), net)
     via(drawing, "TopVia1", x, template.snap(low + geo.TOPVIA_METAL5 + size / 2))
     via(drawing, "Via4", x, height, net)
-    reach = max(size / 2 + geo.TOPVIA_TOPMETAL, geo.TOPMETAL_WIDTH / 2)
-    drawing.add("TopMetal1", Box(x - reach, template.MIM_BAND[1] - geo.TOPMETAL_WIDTH, x + reach, template.PLATE_TOP))
+    drawing.add("TopMetal1", Box(x - TAB_REACH, template.MIM_BAND[1] - geo.TOPMETAL_WIDTH, x + TAB_REACH,
+                                 template.PLATE_TOP))
 
 
 def filter_resistor(drawing, resistor, width):

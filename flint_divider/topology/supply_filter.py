@@ -141,7 +141,7 @@ def filter_values(devices):
 
 def reserved(devices):
     """Width in um that the reservoirs of a slice take at the right end of its MIM band, with their gaps."""
-    return round(sum(device.w * 1e6 + template.MIM_GAP for device in devices if device.role == "reservoir"), 6)
+    return template.reserved([device.w * 1e6 for device in devices if device.role == "reservoir"])
 
 
 def sized(design, width):
