@@ -69,8 +69,8 @@ MASTER_LEVEL_B = ("The master has no level-B stage. Its QB and QBN would drive n
                   "parallel with a time constant of %.1f ns, several half periods of the ripple clock, so that both "
                   "half periods draw the same charge from VCC. The imbalance in the Measured table is taken with QB "
                   "and QBN clocking a further fd_ecl_div2. With each follower's collector behind its own resistor "
-                  "and no SCKC, signoff sim of the same bench gave 0.72 %% at tt and 0.89 %% at ss, against the 0.5 "
-                  "%% limit." % (supply_filter.RESERVOIR_TIME * 1e9))
+                  "and no SCKC, signoff sim of the same bench at commit e9a6e0a gave 0.72 %% at tt and 0.89 %% at ss, "
+                  "against the 0.5 %% limit." % (supply_filter.RESERVOIR_TIME * 1e9))
 
 FIGURES = {
     "swing_v": ("differential swing (V)", "settled level of Q - QN before each output crossing, high less low"),
