@@ -1120,7 +1120,9 @@ does not count prints no ratio, so only its count row fails, and the bench
 names the start states that failed and why on stderr. The runs of a rate stop
 at the first start state that fails. A run whose output gives fewer than
 three crossings in the window prints output_crossings_10g_m0s1 in place of
-its ratio.
+its ratio. A run whose edge count and period disagree by more than 1 %, an
+output that skips or doubles edges, prints both (ratio_10g_m0s1 and
+ratio_period_10g_m0s1) and gives its rate no ratio.
 
 Supply ripple
 -------------
