@@ -1424,9 +1424,10 @@ Reservoir results
 The slave's reservoir (section "fd_ecl_div2") was measured on the div2 bench
 with QB and QBN clocking a further fd_ecl_div2 (section "Supply ripple").
 ``signoff sim signoff/ecl.toml div2`` gave the loaded figures without the
-reservoir on commit e9a6e0a and with it on commit 1763475, and ``make char``
-on eight cores at 1763475 gave the toggle rates and the largest nets. Every
-figure is the worst over the four start states.
+reservoir on commit e9a6e0a and with it on commit 1763475. The toggle rates
+without it are those of the committed tables of commit b87577a, and ``make
+char`` on eight cores at 1763475 gave those with it and the largest nets.
+Every figure is the worst over the four start states.
 
 .. list-table::
    :header-rows: 1
@@ -1465,9 +1466,10 @@ figure is the worst over the four start states.
 SCKC takes 17.5 um of the MIM band, so CFIL falls from 4.35 pF to 3.85 pF.
 With the reservoir the largest signal net of fd_ecl_div2 is QN at 28.51 fF, and
 the junction net X3_QBN of fd_ecl_chain4 is 29.81 fF, 0.19 fF under the 30 fF
-limit. Both nets run beside the Metal4 track of SKC. The vce rows of
-``signoff run signoff/ecl.toml`` at 1763475 gave 1.5753 V (vce_latch),
-1.5683 V (vce_div2) and 1.5675 V (vce_chain4) at worst.
+limit. Both couple to the Metal4 track of SKC, QN by 5.4 fF and QBN by
+1.7 fF. The vce rows of ``signoff run signoff/ecl.toml`` at 1763475 gave
+1.5753 V (vce_latch), 1.5683 V (vce_div2) and 1.5675 V (vce_chain4) at worst
+over the signed points.
 
 Characterisation
 ================
