@@ -1426,8 +1426,8 @@ with QB and QBN clocking a further fd_ecl_div2 (section "Supply ripple").
 ``signoff sim signoff/ecl.toml div2`` gave the loaded figures without the
 reservoir on commit e9a6e0a and with it on commit 1763475. The toggle rates
 without it are those of the committed tables of commit b87577a, and ``make
-char`` on eight cores at 1763475 gave those with it and the largest nets.
-Every figure is the worst over the four start states.
+char`` on eight cores at commit 5342db4 gave those with it and the largest
+nets. Every figure is the worst over the four start states.
 
 .. list-table::
    :header-rows: 1
@@ -1462,8 +1462,15 @@ Every figure is the worst over the four start states.
      - 5.00 GHz
      - 9.00 GHz
      - 5.25 GHz
+   * - fd_ecl_chain4 toggle_schematic_ghz
+     - 10.75 GHz
+     - 6.25 GHz
+     - 11.25 GHz
+     - 6.50 GHz
 
-SCKC takes 17.5 um of the MIM band, so CFIL falls from 4.35 pF to 3.85 pF.
+The schematic of fd_ecl_div2 keeps its toggle rates (11.25 and 6.50 GHz). In
+fd_ecl_chain4 the extracted rate is 80 % of the schematic's at tt and 81 % at
+ss, under the 85 % goal of the placement. SCKC takes 17.5 um of the MIM band, so CFIL falls from 4.35 pF to 3.85 pF.
 With the reservoir the largest signal net of fd_ecl_div2 is QN at 28.51 fF, and
 the junction net X3_QBN of fd_ecl_chain4 is 29.81 fF, 0.19 fF under the 30 fF
 limit. Both couple to the Metal4 track of SKC, QN by 5.4 fF and QBN by
