@@ -155,16 +155,12 @@ def start_line(netlist, cell, divider, start, load=None):
         circuits = spice.subcircuits(Path(netlist).read_text())
     except OSError as error:
         raise measure.MeasureError("cannot read %s: %s" % (netlist, error.strerror))
-    places = [(cell, divider.nets, "xdut")] * len(divider.latches)
-    further = []
-    if load:
-        places += [(load.cell, load.nets, load.instance)] * len(load.latches)
-        further = load.latches
+    further = load.latches if load else []
+    places = [(cell, divider.nets, "xdut", latch) for latch in divider.latches]
+    places += [(load.cell, load.nets, load.instance, latch) for latch in further]
     settings = []
-    latches = list(divider.latches) + list(further)
-    for (owner, nets, instance), (master, slave), states in zip(places, latches,
-                                                                latch_states(divider, start, further)):
-        for (true, complement), state in zip((master, slave), states):
+    for (owner, nets, instance, latch), states in zip(places, latch_states(divider, start, further)):
+        for (true, complement), state in zip(latch, states):
             low, high = (true, complement) if state == 0 else (complement, true)
             settings += ["v(%s)={%s}" % (probe(circuits, owner, nets, low, instance), LOW),
                          "v(%s)={%s}" % (probe(circuits, owner, nets, high, instance), HIGH)]

@@ -4,6 +4,7 @@ from functools import lru_cache
 from .. import operating, resistors, template
 from .. import params as parameter_sets
 from . import Device, merged
+from .stages import follower_values
 
 # the series resistor is of the bias reference's material, whatever the loads
 # are. Its value falls as the slice's current rises, so its width is chosen for
@@ -109,12 +110,10 @@ def reservoir(params, prefix, collector):
     It is as long as the MIM band is high, and as wide as RESERVOIR_TIME over
     the two collector resistors in parallel asks, on the layout grid.
     """
-    from .stages import follower_values
-
     ohms = follower_values(params)["level_b_collector_ohm"] / 2
     farads = RESERVOIR_TIME / ohms
     length = template.MIM_BAND[1] - template.MIM_BAND[0]
-    width = (farads / 1e-12 * 1e3 - 2 * MIM_EDGE * 1e15 * length) / (MIM_AREA * 1e15 * length + 2 * MIM_EDGE * 1e15)
+    width = (farads - 2 * MIM_EDGE * length) / (MIM_AREA * length + 2 * MIM_EDGE)
     width = math.ceil(round(width / template.GRID, 6)) * template.GRID
     return Device(prefix + RESERVOIR_NAME, CAPACITOR, {"c0": collector, "c1": "VEE"}, "reservoir",
                   w=round(width * 1e-6, 12), l=round(length * 1e-6, 12), group=prefix + "reservoir")
